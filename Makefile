@@ -1,0 +1,41 @@
+# lichen-dq build, tests, benches and plots
+BUILD    := build/cmake
+CONFIG   := signoff/lichen_dq.toml
+JOBS     ?= $(shell nproc)
+SIM      := build/signoff/lichen_dq.sim
+
+.PHONY: all setup tools test lane signoff sweeps plots clean
+
+all: tools
+
+# compilers and cmake from Debian when they are missing
+setup:
+	@command -v cmake >/dev/null && command -v g++ >/dev/null || \
+	  (apt-get update -q && apt-get install -y -q --no-install-recommends cmake g++ make)
+
+tools: setup
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+test: tools
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+# transistor lane at the typical corner
+lane: tools
+	signoff sim $(CONFIG) lane --corner tt
+
+signoff: tools
+	signoff run $(CONFIG) -j $(JOBS)
+
+# gm/ID, inverter delay and rppd tables used for sizing
+sweeps:
+	signoff sim $(CONFIG) gmid_nmos gmid_pmos delay_inv ladder_rppd --corner tt
+
+# doc plots; the eye needs a lane run at tt first (make lane)
+plots:
+	signoff sim $(CONFIG) channel_s21 --corner tt
+	python3 bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
+	python3 bench/eye_plot.py $(SIM).lane/spec/lane/tt 1.2 doc/eye_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+* rx_amp with its bias, reference, termination and slicer load
+.param vdd=1.2
+
+* separate supplies to split the current
+vdda vdda 0 {vdd}
+vddb vddb 0 {vdd}
+vddr vddr 0 {vdd}
+vdds vdds 0 {vdd}
+vsink vsink 0 {vdd}
+vddx vddx 0 {vdd}
+
+* bias and reference
+xbias ib0 ib1 ib2 ib3 vddb 0 bias_gen
+vib1 vsink ib1 0
+vib2 vsink ib2 0
+vib3 vsink ib3 0
+xvref vref vddr 0 vref_gen
+
+* pad through a 40 ohm source, 140 fF of pad metal beside the ESD
+vsrc src 0 0.3 ac 1
+rsrc src pad 40
+cpad pad 0 140f
+xterm pad vddx 0 rx_term
+
+vib0 ibamp ib0 0
+xdut pad vref outp outn ibamp vdda 0 rx_amp
+
+* four slicers on each output (OUTN as the dummy), CK low, INN at the CM threshold
+vth th 0 {0.3*vdd/1.2}
+xslp0 outp th 0 sp0p sp0n vdds 0 rx_slicer
+xslp1 outp th 0 sp1p sp1n vdds 0 rx_slicer
+xslp2 outp th 0 sp2p sp2n vdds 0 rx_slicer
+xslp3 outp th 0 sp3p sp3n vdds 0 rx_slicer
+xsln0 outn th 0 sn0p sn0n vdds 0 rx_slicer
+xsln1 outn th 0 sn1p sn1n vdds 0 rx_slicer
+xsln2 outn th 0 sn2p sn2n vdds 0 rx_slicer
+xsln3 outn th 0 sn3p sn3n vdds 0 rx_slicer
+
+* one load unit alone, for its value at the corner
+vunit unit 0 1
+xrunit unit 0 0 rppd w=2u l=10.25u b=0
+
+* replicas of the pair and tail for their saturation voltage (sizes as in rx_amp)
+.param wpair=132u ngpair=22 wtail=396u ngtail=66
+epg rpg 0 pad 0 1
+epn rnn 0 vref 0 1
+ets rts 0 xdut.tail 0 1
+eop rop 0 outp 0 1
+eon ron 0 outn 0 1
+eib rib 0 ib0 0 1
+xrepp ron rpg rts vddx sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}
+xrepn rop rnn rts vddx sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}
+xrept rts rib vddx vddx sg13_lv_pmos w={wtail} l=1u ng={ngtail}
+
+.control
+set noaskquit
+
+* DC transfer: balance where PAD = VREF
+dc vsrc 0 0.7 0.002
+let vdiff = v(pad) - v(vref)
+let gainv = deriv(v(outp))/deriv(v(pad))
+meas dc vsrc_bal when vdiff=0
+meas dc outp_cm find v(outp) when vdiff=0
+meas dc outn_cm find v(outn) when vdiff=0
+meas dc gain find gainv when vdiff=0
+meas dc vref_v find v(vref) when vdiff=0
+let vdd_now = v(vddb)[0]
+let cm_vs_quarter_vdd_pct = 100*(outp_cm/(vdd_now/4) - 1)
+echo "cm_vs_quarter_vdd_pct = $&cm_vs_quarter_vdd_pct"
+
+* operating point at balance
+alter vsrc dc = vsrc_bal
+op
+
+* error split: reference, sink and tail mirror against the ideal ratios
+* (tail 33 times the sink, each load 2/3 of a unit)
+let tailratio = 33
+let runitscale = 2/3
+let ib_ua = i(vib0)*1e6
+let runit = -1/i(vunit)
+let iref = (v(vddb) - v(xbias.sense))/(20*runit)
+let bias_err_pct = 100*((v(vddb) - v(xbias.sense))/(v(vddb)*5/11) - 1)
+let sink_err_pct = 100*(i(vib0)/iref - 1)
+let tail_err_pct = 100*((v(outp)+v(outn))/(runit*runitscale)/(tailratio*i(vib0)) - 1)
+echo "runit = $&runit"
+echo "bias_err_pct = $&bias_err_pct"
+echo "sink_err_pct = $&sink_err_pct"
+echo "tail_err_pct = $&tail_err_pct"
+
+* supply currents
+let idd_ua = -i(vdda)*1e6
+let idd_bias_ua = -i(vddb)*1e6
+echo "idd_ua = $&idd_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+let idd_vref_ua = -i(vddr)*1e6
+echo "idd_vref_ua = $&idd_vref_ua"
+echo "ib_ua = $&ib_ua"
+
+* bandwidth of OUTP against PAD with the slicer load
+ac dec 40 1e6 20e9
+let hout = abs(v(outp)/v(pad))
+let hdc = hout[0]
+let h3 = hdc/sqrt(2)
+meas ac bw_hz when hout=h3 fall=1
+
+* long 1: PAD 0.28 V
+let vsrc_one = 0.28*(40+40)/40
+alter vsrc dc = vsrc_one
+op
+let satn = (@n.xrepn.nsg13_lv_pmos[vds] - @n.xrepn.nsg13_lv_pmos[vdss])
+let satp = (@n.xrepp.nsg13_lv_pmos[vds] - @n.xrepp.nsg13_lv_pmos[vdss])
+let satt = (@n.xrept.nsg13_lv_pmos[vds] - @n.xrept.nsg13_lv_pmos[vdss])
+let sat_margin_mv = 1000*min(satn, satp)
+let tail_margin_mv = 1000*satt
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+.endc
+.end

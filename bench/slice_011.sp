@@ -1,0 +1,135 @@
+* rx_slice and rx_deser with 0-1-1 patterns whose middle bits lie between the thresholds
+.param vdd=1.2
+.param h1=0.042
+.param dmid=0.015
+.param phigh=0.3
+.param tck=1.25n
+.param ui=625p
+.param t1=1.3n
+
+vdd vdd 0 {vdd}
+
+* bias, reference and amplifier, OUTN with its dummy slicer load
+xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
+rib1 vdd ib1 1k
+rib2 vdd ib2 1k
+rib3 vdd ib3 1k
+xvref vref vdd 0 vref_gen
+xamp pad vref outp outn ib0 vdd 0 rx_amp
+xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
+xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
+xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
+xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
+vthd thd 0 {vdd/4}
+
+* PAD: 0, {phigh}, or VREF +-dmid for a bit that follows the opposite bit, so that
+* at OUTP it lies between Vref-h1 and Vref+h1
+vpad pads 0 pwl(0 0 {t1+0*ui-0.7*ui} 0 {t1+0*ui-0.7*ui+100p} 0 {t1+1*ui-0.7*ui} 0 
++ {t1+1*ui-0.7*ui+100p} 0 {t1+2*ui-0.7*ui} 0 {t1+2*ui-0.7*ui+100p} {vdd/8+dmid} 
++ {t1+3*ui-0.7*ui} {vdd/8+dmid} {t1+3*ui-0.7*ui+100p} {phigh} {t1+4*ui-0.7*ui} {phigh} 
++ {t1+4*ui-0.7*ui+100p} {vdd/8-dmid} {t1+5*ui-0.7*ui} {vdd/8-dmid} {t1+5*ui-0.7*ui+100p} 0 
++ {t1+6*ui-0.7*ui} 0 {t1+6*ui-0.7*ui+100p} 0 {t1+7*ui-0.7*ui} 0 
++ {t1+7*ui-0.7*ui+100p} {vdd/8+dmid} {t1+8*ui-0.7*ui} {vdd/8+dmid} 
++ {t1+8*ui-0.7*ui+100p} {phigh} {t1+9*ui-0.7*ui} {phigh} {t1+9*ui-0.7*ui+100p} {phigh} 
++ {t1+10*ui-0.7*ui} {phigh} {t1+10*ui-0.7*ui+100p} {vdd/8-dmid} {t1+11*ui-0.7*ui} {vdd/8-dmid} 
++ {t1+11*ui-0.7*ui+100p} {vdd/8+dmid} {t1+12*ui-0.7*ui} {vdd/8+dmid} 
++ {t1+12*ui-0.7*ui+100p} {phigh} {t1+13*ui-0.7*ui} {phigh} {t1+13*ui-0.7*ui+100p} {vdd/8-dmid} 
++ {t1+14*ui-0.7*ui} {vdd/8-dmid} {t1+14*ui-0.7*ui+100p} 0 {t1+15*ui-0.7*ui} 0 
++ {t1+15*ui-0.7*ui+100p} {vdd/8+dmid} {t1+16*ui-0.7*ui} {vdd/8+dmid} 
++ {t1+16*ui-0.7*ui+100p} {phigh} {t1+17*ui-0.7*ui} {phigh} {t1+17*ui-0.7*ui+100p} {vdd/8-dmid} 
++ {t1+18*ui-0.7*ui} {vdd/8-dmid} {t1+18*ui-0.7*ui+100p} {vdd/8+dmid} 
++ {t1+19*ui-0.7*ui} {vdd/8+dmid} {t1+19*ui-0.7*ui+100p} {phigh})
+rpad pads pad 20
+
+* thresholds (Vref = OUTP CM = VDD/4) through the ladder and tree impedance onto the hold caps
+vthp thps 0 {vdd/4+h1}
+vthm thms 0 {vdd/4-h1}
+xrth0 thps th0 0 rppd w=1u l=28u b=0
+xrth1 thms th1 0 rppd w=1u l=28u b=0
+xrth2 thps th2 0 rppd w=1u l=28u b=0
+xrth3 thms th3 0 rppd w=1u l=28u b=0
+xcth0 th0 0 cap_cmim w=32u l=32u
+xcth1 th1 0 cap_cmim w=32u l=32u
+xcth2 th2 0 cap_cmim w=32u l=32u
+xcth3 th3 0 cap_cmim w=32u l=32u
+
+* clocks with 50 ps edges through 50 ohm, gate opening at 1 ns
+vck0 ck0s 0 pulse(0 {vdd} {t1-25p} 50p 50p {tck/2-50p} {tck})
+vck1 ck1s 0 pulse({vdd} 0 {t1-25p} 50p 50p {tck/2-50p} {tck})
+rck0 ck0s ck0 50
+rck1 ck1s ck1 50
+vrstb rstbs 0 pwl(0 0 1n 0 1.05n {vdd})
+rrstb rstbs rstb 200
+vrclk rclks 0 pulse(0 {vdd} {t1+0.3n} 50p 50p {2*tck-50p} {4*tck})
+rrclk rclks rclk 50
+vforce force 0 0
+vfval fval 0 0
+
+.include analog/rx_slice.sp
+xslice outp th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdds 0 rx_slice
+vslice vdd vdds 0
+xdeser y0 y1 ck0 ck1 rclk rstb q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_deser
+
+.tran 2p {t1+22*ui}
+
+.control
+run
+* same values as the .params above
+let t1 = 1.3e-9
+let ui = 625e-12
+let half = v(vdd)[0]/2
+compose expected values 0 0 1 1 0 0 0 1 1 1 0 1 1 0 0 1 1 0 1 1
+let nbits = length(expected)
+
+* bit k is sampled by CK0 (k even) or CK1 (k odd) at t1 + k ui, and rx_deser's first
+* stage holds it from the other clock's next rising edge
+let errors = 0
+let k = 0
+dowhile k < nbits
+  let tsample = t1 + (k + 2)*ui
+  if k % 2 = 0
+    meas tran captured find v(xdeser.s00) at=$&tsample
+  else
+    meas tran captured find v(xdeser.s10) at=$&tsample
+  end
+  let bit = 0
+  if captured > half
+    let bit = 1
+  end
+  if bit <> expected[k]
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* CK to Y on transitions that come from the data, not from a new SEL
+let tk = t1 + 2*ui - 50p
+meas tran cky_rise0 trig v(ck0) val=$&half rise=1 td=$&tk targ v(y0) val=$&half rise=1 td=$&tk
+let tk = t1 + 7*ui - 50p
+meas tran cky_rise1 trig v(ck1) val=$&half rise=1 td=$&tk targ v(y1) val=$&half rise=1 td=$&tk
+let tk = t1 + 10*ui - 50p
+meas tran cky_fall0 trig v(ck0) val=$&half rise=1 td=$&tk targ v(y0) val=$&half fall=1 td=$&tk
+let tk = t1 + 5*ui - 50p
+meas tran cky_fall1 trig v(ck1) val=$&half rise=1 td=$&tk targ v(y1) val=$&half fall=1 td=$&tk
+let ck_to_y = cky_rise0
+if cky_rise1 > ck_to_y
+  let ck_to_y = cky_rise1
+end
+if cky_fall0 > ck_to_y
+  let ck_to_y = cky_fall0
+end
+if cky_fall1 > ck_to_y
+  let ck_to_y = cky_fall1
+end
+let ck_to_y_ps = ck_to_y*1e12
+* supply current of the four slicers, latches and muxes over the data bits
+let tfrom = t1
+let tto = t1 + 20*ui
+meas tran islice avg i(vslice) from=$&tfrom to=$&tto
+let slice_vdd_ua = abs(islice)*1e6
+echo "slice_vdd_ua = $&slice_vdd_ua"
+echo "errors = $&errors"
+echo "bits = $&nbits"
+echo "ck_to_y_ps = $&ck_to_y_ps"
+.endc
+.end

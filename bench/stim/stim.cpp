@@ -1,0 +1,438 @@
+// Read stimulus for the lane: DRAM drives, CK800, neighbour currents and the bit schedule
+
+#include "pad_step_table.hpp"
+#include "prbs7.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr int pin_count = 16;
+constexpr double ramp_per_edge = 1.0 / 0.6; // 0-100 % ramp over the 20-80 % edge
+// one time lattice for every neighbour, so that their breakpoints coincide and do not each cut the time step
+constexpr double grid_step = 50e-12;
+
+struct Options {
+    std::string out;
+    double tdqsck = 2.0e-9;
+    double vddq = 0.6;
+    double vdd = 1.2;
+    double ui = 625e-12;
+    double edge = 100e-12;
+    double ck_edge = 50e-12;
+    double rterm = 40.0;
+    unsigned seeds[pin_count];
+    long settle = 64;
+    long compared = 266;
+    long gap = 4;
+    long lead = 4;
+    std::string step_file;
+};
+
+struct Read {
+    int id;
+    double preamble;   // start of the static preamble
+    long bits;
+    long settle;
+};
+
+struct Transition {
+    double time;  // 50 % point
+    double from;
+    double to;
+};
+
+struct Step {
+    std::vector<double> time;
+    std::vector<double> volts;
+
+    double at(double t) const
+    {
+        if (t <= time.front())
+            return 0.0;
+        if (t >= time.back())
+            return volts.back();
+        auto upper = std::upper_bound(time.begin(), time.end(), t);
+        std::size_t i = upper - time.begin();
+        double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return volts[i - 1] + share * (volts[i] - volts[i - 1]);
+    }
+};
+
+const char* usage =
+    "usage: stim --out DIR [--tdqsck S] [--vddq V] [--vdd V] [--ui S] [--edge S]\n"
+    "            [--ck-edge S] [--rterm OHM] [--seeds S0,...,S15] [--settle N]\n"
+    "            [--compared N] [--gap TCK] [--lead TCK] [--step FILE]\n";
+
+double parse_number(const std::string& name, const std::string& text)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error("bad number for " + name + ": '" + text + "'");
+    return value;
+}
+
+long parse_count(const std::string& name, const std::string& text)
+{
+    char* end = nullptr;
+    long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0')
+        throw std::runtime_error("bad integer for " + name + ": '" + text + "'");
+    return value;
+}
+
+void require(bool condition, const std::string& message)
+{
+    if (!condition)
+        throw std::runtime_error(message);
+}
+
+Options parse(int argc, char** argv)
+{
+    Options options;
+    for (int pin = 0; pin < pin_count; ++pin)
+        options.seeds[pin] = lichen::prbs7_pin_seed(pin);
+
+    for (int i = 1; i < argc; ++i) {
+        std::string name = argv[i];
+        require(i + 1 < argc, "missing value for " + name);
+        std::string value = argv[++i];
+        if (name == "--out")
+            options.out = value;
+        else if (name == "--tdqsck")
+            options.tdqsck = parse_number(name, value);
+        else if (name == "--vddq")
+            options.vddq = parse_number(name, value);
+        else if (name == "--vdd")
+            options.vdd = parse_number(name, value);
+        else if (name == "--ui")
+            options.ui = parse_number(name, value);
+        else if (name == "--edge")
+            options.edge = parse_number(name, value);
+        else if (name == "--ck-edge")
+            options.ck_edge = parse_number(name, value);
+        else if (name == "--rterm")
+            options.rterm = parse_number(name, value);
+        else if (name == "--settle")
+            options.settle = parse_count(name, value);
+        else if (name == "--compared")
+            options.compared = parse_count(name, value);
+        else if (name == "--gap")
+            options.gap = parse_count(name, value);
+        else if (name == "--lead")
+            options.lead = parse_count(name, value);
+        else if (name == "--step")
+            options.step_file = value;
+        else if (name == "--seeds") {
+            std::stringstream list(value);
+            std::string item;
+            int pin = 0;
+            while (std::getline(list, item, ',')) {
+                require(pin < pin_count, "--seeds takes exactly 16 values");
+                long seed = parse_count(name, item);
+                require(seed >= 1 && seed <= 127, "PRBS7 seeds are 1 .. 127");
+                options.seeds[pin++] = static_cast<unsigned>(seed);
+            }
+            require(pin == pin_count, "--seeds takes exactly 16 values");
+        } else
+            throw std::runtime_error("unknown option " + name);
+    }
+
+    require(!options.out.empty(), "--out is required");
+    require(options.ui > 1e-12 && options.ui < 1e-8, "--ui must lie between 1 ps and 10 ns");
+    require(options.edge > 0 && options.edge * ramp_per_edge < options.ui,
+            "--edge must be positive and its 0-100 % ramp shorter than a UI");
+    require(options.ck_edge > 0 && options.ck_edge * ramp_per_edge < options.ui,
+            "--ck-edge must be positive and its 0-100 % ramp shorter than a UI");
+    require(options.tdqsck >= 0 && options.tdqsck <= 20 * options.ui, "--tdqsck must lie in 0 .. 10 tCK");
+    require(options.vddq > 0 && options.vddq <= 1.5, "--vddq must lie in 0 .. 1.5 V");
+    require(options.vdd > 0 && options.vdd <= 2.0, "--vdd must lie in 0 .. 2 V");
+    require(options.rterm > 0, "--rterm must be positive");
+    require(options.settle >= 0, "--settle must not be negative");
+    require(options.compared >= 1, "--compared must be at least 1");
+    require((options.settle + options.compared) % 2 == 0,
+            "settle plus compared bits must be even, so the stream ends on a whole tCK");
+    require(options.gap >= 1, "--gap must be at least 1 tCK");
+    require(options.lead >= 1, "--lead must be at least 1 tCK");
+    require(!options.step_file.empty() || std::fabs(options.edge - 100e-12) < 0.5e-12,
+            "the built-in PAD step is for 100 ps edges: give --step for another edge");
+    return options;
+}
+
+Step builtin_step()
+{
+    Step step;
+    step.time.push_back(-1e-9);
+    step.volts.push_back(0.0);
+    for (const auto& point : lichen::pad_step_table) {
+        step.time.push_back(point.time_ps * 1e-12);
+        step.volts.push_back(point.volts);
+    }
+    return step;
+}
+
+// Two or more columns: time from the drive's 50 % point, then the PAD volts in the last column.
+// One header line of names (as wrdata writes with wr_vecnames) may come first.
+Step read_step(const std::string& path)
+{
+    std::ifstream file(path);
+    require(file.good(), "cannot read step file " + path);
+    Step step;
+    std::string line;
+    bool header_allowed = true;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        std::vector<std::string> tokens;
+        for (std::string token; fields >> token;)
+            tokens.push_back(token);
+        if (tokens.empty() || tokens[0][0] == '#' || tokens[0][0] == '*')
+            continue;
+        std::vector<double> values;
+        try {
+            for (const auto& token : tokens)
+                values.push_back(parse_number("step file", token));
+        } catch (const std::runtime_error&) {
+            require(header_allowed, "garbled line in step file " + path + ": " + line);
+            header_allowed = false;
+            continue;
+        }
+        header_allowed = false;
+        require(values.size() >= 2, "step file needs two columns: " + line);
+        require(step.time.empty() || values.front() > step.time.back(),
+                "step file times must increase: " + line);
+        step.time.push_back(values.front());
+        step.volts.push_back(values.back());
+    }
+    require(step.time.size() >= 10, "step file " + path + " holds too few points");
+    require(step.volts.back() > 0.1, "step file " + path + " does not settle high");
+    return step;
+}
+
+std::string format(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+// Points of a PWL from its initial level and its edges
+std::vector<std::pair<double, double>> pwl_points(double initial, const std::vector<Transition>& edges,
+                                                  double ramp, double stop)
+{
+    std::vector<std::pair<double, double>> points{{0.0, initial}};
+    for (const auto& edge : edges) {
+        if (edge.from == edge.to || edge.time + ramp / 2 >= stop)
+            continue;
+        points.emplace_back(edge.time - ramp / 2, edge.from);
+        points.emplace_back(edge.time + ramp / 2, edge.to);
+    }
+    points.emplace_back(stop, points.back().second);
+    return points;
+}
+
+void write_source(std::ostream& out, const std::string& line_start,
+                  const std::vector<std::pair<double, double>>& points)
+{
+    out << line_start << " pwl(\n";
+    for (const auto& [time, value] : points)
+        out << "+ " << format(time) << ' ' << format(value) << '\n';
+    out << "+ )\n";
+}
+
+// Drop points that lie within tolerance of the straight line between their neighbours
+std::vector<std::pair<double, double>> simplify(const std::vector<double>& values, double step,
+                                                double tolerance)
+{
+    std::vector<std::pair<double, double>> points{{0.0, values[0]}};
+    std::size_t anchor = 0;
+    std::size_t end = values.size() - 1;
+    while (anchor < end) {
+        std::size_t reach = anchor + 1;
+        for (std::size_t next = anchor + 2; next <= end; ++next) {
+            bool fits = true;
+            for (std::size_t k = anchor + 1; k < next && fits; ++k) {
+                double share = double(k - anchor) / double(next - anchor);
+                double line = values[anchor] + share * (values[next] - values[anchor]);
+                fits = std::fabs(values[k] - line) <= tolerance;
+            }
+            if (!fits)
+                break;
+            reach = next;
+        }
+        points.emplace_back(reach * step, values[reach]);
+        anchor = reach;
+    }
+    return points;
+}
+
+// Writes one output file under its header line; a failed write is an error.
+template <typename Body>
+void write_file(const std::filesystem::path& path, const std::string& comment, const std::string& command,
+                Body body)
+{
+    std::ofstream file(path);
+    require(file.good(), "cannot write " + path.string());
+    file << comment << " generated by bench/stim: " << command << '\n';
+    body(file);
+    file.close();
+    require(!file.fail(), "failed writing " + path.string());
+}
+
+int run(int argc, char** argv)
+{
+    Options options = parse(argc, argv);
+    Step step = options.step_file.empty() ? builtin_step() : read_step(options.step_file);
+
+    std::string command = "stim";
+    for (int i = 1; i < argc; ++i)
+        command += std::string(" ") + argv[i];
+
+    const double ui = options.ui;
+    const double tck = 2 * ui;
+
+    // reads: the isolated BL16, then the stream after the gap
+    std::vector<Read> reads;
+    reads.push_back({0, options.lead * tck + options.tdqsck, 16, 0});
+    double stream_start = reads[0].preamble + (2 + 8 + 2 + options.gap) * tck;
+    reads.push_back({1, stream_start, options.settle + options.compared, options.settle});
+
+    // drive levels in units of vddq; the driver off is 0 V like a driven low
+    std::vector<Transition> dq, dqs_t, dqs_c;
+    std::vector<std::vector<Transition>> pins(pin_count);
+    std::vector<double> level(pin_count, 0.0);
+    double dqs_t_level = 0, dqs_c_level = 0;
+    auto move = [](std::vector<Transition>& edges, double& current, double time, double to) {
+        if (to != current)
+            edges.push_back({time, current, to});
+        current = to;
+    };
+    double stop = 0;
+
+    for (const auto& read : reads) {
+        double first_bit = read.preamble + 2 * tck;
+        move(dqs_c, dqs_c_level, read.preamble, 1);
+        move(dqs_t, dqs_t_level, read.preamble + tck, 1);
+        move(dqs_c, dqs_c_level, read.preamble + tck, 0);
+        move(dqs_t, dqs_t_level, read.preamble + tck + ui, 0);
+        move(dqs_c, dqs_c_level, read.preamble + tck + ui, 1);
+        for (long bit = 0; bit < read.bits; ++bit) {
+            double launch = first_bit + bit * ui;
+            double strobe = bit % 2 == 0 ? 1 : 0;
+            move(dqs_t, dqs_t_level, launch, strobe);
+            move(dqs_c, dqs_c_level, launch, 1 - strobe);
+        }
+        for (int pin = 0; pin < pin_count; ++pin) {
+            auto bits = lichen::prbs7_bits(options.seeds[pin], read.bits);
+            for (long bit = 0; bit < read.bits; ++bit)
+                move(pins[pin], level[pin], first_bit + bit * ui, bits[bit]);
+            move(pins[pin], level[pin], first_bit + read.bits * ui, 0);
+        }
+        double data_end = first_bit + read.bits * ui;
+        move(dqs_t, dqs_t_level, data_end, 0);
+        move(dqs_c, dqs_c_level, data_end, 1);
+        move(dqs_c, dqs_c_level, data_end + 1.5 * tck, 0);
+        stop = data_end + 1.5 * tck + 2 * tck;
+    }
+    dq = pins[0];
+
+    std::vector<Transition> clock;
+    double clock_level = 0;
+    for (long cycle = 1; cycle * tck < stop + tck; ++cycle) {
+        move(clock, clock_level, cycle * tck, 1);
+        move(clock, clock_level, cycle * tck + ui, 0);
+    }
+
+    auto scaled = [](std::vector<Transition> edges, double swing) {
+        for (auto& edge : edges) {
+            edge.from *= swing;
+            edge.to *= swing;
+        }
+        return edges;
+    };
+
+    std::filesystem::path folder(options.out);
+    std::filesystem::create_directories(folder);
+    double ramp = options.edge * ramp_per_edge;
+
+    write_file(folder / "dq.inc", "*", command, [&](std::ostream& out) {
+        write_source(out, "vdq drive_dq 0", pwl_points(0, scaled(dq, options.vddq), ramp, stop));
+    });
+    write_file(folder / "dqs_t.inc", "*", command, [&](std::ostream& out) {
+        write_source(out, "vdqs_t drive_dqs_t 0", pwl_points(0, scaled(dqs_t, options.vddq), ramp, stop));
+    });
+    write_file(folder / "dqs_c.inc", "*", command, [&](std::ostream& out) {
+        write_source(out, "vdqs_c drive_dqs_c 0", pwl_points(0, scaled(dqs_c, options.vddq), ramp, stop));
+    });
+    write_file(folder / "ck800.inc", "*", command, [&](std::ostream& out) {
+        write_source(out, "vck800 drive_ck800 0",
+                     pwl_points(0, scaled(clock, options.vdd), options.ck_edge * ramp_per_edge, stop));
+    });
+
+    // neighbour termination currents into VSS_die, superposed PAD steps
+    write_file(folder / "neighbours.inc", "*", command, [&](std::ostream& out) {
+        std::size_t samples = static_cast<std::size_t>(std::ceil(stop / grid_step)) + 1;
+        double span = step.time.back();
+        double settled = step.volts.back();
+        double scale = options.vddq / options.rterm;
+        for (int pin = 1; pin < pin_count; ++pin) {
+            const auto& edges = pins[pin];
+            std::vector<double> current(samples, 0.0);
+            double done = 0;
+            std::size_t first_active = 0;
+            for (std::size_t n = 0; n < samples; ++n) {
+                double t = n * grid_step;
+                while (first_active < edges.size() && t - edges[first_active].time >= span) {
+                    done += (edges[first_active].to - edges[first_active].from) * settled;
+                    ++first_active;
+                }
+                double sum = done;
+                for (std::size_t e = first_active; e < edges.size() && edges[e].time - t < -step.time.front();
+                     ++e)
+                    sum += (edges[e].to - edges[e].from) * step.at(t - edges[e].time);
+                current[n] = scale * sum;
+            }
+            out << "ineighbour" << pin << " 0 vssd pwl(\n";
+            for (const auto& [time, value] : simplify(current, grid_step, 2e-3 * scale * settled))
+                out << "+ " << format(time) << ' ' << format(value) << '\n';
+            out << "+ )\n";
+        }
+    });
+
+    write_file(folder / "schedule.txt", "#", command, [&](std::ostream& out) {
+        out << "# stop_s " << format(stop) << '\n';
+        out << "# read_id bit_index t_launch_s value kind\n";
+        for (const auto& read : reads) {
+            auto bits = lichen::prbs7_bits(options.seeds[0], read.bits);
+            for (long bit = 0; bit < read.bits; ++bit) {
+                double launch = read.preamble + 2 * tck + bit * ui;
+                char kind = bit < read.settle ? 's' : 'c';
+                out << read.id << ' ' << bit << ' ' << format(launch) << ' ' << bits[bit] << ' ' << kind
+                    << '\n';
+            }
+        }
+    });
+    return 0;
+}
+
+} // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "stim: " << error.what() << '\n' << usage;
+        return 2;
+    }
+}

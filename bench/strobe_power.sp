@@ -1,0 +1,82 @@
+* strobe_power: supply current of each strobe cell at 800 MHz, gate open, mid code
+
+* one quiet feed per cell
+vam vdd_am 0 {vdd}
+vrs vdd_rs 0 {vdd}
+vgt vdd_gt 0 {vdd}
+vdl vdd_dl 0 {vdd}
+vcb vdd_cb 0 {vdd}
+vdv vdd_dv 0 {vdd}
+vld vdd_ld 0 {vdd}
+
+* DRAM strobe drivers, 40 ohm to vddq, 100 ps edges, pad metal of 143 fF beside rx_term
+vdt dt 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
+vdc dc 0 pulse({vddq} 0 1n 100p 100p 525p 1.25n)
+rdt dt padt 40
+rdc dc padc 40
+cpadt padt 0 143f
+cpadc padc 0 143f
+
+* bias_gen sinks
+iba iba 0 20u
+ibr ibr 0 20u
+
+* CK800 through 100 ohm, gate held open by LOAD and an all-ones pattern
+vck ck_s 0 pulse(0 {vdd} 0.8n 100p 100p 525p 1.25n)
+rck ck_s ck800 100
+
+* strobe path as in the parent, C = 8, F = 8
+xtermt padt vdd_ld 0 rx_term
+xtermc padc vdd_ld 0 rx_term
+xamp padt padc outp outn iba vdd_am 0 rx_amp
+xrestore outp outn ibr dqs vdd_rs 0 st_restore
+xgate dqs ck800 vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt gate gated vdd_gt 0 st_gate
+xdelay gated 0 0 0 vdd_dl 0 0 0 vdd_dl delayed vdd_dl 0 st_delay
+xclkbuf delayed ckout vdd_cb 0 st_clkbuf
+xdiv ckout gate rclk vdd_dv 0 st_div
+
+* loads: one real rx_deskew, the input stages of the other 15, 16 pins of resets, RCLK loads
+xdsk ckout 0 0 0 0 0 ck0 ck1 vdd_ld 0 rx_deskew
+xlp ckb_l ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
+xln ckb_l ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
+cgate gate 0 50f
+crclk rclk 0 40f
+
+.control
+tran 10p 18n
+meas tran iam avg i(vam) from=8n to=18n
+meas tran irs avg i(vrs) from=8n to=18n
+meas tran igt avg i(vgt) from=8n to=18n
+meas tran idl avg i(vdl) from=8n to=18n
+meas tran icb avg i(vcb) from=8n to=18n
+meas tran idv avg i(vdv) from=8n to=18n
+meas tran vsup avg v(vdd_am) from=8n to=18n
+let half = vsup/2
+meas tran trise when v(ckout)=$&half rise=1 td=12n
+meas tran tfall when v(ckout)=$&half fall=1 td=12n
+meas tran trise2 when v(ckout)=$&half rise=2 td=12n
+let period = trise2 - trise
+let high = tfall - trise
+if high < 0
+  let high = high + period
+end
+let dcd = abs(high - period/2)*1e12
+let amp = -1e6*iam
+let restore = -1e6*irs
+let gate = -1e6*igt
+let delay = -1e6*idl
+let clkbuf = -1e6*icb
+let div = -1e6*idv
+let total = amp + restore + gate + delay + clkbuf + div
+let energy = total*1e-6*vsup/(16*1.6e9)*1e12
+echo "amp_vdd_ua = $&amp"
+echo "restore_vdd_ua = $&restore"
+echo "gate_vdd_ua = $&gate"
+echo "delay_vdd_ua = $&delay"
+echo "clkbuf_vdd_ua = $&clkbuf"
+echo "div_vdd_ua = $&div"
+echo "strobe_vdd_ua = $&total"
+echo "strobe_pj_per_bit_per_pin = $&energy"
+echo "ckout_dcd_ps = $&dcd"
+.endc
+.end

@@ -1,0 +1,398 @@
+* trim: threshold trim search of the four slicers of one pin
+.param vdd=1.2
+.param tck=1.25n
+
+* reset codes, the codes trained at tt with nominal devices
+.param code0=45
+.param code1=27
+.param code2=45
+.param code3=27
+
+* search window, set again by every pass
+.param lowfrom=-0.072
+.param lowto=-0.012
+.param highfrom=0.012
+.param highto=0.072
+.param lowcycles=8
+.param highcycles=8
+.param preroll=1
+
+* Only decisions are read here, not edge shapes. At trtol 20 the flips at tt were
+* those of the default setting, in a sixth less time.
+.option klu trtol=20
+
+vdd vdd 0 {vdd}
+
+* bias into the ladder, other sinks parked on VDD
+xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
+rib0 vdd ib0 1k
+rib2 vdd ib2 1k
+rib3 vdd ib3 1k
+xladder ib1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ vdd 0 rx_ladder
+
+* code registers, one source a bit
+vsel0_0 sel0_0 0 {vdd*(code0-2*floor(code0/2))}
+vsel0_1 sel0_1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
+vsel0_2 sel0_2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
+vsel0_3 sel0_3 0 {vdd*(floor(code0/8)-2*floor(code0/16))}
+vsel0_4 sel0_4 0 {vdd*(floor(code0/16)-2*floor(code0/32))}
+vsel0_5 sel0_5 0 {vdd*(floor(code0/32)-2*floor(code0/64))}
+
+vsel1_0 sel1_0 0 {vdd*(code1-2*floor(code1/2))}
+vsel1_1 sel1_1 0 {vdd*(floor(code1/2)-2*floor(code1/4))}
+vsel1_2 sel1_2 0 {vdd*(floor(code1/4)-2*floor(code1/8))}
+vsel1_3 sel1_3 0 {vdd*(floor(code1/8)-2*floor(code1/16))}
+vsel1_4 sel1_4 0 {vdd*(floor(code1/16)-2*floor(code1/32))}
+vsel1_5 sel1_5 0 {vdd*(floor(code1/32)-2*floor(code1/64))}
+
+vsel2_0 sel2_0 0 {vdd*(code2-2*floor(code2/2))}
+vsel2_1 sel2_1 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
+vsel2_2 sel2_2 0 {vdd*(floor(code2/4)-2*floor(code2/8))}
+vsel2_3 sel2_3 0 {vdd*(floor(code2/8)-2*floor(code2/16))}
+vsel2_4 sel2_4 0 {vdd*(floor(code2/16)-2*floor(code2/32))}
+vsel2_5 sel2_5 0 {vdd*(floor(code2/32)-2*floor(code2/64))}
+
+vsel3_0 sel3_0 0 {vdd*(code3-2*floor(code3/2))}
+vsel3_1 sel3_1 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
+vsel3_2 sel3_2 0 {vdd*(floor(code3/4)-2*floor(code3/8))}
+vsel3_3 sel3_3 0 {vdd*(floor(code3/8)-2*floor(code3/16))}
+vsel3_4 sel3_4 0 {vdd*(floor(code3/16)-2*floor(code3/32))}
+vsel3_5 sel3_5 0 {vdd*(floor(code3/32)-2*floor(code3/64))}
+
+* tap selectors
+xtapsel0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 th0 vdd 0 rx_tapsel
+xtapsel1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 th1 vdd 0 rx_tapsel
+xtapsel2
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 th2 vdd 0 rx_tapsel
+xtapsel3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ sel3_0 sel3_1 sel3_2 sel3_3 sel3_4 sel3_5 th3 vdd 0 rx_tapsel
+
+* Sampler input: a ramp through the low window (Vref-h1 slicers), a jump and one
+* settling cycle, then a ramp through the high window (Vref+h1 slicers). Window
+* edges are offsets from CM = VDD/4. The jump waits 300 ps after the last low
+* cycle so that a slicer still resolving a near-threshold input is not disturbed.
+vin insrc 0 pwl(0 {vdd/4+lowfrom} {preroll*tck} {vdd/4+lowfrom}
++ {(preroll+lowcycles)*tck+300p} {vdd/4+lowto} {(preroll+lowcycles)*tck+400p} {vdd/4+highfrom}
++ {(preroll+lowcycles+1)*tck} {vdd/4+highfrom} {(preroll+lowcycles+highcycles+1)*tck} {vdd/4+highto})
+xrin insrc in 0 rppd w=2u l=10.25u b=0  $ rx_amp output resistance
+camp in 0 60f  $ rx_amp drains and route
+
+* 800 MHz clocks, both low at the operating point
+vck0 ck0s 0 pulse(0 {vdd} 275p 50p 50p {tck/2-50p} {tck})
+vck1 ck1s 0 pulse(0 {vdd} 900p 50p 50p {tck/2-50p} {tck})
+rck0 ck0s ck0 50
+rck1 ck1s ck1 50
+
+* latches cleared before the first edge
+vrstb rstbs 0 pwl(0 0 100p 0 150p {vdd})
+rrstb rstbs rstb 200
+vforce force 0 0
+vfval fval 0 0
+
+.include analog/rx_slice.sp
+xslice in th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdd 0 rx_slice
+* capture load in place of rx_deser
+cy0 y0 0 5f
+cy1 y1 0 5f
+
+.save v(vdd) v(insrc) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
++ v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
++ v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23)
++ v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
++ v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39)
++ v(t40) v(t41) v(t42) v(t43) v(t44) v(t45) v(t46) v(t47)
++ v(t48) v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55)
++ v(t56) v(t57) v(t58) v(t59) v(t60) v(t61) v(t62) v(t63)
+
+.control
+setplot const
+
+* search settings, matching the .param lines above
+let tck = 1.25e-9
+let grid = 25e-12
+let preroll = 1
+let h1 = 0.042
+let coarsehalf = 0.030
+let coarsecycles = 8
+let finehalf = 0.006
+let finecycles = 8
+let passes = 6
+
+* state, kept in the const plot so that it survives each new analysis
+let code = vector(4)
+let code[0] = 45
+let code[1] = 27
+let code[2] = 45
+let code[3] = 27
+let target = vector(4)
+let veff = vector(4)
+let found = vector(4)*0
+let seen = vector(4)*0
+let done = vector(4)*0
+let lastcode = vector(4)*0 - 1
+let lasterr = vector(4)*0
+let finalerr = vector(4)*0
+let untrimmed = vector(4)*0
+let untrimmedcount = 0
+let tap = vector(64)
+let supply = 0
+let reversals = 0
+let pass = 0
+let left = 4
+let coarse = 0
+let half = 0
+let cycles = 0
+let lowcycles = 0
+let highcycles = 0
+let lowfrom = 0
+let lowto = 0
+let highfrom = 0
+let highto = 0
+let value = 0
+let tstop = 0
+let k = 0
+let i = 0
+let n = 0
+let first = 0
+let count = 0
+let skew = 0
+let flip = 0
+let before = 0
+let edge = 0
+let at = 0
+let late = 0
+let sample = 0
+let decision = 0
+let error = 0
+let offset = 0
+let current = 0
+let best = 0
+let bestdistance = 0
+let distance = 0
+
+dowhile pass < passes & left > 0
+
+  * coarse window until every slicer has been bracketed once
+  let coarse = 0
+  if seen[0] + seen[1] + seen[2] + seen[3] < 4
+    let coarse = 1
+  end
+  let half = finehalf
+  let cycles = finecycles
+  if coarse > 0
+    let half = coarsehalf
+    let cycles = coarsecycles
+  end
+  let lowcycles = 1
+  let highcycles = 1
+  if done[1] = 0 | done[3] = 0
+    let lowcycles = cycles
+  end
+  if done[0] = 0 | done[2] = 0
+    let highcycles = cycles
+  end
+  let lowfrom = -h1 - half
+  let lowto = -h1 + half
+  let highfrom = h1 - half
+  let highto = h1 + half
+
+  * ngspice takes one parameter an alterparam line
+  let value = code[0]
+  alterparam code0 = $&value
+  let value = code[1]
+  alterparam code1 = $&value
+  let value = code[2]
+  alterparam code2 = $&value
+  let value = code[3]
+  alterparam code3 = $&value
+  alterparam lowfrom = $&lowfrom
+  alterparam lowto = $&lowto
+  alterparam highfrom = $&highfrom
+  alterparam highto = $&highto
+  alterparam lowcycles = $&lowcycles
+  alterparam highcycles = $&highcycles
+  reset
+
+  let tstop = (preroll + lowcycles + highcycles)*tck + 1750e-12
+  tran 25p $&tstop 0 100p
+
+  * taps and targets from the operating point
+  if pass = 0
+    let supply = v(vdd)[0]
+    let i = 0
+    dowhile i < 64
+      let tap[i] = v(t{$&i})[0]
+      let i = i + 1
+    end
+    let target[0] = supply/4 + h1
+    let target[1] = supply/4 - h1
+    let target[2] = supply/4 + h1
+    let target[3] = supply/4 - h1
+  end
+
+  linearize v(insrc) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
+
+  * decisions of each slicer over its window, read from its SR latch
+  let k = 0
+  dowhile k < 4
+    let found[k] = 0
+    let first = preroll
+    let count = lowcycles
+    if k = 0 | k = 2
+      let first = preroll + lowcycles + 1
+      let count = highcycles
+    end
+    let skew = 0
+    if k > 1
+      let skew = 625e-12
+    end
+    if done[k] = 0
+      let flip = -1
+      let before = 0
+      let n = 0
+      dowhile n < count
+        let edge = 300e-12 + skew + (first + n)*tck
+        let at = floor(edge/grid + 0.5)
+        let late = floor((edge + 800e-12)/grid + 0.5)
+        let sample = v(insrc)[at]
+        let decision = v(xslice.q{$&k})[late]
+        if decision > supply/2
+          if flip < 0
+            let flip = n
+            if n > 0
+              let veff[k] = (before + sample)/2
+              let found[k] = 1
+            end
+          end
+        else
+          if flip > -1
+            let reversals = reversals + 1
+          end
+        end
+        let before = sample
+        let n = n + 1
+      end
+
+      * A threshold outside the window is taken as just beyond the edge it
+      * passed, which moves the code at least far enough to bring it inside.
+      if found[k] = 0
+        let veff[k] = target[k] + half + 0.002
+        if flip = 0
+          let veff[k] = target[k] - half - 0.002
+        end
+      end
+    end
+    let k = k + 1
+  end
+
+  * next code: the tap nearest the target once the measured offset is added
+  let k = 0
+  dowhile k < 4
+    if done[k] = 0
+      let error = veff[k] - target[k]
+      if pass = 0 & found[k] > 0
+        let untrimmed[k] = error
+        let untrimmedcount = untrimmedcount + 1
+      end
+      let current = code[k]
+      let offset = veff[k] - tap[current]
+      let best = 0
+      let bestdistance = 1
+      let i = 0
+      dowhile i < 64
+        let distance = abs(tap[i] + offset - target[k])
+        if distance < bestdistance
+          let best = i
+          let bestdistance = distance
+        end
+        let i = i + 1
+      end
+      if found[k] > 0
+        let seen[k] = 1
+      end
+      if found[k] > 0 & coarse = 0
+        if best = current
+          let done[k] = 1
+          let finalerr[k] = error
+        else
+          if best = lastcode[k]
+            * back to the code measured one pass before: keep the nearer of the two
+            let done[k] = 1
+            let finalerr[k] = error
+            if abs(lasterr[k]) < abs(error)
+              let finalerr[k] = lasterr[k]
+              let code[k] = lastcode[k]
+            end
+          else
+            let lastcode[k] = current
+            let lasterr[k] = error
+            let code[k] = best
+          end
+        end
+      else
+        let code[k] = best
+      end
+    end
+    let k = k + 1
+  end
+
+  let left = 4 - done[0] - done[1] - done[2] - done[3]
+  let pass = pass + 1
+end
+
+* results
+echo "trim_passes = $&pass"
+echo "decision_reversals = $&reversals"
+let value = code[0]
+echo "code_th0 = $&value"
+let value = code[1]
+echo "code_th1 = $&value"
+let value = code[2]
+echo "code_th2 = $&value"
+let value = code[3]
+echo "code_th3 = $&value"
+if untrimmedcount = 4
+  let value = 1000*vecmax(abs(untrimmed))
+  echo "untrimmed_error_mv = $&value"
+end
+if left = 0
+  let value = 1000*finalerr[0]
+  echo "error_th0_mv = $&value"
+  let value = 1000*finalerr[1]
+  echo "error_th1_mv = $&value"
+  let value = 1000*finalerr[2]
+  echo "error_th2_mv = $&value"
+  let value = 1000*finalerr[3]
+  echo "error_th3_mv = $&value"
+  let value = 1000*vecmax(abs(finalerr))
+  echo "threshold_error_mv = $&value"
+else
+  echo "trim search did not settle on every slicer"
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,153 @@
+#include "check.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+
+namespace {
+
+struct Run {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write(const std::string& path, const std::string& text)
+{
+    std::ofstream(path) << text;
+}
+
+Run run(const std::string& name, const std::string& command)
+{
+    std::string out = name + ".out";
+    std::string err = name + ".err";
+    int status = std::system((command + " >" + out + " 2>" + err).c_str());
+    return Run{status, slurp(out), slurp(err)};
+}
+
+// every stdout line must read "name = number"
+std::map<std::string, double> figures(const std::string& out)
+{
+    static const std::regex line_form(R"(([a-z_]+) = (-?[0-9.]+(e[-+][0-9]+)?))");
+    std::map<std::string, double> values;
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        bool well_formed = std::regex_match(line, match, line_form);
+        CHECK(well_formed);
+        if (well_formed)
+            values[match[1]] = std::stod(match[2]);
+    }
+    return values;
+}
+
+std::string coarse_fine_table()
+{
+    // 2 coarse codes of 16 fine steps: fine 3.5 ps, coarse step 60 ps
+    std::ostringstream text;
+    text << "# code delay_seconds\n";
+    for (int code = 0; code < 32; ++code)
+        text << code << " " << (100 + 60 * (code / 16) + 3.5 * (code % 16)) * 1e-12 << "\n";
+    return text.str();
+}
+
+const char* wrdata_text =
+    " time            v(a)            v(b)           \n"
+    " 0.00000000e+00  0.00000000e+00  1.00000000e+00 \n"
+    " 1.00000000e-09  1.00000000e+00  0.00000000e+00 \n"
+    " 2.00000000e-09  0.00000000e+00  0.00000000e+00 \n"
+    " 4.00000000e-09  1.00000000e+00  0.00000000e+00 \n";
+
+} // namespace
+
+TEST_CASE(delay_table_figures)
+{
+    write("tool_delay.txt", coarse_fine_table());
+    Run result = run("tool_delay", std::string(DELAY_TABLE_TOOL) + " tool_delay.txt --fine-bits 4");
+    CHECK(result.status == 0);
+
+    std::map<std::string, double> values = figures(result.out);
+    CHECK(values.size() == 6);
+    CHECK_NEAR(values["range_ps"], 60 + 15 * 3.5, 1e-3);
+    CHECK_NEAR(values["reversals"], 0, 0);
+    CHECK_NEAR(values["step_max_ps"], 60 - 15 * 3.5, 1e-3);
+    CHECK_NEAR(values["fine_step_ps"], 3.5, 1e-3);
+    CHECK_NEAR(values["fine_fullscale_ratio_min"], 52.5 / 60, 1e-4);
+    CHECK_NEAR(values["fine_fullscale_ratio_max"], 52.5 / 60, 1e-4);
+}
+
+TEST_CASE(delay_table_without_fine)
+{
+    write("tool_delay_plain.txt", "0 1e-10\n1 0.9e-10\n2 1.2e-10\n");
+    Run result = run("tool_delay_plain", std::string(DELAY_TABLE_TOOL) + " tool_delay_plain.txt");
+    CHECK(result.status == 0);
+
+    std::map<std::string, double> values = figures(result.out);
+    CHECK(values.size() == 3);
+    CHECK_NEAR(values["range_ps"], 20, 1e-3);
+    CHECK_NEAR(values["reversals"], 1, 0);
+    CHECK_NEAR(values["step_max_ps"], 30, 1e-3);
+}
+
+TEST_CASE(delay_table_failures)
+{
+    write("tool_delay_garbled.txt", "0 1e-10\n1 1.1e-10 x\n");
+    write("tool_delay_partial.txt", "0 1e-10\n1 1.1e-10\n2 1.2e-10\n");
+
+    const std::string tool = DELAY_TABLE_TOOL;
+    for (const std::string& arguments :
+         {std::string(" no_such_table.txt"), std::string(" tool_delay_garbled.txt"),
+          std::string(" tool_delay_partial.txt --fine-bits 4"), std::string(" tool_delay_partial.txt --fine-bits x"),
+          std::string(""), std::string(" tool_delay_partial.txt --bogus")}) {
+        Run result = run("tool_delay_fail", tool + arguments);
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+        CHECK(!result.err.empty());
+    }
+}
+
+TEST_CASE(crossings_times)
+{
+    write("tool_wave.txt", wrdata_text);
+
+    Run rises = run("tool_rise", std::string(CROSSINGS_TOOL) + " tool_wave.txt a 0.5 rise");
+    CHECK(rises.status == 0);
+    CHECK(rises.out == "t = 5e-10\nt = 3e-09\n");
+
+    Run falls = run("tool_fall", std::string(CROSSINGS_TOOL) + " tool_wave.txt 'V(B)' 0.25 fall");
+    CHECK(falls.status == 0);
+    CHECK(falls.out == "t = 7.5e-10\n");
+}
+
+TEST_CASE(crossings_failures)
+{
+    write("tool_wave_fail.txt", wrdata_text);
+    write("tool_wave_ragged.txt", " time v(a)\n 0 0\n 1e-9 1 2\n");
+
+    const std::string tool = CROSSINGS_TOOL;
+    for (const std::string& arguments :
+         {std::string(" no_such_wave.txt a 0.5 rise"), std::string(" tool_wave_fail.txt c 0.5 rise"),
+          std::string(" tool_wave_fail.txt a 2.0 rise"), std::string(" tool_wave_fail.txt a 0.5 up"),
+          std::string(" tool_wave_fail.txt a half rise"), std::string(" tool_wave_ragged.txt a 0.5 rise"),
+          std::string(" tool_wave_fail.txt a 0.5")}) {
+        Run result = run("tool_crossings_fail", tool + arguments);
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+        CHECK(!result.err.empty());
+    }
+}
+
+int main(int argc, char** argv) { return check::run(argc, argv); }

@@ -1,0 +1,17 @@
+// Strict token parsing for the measurement readers
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace lichen {
+
+std::vector<std::string> split_fields(const std::string& line);
+
+// Throws on anything but a whole finite number, so "1.2e-9x", "nan" and "" never read as data.
+double parse_number(const std::string& token, const std::string& where);
+long parse_integer(const std::string& token, const std::string& where);
+
+std::string lowercase(std::string text);
+
+} // namespace lichen

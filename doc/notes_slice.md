@@ -1,0 +1,65 @@
+# Slice design notes
+
+The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has two StrongARM slicers, one at Vref+h1 and one at Vref-h1, each followed by an SR latch. The other phase's latched decision picks one of the two through rx_dfemux, so the feedback runs mux to mux inside one 625 ps UI and no summing node is needed. The four thresholds come from one rppd ladder through four tap selectors. All figures below are from the schematic.
+
+## Cells
+
+| Cell | Ports | Topology |
+|---|---|---|
+| rx_ladder | IB TAP0..TAP63 VDD VSS | diode PMOS on IB, 1:3 PMOS mirror (60 uA) into 63 rppd steps of 77 ohm above a 2.7 kohm rppd offset, TAP0 lowest |
+| rx_tapsel | TAP0..TAP63 SEL0..SEL5 TH VDD VSS | six-level binary tree of transmission gates, SEL0 at the leaves, local select inverters, 1.5 pF cap_cmim on TH |
+| rx_slicer | INP INN CK OUTP OUTN VDD VSS | PMOS-input StrongARM with a clocked PMOS tail, drains and outputs reset to VSS while CK is low, kickback dummies on both inputs |
+| rx_srlatch | S R RSTB Q VDD VSS | NOR latch, RSTB gates the set side so RSTB low holds Q at 0 |
+| rx_dfemux | D1 D0 SEL FORCE FVAL Y VDD VSS | AOI22 decode of FORCE ? FVAL : SEL, AOI22 data select, output inverter |
+| rx_slice | IN TH0..TH3 CK0 CK1 RSTB FORCE FVAL Y0 Y1 VDD VSS | parent: four slicers, four latches, two muxes, wire estimates |
+
+## Sizing
+
+Ladder. The taps are I·R with I a mirror of the bias_gen sink (a fraction of VDD over an rppd), so they are resistor ratios and move with VDD like the rx_amp output CM (VDD/4). We use 60 uA in the string so that the highest tap, where the Vref+h1 slicer sits, has about 7 kohm to ground and TH settles inside 100 ns behind 1.5 pF. The 77 ohm steps are drawn 20 um wide and 5.65 um long. The contact heads of an rppd do not scale with the sheet over corners and temperature, and with short 10 um wide steps (9 % head) the slow-corner span fell to CM + 112 mV against a bias_gen built from long resistors. At 4.7 % head the span is CM + 130 mV at slow.
+
+Tap selector. The taps lie between 0.15 and 0.48 V, where the NMOS of each gate does the work and the PMOS is almost off, so the NMOS is 2 um and the PMOS minimum. The hold cap is set by kickback and the settling limit together.
+
+Slicer. The pair is 6 um at minimum length. A wider pair resolves faster at ss -40 C, but four INP gates load the rx_amp output and the amplifier's bandwidth at slow was 1.10 GHz with 8 um pairs (plus dummies) against its 1.2 GHz row, and 1.21 GHz with 6 um. The tail is 16 um in triode, dropping about 0.15 V at ss -40 C with INN at 0.425 V.
+
+Kickback is the main hazard of this slice. At evaluate the tail jumps from about Vin+|Vt| to near VDD and drives several fC onto both gates. INN sits on the 1.5 pF hold cap, but INP sits on the resistive rx_amp output (1.4 kohm and about 100 fF), so the same charge becomes tens of mV of differential error, and without cancellation a 35 mV input was decided wrong in the slicer bench. Each input therefore carries a dummy PMOS (0.8 of the pair width) whose source and drain swing on ckd, a weakly driven copy of ckb, so that its channel charge is released at the same time as the tail step. The INN dummy keeps the two inputs symmetric. The cancellation is not exact over input level and corner, and the residue shows as the difference between the two signs of resolve_ps.
+
+SR latch and mux. Both slicer outputs rise together by several hundred mV before the latch splits them. The NOR latch holds a stored 1 through that bump because the R pull-down is small against the Q pull-up stack. S and R see equal gate loads so that the latch adds no offset to the slicer. The mux uses AOI22 gates. A short glitch on Y can follow a change of SEL, but it comes at the same time as the re-selection that rx_deser already avoids by capturing on the other phase's clock.
+
+## Results
+
+| Bench | Figure | tt | slow | fast | other |
+|---|---|---|---|---|---|
+| ladder_taps | tap0_v, tap63_v | 0.160, 0.446 | 0.150, 0.415 | 0.170, 0.476 | |
+| ladder_taps | span below / above CM (mV) | 140 / 146 | 135 / 130 | 145 / 161 | CM taken as VDD/4 |
+| ladder_taps | lsb_max_mv | 4.54 | 4.22 | 4.85 | |
+| ladder_taps | ladder_vdd_ua | 78.6 | 65.7 | 93.4 | includes the 20 uA IB leg |
+| tapsel_settle | settle_2mv_ns (code 0 to 63) | 93.7 | | | |
+| tapsel_settle | th_kick_pp_mv (slicer at 800 MHz) | 3.2 | | | peak to peak over a whole clock cycle |
+| slicer_resolve | resolve_ps, 35 mV at INN 0.425 V | 135 | 190 | 99 | 248 at slow, -40 C |
+| slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 100 | | | |
+| slicer_offset | offset_mv at INN 0.30 V | 2.9 | | | sigma 10.1 mV over 16 mismatch samples at tt |
+| slice_first_bit | first_bit_ok | 1 | 1 | 1 | |
+| slice_011 | errors (20 bits, 5 patterns 0-1-1 with the middle bit between the thresholds) | 0 | 0 | 0 | |
+| slice_011 | ck_to_y_ps | 411 | 566 | 293 | worst of two rising and two falling Y edges |
+| slice_011 | slice_vdd_ua (4 slicers, 4 latches, 2 muxes) | 542 | 502 | 590 | |
+
+The runs are `signoff sim signoff/wip_slice.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. The slice benches drive the real rx_amp (with bias_gen and vref_gen) from a PAD source, and slice_011 captures with the real rx_deser, probing its first stages (s00 and s10).
+
+## Design failures met
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Ladder span at slow fell to CM + 112 mV | short wide steps had 9 % contact head, which does not follow the sheet over temperature like the bias_gen resistors | 20 x 5.65 um steps, head under 5 % |
+| A 35 mV input decided wrong at tt | tail-step kickback onto INP, which has a high source impedance | kickback dummies on a slow copy of ckb |
+| With the dummies on ckb the kick went -90 then +70 mV on INP | the dummies released their charge before the tail rose | a weak separate inverter (ckd) drives the dummies |
+| A variant with no tail and drains precharged to VDD resolved 35 mV quickly in the slicer bench but hung with both outputs near 0.6 V in the slice at slow | the drains sit near VDD after the charge dump, so the pair gives almost no differential current and the latch starts from a few mV | returned to the clocked-tail StrongARM |
+| CK to Y above 600 ps at slow | skewed-threshold SR input gates and weak pull-ups in the latch and mux | NOR latch and AOI22 mux with wider pull-ups |
+| rx_amp bandwidth at slow 1.10 GHz | 8 um pairs plus dummies on its output | 6 um pairs, 4.8 um dummies |
+
+## Open items
+
+- resolve_ps at slow, -40 C is 248 ps against 200 ps. The pair is held at 6 um by the rx_amp bandwidth. A faster slicer at that corner needs either a larger allowance for the slicer load on rx_amp or a lower highest threshold in use.
+- CK to Y is 566 ps at slow and 411 ps at tt against the 380 ps budget at slow. The worst edges are the rising Y of a middle 1 after a 0, whose overdrive at OUTP after the amplifier's ISI is about 35 mV at a low input CM, where the slicer regenerates slowly. The 20 bits were still captured without error at every corner, because rx_deser samples a full UI after the edge, but only about 60 ps of setup is left at slow against the 245 ps the architecture assumes.
+- The slice draws 542 uA at tt (0.41 pJ/bit at 1.6 Gb/s), about 400 uA of it in the four slicers (0.30 pJ/bit against 0.12). Most of a slicer's charge goes into the 16 um tail gate, the clock inverters and the dummies. The ladder draws 79 uA (0.06 pJ/bit).
+- The TH ripple is 3.2 mV peak to peak with one slicer on the tap at 800 MHz. Its step at a single decision has not been separated out.
+- sigma(Vos) is 10.1 mV over 16 samples against 12 mV, well above the 3.5 mV of the pair alone. The latch and the kickback dummies, whose charge release depends on their own threshold, add the rest.
