@@ -16,6 +16,10 @@ xmsc3p cb3 C3 vl vl sg13_lv_pmos w=0.6u l=0.13u
 xmsc3n cb3 C3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * chain a, selects and entry gates
+* The edge enters at the selected entry and passes every cell after it, so code 0
+* passes no cell. An unselected entry gate holds its output high, so an idle tap
+* cannot couple into the path. Chain a steps four cells at a time (C2, C3), chain b
+* one cell (C0, C1).
 xmsa0pa sa0m C2 vl vl sg13_lv_pmos w=0.6u l=0.13u  $ one-hot select, static
 xmsa0pb sa0 C3 sa0m vl sg13_lv_pmos w=0.6u l=0.13u
 xmsa0na sa0 C2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -220,13 +224,13 @@ xmnb0nb nb0s eb0 VSS VSS sg13_lv_nmos w=3.5u l=0.13u
 * fine loads on the output, binary in F
 xrf ob OUT VSS rppd w=0.5u l=0.6u b=0  $ keeps the fine step tracking the coarse step over corners
 xmfs0 fs0 F0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ width follows the weight
-xcfs0 OUT fs0 cap_cmim w=2.07u l=2.07u
+xcfs0 OUT fs0 cap_cmim w=2.1u l=2.1u
 xmfs1 fs1 F1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xcfs1 OUT fs1 cap_cmim w=2.95u l=2.95u
+xcfs1 OUT fs1 cap_cmim w=2.99u l=2.99u
 xmfs2 fs2 F2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xcfs2 OUT fs2 cap_cmim w=4.2u l=4.2u
+xcfs2 OUT fs2 cap_cmim w=4.26u l=4.26u
 xmfs3 fs3 F3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xcfs3 OUT fs3 cap_cmim w=5.93u l=5.93u
+xcfs3 OUT fs3 cap_cmim w=6.02u l=6.02u
 
 cwire_out OUT VSS 5f
 .ends st_delay

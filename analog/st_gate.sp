@@ -49,7 +49,7 @@ xme0mp e0_ma ckb e0_d VDD sg13_lv_pmos w=0.5u l=0.13u
 xme0min e0_mb e0_ma VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xme0mip e0_mb e0_ma VDD VDD sg13_lv_pmos w=1u l=0.13u
 xme0mkn e0_ma e0_mb VSS VSS sg13_lv_nmos w=0.15u l=2u
-xme0mkp e0_ma e0_mb VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xme0mkp e0_ma e0_mb VDD VDD sg13_lv_pmos w=0.15u l=2u
 xme0sn e0_sa ckb e0_mb VSS sg13_lv_nmos w=0.5u l=0.13u
 xme0sp e0_sa ck e0_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xme0sin e0 e0_sa VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -63,7 +63,7 @@ xme1mp e1_ma ckb e1_d VDD sg13_lv_pmos w=0.5u l=0.13u
 xme1min e1_mb e1_ma VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xme1mip e1_mb e1_ma VDD VDD sg13_lv_pmos w=1u l=0.13u
 xme1mkn e1_ma e1_mb VSS VSS sg13_lv_nmos w=0.15u l=2u
-xme1mkp e1_ma e1_mb VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xme1mkp e1_ma e1_mb VDD VDD sg13_lv_pmos w=0.15u l=2u
 xme1sn e1_sa ckb e1_mb VSS sg13_lv_nmos w=0.5u l=0.13u
 xme1sp e1_sa ck e1_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xme1sin e1 e1_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -77,7 +77,7 @@ xme2mp e2_ma ckb e2_d VDD sg13_lv_pmos w=0.5u l=0.13u
 xme2min e2_mb e2_ma VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xme2mip e2_mb e2_ma VDD VDD sg13_lv_pmos w=1u l=0.13u
 xme2mkn e2_ma e2_mb VSS VSS sg13_lv_nmos w=0.15u l=2u
-xme2mkp e2_ma e2_mb VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xme2mkp e2_ma e2_mb VDD VDD sg13_lv_pmos w=0.15u l=2u
 xme2sn e2_sa ckb e2_mb VSS sg13_lv_nmos w=0.5u l=0.13u
 xme2sp e2_sa ck e2_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xme2sin e2 e2_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -91,7 +91,7 @@ xme3mp e3_ma ckb e3_d VDD sg13_lv_pmos w=0.5u l=0.13u
 xme3min e3_mb e3_ma VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xme3mip e3_mb e3_ma VDD VDD sg13_lv_pmos w=1u l=0.13u
 xme3mkn e3_ma e3_mb VSS VSS sg13_lv_nmos w=0.15u l=2u
-xme3mkp e3_ma e3_mb VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xme3mkp e3_ma e3_mb VDD VDD sg13_lv_pmos w=0.15u l=2u
 xme3sn e3_sa ckb e3_mb VSS sg13_lv_nmos w=0.5u l=0.13u
 xme3sp e3_sa ck e3_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xme3sin e3 e3_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -111,7 +111,7 @@ xmo0sp o0_sa ckb o0_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo0sin o0 o0_sa VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmo0sip o0 o0_sa VDD VDD sg13_lv_pmos w=2u l=0.13u  $ drives the gate mux
 xmo0skn o0_sa o0 VSS VSS sg13_lv_nmos w=0.15u l=2u
-xmo0skp o0_sa o0 VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xmo0skp o0_sa o0 VDD VDD sg13_lv_pmos w=0.15u l=2u
 xmo1ldn o1_d ld GPAT1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo1ldp o1_d ld_b GPAT1 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo1shn o1_d ld_b o2 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -125,7 +125,7 @@ xmo1sp o1_sa ckb o1_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo1sin o1 o1_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo1sip o1 o1_sa VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmo1skn o1_sa o1 VSS VSS sg13_lv_nmos w=0.15u l=2u
-xmo1skp o1_sa o1 VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xmo1skp o1_sa o1 VDD VDD sg13_lv_pmos w=0.15u l=2u
 xmo2ldn o2_d ld GPAT3 VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo2ldp o2_d ld_b GPAT3 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo2shn o2_d ld_b o3 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -139,7 +139,7 @@ xmo2sp o2_sa ckb o2_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo2sin o2 o2_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo2sip o2 o2_sa VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmo2skn o2_sa o2 VSS VSS sg13_lv_nmos w=0.15u l=2u
-xmo2skp o2_sa o2 VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xmo2skp o2_sa o2 VDD VDD sg13_lv_pmos w=0.15u l=2u
 xmo3ldn o3_d ld GPAT5 VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo3ldp o3_d ld_b GPAT5 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo3shn o3_d ld_b h7 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -153,7 +153,7 @@ xmo3sp o3_sa ckb o3_mb VDD sg13_lv_pmos w=0.5u l=0.13u
 xmo3sin o3 o3_sa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmo3sip o3 o3_sa VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmo3skn o3_sa o3 VSS VSS sg13_lv_nmos w=0.15u l=2u
-xmo3skp o3_sa o3 VDD VDD sg13_lv_pmos w=0.15u l=2u  $ weak keeper, must lose to a 1k source through two switches
+xmo3skp o3_sa o3 VDD VDD sg13_lv_pmos w=0.15u l=2u
 
 * GPAT7 hold latch, open while loading
 * It feeds both registers once the pattern has run out and holds for as long as LOAD stays low,

@@ -19,8 +19,7 @@ namespace {
 
 constexpr int pin_count = 16;
 constexpr double ramp_per_edge = 1.0 / 0.6; // 0-100 % ramp over the 20-80 % edge
-// one time lattice for every neighbour, so that their breakpoints coincide and do not each cut the time step
-constexpr double grid_step = 50e-12;
+constexpr double grid_step = 5e-12;
 
 struct Options {
     std::string out;

@@ -4,106 +4,109 @@ The strobe path turns the DQS pair into the clock trunk of the 16 pins and into 
 
 | Cell | Ports | Topology |
 |---|---|---|
-| st_restore | INP INN IB OUT VDD VSS | PMOS pair (160 uA tail, 1:8 from the IB diode), NMOS diode loads, push-pull output through NMOS and PMOS mirrors, two inverters, all on a local supply of 101 ohm rppd and 10 pF cap_cmim |
-| st_gate | DQS CK800 GPAT0..GPAT7 LOAD GATE GATED VDD VSS | LOAD retiming flop on the CK800 falling edge, 8 loadable double-edge flops, a double-edge gate flop, GATE buffer, NAND and inverter for GATED |
-| st_clkbuf | IN OUT VDD VSS | four inverters (fanout about 2.6) on a local supply of 101 ohm rppd and 10 pF cap_cmim, 100 fF trunk wire |
+| st_restore | INP INN IB OUT VDD VSS | PMOS pair (400 uA tail, 1:20 from the IB diode) with an NMOS mirror load (one diode), two inverters, all on a local supply of 101 ohm rppd and 10 pF cap_cmim |
+| st_gate | DQS CK800 GPAT0..GPAT7 LOAD GATE GATED VDD VSS | LOAD retiming flop on the CK800 falling edge, two loadable 4-bit registers (even bits on the falling edge, odd bits on the rising edge), a static GPAT7 hold latch, a CK800-selected mux as the gate, GATE buffer, NAND and inverter for GATED |
+| st_clkbuf | IN OUT VDD VSS | two inverters (fanout about 5) on a local supply of 101 ohm rppd and 10 pF cap_cmim, 100 fF trunk wire |
 | st_div | CKIN RSTB RCLK VDD VSS | two-flop twisted ring on the CKIN rising edge with asynchronous clear, RCLK buffer and 100 fF of wire |
 
 ## st_restore
 
-The input sits at 0.30 V, so only a PMOS pair can take it. Each side's current goes to an NMOS diode. The INP side is mirrored straight onto the high-impedance node as the pull-down, and the INN side reaches it as the pull-up through one more mirror (NMOS into a PMOS diode). OUT is high when INP > INN.
+The input sits at 0.30 V, so only a PMOS pair can take it. The pair has a plain NMOS mirror load: the INP side drives the diode, and the mirror output and the INN drain meet at the high-impedance node hz. OUT is high when INP > INN. Two inverters restore hz to CMOS.
 
-The pull-up path has one pole more than the pull-down, so the rising edge lags. We make up for it with a low trip point in the first inverter (0.6 um NMOS against 0.8 um PMOS). Behind a real rx_amp at tt this gave a duty-cycle error of 16 ps with a 2:1 inverter and 0.4 ps with the trimmed one.
+The strobe reaches st_restore with a large swing (rx_amp's outputs go from about 0 to 0.55 V each), so the pair switches fully and the delay is set by how fast hz moves. The first version used a second mirror (NMOS into a PMOS diode) for the pull-up, which put two mirror poles in one edge and gave 212 ps from the rx_amp crossing to OUT at tt. The rising edge of hz now comes straight from the INN device and only the falling edge passes a mirror pole.
 
-The whole cell runs from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS), like the clock-path cells. With the cell on VDD directly, the strobe path moved by 53.5 ps under the bounce deck, and with the local supply by 29.1 ps (see Bounce). The IB diode sits on the same local supply, so the tail ratio holds, and the IB pin rests about 27 mV lower than it would on VDD. The pair switches fully on about 0.2 V differential, and rx_amp gives far more than that for the strobe, so the delay is set by the mirror poles and not by the input swing. Wider diode loads lower the pair drain and improve its headroom, but they slowed both edges and doubled the duty error, so we kept 2 um.
+The sizes came from a sweep of tail current, pair width, diode and mirror width, and inverter sizes in a copy of bench/restore_duty.sp. Two findings set them. First, a small pair (8 um) is faster than a 16 um one, because its drain loads hz less and rx_amp's swing switches it fully anyway. Second, the mirror runs at 0.6 of the diode current, which slows the pull-down a little and speeds the pull-up, and brings the two edges within 12 ps of each other at tt. hz swings from 0 to the tail voltage, not to the rail, so the first inverter has a low trip point (1 um NMOS against 3 um PMOS).
+
+The cell draws 305 uA at tt against 266 uA for the first version. The local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) stays as it was, so the cell keeps its share of the bounce rejection (see Bounce). It drops about 30 mV at tt.
+
+Note that the duty-cycle error at slow (9.1 ps) is close to the 10 ps limit, with the falling edge of OUT the late one. In the sweep a 6.5 um mirror centred slow but put the tt delay at 201 ps, and a 6.5 um mirror with a 1.2 um first-inverter NMOS gave 194.8 ps at tt but 11.9 ps of duty-cycle error at slow (restore_duty). The tt delay and the slow duty cycle trade against each other in this topology.
 
 ## st_gate
 
-The register is eight double-edge flops. Each flop has one latch that closes on the CK800 rising edge and one that closes on the falling edge, and a mux selected by CK800 passes the latch that is holding. A transmission-gate mux in front of every bit picks GPAT while the internal load is high and the next bit while it is low. Bit 7 takes its own output when shifting, so the gate holds GPAT7 after the pattern has run out. Bit 0 feeds the gate flop, whose output drives the AND and the GATE buffer.
+The pattern is split in two 4-bit registers. The even register holds GPAT0, GPAT2, GPAT4 and GPAT6 and moves on the CK800 falling edge. The odd register holds GPAT0, GPAT1, GPAT3 and GPAT5 and moves on the rising edge. The gate node g is a transmission-gate mux that shows the head of the even register while CK800 is high and the head of the odd register while it is low, so each CK800 edge shows the next bit without a double-edge flop per bit. A static latch takes GPAT7 while loading and feeds the tail of both registers, so the gate holds GPAT7 once the pattern has run out, for as long as LOAD stays low.
 
-LOAD comes from the 200 MHz logic shortly after a CK800 rising edge (a CLK edge). The register clock is about 125 ps behind CK800 at its flops, which left almost no hold margin when LOAD was used directly. LOAD is therefore retimed on the CK800 falling edge, which gives it half a cycle of setup and hold on both sides.
+LOAD comes from the 200 MHz logic shortly after a CK800 rising edge (a CLK edge). It is retimed on the CK800 falling edge, which gives it half a cycle of setup and hold on both sides. Each register bit has a transmission-gate mux in front of it that takes GPAT while the retimed load is high and the next bit while it is low.
 
-The loading edge is defined as follows. Let t0 be the CLK (CK800 rising) edge on which the logic lowers LOAD. The register loads GPAT on every CK800 edge while the retimed load is high, and the last loading edge is the CK800 falling edge at t0 + 625 ps. Shifting starts at the next edge, and GATE then equals GPATk from the CK800 edge at t0 + (k + 2) x 625 ps, for k = 0 to 7, and GPAT7 after that. For example, the pattern 00111111 opens the gate at t0 + 2.5 ns.
+The loading edge is defined as follows. Let t0 be the CLK (CK800 rising) edge on which the logic lowers LOAD. The last loading edge of the even register is the CK800 falling edge at t0 + 625 ps, and the odd register loads last on the rising edge at t0. GATE then equals GPATk from the CK800 edge at t0 + (k + 2) x 625 ps, for k = 0 to 7, and GPAT7 after that. For example, the pattern 00111111 opens the gate at t0 + 2.5 ns. The odd register starts with a second copy of GPAT0, which it shows on the low phase before its first shift, and GPAT1 reaches its head only on the rising edge at t0 + 1.25 ns.
 
-While LOAD is high the gate flop already shows GPAT0 of the new pattern, from the third CK800 edge after the CLK edge that raises LOAD. The logic must therefore make GPAT0 of each pattern equal to the present gate state (0 for an opening pattern, 1 for a closing one).
+While LOAD is high both register heads hold GPAT0, so the gate shows GPAT0 on both phases, from the third CK800 edge after the CLK edge that raises LOAD. The logic must therefore make GPAT0 of each pattern equal to the present gate state (0 for an opening pattern, 1 for a closing one).
 
-The steps launched by the two CK800 edges differ (591 and 659 ps at tt, 577 and 672 ps at slow), because the rising and falling edges reach the flops through different inverter delays. Their mean is 625 ps at every corner, and either step lands the gate well inside the 1.25 ns static preamble.
+The flops are master-slave pairs of a transmission gate and an inverter. The latch of each flop that is closed while CK800 is low has a weak keeper (0.15 um by 2 um), so the operating point is defined when a deck starts with CK800 low. The other latch is dynamic and is refreshed every CK800 cycle, so CK800 must run while the gate is in use. The keepers must lose to GPAT coming through a 1 kohm source and two switches. The first keepers (0.3 um by 0.5 um) held the master at 0.42 V against such a source at fast, and the gate opened one step late (see Design failures met).
 
-GATE changes only at CK800 edges, and the read protocol keeps DQS low while it does (the 1.25 ns static part of the toggling preamble, and the postamble). GATED = DQS AND GATE is then free of glitches without retiming. GATE also drives RSTB of the SR latches, rx_deser and st_div on 16 pins, so it has its own two-stage buffer and a 100 fF wire estimate, and the AND takes the gate flop output directly.
+The steps launched by the two CK800 edges differ (612 and 638 ps at tt, 605 and 645 ps at slow), because the rising and falling edges reach the switches through different inverter delays. Their mean is 625 ps at every corner, and either step lands the gate well inside the 1.25 ns static preamble.
+
+GATE changes only at CK800 edges, and the read protocol keeps DQS low while it does (the 1.25 ns static part of the toggling preamble, and the postamble). GATED = DQS AND GATE is then free of glitches without retiming. GATE also drives RSTB of the SR latches, rx_deser and st_div on 16 pins, so it has its own two-stage buffer and a 100 fF wire estimate, and the AND takes g directly.
+
+The cell has 160 transistors, against 270 in the first version, which had a double-edge flop (two static latches and a mux) for every bit and for the gate.
 
 ## st_clkbuf
 
-Four inverters taper from a 1.5 um input (about 2 fF, like one rx_deskew input) to a 30 um output stage. The load is 16 rx_deskew inputs of 2 fF each plus 100 fF of trunk wire. The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS). Each rising output edge takes about 160 fC from the cap, which is a 16 mV droop, and the rppd drops about 25 mV at 800 MHz.
+Two inverters drive the trunk: a 2 um / 4 um input stage and a 10 um / 20 um output stage. The load is 16 rx_deskew inputs plus 100 fF of trunk wire, about 130 fF. The first version had four stages of fanout about 2.6 from a 1.5 um input, and took 178 ps at tt. With the wire load this large against the input, every extra stage adds more of its own drain capacitance than it saves in fanout, and two stages of fanout about 5 take 106 ps (rising) and 113 ps (falling). The larger input is one fanout of the st_delay output stage (4 um / 2 um).
+
+The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) as before. Each rising output edge takes about 170 fC from the cap, which is a 17 mV droop, and the rppd drops about 21 mV at 800 MHz.
 
 ## st_div
 
 Two flops form a twisted ring (00, 10, 11, 01) on the CKIN rising edge, and RCLK is the first flop, so RCLK has a 50 % duty cycle. The master latch of each flop has a NAND in its loop and the slave a NOR, so RSTB low clears both flops at once, whatever CKIN does.
 
-The first RCLK rising edge after RSTB rises comes on the first CKIN rising edge after the release (389 ps later at tt, 551 ps at slow and 279 ps at fast, from CKIN to RCLK at half VDD). RCLK is then high for two CKIN cycles and low for two. In the lane RSTB is GATE, which rises while DQS is low and at least one st_delay ahead of the first CKIN edge, so the release always has more than enough recovery time.
+The first RCLK rising edge after RSTB rises comes on the first CKIN rising edge after the release (390 ps later at tt, 552 ps at slow and 280 ps at fast, from CKIN to RCLK at half VDD). RCLK is then high for two CKIN cycles and low for two. In the lane RSTB is GATE, which rises while DQS is low and at least one st_delay ahead of the first CKIN edge, so the release always has more than enough recovery time.
 
 Note that SPICE names are not case sensitive, so the internal clear nets are called clr and clr_b. A first version that used rstb inside the cell shorted its own inverter output to the RSTB port.
 
 ## Benches
 
-All figures are from the schematic. Every deck runs from /work/main with `signoff sim signoff/wip_strobe.toml BENCH --corner CORNER`.
+All figures are from the schematic. Every deck runs from /work/main with `signoff sim signoff/wip_strobe.toml BENCH --corner CORNER`. Every figure in the table was taken with the second version of the strobe cells, and with st_delay and rx_deskew as they stood at the same time.
 
 | Bench | Deck | Figure | tt | slow | fast |
 |---|---|---|---|---|---|
-| restore | bench/restore_duty.sp | dcd_ps | 0.4 | 6.2 | 3.4 |
-| restore | bench/restore_duty.sp | pad_to_dqs_ps | 281 | 340 | 243 |
-| gate | bench/gate_steps.sp | gate_step_ps (min, max) | 624.7 (590.6, 658.7) | 624.6 (577.5, 671.7) | 624.8 (602.2, 647.3) |
+| restore | bench/restore_duty.sp | dcd_ps | 5.9 | 9.1 | 2.7 |
+| restore | bench/restore_duty.sp | pad_to_dqs_ps | 197.8 | 239.9 | 172.7 |
+| gate | bench/gate_steps.sp | gate_step_ps (min, max) | 625.0 (611.9, 638.1) | 625.0 (604.9, 645.0) | 625.0 (613.5, 636.4) |
 | gate | bench/gate_steps.sp | gated_glitches | 0 | 0 | 0 |
-| gate | bench/gate_steps.sp | gate_flop_tcq_ps, gate_port_tcq_ps | 235, 378 | 319, 519 | 177, 280 |
+| gate | bench/gate_steps.sp | gate_flop_tcq_ps, gate_port_tcq_ps | 157, 319 | 208, 433 | 119, 235 |
 | div | bench/div_reset.sp | rclk_period_ns | 5.000 | 5.001 | 5.000 |
 | div | bench/div_reset.sp | first_edge_ok | 1 | 1 | 1 |
-| bounce | bench/strobe_bounce.sp | shift_pp_ps | 29.1 | 45.4 | 35.9 |
-| power | bench/strobe_power.sp | strobe_pj_per_bit_per_pin | 0.117 | | |
-| power | bench/strobe_power.sp | ckout_dcd_ps | 1.7 | | |
+| div | bench/div_reset.sp | first_edge_latency_ps | 390 | 552 | 280 |
+| clkbuf | bench/clkbuf_delay.sp | clkbuf_rise_ps, clkbuf_fall_ps | 105.7, 113.5 | 148.5, 157.4 | |
+| bounce | bench/strobe_bounce.sp | shift_pp_ps | 43.5 (not met) | | |
+| power | bench/strobe_power.sp | strobe_pj_per_bit_per_pin | 0.087 | | |
+| power | bench/strobe_power.sp | ckout_dcd_ps | 0.3 | | |
 
-restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, through two rx_term and a real rx_amp, into st_restore loaded by st_gate. The duty-cycle error is |high time - half period| of DQS at half VDD, which equals |high time - low time| / 2.
+restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, through two rx_term and a real rx_amp, into st_restore loaded by st_gate. The duty-cycle error is |high time - half period| of DQS at half VDD, which equals |high time - low time| / 2. rx_amp takes about 69 ps of pad_to_dqs_ps at tt, and st_restore the rest.
 
-gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences, and the min and max show the two kinds of step (falling to rising edge and back). DQS toggles only while the gate is open, with low time around each gate edge, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code.
+gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences, and the min and max show the two kinds of step (falling to rising edge and back). DQS toggles only while the gate is open, with low time around each gate edge, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code. A copy of the deck with GPAT0 and GPAT7 high in the third trial (pattern 1, 0, 0, 1, 1, 1, 1, 1) showed the gate at GPAT0 while LOAD was high, closing at t0 + 1.875 ns, opening at t0 + 3.125 ns and holding open to the end (tt).
 
 div_reset runs st_div behind st_clkbuf with an 800 MHz clock that keeps running through the reset. RSTB rises at 4.3 ns and falls at 18.1 ns, both in the clock's low half. first_edge_ok is 1 when the first RCLK rising edge falls between the first and second CKIN rising edges after the release and RCLK stays below 0.1 V both before the release and after the close.
 
-strobe_bounce runs the whole strobe path (analog/strobe.sp) at C = 8, F = 8 with the gate held open, one real rx_deskew and the input stages of the other 15 on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0, and shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CKOUT delay difference between the two runs (clean_delay_pp_ps is 1.9 ps).
+clkbuf_delay drives st_clkbuf through an inverter like the st_delay output stage, with one real rx_deskew and the input stages of the other 15 on OUT. It prints the IN to OUT delay of both edges at half VDD. The first version of st_clkbuf in the same deck gave 178.5 ps and 180.2 ps at tt.
+
+strobe_bounce runs the whole strobe path (analog/strobe.sp) at C = 8, F = 8 with the gate held open, one real rx_deskew and the input stages of the other 15 on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0, and shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CKOUT delay difference between the two runs.
 
 ## Bounce
 
-The path meets the specification's 40 ps at tt with shift_pp_ps = 29.1 ps. The row is set at the typical corner only. For information, slow gives 45.4 ps and fast 35.9 ps. At slow the clean run itself still drifts by 18.4 ps over the window, so the path has not fully settled 8 ns after the start there. A hand-run copy of the deck with the stage outputs written out for both runs (pad capacitors of 200 fF, otherwise the same) splits the shift as follows (peak to peak over 10 edges, tt). Each stage's figure is the shift of its output edge less the shift of its input edge, for the same strobe edge.
+The path misses the specification's 40 ps at tt, with shift_pp_ps = 43.5 ps (clean_delay_pp_ps 0.2 ps). The row is set at the typical corner only. Most of the rise came with the reworked st_delay and rx_deskew. With the first versions of st_restore, st_gate and st_clkbuf around them, the same deck gives 40.2 ps, against 29.1 ps with the earlier st_delay. The new st_gate and st_clkbuf with the first st_restore give 40.6 ps, so the new st_restore adds about 3 ps.
 
-| Stage | Clean delay (ps) | Shift peak-to-peak (ps) |
-|---|---|---|
-| rx_amp (pad crossing to OUTP = OUTN) | 69 | 1.1 |
-| st_restore | 212 | 4.7 |
-| st_gate AND | 70 | 4.4 |
-| st_delay at C = 8, F = 8 | 1594 | 26.6 |
-| st_clkbuf | 188 | 6.9 |
-| whole path | 2133 | 24.7 |
-
-The fixed part of the path (everything but st_delay) takes 539 ps at tt, more than the 400 ps assumed in the architecture (section Timing and start of a burst), and st_delay at mid code takes 1.59 ns rather than 0.95 ns. The word framing therefore has to cover a longer strobe lag than planned.
-
-The stage shifts do not add, because each stage sees the 430 MHz ringing of the bump network at a different time. Note that st_delay at mid code is longer than a strobe period, so another pad edge of the same polarity arrives between a pad edge and the CKOUT edge it causes. The deck pairs edges by count from fixed start times, which is the same pairing in both runs.
-
-With st_restore on VDD directly, shift_pp_ps was 53.5 ps, and its own stage moved by 19.7 ps. The local supply took its share down to 4.7 ps and the total to 29.1 ps.
+Doubling the local-supply cap of st_restore to 20 pF (2 ns with the rppd) gave 43.1 ps, and doing the same in st_clkbuf gave 43.4 ps, so the local supplies are not where the extra shift enters, and both cells keep 10 pF. These four runs used copies of the configuration that point at the other cell versions (tt, schematic).
 
 The bounce waveform matters a great deal. An earlier version of the deck used independent uniform levels each UI, which have much more low-frequency content, and gave 92.7 ps (with st_restore on VDD). Another early version seeded the 16 PRBS7 pins with seeds that differed only in four bits. Their sum then stayed at 8 ones in most UIs, so the bounce was mostly one quiet level. The deck now draws the seeds at random.
 
+With the first version of the cells, a hand-run copy of the deck with the stage outputs written out split the tt shift as st_restore 4.7 ps, the st_gate AND 4.4 ps, st_delay at mid code 26.6 ps and st_clkbuf 6.9 ps (peak to peak over 10 edges, each the shift of the output edge less that of the input edge). The stage shifts do not add, because each stage sees the 430 MHz ringing of the bump network at a different time. With st_restore on VDD directly, shift_pp_ps was 53.5 ps and its own stage moved by 19.7 ps, so st_restore keeps its local supply.
+
 ## Supply current
 
-bench/strobe_power.sp runs the strobe path at 800 MHz with the gate open and mid code, each cell on its own quiet feed, and averages each feed over 10 ns (tt, schematic). It also prints the duty-cycle error of CKOUT (1.7 ps at tt), defined as in restore_duty.
+bench/strobe_power.sp runs the strobe path at 800 MHz with the gate open and mid code, each cell on its own quiet feed, and averages each feed over 10 ns (tt, schematic). It also prints the duty-cycle error of CKOUT (0.3 ps at tt), defined as in restore_duty.
 
 | Cell | Current from VDD (uA) |
 |---|---|
 | rx_amp | 686 |
-| st_restore | 266 |
-| st_gate | 145 |
-| st_delay | 1079 |
-| st_clkbuf | 249 |
+| st_restore | 305 |
+| st_gate | 113 |
+| st_delay | 469 |
+| st_clkbuf | 211 |
 | st_div | 72 |
-| strobe path | 2496 |
+| strobe path | 1856 |
 
-At 1.2 V this is 3.0 mW, or 0.117 pJ/bit per pin over 16 pins at 1.6 Gb/s, against the 0.25 pJ/bit that the energy budget gives the strobe path, bias and VREF together. The IB diodes are counted in st_restore and rx_amp, and bias_gen and vref_gen are not in this figure.
+At 1.2 V this is 2.2 mW, or 0.087 pJ/bit per pin over 16 pins at 1.6 Gb/s, against the 0.25 pJ/bit that the energy budget gives the strobe path, bias and VREF together. The IB diodes are counted in st_restore and rx_amp, and bias_gen and vref_gen are not in this figure. The st_delay figure is that of the version in the tree when the deck ran.
 
 ## Design failures met
 
@@ -117,3 +120,12 @@ At 1.2 V this is 3.0 mW, or 0.117 pJ/bit per pin over 16 pins at 1.6 Gb/s, again
 | bounce deck read 37.8 ps with st_restore on VDD, 53.5 ps once fixed | PRBS seeds in one linear family kept the bounce almost flat | seeds drawn at random |
 | strobe path moved 53.5 ps under bounce | st_restore ran from VDD directly, so its edges moved 19.7 ps | st_restore on a local rppd and cap_cmim supply (29.1 ps) |
 | stage split showed st_delay moving 72 ps | st_delay at mid code (1.59 ns) exceeds a period, so its input and output edges were paired across two strobe edges | edges paired through the clean delay |
+| st_restore 212 ps from the rx_amp crossing to OUT | the pull-up passed two mirror poles, and the small first inverter was slow on a slowly rising hz | single NMOS mirror load with hz on the INN drain, larger inverters (pad to OUT 281 to 198 ps at tt) |
+| doubling the st_restore tail current gained only 30 ps | the 2 um diode loads sat at 0.78 V, so the pair ran in triode and the tail rose to 1.0 V | diodes of 8 to 10 um and a small pair, so the off device turns fully off |
+| st_restore duty error 30 to 60 ps in the sweep | the direct pull-up and the mirrored pull-down differ by one pole | mirror at 0.6 of the diode current and a low first trip point |
+| st_gate had 270 transistors | a static double-edge flop (two latches and a mux) for every bit | even and odd registers on opposite edges with one mux as the gate, 160 transistors |
+| gate deck failed its operating point at fast | the closed dynamic latches floated at DC next to st_delay | weak keepers on the latches that are closed while CK800 is low |
+| gate opened one step late at fast in the second trial | the first keepers (0.3 um by 0.5 um) held a master at 0.42 V against GPAT through 1 kohm and two switches | keepers of 0.15 um by 2 um |
+| st_clkbuf 178 ps | four stages of fanout 2.6 against a wire-dominated load | two stages of fanout about 5 (106 ps rising, 113 ps falling) |
+| a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
+| strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help |
