@@ -46,26 +46,46 @@ Each design failure met while building the first lane, with its cause and the fi
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| st_gate never opened the gate | internal nets load and loadb were the LOAD port, since SPICE names ignore case | renamed (and the clear net of st_div too) |
-| The last loading edge could move by one step | LOAD arrived only about 70 ps after the internal clock edge | LOAD retimed on the CK800 falling edge |
-| Duty-cycle error of 16 ps behind rx_amp | an extra mirror pole in st_restore's pull-up | first inverter's trip point lowered |
-| The bounce deck read 37.8 ps, then 92.7 ps for the same circuit | PRBS seeds of one linear family kept the bounce almost flat, and independent random levels had far more low-frequency content | the bounce is the bump network driven by 16 PRBS7 termination currents with randomly drawn seeds, scaled to 80 mVpp |
-| The strobe path moved 53.5 ps with 80 mVpp of bounce | st_restore ran from VDD while VSS_die bounced | st_restore got its own local supply (rppd and cap_cmim), like the clock cells |
+| st_gate never opened the gate | internal nets load and loadb were the LOAD port, since SPICE names are not case sensitive | renamed to ld and ld_b (and rstb to clr_b in st_div) |
+| last loading edge could move by one step | LOAD arrived only about 70 ps after the internal clock edge | LOAD retimed on the CK800 falling edge |
+| duty-cycle error 16 ps behind rx_amp | extra mirror pole in the pull-up | first inverter trip point lowered |
+| gate deck took 7 minutes | a 1 ps print step also set the largest time step | 10 ps step, crossings are interpolated |
+| measured values lost in the gate deck | linearize made a new plot before the figures were printed | counting runs on the raw time points |
+| bounce deck read 37.8 ps with st_restore on VDD, 53.5 ps once fixed | PRBS seeds in one linear family kept the bounce almost flat | seeds drawn at random |
+| strobe path moved 53.5 ps under bounce | st_restore ran from VDD directly, so its edges moved 19.7 ps | st_restore on a local rppd and cap_cmim supply (29.1 ps) |
+| stage split showed st_delay moving 72 ps | st_delay at mid code (1.59 ns) exceeds a period, so its input and output edges were paired across two strobe edges | edges paired through the clean delay |
+| st_restore 212 ps from the rx_amp crossing to OUT | the pull-up passed two mirror poles, and the small first inverter was slow on a slowly rising hz | single NMOS mirror load with hz on the INN drain, larger inverters (pad to OUT 281 to 198 ps at tt) |
+| doubling the st_restore tail current gained only 30 ps | the 2 um diode loads sat at 0.78 V, so the pair ran in triode and the tail rose to 1.0 V | diodes of 8 to 10 um and a small pair, so the off device turns fully off |
+| st_restore duty error 30 to 60 ps in the sweep | the direct pull-up and the mirrored pull-down differ by one pole | mirror at 0.6 of the diode current and a low first trip point |
+| st_gate had 270 transistors | a static double-edge flop (two latches and a mux) for every bit | even and odd registers on opposite edges with one mux as the gate, 160 transistors |
+| gate deck failed its operating point at fast | the closed dynamic latches floated at DC next to st_delay | weak keepers on the latches that are closed while CK800 is low |
+| gate opened one step late at fast in the second trial | the first keepers (0.3 um by 0.5 um) held a master at 0.42 V against GPAT through 1 kohm and two switches | keepers of 0.15 um by 2 um |
+| st_clkbuf 178 ps | four stages of fanout 2.6 against a wire-dominated load | two stages of fanout about 5 (106 ps rising, 113 ps falling) |
+| a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
+| strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help |
 
 ## Clock cells
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| st_delay OUT stuck low | internal nets f1 and f2 were the ports F1 and F2 | renamed |
-| The delay bench read 7 ps at code 15 at slow | the first OUT edge after an input edge belonged to the previous input edge once the delay passed one period | edges counted from the start of the run |
-| Fine full scale 1.05 of a coarse step at slow (reversal at 15 to 16) | fine steps are pure cap_cmim delay, which grows faster over corners than the coarse step | an rppd in series with each fine driver |
-| rx_deskew range 284 ps at tt and 14 ps steps | each LSB was two minimum caps, and a cap behind a switch adds more than its share at bits 3 and 4 | LSB on one node only, bits 3 and 4 trimmed |
-| rx_deskew rising and falling ranges differed by 12 % | both delay nodes switched the same way | two restoring inverters, nodes of opposite edge |
-| Deserialiser errors that were not whole numbers | `let x = a > b` in an ngspice control block redirects output to a file named b | the comparison written with `gt` |
+| st_delay OUT stuck low (first cut) | internal nets f1 and f2 were the ports F1 and F2 (SPICE names ignore case) | renamed |
+| delay bench read 7 ps at code 15 at slow (first cut) | the first OUT edge after an input edge belonged to the previous input edge once the delay passed one period | both edges are counted from the start of the run |
+| fine full scale 1.05 of a coarse step at slow (first cut) | fine steps were pure cap_cmim delay, which grows faster over corners than the coarse step | rppd in series with the fine driver |
+| coarse steps from 63 to 74 ps at fast, 1 ps left at code 63 to 64 (first cut) | idle taps coupled into the selected path through the off gates of the tap mux | entry-point chains with gated entries, no tap mux |
+| st_delay code-0 delay 669 ps at tt | the edge passed a coarse stage, a tap buffer, four mux levels, two restoring inverters, two fine stages and an output driver at every code | entry-point chains (code 0 passes no cell), fine bank on OUT behind an rppd |
+| first entry-point line 366 ps at code 0 at tt | NAND3 entry gates (IN and two select lines in series) and small merges driving four entries each | one-hot selects decoded once by NOR2, NAND2 entries, wider merges |
+| 15 reversals on the falling edge at slow, rise-fall difference 386 ps at code 255 | the cell's rising step was 19 % longer than its falling step at slow, so the output pulse shrank along the line until the fine bank could no longer settle | wider PMOS in the cell NAND2 and inverter (87 ps difference left at slow) |
+| fine ratio 0.98 on one edge and 0.70 on the other at slow | the fine delay of each edge is set by one side of the merge NAND2 | merge NMOS and PMOS set at slow so both ratios sit near 0.85 |
+| fine_ratio_min 0.799 at fast | the fine full scale tracks the coarse step only to about 10 % from fast to slow | fine bank 3 % larger (0.822 at fast, 0.921 at slow) |
+| single-node rx_deskew 390 ps at code 0 at tt | the split stage hung on the slow delay node and drove a large output inverter | smaller rppd, more cap_cmim, sized split (300 ps at tt) |
+| single-node rx_deskew rising range 118 ps at fast, falling 128 ps | one delay node sees the driver PMOS on one edge and the NMOS on the other | driver PMOS below 2:1 (129 and 127 ps) |
+| single-node rx_deskew step 11.5 ps and CK0-CK1 crossing 26.8 ps apart at slow | the split stage on the slow node gives a delay that grows less with each added cap (LSB 9.6 down to 4.5 ps) | not fixed, the first-cut cell is kept |
+| deser errors not whole numbers (first cut) | `let x = a > b` in an ngspice control block redirects output to a file named b | comparison written with gt |
 
 ## Trim bench
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| Effective thresholds about 24 mV below their taps with both phases clocked | the other phase resets on the edge that samples, and its kick reaches IN through the amplifier's output resistance at the sampling instant | none in the circuit yet; trim removes it at a cost of about five codes of range, and the bench refers each threshold to the source so that the kick counts as error |
-| Decisions fell back to 0 after the first 1 inside a fine window | the other slicer on the same side flips inside the window and changes its kick | the bench takes the first change from 0 to 1 |
+| One slicer at tt, nominal devices, fell outside the +-30 mV coarse window at the reset codes | reset codes 40 and 22 chosen from the taps alone, ignoring the 24 mV shift above | reset codes 45 and 27, the codes trained at tt |
+| 3.4 s of CPU a ns of transient | a 10 ps step is also ngspice's maximum step | 25 ps output step, 100 ps maximum step, trtol 20 (the same flips as the default at tt) |
+| A run at the tt corner also ran the 16 mismatch samples | a row with samples runs whenever its corner is run | `--samples 0` for corner runs |

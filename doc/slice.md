@@ -45,17 +45,6 @@ SR latch and mux. Both slicer outputs rise together by several hundred mV before
 
 The runs are `signoff sim signoff/wip_slice.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. The slice benches drive the real rx_amp (with bias_gen and vref_gen) from a PAD source, and slice_011 captures with the real rx_deser, probing its first stages (s00 and s10).
 
-## Design failures met
-
-| Symptom | Cause | Fix |
-|---|---|---|
-| Ladder span at slow fell to CM + 112 mV | short wide steps had 9 % contact head, which does not follow the sheet over temperature like the bias_gen resistors | 20 x 5.65 um steps, head under 5 % |
-| A 35 mV input decided wrong at tt | tail-step kickback onto INP, which has a high source impedance | kickback dummies on a slow copy of ckb |
-| With the dummies on ckb the kick went -90 then +70 mV on INP | the dummies released their charge before the tail rose | a weak separate inverter (ckd) drives the dummies |
-| A variant with no tail and drains precharged to VDD resolved 35 mV quickly in the slicer bench but hung with both outputs near 0.6 V in the slice at slow | the drains sit near VDD after the charge dump, so the pair gives almost no differential current and the latch starts from a few mV | returned to the clocked-tail StrongARM |
-| CK to Y above 600 ps at slow | skewed-threshold SR input gates and weak pull-ups in the latch and mux | NOR latch and AOI22 mux with wider pull-ups |
-| rx_amp bandwidth at slow 1.10 GHz | 8 um pairs plus dummies on its output | 6 um pairs, 4.8 um dummies |
-
 ## Open items
 
 - resolve_ps at slow, -40 C is 248 ps against 200 ps. The pair is held at 6 um by the rx_amp bandwidth. A faster slicer at that corner needs either a larger allowance for the slicer load on rx_amp or a lower highest threshold in use.

@@ -137,13 +137,6 @@ bench/channel_pad.sh is a command bench (cell rx_term). It runs stim into $SIGNO
 
 pad_high_v hardly moves over the corners because rx_term's resistance falls as vddq rises (44.2 ohm with 0.57 V at slow, 36.3 ohm with 0.63 V at fast).
 
-## Design notes
-
-- The pulse peak time from `meas ... when deriv = 0` caught a numerical zero slope before the pulse arrived. The search now starts at the first rising 50 % crossing.
-- CK800's last edge could fall after the stop time, which gave a PWL whose time went backwards. Edges that end after the stop time are dropped.
-- Sizing the bump network with 16 full channel copies took 33 s a run. One channel with a gain-15 current mirror gives the same currents in 2 s.
-- The inverse DFT needs S21 at DC, since S21 still moves by 5 % between 0 and 10 MHz. The linear sweep starts at 0 Hz.
-
 ## Commands
 
 | Purpose | Command |

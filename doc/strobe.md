@@ -107,25 +107,3 @@ bench/strobe_power.sp runs the strobe path at 800 MHz with the gate open and mid
 | strobe path | 1856 |
 
 At 1.2 V this is 2.2 mW, or 0.087 pJ/bit per pin over 16 pins at 1.6 Gb/s, against the 0.25 pJ/bit that the energy budget gives the strobe path, bias and VREF together. The IB diodes are counted in st_restore and rx_amp, and bias_gen and vref_gen are not in this figure. The st_delay figure is that of the version in the tree when the deck ran.
-
-## Design failures met
-
-| Symptom | Cause | Fix |
-|---|---|---|
-| st_gate never opened the gate | internal nets load and loadb were the LOAD port, since SPICE names are not case sensitive | renamed to ld and ld_b (and rstb to clr_b in st_div) |
-| last loading edge could move by one step | LOAD arrived only about 70 ps after the internal clock edge | LOAD retimed on the CK800 falling edge |
-| duty-cycle error 16 ps behind rx_amp | extra mirror pole in the pull-up | first inverter trip point lowered |
-| gate deck took 7 minutes | a 1 ps print step also set the largest time step | 10 ps step, crossings are interpolated |
-| measured values lost in the gate deck | linearize made a new plot before the figures were printed | counting runs on the raw time points |
-| bounce deck read 37.8 ps with st_restore on VDD, 53.5 ps once fixed | PRBS seeds in one linear family kept the bounce almost flat | seeds drawn at random |
-| strobe path moved 53.5 ps under bounce | st_restore ran from VDD directly, so its edges moved 19.7 ps | st_restore on a local rppd and cap_cmim supply (29.1 ps) |
-| stage split showed st_delay moving 72 ps | st_delay at mid code (1.59 ns) exceeds a period, so its input and output edges were paired across two strobe edges | edges paired through the clean delay |
-| st_restore 212 ps from the rx_amp crossing to OUT | the pull-up passed two mirror poles, and the small first inverter was slow on a slowly rising hz | single NMOS mirror load with hz on the INN drain, larger inverters (pad to OUT 281 to 198 ps at tt) |
-| doubling the st_restore tail current gained only 30 ps | the 2 um diode loads sat at 0.78 V, so the pair ran in triode and the tail rose to 1.0 V | diodes of 8 to 10 um and a small pair, so the off device turns fully off |
-| st_restore duty error 30 to 60 ps in the sweep | the direct pull-up and the mirrored pull-down differ by one pole | mirror at 0.6 of the diode current and a low first trip point |
-| st_gate had 270 transistors | a static double-edge flop (two latches and a mux) for every bit | even and odd registers on opposite edges with one mux as the gate, 160 transistors |
-| gate deck failed its operating point at fast | the closed dynamic latches floated at DC next to st_delay | weak keepers on the latches that are closed while CK800 is low |
-| gate opened one step late at fast in the second trial | the first keepers (0.3 um by 0.5 um) held a master at 0.42 V against GPAT through 1 kohm and two switches | keepers of 0.15 um by 2 um |
-| st_clkbuf 178 ps | four stages of fanout 2.6 against a wire-dominated load | two stages of fanout about 5 (106 ps rising, 113 ps falling) |
-| a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
-| strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help |

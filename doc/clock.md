@@ -94,21 +94,3 @@ deser_codes runs st_clkbuf, st_div, rx_deskew (all code bits tied together, 0 or
 ## Supply current
 
 The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The new rx_deser takes 195.5 uA at slow and 227.8 uA at fast (deser_codes), against 207 uA for the first cut at tt, because its output stage is eight latches opened once per RCLK cycle instead of eight flops clocked every CK1 cycle.
-
-## Design failures met
-
-| Symptom | Cause | Fix |
-|---|---|---|
-| st_delay OUT stuck low (first cut) | internal nets f1 and f2 were the ports F1 and F2 (SPICE names ignore case) | renamed |
-| delay bench read 7 ps at code 15 at slow (first cut) | the first OUT edge after an input edge belonged to the previous input edge once the delay passed one period | both edges are counted from the start of the run |
-| fine full scale 1.05 of a coarse step at slow (first cut) | fine steps were pure cap_cmim delay, which grows faster over corners than the coarse step | rppd in series with the fine driver |
-| coarse steps from 63 to 74 ps at fast, 1 ps left at code 63 to 64 (first cut) | idle taps coupled into the selected path through the off gates of the tap mux | entry-point chains with gated entries, no tap mux |
-| st_delay code-0 delay 669 ps at tt | the edge passed a coarse stage, a tap buffer, four mux levels, two restoring inverters, two fine stages and an output driver at every code | entry-point chains (code 0 passes no cell), fine bank on OUT behind an rppd |
-| first entry-point line 366 ps at code 0 at tt | NAND3 entry gates (IN and two select lines in series) and small merges driving four entries each | one-hot selects decoded once by NOR2, NAND2 entries, wider merges |
-| 15 reversals on the falling edge at slow, rise-fall difference 386 ps at code 255 | the cell's rising step was 19 % longer than its falling step at slow, so the output pulse shrank along the line until the fine bank could no longer settle | wider PMOS in the cell NAND2 and inverter (87 ps difference left at slow) |
-| fine ratio 0.98 on one edge and 0.70 on the other at slow | the fine delay of each edge is set by one side of the merge NAND2 | merge NMOS and PMOS set at slow so both ratios sit near 0.85 |
-| fine_ratio_min 0.799 at fast | the fine full scale tracks the coarse step only to about 10 % from fast to slow | fine bank 3 % larger (0.822 at fast, 0.921 at slow) |
-| single-node rx_deskew 390 ps at code 0 at tt | the split stage hung on the slow delay node and drove a large output inverter | smaller rppd, more cap_cmim, sized split (300 ps at tt) |
-| single-node rx_deskew rising range 118 ps at fast, falling 128 ps | one delay node sees the driver PMOS on one edge and the NMOS on the other | driver PMOS below 2:1 (129 and 127 ps) |
-| single-node rx_deskew step 11.5 ps and CK0-CK1 crossing 26.8 ps apart at slow | the split stage on the slow node gives a delay that grows less with each added cap (LSB 9.6 down to 4.5 ps) | not fixed, the first-cut cell is kept |
-| deser errors not whole numbers (first cut) | `let x = a > b` in an ngspice control block redirects output to a file named b | comparison written with gt |

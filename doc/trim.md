@@ -59,11 +59,3 @@ With both phases clocked, the effective thresholds at tt with nominal devices si
 A slicer's decisions are not always monotonic in a fine window (decision_reversals is 3 to 10 a run). A likely cause is that the other slicer on the same side changes its decision inside the same window, which changes its kick at this slicer's sampling instant, so a slicer's threshold depends on its neighbours' decisions by a few mV. The search takes the first change from 0 to 1.
 
 One pass costs about 20 clock cycles and one operating point, about 1.9 s of CPU a cycle. A run with three passes took 95 s of CPU at tt, and the 19 runs of the mismatch and corner run took 33 minutes of CPU together (105 s a run on average, four-pass runs about 2 minutes). Four passes are needed when the coarse pass lands one code off and the first fine pass must step. A finer coarse pass would trade a few cycles for fewer such steps. Most of the cost is the four tap selector trees (552 of about 700 transistors), which are evaluated at every step although only their selected paths move.
-
-## Design failures met
-
-| Symptom | Cause | Fix |
-|---|---|---|
-| One slicer at tt, nominal devices, fell outside the +-30 mV coarse window at the reset codes | reset codes 40 and 22 chosen from the taps alone, ignoring the 24 mV shift above | reset codes 45 and 27, the codes trained at tt |
-| 3.4 s of CPU a ns of transient | a 10 ps step is also ngspice's maximum step | 25 ps output step, 100 ps maximum step, trtol 20 (the same flips as the default at tt) |
-| A run at the tt corner also ran the 16 mismatch samples | a row with samples runs whenever its corner is run | `--samples 0` for corner runs |
