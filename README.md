@@ -15,7 +15,33 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 Every figure below is from the schematic (no block is drawn yet) and names the `signoff` bench that made it. The transistor lane figures come from `signoff run signoff/lichen_dq.toml`, bench `lane`.
 
-RESULTS_TABLE
+| Row | Specification | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors, neighbours switching | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared (bit 0 of the isolated read included) | at least 254 | 268 | 268 | 268 | lane |
+| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 181.9 mV | 166.3 mV | 204.0 mV | lane |
+| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.40 pJ/bit | | | lane |
+| Worst slicer threshold error after trim, 16 mismatch samples | at most 12 mV | 2.64 mV | | | trim |
+| Worst slicer threshold error after trim, nominal devices | at most 12 mV | 2.01 mV | 1.28 mV | 1.63 mV | trim |
+| Strobe delay range | at least 700 ps at fast | 1509 ps | 2206 ps | 1065 ps | delay |
+| Strobe delay codes that fail to add delay | 0 | 0 | 0 | 0 | delay |
+| Fine delay step (stretch) | at most 10 ps at slow | 18.1 ps | 29.3 ps, not met | 13.0 ps | delay |
+| Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 43.5 ps, not met | | | bounce |
+
+At slow process and supply but -40 °C (row prbs_errors_cold) the lane's operating point does not converge with the KLU solver that it uses, so that row is open; the same lane run with the Sparse solver gave 0 errors in 268 bits and a 206 mV inner eye. Bit 0 of the isolated read is decided correctly at every corner, and 10 of its 16 bits reach Q (the rest wait for the capture ring of the logic stage). The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
+
+| Block check (project's own rows) | Target | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| rx_amp gain, single-ended | at least 1.5 | 1.83 | 1.62 | 1.96 | amp_corners |
+| rx_amp bandwidth with its real load | at least 1.2 GHz at slow | 1.42 GHz | 1.21 GHz | 1.64 GHz | amp_corners |
+| rx_amp output common mode | 0.30 V ± 5 % | 0.2994 V | 0.2825 V, not met | 0.3193 V | amp_corners |
+| PAD - VREF with 80 mVpp bounce | at most 10 mVpp | 5.0 mVpp | | | vref_bounce |
+| Ladder LSB, span below and above CM | at most 5 mV, at least 125 mV | 4.54, 140, 146 | 4.22, 135, 130 | 4.85, 145, 161 | ladder_taps |
+| Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 190 ps (248 ps at -40 °C, not met) | | slicer_resolve |
+| st_restore duty-cycle error | at most 10 ps | 5.9 ps | 10.08 ps, not met | 2.2 ps | restore_duty |
+| rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | 169, 7.1 ps | 223, 9.1 ps | 124, 5.3 ps | deskew_codes |
+| First bit after a stale 1, 0-1-1 bits, deserialiser at end deskew codes | no error | | pass | pass | slice_first_bit, slice_011, deser_codes |
+| Channel loss at 800 MHz, bump bounce of 16 pins | -6.0 ± 0.3 dB, 80 mVpp | -6.00 dB, 80.5 mVpp | | | channel_s21, bump_step |
 
 The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

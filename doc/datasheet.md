@@ -41,7 +41,25 @@ GATE follows GPATk from the CK800 edge at t0 + (k+2) × 625 ps, where t0 is the 
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from `signoff run signoff/lichen_dq.toml` on the schematic, bench named in the last column.
+
+| Parameter | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| PRBS7 errors, 15 neighbours switching | 0 | 0 | 0 | lane |
+| Bits compared (isolated BL16 read and stream) | 268 | 268 | 268 | lane |
+| Bits of an isolated BL16 read that reach Q | 10 of 16 | 10 of 16 | 10 of 16 | lane |
+| Inner eye at the sampler input | 181.9 mV | 166.3 mV | 204.0 mV | lane |
+| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.40 pJ/bit | 1.17 pJ/bit | 1.68 pJ/bit | lane |
+| Worst threshold error after trim, nominal devices | 2.01 mV | 1.28 mV | 1.63 mV | trim |
+| Worst threshold error after trim, 16 mismatch samples | 2.64 mV | | | trim |
+| Strobe delay range, 256 codes | 1509 ps | 2206 ps | 1065 ps | delay |
+| Fine delay step | 18.1 ps | 29.3 ps | 13.0 ps | delay |
+| Strobe delay shift, 80 mVpp ground bounce, mid code | 43.5 ps | | | bounce |
+| rx_deskew range and largest step (5-bit code) | 169 ps, 7.1 ps | 223 ps, 9.1 ps | 124 ps, 5.3 ps | deskew_codes |
+| rx_amp gain and bandwidth with its load | 1.83, 1.42 GHz | 1.62, 1.21 GHz | 1.96, 1.64 GHz | amp_corners |
+| rx_amp output common mode | 0.299 V | 0.282 V | 0.319 V | amp_corners |
+| Slicer resolving 35 mV at the highest threshold | | 190 ps (248 ps at -40 °C) | | slicer_resolve |
+| Ladder span about CM and largest step | -140/+146 mV, 4.5 mV | -135/+130 mV, 4.2 mV | -145/+161 mV, 4.9 mV | ladder_taps |
 
 ## Bench network
 

@@ -9,8 +9,10 @@ Each design failure met while building the first lane, with its cause and the fi
 | The amplifier's DC transfer read 0.19 V at PAD with the drive at 0 V (lane characterisation) | the DC sweep ran after `linearize`, and `wrdata` wrote the vectors of the linearised transient plot against the sweep's scale | the DC sweep and the tap read-out run before the transient |
 | The strobe delay table alternated between two values for every coarse code | ngspice's `alterparam` takes only the first assignment of a line, so only C0 and F0 ever changed | one parameter a line |
 | Bit 0 of the isolated read was never sampled, and the received bit in its place was wrong | the strobe path took 3.0 ns from a DQS launch to CK0 at its shortest codes, so DQS edge j sampled bit j+3 and the toggling preamble's two edges sampled bits 1 and 2 | the strobe path was shortened so that edge j samples bit j+1 or j+2 (see the strobe and clock sections), and the lane's code rule only takes those two targets |
-| The lane ran at 11 to 14 s of CPU a nanosecond | about 2300 PSP transistors at some 11 us an evaluation, and the trapezoidal rule held the step near 5 ps | leaner rx_tapsel, rx_deser, st_gate and st_delay, KLU, and Gear integration (7.7 s a nanosecond at tt) |
+| The lane ran at 11 to 14 s of CPU a nanosecond | about 2300 PSP transistors at some 11 us an evaluation, and the trapezoidal rule held the step near 5 ps | leaner rx_tapsel, rx_deser, st_gate and st_delay, the KLU solver and Gear integration (7.7 s a nanosecond at tt) |
 | The lane stopped with a time step too small on VSS_die, at 12.6 ns and, under Gear integration, at 20.1 ns | the neighbour currents had been moved to a coarse 50 ps lattice to cut breakpoints; the same deck ran with them on the 5 ps lattice or left out, so the coarse lattice was the trigger | neighbours back on the 5 ps lattice |
+| The lane's operating point failed at -40 C, first at tt and then at slow, in gmin and source stepping alike, on an ESD diode of the strobe pads | when cold, several nodes are held only by leakage (the dynamic latches of st_gate and the deserialiser, the reverse-biased ESD diodes) | a 10 Gohm shunt on every node (rshunt) cured tt at -40 C; slow at -40 C converged only with the Sparse solver, which makes the fast lane too slow for CI, so the lane keeps KLU and that row stays open |
+| The lane at fast (ff, 1.26 V, -40 C) takes about 80 minutes of CPU, where tt takes 39 and slow 35 | not found yet; the log shows no error, so the transient takes smaller steps somewhere | open; the lane's time-out is 110 minutes |
 | The lane's own log vanished | ngspice's log of lane.sp had the same name | the lane's steps go to lane_steps.log |
 | rx_tapsel made up half of the lane's transistors | four full transmission-gate trees, 264 devices each, whose PMOS halves barely conduct at taps of 0.15 to 0.48 V | NMOS pass-gate tree, 138 devices each |
 
