@@ -43,7 +43,7 @@ At slow process and supply but -40 °C (row prbs_errors_cold) the lane's operati
 | First bit after a stale 1, 0-1-1 bits, deserialiser at end deskew codes | no error | | pass | pass | slice_first_bit, slice_011, deser_codes |
 | Channel loss at 800 MHz, bump bounce of 16 pins | -6.0 ± 0.3 dB, 80 mVpp | -6.00 dB, 80.5 mVpp | | | channel_s21, bump_step |
 
-The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of the tt lane folded on CK0 (schematic, bench lane, drawn by `make plots`), and doc/channel_loss.png the channel's |S21|.
 
 ## Getting started
 
