@@ -65,6 +65,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | st_clkbuf 178 ps | four stages of fanout 2.6 against a wire-dominated load | two stages of fanout about 5 (106 ps rising, 113 ps falling) |
 | a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
 | strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help |
+| st_restore duty-cycle error 10.08 ps at slow in the sign-off run, against 10 ps | making st_restore faster (PAD to its output 281 to 198 ps at tt) traded against its slow-corner duty cycle, and the margin of 0.9 ps seen in its own bench was spent | not fixed; listed in signoff/pending |
 
 ## Clock cells
 

@@ -7,7 +7,7 @@ The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has 
 | Cell | Ports | Topology |
 |---|---|---|
 | rx_ladder | IB TAP0..TAP63 VDD VSS | diode PMOS on IB, 1:3 PMOS mirror (60 uA) into 63 rppd steps of 77 ohm above a 2.7 kohm rppd offset, TAP0 lowest |
-| rx_tapsel | TAP0..TAP63 SEL0..SEL5 TH VDD VSS | six-level binary tree of transmission gates, SEL0 at the leaves, local select inverters, 1.5 pF cap_cmim on TH |
+| rx_tapsel | TAP0..TAP63 SEL0..SEL5 TH VDD VSS | six-level binary tree of NMOS pass gates, SEL0 at the leaves, local select inverters, 1.5 pF cap_cmim on TH |
 | rx_slicer | INP INN CK OUTP OUTN VDD VSS | PMOS-input StrongARM with a clocked PMOS tail, drains and outputs reset to VSS while CK is low, kickback dummies on both inputs |
 | rx_srlatch | S R RSTB Q VDD VSS | NOR latch, RSTB gates the set side so RSTB low holds Q at 0 |
 | rx_dfemux | D1 D0 SEL FORCE FVAL Y VDD VSS | AOI22 decode of FORCE ? FVAL : SEL, AOI22 data select, output inverter |
@@ -17,7 +17,7 @@ The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has 
 
 Ladder. The taps are I·R with I a mirror of the bias_gen sink (a fraction of VDD over an rppd), so they are resistor ratios and move with VDD like the rx_amp output CM (VDD/4). We use 60 uA in the string so that the highest tap, where the Vref+h1 slicer sits, has about 7 kohm to ground and TH settles inside 100 ns behind 1.5 pF. The 77 ohm steps are drawn 20 um wide and 5.65 um long. The contact heads of an rppd do not scale with the sheet over corners and temperature, and with short 10 um wide steps (9 % head) the slow-corner span fell to CM + 112 mV against a bias_gen built from long resistors. At 4.7 % head the span is CM + 130 mV at slow.
 
-Tap selector. The taps lie between 0.15 and 0.48 V, where the NMOS of each gate does the work and the PMOS is almost off, so the NMOS is 2 um and the PMOS minimum. The hold cap is set by kickback and the settling limit together.
+Tap selector. The taps lie between 0.15 and 0.48 V, where a PMOS would barely turn on, so each switch is a 2 um NMOS alone (138 transistors a selector instead of 264). The hold cap is set by kickback and the settling limit together.
 
 Slicer. The pair is 6 um at minimum length. A wider pair resolves faster at ss -40 C, but four INP gates load the rx_amp output and the amplifier's bandwidth at slow was 1.10 GHz with 8 um pairs (plus dummies) against its 1.2 GHz row, and 1.21 GHz with 6 um. The tail is 16 um in triode, dropping about 0.15 V at ss -40 C with INN at 0.425 V.
 
