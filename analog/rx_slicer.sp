@@ -23,8 +23,8 @@ xmdn ckd INN ckd VDD sg13_lv_pmos w=4.8u l=0.13u ng=2
 * regenerative latch
 xmlpp OUTP OUTN xp VDD sg13_lv_pmos w=3u l=0.13u ng=2
 xmlpn OUTN OUTP xn VDD sg13_lv_pmos w=3u l=0.13u ng=2
-xmlnp OUTP OUTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmlnn OUTN OUTP VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmlnp OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ small, the outputs carry the SR latch and must rise fast
+xmlnn OUTN OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reset to ground
 xmrop OUTP ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
