@@ -3,16 +3,16 @@
 .param tck=1.25n
 
 * reset codes, the codes trained at tt with nominal devices
-.param code0=45
-.param code1=27
-.param code2=45
-.param code3=27
+.param code0=43
+.param code1=26
+.param code2=43
+.param code3=26
 
-* search window, set again by every pass
-.param lowfrom=-0.072
-.param lowto=-0.012
-.param highfrom=0.012
-.param highto=0.072
+* search window as PAD source levels, set again by every pass
+.param lowfrom=0.1
+.param lowto=0.12
+.param highfrom=0.16
+.param highto=0.18
 .param lowcycles=8
 .param highcycles=8
 .param preroll=1
@@ -23,9 +23,8 @@
 
 vdd vdd 0 {vdd}
 
-* bias into the ladder, other sinks parked on VDD
+* bias into the amplifier and the ladder, other sinks parked on VDD
 xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib0 vdd ib0 1k
 rib2 vdd ib2 1k
 rib3 vdd ib3 1k
 xladder ib1
@@ -90,15 +89,26 @@ xtapsel3
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + sel3_0 sel3_1 sel3_2 sel3_3 sel3_4 sel3_5 th3 vdd 0 rx_tapsel
 
-* Sampler input: a ramp through the low window (Vref-h1 slicers), a jump and one
-* settling cycle, then a ramp through the high window (Vref+h1 slicers). Window
-* edges are offsets from CM = VDD/4. The jump waits 300 ps after the last low
-* cycle so that a slicer still resolving a near-threshold input is not disturbed.
-vin insrc 0 pwl(0 {vdd/4+lowfrom} {preroll*tck} {vdd/4+lowfrom}
-+ {(preroll+lowcycles)*tck+300p} {vdd/4+lowto} {(preroll+lowcycles)*tck+400p} {vdd/4+highfrom}
-+ {(preroll+lowcycles+1)*tck} {vdd/4+highfrom} {(preroll+lowcycles+highcycles+1)*tck} {vdd/4+highto})
-xrin insrc in 0 rppd w=2u l=10.25u b=0  $ rx_amp output resistance
-camp in 0 60f  $ rx_amp drains and route
+* PAD: a ramp through the low window (Vref-h1 slicers), a jump and one settling
+* cycle, then a ramp through the high window (Vref+h1 slicers). The window edges
+* are PAD source levels that put OUTP at the wanted offsets from CM. The jump waits
+* 300 ps after the last low cycle so that a slicer still resolving a near-threshold
+* input is not disturbed.
+vin insrc 0 pwl(0 {lowfrom} {preroll*tck} {lowfrom}
++ {(preroll+lowcycles)*tck+300p} {lowto} {(preroll+lowcycles)*tck+400p} {highfrom}
++ {(preroll+lowcycles+1)*tck} {highfrom} {(preroll+lowcycles+highcycles+1)*tck} {highto})
+rsrc insrc pad 40
+cpad pad 0 140f  $ pad metal beside the ESD
+xterm pad vdd 0 rx_term
+xvref vref vdd 0 vref_gen
+xamp pad vref in outn ib0 vdd 0 rx_amp
+
+* OUTN carries four idle slicers, as the four slicer inputs on OUTP
+vthd thd 0 {vdd/4}
+xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
+xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
+xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
+xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
 
 * 800 MHz clocks, both low at the operating point
 vck0 ck0s 0 pulse(0 {vdd} 275p 50p 50p {tck/2-50p} {tck})
@@ -114,11 +124,13 @@ vfval fval 0 0
 
 .include analog/rx_slice.sp
 xslice in th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdd 0 rx_slice
-* capture load in place of rx_deser
-cy0 y0 0 5f
-cy1 y1 0 5f
+* capture ring inputs
+xy0p y0c y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xy0n y0c y0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xy1p y1c y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xy1n y1c y1 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-.save v(vdd) v(insrc) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
+.save v(vdd) v(insrc) v(in) v(pad) v(vref) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 + v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 + v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23)
@@ -144,10 +156,10 @@ let passes = 6
 
 * state, kept in the const plot so that it survives each new analysis
 let code = vector(4)
-let code[0] = 45
-let code[1] = 27
-let code[2] = 45
-let code[3] = 27
+let code[0] = 43
+let code[1] = 26
+let code[2] = 43
+let code[3] = 26
 let target = vector(4)
 let veff = vector(4)
 let found = vector(4)*0
@@ -193,6 +205,20 @@ let current = 0
 let best = 0
 let bestdistance = 0
 let distance = 0
+let srcmid = vector(4)
+let level = 0
+
+* OUTP against the PAD source, CM where PAD = VREF. Thresholds are referred to
+* OUTP through this transfer, so the amplifier's own offset is not counted.
+dc vin 0 0.6 0.5m
+let vdiff = v(pad) - v(vref)
+meas dc cm find v(in) when vdiff=0
+setplot const
+let cm = dc1.cm
+let target[0] = cm + h1
+let target[1] = cm - h1
+let target[2] = cm + h1
+let target[3] = cm - h1
 
 dowhile pass < passes & left > 0
 
@@ -229,10 +255,24 @@ dowhile pass < passes & left > 0
   alterparam code2 = $&value
   let value = code[3]
   alterparam code3 = $&value
-  alterparam lowfrom = $&lowfrom
-  alterparam lowto = $&lowto
-  alterparam highfrom = $&highfrom
-  alterparam highto = $&highto
+  setplot dc1
+  let level = cm + lowfrom
+  meas dc srclowfrom when v(in)=$&level
+  let level = cm + lowto
+  meas dc srclowto when v(in)=$&level
+  let level = cm + highfrom
+  meas dc srchighfrom when v(in)=$&level
+  let level = cm + highto
+  meas dc srchighto when v(in)=$&level
+  setplot const
+  let value = dc1.srclowfrom
+  alterparam lowfrom = $&value
+  let value = dc1.srclowto
+  alterparam lowto = $&value
+  let value = dc1.srchighfrom
+  alterparam highfrom = $&value
+  let value = dc1.srchighto
+  alterparam highto = $&value
   alterparam lowcycles = $&lowcycles
   alterparam highcycles = $&highcycles
   reset
@@ -248,10 +288,6 @@ dowhile pass < passes & left > 0
       let tap[i] = v(t{$&i})[0]
       let i = i + 1
     end
-    let target[0] = supply/4 + h1
-    let target[1] = supply/4 - h1
-    let target[2] = supply/4 + h1
-    let target[3] = supply/4 - h1
   end
 
   linearize v(insrc) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
@@ -284,7 +320,7 @@ dowhile pass < passes & left > 0
           if flip < 0
             let flip = n
             if n > 0
-              let veff[k] = (before + sample)/2
+              let srcmid[k] = (before + sample)/2
               let found[k] = 1
             end
           end
@@ -305,6 +341,19 @@ dowhile pass < passes & left > 0
           let veff[k] = target[k] - half - 0.002
         end
       end
+    end
+    let k = k + 1
+  end
+
+  * midpoints on the PAD source, referred to OUTP
+  let k = 0
+  dowhile k < 4
+    if done[k] = 0 & found[k] > 0
+      let value = srcmid[k]
+      setplot dc1
+      meas dc vmid find v(in) at=$&value
+      setplot const
+      let veff[k] = dc1.vmid
     end
     let k = k + 1
   end
@@ -390,6 +439,20 @@ if left = 0
   echo "error_th3_mv = $&value"
   let value = 1000*vecmax(abs(finalerr))
   echo "threshold_error_mv = $&value"
+
+  * effective threshold less its tap, with both phases clocked
+  let value = code[0]
+  let value = 1000*(target[0] + finalerr[0] - tap[value])
+  echo "tap_offset_th0_mv = $&value"
+  let value = code[1]
+  let value = 1000*(target[1] + finalerr[1] - tap[value])
+  echo "tap_offset_th1_mv = $&value"
+  let value = code[2]
+  let value = 1000*(target[2] + finalerr[2] - tap[value])
+  echo "tap_offset_th2_mv = $&value"
+  let value = code[3]
+  let value = 1000*(target[3] + finalerr[3] - tap[value])
+  echo "tap_offset_th3_mv = $&value"
 else
   echo "trim search did not settle on every slicer"
 end
