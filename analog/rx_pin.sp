@@ -7,11 +7,11 @@ xterm PAD VDD VSS rx_term
 xamp PAD VREF outp outn IBA VDD VSS rx_amp
 
 * OUTN sees the four slicer inputs that OUTP drives, so both outputs settle alike
-xdummy0 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ input device of a slicer
-xdummy1 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xdummy2 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xdummy3 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xdummy4 VDD outn VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=4  $ kickback dummies of the four slicers
+xdummy0 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3  $ input device of a slicer
+xdummy1 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+xdummy2 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+xdummy3 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+xdummy4 VDD outn VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=8  $ kickback dummies of the four slicers
 
 * thresholds
 xladder IBL tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17

@@ -118,6 +118,7 @@ let sign[2] = -1
 let sign[3] = 1
 let od = vector(4)
 let delay = vector(4)
+let kick = vector(4)
 
 * The second run corrects each level by the overdrive that the first one saw.
 * OUTP and the hold caps settle slowly after the operating point (bias mirror
@@ -155,6 +156,13 @@ dowhile pass < 2
       meas tran tk trig v(ck0) val=$&half rise=1 td=$&from targ v(y0) val=$&half fall=1 td=$&from
     end
     let delay[k] = tk
+    let to = edge[k] + 150e-12
+    meas tran kmax max v(outp) from=$&at to=$&to
+    meas tran kmin min v(outp) from=$&at to=$&to
+    let kick[k] = kmax - vin
+    if vin - kmin > kick[k]
+      let kick[k] = kmin - vin
+    end
     let k = k + 1
   end
 
@@ -171,6 +179,15 @@ let value = 1000*vecmin(od)
 echo "overdrive_min_mv = $&value"
 let value = 1000*vecmax(od)
 echo "overdrive_max_mv = $&value"
+* largest move of OUTP in the first 150 ps of a decision, both phases clocked
+let value = 1000*kick[0]
+echo "outp_kick_high_rise_mv = $&value"
+let value = 1000*kick[1]
+echo "outp_kick_high_fall_mv = $&value"
+let value = 1000*kick[2]
+echo "outp_kick_low_fall_mv = $&value"
+let value = 1000*kick[3]
+echo "outp_kick_low_rise_mv = $&value"
 let value = delay[0]*1e12
 echo "ck_to_y_high_rise_ps = $&value"
 let value = delay[1]*1e12

@@ -5,9 +5,8 @@
 
 vdd vdd 0 {vdd}
 
-* the lane's bias into the ladder
+* the lane's bias into the amplifier and the ladder
 xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib0 vdd ib0 1k
 rib2 vdd ib2 1k
 rib3 vdd ib3 1k
 xladder ib1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -25,19 +24,42 @@ xtapsel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + sel sel sel sel sel sel th vdd 0 rx_tapsel
 
-* its slicer, clocked at 800 MHz, data 20 mV above the final threshold through the rx_amp load
-vin ins 0 {0.3*vdd/1.2+0.165}
-xrin ins inp 0 rppd w=2u l=10.25u b=0
-camp inp 0 60f
+* its slicer, clocked at 800 MHz, with OUTP of the real rx_amp 20 mV above the final threshold
+.param psrc=0.3
+xvref vref vdd 0 vref_gen
+vsrc src 0 {psrc}
+rsrc src pad 40
+cpad pad 0 140f  $ pad metal beside the ESD
+xterm pad vdd 0 rx_term
+xamp pad vref inp outn ib0 vdd 0 rx_amp
+vthd thd 0 {vdd/4}
+xi0 inp thd 0 di0p di0n vdd 0 rx_slicer
+xi1 inp thd 0 di1p di1n vdd 0 rx_slicer
+xi2 inp thd 0 di2p di2n vdd 0 rx_slicer
+xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
+xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
+xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
+xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
 vck cks 0 pulse(0 {vdd} 0.5n 50p 50p {tck/2-50p} {tck})
 rck cks ck 50
-xslicer inp th ck outp outn vdd 0 rx_slicer
-xlatch outp outn vdd q vdd 0 rx_srlatch
+xslicer inp th ck outp outn1 vdd 0 rx_slicer
+xlatch outp outn1 vdd q vdd 0 rx_srlatch
 
 .tran 10p 150n
 
 .control
-run
+setplot const
+
+* PAD source level that puts OUTP 20 mV above the top tap, where TH ends
+op
+let level = v(t63) + 0.02
+dc vsrc 0 0.8 0.5m
+meas dc psrc when v(inp)=$&level
+setplot const
+let value = dc1.psrc
+alterparam psrc = $&value
+reset
+tran 10p 150n
 * same value as the .param above
 let tstep = 20e-9
 meas tran final avg v(th) from=140n to=150n

@@ -9,21 +9,25 @@ The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has 
 | rx_ladder | IB TAP0..TAP63 VDD VSS | diode PMOS on IB, 1:3 PMOS mirror (60 uA) into 63 rppd steps of 77 ohm above a 2.7 kohm rppd offset, TAP0 lowest |
 | rx_tapsel | TAP0..TAP63 SEL0..SEL5 TH VDD VSS | six-level binary tree of NMOS pass gates, SEL0 at the leaves, local select inverters, 1.5 pF cap_cmim on TH |
 | rx_slicer | INP INN CK OUTP OUTN VDD VSS | PMOS-input StrongARM with a clocked PMOS tail, drains and outputs reset to VSS while CK is low, kickback dummies on both inputs |
-| rx_srlatch | S R RSTB Q VDD VSS | NOR latch, RSTB gates the set side so RSTB low holds Q at 0 |
-| rx_dfemux | D1 D0 SEL FORCE FVAL Y VDD VSS | AOI22 decode of FORCE ? FVAL : SEL, AOI22 data select, output inverter |
+| rx_srlatch | S R RSTB Q VDD VSS | NOR latch whose set side is enabled by an internal arm flag. arm is cleared while RSTB is low and set once RSTB is high and S has been low, so RSTB low holds Q at 0 and a stale S is ignored |
+| rx_dfemux | D1 D0 SEL FORCE FVAL Y VDD VSS | AOI22 decode of FORCE ? FVAL : SEL, then two transmission gates from D1 and D0 to Y |
 | rx_slice | IN TH0..TH3 CK0 CK1 RSTB FORCE FVAL Y0 Y1 VDD VSS | parent: four slicers, four latches, two muxes, wire estimates |
 
 ## Sizing
 
 Ladder. The taps are I·R with I a mirror of the bias_gen sink (a fraction of VDD over an rppd), so they are resistor ratios and move with VDD like the rx_amp output CM (VDD/4). We use 60 uA in the string so that the highest tap, where the Vref+h1 slicer sits, has about 7 kohm to ground and TH settles inside 100 ns behind 1.5 pF. The 77 ohm steps are drawn 20 um wide and 5.65 um long. The contact heads of an rppd do not scale with the sheet over corners and temperature, and with short 10 um wide steps (9 % head) the slow-corner span fell to CM + 112 mV against a bias_gen built from long resistors. At 4.7 % head the span is CM + 130 mV at slow.
 
-Tap selector. The taps lie between 0.15 and 0.48 V, where a PMOS would barely turn on, so each switch is a 2 um NMOS alone (138 transistors a selector instead of 264). The hold cap is set by kickback and the settling limit together.
+Tap selector. The taps lie between 0.15 and 0.48 V, where a PMOS would barely turn on, so each switch is a 2 um NMOS alone (138 transistors a selector instead of 264). The hold cap is set by kickback and the settling limit together. We found no leaner selector. A tree of 2:1 switches is already the smallest one-of-64 selector in switches (126), and a tree of 4:1 switches with decoded selects needs about 144 devices once its decoders are counted. Selecting a coarse tap and then a fine step would need a second ladder per slicer, while the specification keeps one ladder for all four.
 
 Slicer. The pair is 6 um at minimum length. A wider pair resolves faster at ss -40 C, but four INP gates load the rx_amp output and the amplifier's bandwidth at slow was 1.10 GHz with 8 um pairs (plus dummies) against its 1.2 GHz row, and 1.21 GHz with 6 um. The tail is 16 um in triode, dropping about 0.15 V at ss -40 C with INN at 0.425 V.
 
 Kickback is the main hazard of this slice. At evaluate the tail jumps from about Vin+|Vt| to near VDD and drives several fC onto both gates. INN sits on the 1.5 pF hold cap, but INP sits on the resistive rx_amp output (1.4 kohm and about 100 fF), so the same charge becomes tens of mV of differential error, and without cancellation a 35 mV input was decided wrong in the slicer bench. Each input therefore carries a dummy PMOS (0.8 of the pair width) whose source and drain swing on ckd, a weakly driven copy of ckb, so that its channel charge is released at the same time as the tail step. The INN dummy keeps the two inputs symmetric. The cancellation is not exact over input level and corner, and the residue shows as the difference between the two signs of resolve_ps.
 
-SR latch and mux. Both slicer outputs rise together by several hundred mV before the latch splits them. The NOR latch holds a stored 1 through that bump because the R pull-down is small against the Q pull-up stack. S and R see equal gate loads so that the latch adds no offset to the slicer. The mux uses AOI22 gates. A short glitch on Y can follow a change of SEL, but it comes at the same time as the re-selection that rx_deser already avoids by capturing on the other phase's clock.
+SR latch and mux. Both slicer outputs rise together by several hundred mV before the latch splits them. The NOR latch holds a stored 1 through that bump because its Q pull-up is gated by R. S and R must see equal gate loads, because the slicer integrates onto its outputs before it regenerates. With 3 um on one input and 5 um on the other, a 35 mV input was decided wrong every time, so every device on S has its twin on R (the guard inverter on S is matched by a gate-only dummy on R).
+
+CK to Y used to be four gates after the slicer for a rising Y: the latch's qb and Q, then the AOI22 and the output inverter of the mux. Most of the 612 ps at slow went into the latch, whose Q pull-up was a 1 um PMOS in series, and into the mux, whose inputs then rose slowly. We now select with transmission gates, so Y is the latch output passed through one gate, and the Q stage of the latch is three times as wide. The gates are wider than the select logic needs, because while SEL changes both gates conduct and the two latch outputs see each other. The latch inputs are held at 1.5 um NMOS and 2 um PMOS, since every extra um on S and R slows the slicer itself (the resolve row went from 180 to 205 ps at slow with 2 um NMOS and 3 um PMOS inputs). The slicer's NMOS latch pair went from 1.5 to 1 um, which brings the outputs up about 10 ps sooner.
+
+Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in evaluation with the last decision of the previous read on its outputs. RSTB rises before the first gated CK0 edge. A plain latch takes that old decision at once, and when bit 0 falls on the first gated edge phase 0 then decides it against Vref+h1. The latch therefore keeps its set side disabled until S has been low once with RSTB high. The guard costs 12 transistors a latch and is off the signal path, because arm replaces RSTB on the same series device.
 
 ## Results
 
