@@ -52,7 +52,9 @@ setplot const
 
 * PAD source level that puts OUTP 20 mV above the top tap, where TH ends
 op
-let level = v(t63) + 0.02
+let toptap = v(t63)
+setplot const
+let level = op1.toptap + 0.02
 dc vsrc 0 0.8 0.5m
 meas dc psrc when v(inp)=$&level
 setplot const

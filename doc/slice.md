@@ -31,28 +31,30 @@ Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in eva
 
 ## Results
 
-| Bench | Figure | tt | slow | fast | other |
+| Bench | Figure | tt | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
 | ladder_taps | tap0_v, tap63_v | 0.160, 0.446 | 0.150, 0.415 | 0.170, 0.476 | |
-| ladder_taps | span below / above CM (mV) | 140 / 146 | 135 / 130 | 145 / 161 | CM taken as VDD/4 |
+| ladder_taps | span below / above CM (mV) | 140 / 146 | 135 / 130 | 145 / 161 | |
 | ladder_taps | lsb_max_mv | 4.54 | 4.22 | 4.85 | |
-| ladder_taps | ladder_vdd_ua | 78.6 | 65.7 | 93.4 | includes the 20 uA IB leg |
+| ladder_taps | ladder_vdd_ua | 78.6 | 65.7 | 93.4 | |
 | tapsel_settle | settle_2mv_ns (code 0 to 63) | 93.7 | | | |
-| tapsel_settle | th_kick_pp_mv (slicer at 800 MHz) | 3.2 | | | peak to peak over a whole clock cycle |
-| slicer_resolve | resolve_ps, 35 mV at INN 0.425 V | 135 | 190 | 99 | 248 at slow, -40 C |
-| slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 100 | | | |
-| slicer_offset | offset_mv at INN 0.30 V | 2.9 | | | sigma 10.1 mV over 16 mismatch samples at tt |
-| slice_first_bit | first_bit_ok | 1 | 1 | 1 | |
-| slice_011 | errors (20 bits, 5 patterns 0-1-1 with the middle bit between the thresholds) | 0 | 0 | 0 | |
-| slice_011 | ck_to_y_ps | 411 | 566 | 293 | worst of two rising and two falling Y edges |
-| slice_011 | slice_vdd_ua (4 slicers, 4 latches, 2 muxes) | 542 | 502 | 590 | |
+| tapsel_settle | th_kick_pp_mv (slicer at 800 MHz) | 3.2 | | | |
+| slicer_resolve | resolve_ps, 35 mV at CM + 125 mV | 138 | 190 | 100 | 230 |
+| slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 102 | 95 | 111 | 91 |
+| slicer_offset | offset_mv at CM | 1.8 | | | |
+| slice_ck_to_y | ck_to_y_ps, 35 mV beyond the threshold in use | 362 | 501 | 254 | 532 |
+| slice_ck_to_y | shortest of the four edges (ps) | 310 | 425 | 229 | 462 |
+| slice_ck_to_y | outp_kick (mV, largest OUTP move in the first 150 ps) | 20 to 32 | 18 to 30 | 27 to 39 | 14 to 28 |
+| slice_first_bit | first_bit_ok, bit 0 on the first and on the second gated edge | | 1 | 1 | 1 |
+| slice_011 | errors (20 bits, 0-1-1 with the middle bit between the thresholds) | | 0 | 0 | 0 |
+| slice_011 | ck_to_y_ps | | 479 | 241 | 504 |
+| slice_011 | slice_vdd_ua (4 slicers, 4 latches, 2 muxes) | | 479 | 567 | 464 |
 
-The runs are `signoff sim signoff/wip_slice.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. The slice benches drive the real rx_amp (with bias_gen and vref_gen) from a PAD source, and slice_011 captures with the real rx_deser, probing its first stages (s00 and s10).
+The runs are `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. Every slicer bench drives rx_amp (with bias_gen, vref_gen and rx_term) from a PAD source through 40 ohm, and finds the PAD levels it needs from the amplifier's DC transfer in the deck. slice_ck_to_y and slicer_resolve then run twice and correct each level by the overdrive that the first run saw at the clock edge, because the amplifier's bias mirror and the hold caps settle over tens of ns after the operating point. The resolve threshold is the real CM + 125 mV (0.4075 V at slow), where the first bench used 0.425 V at every corner. slice_ck_to_y holds FORCE high so that every Y edge comes from data, and measures the Vref+h1 slicer with FVAL high and the Vref-h1 slicer with FVAL low. The Y outputs carry a 1.5 um PMOS and 0.5 um NMOS as the capture ring's input.
 
 ## Open items
 
-- resolve_ps at slow, -40 C is 248 ps against 200 ps. The pair is held at 6 um by the rx_amp bandwidth. A faster slicer at that corner needs either a larger allowance for the slicer load on rx_amp or a lower highest threshold in use.
-- CK to Y is 566 ps at slow and 411 ps at tt against the 380 ps budget at slow. The worst edges are the rising Y of a middle 1 after a 0, whose overdrive at OUTP after the amplifier's ISI is about 35 mV at a low input CM, where the slicer regenerates slowly. The 20 bits were still captured without error at every corner, because rx_deser samples a full UI after the edge, but only about 60 ps of setup is left at slow against the 245 ps the architecture assumes.
-- The slice draws 542 uA at tt (0.41 pJ/bit at 1.6 Gb/s), about 400 uA of it in the four slicers (0.30 pJ/bit against 0.12). Most of a slicer's charge goes into the 16 um tail gate, the clock inverters and the dummies. The ladder draws 79 uA (0.06 pJ/bit).
-- The TH ripple is 3.2 mV peak to peak with one slicer on the tap at 800 MHz. Its step at a single decision has not been separated out.
-- sigma(Vos) is 10.1 mV over 16 samples against 12 mV, well above the 3.5 mV of the pair alone. The latch and the kickback dummies, whose charge release depends on their own threshold, add the rest.
+- resolve_ps at slow, -40 C is 230 ps against 200 ps (248 ps in the first bench at 0.425 V). The pair is held at 6 um by the rx_amp bandwidth (1.21 GHz at slow against 1.2 GHz). A tail of 24 um gained 6 ps. The latch inputs cannot grow without slowing the slicer, and a smaller NMOS latch pair (1 um) gained 10 ps.
+- CK to Y at 35 mV of overdrive is 501 ps at slow and 532 ps at slow -40 C against 450 ps (612 and 640 ps with the AOI mux and the first latch). The rest of the time sits in the SR latch, whose set path is two gates driven by the slowly rising slicer output. Wider latch inputs reached 458 and 496 ps but put resolve_ps at slow to 205 ps, over its row.
+- The effective thresholds sit 12 to 24 mV below their taps with both phases clocked (see the trim notes). A stronger pull-up in the dummy clock inverter, so that the reset kick is cancelled sooner, stopped the slicers deciding 35 mV at tt, so the kick is left as it is.
+- The slice draws about 480 uA at slow, most of it in the four slicers.
