@@ -25,7 +25,7 @@ Kickback is the main hazard of this slice. At evaluate the tail jumps from about
 
 SR latch and mux. Both slicer outputs rise together by several hundred mV before the latch splits them. The NOR latch holds a stored 1 through that bump because its Q pull-up is gated by R. S and R must see equal gate loads, because the slicer integrates onto its outputs before it regenerates. With 3 um on one input and 5 um on the other, a 35 mV input was decided wrong every time, so every device on S has its twin on R (the guard inverter on S is matched by a gate-only dummy on R).
 
-CK to Y used to be four gates after the slicer for a rising Y: the latch's qb and Q, then the AOI22 and the output inverter of the mux. Most of the 612 ps at slow went into the latch, whose Q pull-up was a 1 um PMOS in series, and into the mux, whose inputs then rose slowly. We now select with transmission gates, so Y is the latch output passed through one gate, and the Q stage of the latch is three times as wide. The gates are wider than the select logic needs, because while SEL changes both gates conduct and the two latch outputs see each other. The latch inputs are held at 1.5 um NMOS and 2 um PMOS, since every extra um on S and R slows the slicer itself (the resolve row went from 180 to 205 ps at slow with 2 um NMOS and 3 um PMOS inputs). The slicer's NMOS latch pair went from 1.5 to 1 um, which brings the outputs up about 10 ps sooner.
+CK to Y used to be four gates after the slicer for a rising Y: the latch's qb and Q, then the AOI22 and the output inverter of the mux. Most of the 612 ps at slow went into the latch, whose Q pull-up was a 1 um PMOS in series, and into the mux, whose inputs then rose slowly. We now select with transmission gates, so Y is the latch output passed through one gate, and the Q stage of the latch is three times as wide. The gates are wider than the select logic needs, because while SEL changes both gates conduct and the two latch outputs see each other. The latch inputs are held at 1.5 um NMOS and 2 um PMOS, since every extra um on S and R slows the slicer itself (the resolve row went from 180 to 205 ps at slow with 2 um NMOS and 3 um PMOS inputs). The slicer's NMOS latch pair went from 1.5 to 1 um, which brings the outputs up about 8 ps sooner.
 
 Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in evaluation with the last decision of the previous read on its outputs. RSTB rises before the first gated CK0 edge. A plain latch takes that old decision at once, and when bit 0 falls on the first gated edge phase 0 then decides it against Vref+h1. The latch therefore keeps its set side disabled until S has been low once with RSTB high. The guard costs 12 transistors a latch and is off the signal path, because arm replaces RSTB on the same series device.
 
@@ -54,7 +54,7 @@ The runs are `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at t
 
 ## Open items
 
-- resolve_ps at slow, -40 C is 230 ps against 200 ps (248 ps in the first bench at 0.425 V). The pair is held at 6 um by the rx_amp bandwidth (1.21 GHz at slow against 1.2 GHz). A tail of 24 um gained 6 ps. The latch inputs cannot grow without slowing the slicer, and a smaller NMOS latch pair (1 um) gained 10 ps.
+- resolve_ps at slow, -40 C is 230 ps against 200 ps (248 ps in the first bench at 0.425 V). The pair is held at 6 um by the rx_amp bandwidth (1.21 GHz at slow against 1.2 GHz). A tail of 24 um gained about 5 ps and was not kept. The latch inputs cannot grow without slowing the slicer, and a smaller NMOS latch pair (1 um) gained about 8 ps.
 - CK to Y at 35 mV of overdrive is 501 ps at slow and 532 ps at slow -40 C against 450 ps (612 and 640 ps with the AOI mux and the first latch). The rest of the time sits in the SR latch, whose set path is two gates driven by the slowly rising slicer output. Wider latch inputs reached 458 and 496 ps but put resolve_ps at slow to 205 ps, over its row.
 - The effective thresholds sit 12 to 24 mV below their taps with both phases clocked (see the trim notes). A stronger pull-up in the dummy clock inverter, so that the reset kick is cancelled sooner, stopped the slicers deciding 35 mV at tt, so the kick is left as it is.
 - The slice draws about 480 uA at slow, most of it in the four slicers.
