@@ -38,6 +38,6 @@ cwire_taps tap32 VSS 20f  $ ladder bus to four selectors
 
 * sampling, DFE and deserialiser
 xslice outp th0 th1 th2 th3 ck0 ck1 RSTB FORCE FVAL y0 y1 VDD VSS rx_slice
-xdeskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 ck0 ck1 VDD VSS rx_deskew
+xdeskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 RSTB ck0 ck1 VDD VSS rx_deskew
 xdeser y0 y1 ck0 ck1 RCLK RSTB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS rx_deser
 .ends rx_pin

@@ -14,8 +14,8 @@ xrestore outp outn IBR dqs VDD VSS st_restore
 xgate dqs CK800 GPAT0 GPAT1 GPAT2 GPAT3 GPAT4 GPAT5 GPAT6 GPAT7 LOAD GATE gated VDD VSS st_gate
 
 * delay and trunk
-xdelay gated C0 C1 C2 C3 F0 F1 F2 F3 delayed VDD VSS st_delay
-xclkbuf delayed CKOUT VDD VSS st_clkbuf
+xdelay gated C0 C1 C2 C3 F0 F1 F2 F3 GATE delayed VDD VSS st_delay
+xclkbuf delayed GATE CKOUT VDD VSS st_clkbuf
 
 * read clock
 xdiv CKOUT GATE RCLK VDD VSS st_div
