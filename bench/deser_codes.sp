@@ -25,14 +25,14 @@ xd1p drv1 drv0 vdd_drv vdd_drv sg13_lv_pmos w=1u l=0.13u
 xd1n drv1 drv0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xd2p drv2 drv1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
 xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
-xbuf drv2 ckin vdd_drv 0 st_clkbuf
+xbuf drv2 rstb ckin vdd_drv 0 st_clkbuf
 xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
 xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
 xdiv ckin rstb rclk vdd_drv 0 st_div
 crclk15 rclk 0 15f
 
 vdk vdd_dk 0 {vdd}
-xdsk ckin code code code code code ck0 ck1 vdd_dk 0 rx_deskew
+xdsk ckin code code code code code rstb ck0 ck1 vdd_dk 0 rx_deskew
 
 * slicer clock loads
 vinp inp 0 0.30

@@ -11,6 +11,10 @@ vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 0
 
+* gate open before the first edge, so the bleeders set the supplies at DC
+vgt gate_s 0 pwl(0 0 0.1n 0 0.2n {vdd})
+rgt gate_s gate 100
+
 * st_delay output stage stand-in, then the real st_clkbuf, loaded by this rx_deskew and
 * the input stages of the other 15
 vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
@@ -19,11 +23,11 @@ xd1p drv1 drv0 vdd_drv vdd_drv sg13_lv_pmos w=1u l=0.13u
 xd1n drv1 drv0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xd2p drv2 drv1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
 xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
-xbuf drv2 ckin vdd_drv 0 st_clkbuf
+xbuf drv2 gate ckin vdd_drv 0 st_clkbuf
 xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
 xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
 
-xdut ckin code0 code1 code2 code3 code4 ck0 ck1 vdd 0 rx_deskew
+xdut ckin code0 code1 code2 code3 code4 gate ck0 ck1 vdd 0 rx_deskew
 
 * next stage: two rx_slicer per phase and the rx_deser clock input (its first inverter)
 vinp inp 0 0.30

@@ -12,7 +12,7 @@ rck ck_s ck 200
 vrst rst_s 0 pwl(0 0 4.3n 0 4.4n {vdd} 18.1n {vdd} 18.2n 0)
 rrst rst_s rstb 200
 
-xbuf ck ckin vdd_cb 0 st_clkbuf
+xbuf ck vdd_cb ckin vdd_cb 0 st_clkbuf
 xdut ckin rstb rclk vdd_dv 0 st_div
 
 * 16 deserialiser clock inputs and the FIFO

@@ -1,4 +1,4 @@
-* gate_steps: st_gate pattern steps on both CK800 edges and a glitch-free GATED
+* gate_steps: st_gate pattern steps on both CK800 edges and a clean GATED
 
 vdd vdd 0 {vdd}
 vgt vdd_gt 0 {vdd}
@@ -31,14 +31,29 @@ vgp6 gp6_s 0 pwl(0.000n 0 30.300n 0 30.400n {vdd})
 rgp6 gp6_s gpat6 1k
 vgp7 gp7_s 0 pwl(0.000n 0)
 rgp7 gp7_s gpat7 1k
-vdqs dqs_s 0 pwl(0.000n 0 17.725n 0 17.825n {vdd} 18.350n {vdd} 18.450n 0 18.975n 0 19.075n {vdd} 19.600n {vdd} 19.700n 0 28.350n 0 28.450n {vdd} 28.975n {vdd} 29.075n 0 29.600n 0 29.700n {vdd} 30.225n {vdd} 30.325n 0 38.975n 0 39.075n {vdd} 39.600n {vdd} 39.700n 0 40.225n 0 40.325n {vdd} 40.850n {vdd} 40.950n 0)
+* DQS also toggles twice while the gate is closed before each trial, and GATED must not pass
+* those pulses, so six pulses are expected.
+vdqs dqs_s 0 pwl(0.000n 0 13.000n 0 13.100n {vdd} 13.625n {vdd} 13.725n 0 14.250n 0 14.350n {vdd} 14.875n {vdd} 14.975n 0
++ 17.725n 0 17.825n {vdd} 18.350n {vdd} 18.450n 0 18.975n 0 19.075n {vdd} 19.600n {vdd} 19.700n 0
++ 23.000n 0 23.100n {vdd} 23.625n {vdd} 23.725n 0 24.250n 0 24.350n {vdd} 24.875n {vdd} 24.975n 0
++ 28.350n 0 28.450n {vdd} 28.975n {vdd} 29.075n 0 29.600n 0 29.700n {vdd} 30.225n {vdd} 30.325n 0
++ 33.000n 0 33.100n {vdd} 33.625n {vdd} 33.725n 0 34.250n 0 34.350n {vdd} 34.875n {vdd} 34.975n 0
++ 38.975n 0 39.075n {vdd} 39.600n {vdd} 39.700n 0 40.225n 0 40.325n {vdd} 40.850n {vdd} 40.950n 0)
 rdqs dqs_s dqs 2k
 
 xdut dqs ck800 gpat0 gpat1 gpat2 gpat3 gpat4 gpat5 gpat6 gpat7 load gate gated vdd_gt 0 st_gate
 
-* next stages: st_delay at mid code on GATED, 16 pins of resets on GATE
-xdl gated 0 0 0 vdd_dl 0 0 0 vdd_dl dly vdd_dl 0 st_delay
-cgate gate 0 50f
+* next stages: st_delay at mid code and st_clkbuf on GATED
+xdl gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate dly vdd_dl 0 st_delay
+xcb dly gate ckout vdd_dl 0 st_clkbuf
+
+* GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
+* inverter and the rx_deskew bleeder
+xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
+xrsp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=64
+xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
+xrgp rg gate vdd_dl vdd_dl sg13_lv_pmos w=16u l=0.13u ng=16
+xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=16
 
 .control
 tran 10p 45n

@@ -1,6 +1,4 @@
-* strobe_bounce: strobe path at mid code with 80 mVpp ground bounce on VSS_die
-
-.include analog/strobe.sp
+* strobe_bounce: strobe path to CK0 at mid code with 80 mVpp ground bounce, against the data path
 
 * quiet supply through the bump, loads on their own feed
 vdd vdd_q 0 {vdd}
@@ -91,46 +89,91 @@ vbounce braw 0 pwl(0.00n 0.0m 2.00n -7.5m 2.05n -2.0m 2.10n 5.6m 2.15n 15.2m 2.2
 + 29.80n 10.3m 29.85n 8.4m 29.90n 6.3m 29.95n 4.1m)
 ebounce vssd 0 braw 0 1
 
-* DRAM strobe drivers on the quiet ground, 40 ohm to vddq, 100 ps edges, pad metal of 143 fF beside rx_term;
-* PADT rises at 1 ns + k x 1.25 ns
+* DRAM strobe and DQ drivers on the quiet ground, 40 ohm to vddq, 100 ps edges, pad metal of
+* 143 fF beside rx_term; PADT rises at 1 ns + k x 1.25 ns and DQ toggles with it (1010)
 vdt dt 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
 vdc dc 0 pulse({vddq} 0 1n 100p 100p 525p 1.25n)
+vdq dq 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
 rdt dt padt 40
 rdc dc padc 40
+rdq dq paddq 40
 cpadt padt vssd 143f
 cpadc padc vssd 143f
+cpaddq paddq vssd 143f
 
 * bias_gen sinks
 iba iba vssd 20u
 ibr ibr vssd 20u
+ibd ibd vssd 20u
 
 * logic on the die: CK800 through 100 ohm, gate held open by LOAD and an all-ones pattern
 vck ck_s vssd pulse(0 {vdd} 0.8n 100p 100p 525p 1.25n)
 rck ck_s ck800 100
 
-* mid code C = 8, F = 8
-xstrobe padt padc iba ibr ck800 vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vssd vssd vssd vdd vssd vssd vssd vdd ckout gate rclk vdd vssd strobe
+* strobe path as in the parent, mid code C = 8, F = 8
+xtermt padt vdd vssd rx_term
+xtermc padc vdd vssd rx_term
+xamp padt padc outp outn iba vdd vssd rx_amp
+xrestore outp outn ibr dqs vdd vssd st_restore
+xgate dqs ck800 vdd vdd vdd vdd vdd vdd vdd vdd vdd gate gated vdd vssd st_gate
+xdelay gated vssd vssd vssd vdd vssd vssd vssd vdd gate delayed vdd vssd st_delay
+xclkbuf delayed gate ckout vdd vssd st_clkbuf
+xdiv ckout vdd rclk vdd vssd st_div
 
-* loads: one real rx_deskew, the input stages of the other 15, 16 pins of resets, RCLK loads
-xdsk ckout vssd vssd vssd vssd vssd ck0 ck1 vdd_l vssd rx_deskew
+* trunk loads: one pin at deskew mid code and the input stages of the other 15
+xdsk ckout vssd vssd vssd vssd vdd_l gate ck0 ck1 vdd_l vssd rx_deskew
 xlp ckb_l ckout vdd_l vdd_l sg13_lv_pmos w=15u l=0.13u ng=15
 xln ckb_l ckout vssd vssd sg13_lv_nmos w=7.5u l=0.13u ng=15
-cgate gate vssd 50f
 crclk rclk vssd 40f
+
+* GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
+* inverter and the rx_deskew bleeder
+xrsn vssd gate vssd vssd sg13_lv_nmos w=192u l=0.13u ng=128
+xrsp vdd_l gate vdd_l vdd_l sg13_lv_pmos w=32u l=0.13u ng=64
+xrgn rg gate vssd vssd sg13_lv_nmos w=8u l=0.13u ng=16
+xrgp rg gate vdd_l vdd_l sg13_lv_pmos w=16u l=0.13u ng=16
+xrbp vdd_l gate vdd_l vdd_l sg13_lv_pmos w=30u l=0.13u ng=15
+
+* CK0 loads: the clock inputs of two rx_slicer and the rx_deser clock input
+vinp inp vssd 0.30
+xk0n ckb0 ck0 vssd vssd sg13_lv_nmos w=16u l=0.13u ng=8
+xk0p ckb0 ck0 vdd_l vdd_l sg13_lv_pmos w=8u l=0.13u ng=4
+xt0 vdd_l ckb0 vdd_l vdd_l sg13_lv_pmos w=32u l=0.13u ng=16
+xr0 vssd ckb0 vssd vssd sg13_lv_nmos w=4.8u l=0.13u ng=4
+xd0n ckd0 ck0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=2
+xd0p ckd0 ck0 vdd_l vdd_l sg13_lv_pmos w=2u l=0.13u ng=2
+xm0 ckd0 inp ckd0 vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
+xl0p l0 ck0 vdd_l vdd_l sg13_lv_pmos w=2u l=0.13u
+xl0n l0 ck0 vssd vssd sg13_lv_nmos w=1u l=0.13u
+
+* data path of one DQ pin: rx_term, rx_amp against vref_gen, OUTP and OUTN loaded by the
+* inputs and kickback dummies of four rx_slicer
+xtermd paddq vdd vssd rx_term
+xvref vref vdd vssd vref_gen
+xampd paddq vref doutp doutn ibd vdd vssd rx_amp
+xdpi vdd_l doutp vdd_l vdd_l sg13_lv_pmos w=24u l=0.13u ng=12
+xdpd vdd_l doutp vdd_l vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
+xdni vdd_l doutn vdd_l vdd_l sg13_lv_pmos w=24u l=0.13u ng=12
+xdnd vdd_l doutn vdd_l vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
 
 .control
 let nedge = 14
 let run = 1
 while run le 2
   tran 10p 28n
-  let ckdie = v(ckout) - v(vssd)
+  let ckdie = v(ck0) - v(vssd)
   let dly = vector(nedge)
+  let ddly = vector(nedge)
+  meas tran tpad1 when v(padt)=v(padc) rise=1 td=6n
+  let tclkfrom = tpad1 + 1.2e-9
   let k = 1
   while k le nedge
     meas tran tpad when v(padt)=v(padc) rise=$&k td=6n
-    meas tran tclk when ckdie={vdd/2} rise=$&k td=8n
+    meas tran tclk when ckdie={vdd/2} rise=$&k td=$&tclkfrom
+    meas tran tdq when v(paddq)=v(vref) rise=$&k td=6n
+    meas tran tout when v(doutp)=v(doutn) rise=$&k td=6n
     let dly[k-1] = tclk - tpad
+    let ddly[k-1] = tout - tdq
     let k = k + 1
   end
   if run eq 1
@@ -142,11 +185,19 @@ while run le 2
   let run = run + 1
 end
 let shift = tran1.dly - dly
+let dshift = tran1.ddly - ddly
+let relative = shift - dshift
 let pp = (vecmax(shift) - vecmin(shift))*1e12
+let dpp = (vecmax(dshift) - vecmin(dshift))*1e12
+let rpp = (vecmax(relative) - vecmin(relative))*1e12
 let rawpp = (vecmax(tran1.dly) - vecmin(tran1.dly))*1e12
 let cleanpp = (vecmax(dly) - vecmin(dly))*1e12
+let cleandelay = mean(dly)*1e12
 echo "shift_pp_ps = $&pp"
+echo "data_shift_pp_ps = $&dpp"
+echo "strobe_data_shift_pp_ps = $&rpp"
 echo "bounced_delay_pp_ps = $&rawpp"
 echo "clean_delay_pp_ps = $&cleanpp"
+echo "clean_delay_ps = $&cleandelay"
 .endc
 .end

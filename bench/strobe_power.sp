@@ -31,12 +31,12 @@ xtermc padc vdd_ld 0 rx_term
 xamp padt padc outp outn iba vdd_am 0 rx_amp
 xrestore outp outn ibr dqs vdd_rs 0 st_restore
 xgate dqs ck800 vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt gate gated vdd_gt 0 st_gate
-xdelay gated 0 0 0 vdd_dl 0 0 0 vdd_dl delayed vdd_dl 0 st_delay
-xclkbuf delayed ckout vdd_cb 0 st_clkbuf
+xdelay gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate delayed vdd_dl 0 st_delay
+xclkbuf delayed gate ckout vdd_cb 0 st_clkbuf
 xdiv ckout gate rclk vdd_dv 0 st_div
 
 * loads: one real rx_deskew, the input stages of the other 15, 16 pins of resets, RCLK loads
-xdsk ckout 0 0 0 0 0 ck0 ck1 vdd_ld 0 rx_deskew
+xdsk ckout 0 0 0 0 vdd_ld gate ck0 ck1 vdd_ld 0 rx_deskew
 xlp ckb_l ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
 xln ckb_l ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
 cgate gate 0 50f

@@ -4,8 +4,8 @@ The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and f
 
 | Cell | Ports | Topology | MOS count |
 |---|---|---|---|
-| st_delay | IN C0..C3 F0..F3 OUT VDD VSS | two entry-point chains of NAND-inverter cells (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then an rppd into a binary switched cap_cmim bank on OUT, all on a local supply (33 ohm rppd, 25 pF cap_cmim) | 174 |
-| rx_deskew | CKIN CODE0..CODE4 CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) | 32 |
+| st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (33 ohm rppd, 25 pF cap_cmim) with a code-weighted bleeder while GATE is low | 221 |
+| rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) with a bleeder while GATE is low | 37 |
 | rx_deser | Y0 Y1 CK0 CK1 RCLK RSTB Q0..Q7 VDD VSS | clock buffers, two 4-bit shift registers of true single-phase clock flops with clear, an RCLK synchroniser on CK1 that opens a load window, and eight clocked-inverter output latches | 204 |
 
 ## Why the strobe path had to get shorter
@@ -26,23 +26,29 @@ Gate-load delay grows about 1.9 times from fast to slow, while the delay added b
 
 ## st_delay
 
-The line is two entry-point chains in series. A chain is a row of cells, each a NAND2, a cap_cmim, an inverter and another cap_cmim. The edge enters at the one selected entry gate and passes every cell between that entry and the chain output, so code 0 passes no cell at all. Chain a (C2, C3) has entries 4, 8 and 12 cells from its output, chain b (C0, C1) entries 1, 2 and 3 cells, so the coarse delay is 4 * C_hi + C_lo cells, which is 16 * C + F in steps of one cell. Both chains use the same cell, so a four-cell step of chain a equals four steps of chain b to within the cell mismatch, and the entry gates and output merges of the two chains are the same size.
+The line is two entry-point chains in series. A chain is a row of cells, and each cell is two equal NAND2 gates, each loaded by the same cap_cmim. The edge enters at the one selected entry gate and passes every cell between that entry and the chain output, so code 0 passes no cell at all. Chain a (C2, C3) has entries 4, 8 and 12 cells from its output, chain b (C0, C1) entries 1, 2 and 3 cells, so the coarse delay is 4 * C_hi + C_lo cells, which is 16 * C + F in steps of one cell.
 
-Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. This replaces the tap mux of the first cut, whose off transmission gates let idle taps couple into the selected path and moved single coarse steps by up to 9 ps at fast.
+The second NAND2 of a cell has its other input tied high, so it is the same gate as the first with the same load. A rising edge at a cell input passes the pull-down of the first gate and the pull-up of the second, and a falling edge the pull-up of the first and the pull-down of the second. Both edges therefore see the same devices in every cell, and the difference between rising and falling delay does not grow with code. In the first cut the cell was a NAND2 and an inverter, and the falling edge fell 21.6 ps behind the rising one at code 0 and the gap grew along the line (88 ps at slow at the top code).
 
-The output merge of chain b drives an rppd into OUT, and OUT carries the binary fine bank (F0 to F3) on NMOS switches. OUT is therefore an RC node that drives st_clkbuf directly. This removes the two fine stages and the output driver of the first cut. The path at code 0 is two NAND2 pairs and the RC, 220 ps (rise) and 235 ps (fall) at tt, 306 and 328 ps at slow, 164 and 175 ps at fast.
+Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. The entry gates and the output merges form fixed pairs of their own. Their PMOS width (2.4 um in the entry against 2 um NMOS in series) sets the rise-fall balance of the path at code 0, and 1 um of it moves that balance by about 35 ps, at every corner alike.
 
-Two sizing rules came out of the corner runs:
-- The cell PMOS are wider than 2:1 (3 um in the NAND2 against two 2 um NMOS in series, 2.5 um against 1 um in the inverter). With equal drive ratios the rising step was 17 to 19 % longer than the falling one at slow, and over 15 steps the output pulse lost 386 ps at code 255, so the falling edge reversed at high codes (15 reversals at slow).
-- The fine full scale on the rising edge is set by the merge PMOS and on the falling edge by the merge NMOS stack. Their widths (4.4 um and 3.5 um) were set at slow, and the fine bank was then scaled so that the ratio on the rising edge stays between 0.82 (fast) and 0.92 (slow).
+The fine bank is split over two RC nodes of opposite edge. The merge of chain b drives fx through an rppd, an inverter drives fy through an equal rppd, and a second equal inverter drives OUT. Every F bit has the same cap_cmim on fx and on fy. A rising edge charges fx and discharges fy, a falling edge does the opposite, and both nodes are received by equal inverters, so a fine step delays both edges alike. With the bank on one node, a receiver trip point only 3 % off the middle would give about 0.1 RC of rise-fall difference at full scale. fy rests high while the strobe is idle, so the plates of its unselected caps are held at vl by weak PMOS keepers. Left to the junction of their switch, they rest near VSS and are clamped on the first falling edge after idle, which slowed that one edge.
 
-The step between codes 16C+15 and 16C+16 is the coarse step less the fine full scale, so fine_step_ps is set by it and not by the fine LSB. It is 29.3 ps at slow, and the stretch row of 10 ps is not met.
+The local supply is a 33 ohm rppd and a 25 pF cap_cmim. While the gate is closed a bleeder draws about the running current, so vl rests where it runs. The running current grows with the coarse code (about 165 uA at code 0 and 720 uA at code 255 at tt), so the bleeder has a base leg and one leg for each C bit, each an rppd and an NMOS switch under one PMOS that GATE turns off. The bleeder current is within about 10 % of the running current at every corner and code.
+
+Two sizing rules from the first cut still hold:
+- The cell PMOS are wider than 2:1 (3 um against two 2 um NMOS in series), so the coarse step and the fine full scale are alike on both edges.
+- The fine full scale tracks the coarse step because the fine delay is mostly an rppd-cap_cmim product. The fine bank is sized for a ratio between about 0.8 (fast) and 0.9 (slow).
+
+The step between codes 16C+15 and 16C+16 is the coarse step less the fine full scale, so fine_step_ps is set by it and not by the fine LSB.
 
 ## rx_deskew
 
 CKIN drives one small inverter (NMOS 0.5 um), because st_clkbuf drives 16 of them. Two delay stages follow. Each has a strong inverter (NMOS 2 um, PMOS 6 um, so that rising and falling nodes are about equally sensitive to a cap), an rppd of about 2 kohm and a bank of switched cap_cmim. The rppd makes most of the added delay an rppd-cap_cmim product, which moves less over corners than an inverter resistance (range ratio slow to fast 1.8 against about 2.5 for a cap behind an inverter).
 
 Bits 0 and 1 sit on the first node only, so the LSB is one minimum cap_cmim (2.13 fF). Bits 2 to 4 are split between both nodes, which keeps the switched load on each node near 30 fF. The two nodes see opposite edges, so CK0 rise and fall get the same added delay. Two restoring inverters feed the second stage a sharp edge like the first. The outputs split after a restoring inverter. CK0 goes through two inverters, CK1 through a transmission gate and one inverter, and a weak cross-coupled inverter pair between the two middle nodes makes them cross together. CK0 to CKIN is about 490 ps at tt at code 0.
+
+GATE is the pin's RSTB net, high while the strobe gate is open. While it is low a PMOS and an rppd draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream. dn2 rests high while the strobe is idle, so the plates of its unselected caps are held at vl by weak PMOS keepers, as in st_delay. Without them the first rising CK0 edge after idle came about 12 ps late against CK1.
 
 A single-node version was tried to shorten this: the input inverter drives a strong inverter, an rppd and the whole 5-bit bank on one node, and the output split hangs on that node. It gave 300 ps at tt (a hand-run copy of deskew_codes over seven codes) and 229 ps at fast at code 0, a range of 129 and 127 ps at fast with steps up to 5.6 ps. At slow, though, its largest step was 11.5 ps (at code 7 to 8), its LSB fell from 9.6 to 4.5 ps along the codes, and CK0 and CK1 crossed up to 26.8 ps apart (deskew_codes, slow). Reaching 200 ps needs a faster split stage that does not load the delay node, which we have not found. That version is not kept.
 

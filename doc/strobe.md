@@ -6,7 +6,7 @@ The strobe path turns the DQS pair into the clock trunk of the 16 pins and into 
 |---|---|---|
 | st_restore | INP INN IB OUT VDD VSS | PMOS pair (400 uA tail, 1:20 from the IB diode) with an NMOS mirror load (one diode), two inverters, all on a local supply of 101 ohm rppd and 10 pF cap_cmim |
 | st_gate | DQS CK800 GPAT0..GPAT7 LOAD GATE GATED VDD VSS | LOAD retiming flop on the CK800 falling edge, two loadable 4-bit registers (even bits on the falling edge, odd bits on the rising edge), a static GPAT7 hold latch, a CK800-selected mux as the gate, GATE buffer, NAND and inverter for GATED |
-| st_clkbuf | IN OUT VDD VSS | two inverters (fanout about 5) on a local supply of 101 ohm rppd and 10 pF cap_cmim, 100 fF trunk wire |
+| st_clkbuf | IN GATE OUT VDD VSS | two inverters (fanout about 5) on a local supply of 101 ohm rppd and 10 pF cap_cmim with a bleeder while GATE is low, 100 fF trunk wire |
 | st_div | CKIN RSTB RCLK VDD VSS | two-flop twisted ring on the CKIN rising edge with asynchronous clear, RCLK buffer and 100 fF of wire |
 
 ## st_restore
@@ -41,9 +41,11 @@ The cell has 160 transistors, against 270 in the first version, which had a doub
 
 ## st_clkbuf
 
-Two inverters drive the trunk: a 2 um / 4 um input stage and a 10 um / 20 um output stage. The load is 16 rx_deskew inputs plus 100 fF of trunk wire, about 130 fF. The first version had four stages of fanout about 2.6 from a 1.5 um input, and took 178 ps at tt. With the wire load this large against the input, every extra stage adds more of its own drain capacitance than it saves in fanout, and two stages of fanout about 5 take 106 ps (rising) and 113 ps (falling). The larger input is one fanout of the st_delay output stage (4 um / 2 um).
+Two inverters drive the trunk: a 2 um / 3.9 um input stage and a 10 um / 20 um output stage. The load is 16 rx_deskew inputs plus 100 fF of trunk wire, about 130 fF. The first version had four stages of fanout about 2.6 from a 1.5 um input, and took 178 ps at tt. With the wire load this large against the input, every extra stage adds more of its own drain capacitance than it saves in fanout, so two stages of fanout about 5 are used.
 
-The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) as before. Each rising output edge takes about 170 fC from the cap, which is a 17 mV droop, and the rppd drops about 21 mV at 800 MHz.
+The two stages have about equal fanout, so each edge sees one pull-up and one pull-down of about the same strength. The input PMOS then sets the balance. At 4.6 um the two edges were within 2.5 ps at every corner (clkbuf_delay), and at 3.9 um the falling edge at OUT comes later than the rising one. That is on purpose: it lengthens the high time by about 9 ps at slow and 4 ps at fast and offsets the short CK0 high time that st_restore and rx_deskew leave over the whole path (see the delay bench in doc/clock.md).
+
+The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) as before, and the rppd drops about 21 mV at 800 MHz. A bleeder (PMOS on GATE and an rppd) draws about the running current while the gate is closed, so the supply does not rise to VDD between reads.
 
 ## st_div
 
