@@ -88,6 +88,9 @@ xm1 ckd1 inp ckd1 vdd_ld sg13_lv_pmos w=19.2u l=0.13u ng=8
 xl1p l1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u
 xl1n l1 ck1 0 0 sg13_lv_nmos w=1u l=0.13u
 
+* the gate is closed at the operating point, as after a long idle
+.ic v(xgate.o0)=0
+
 .control
 option klu
 op
@@ -133,7 +136,7 @@ foreach code 0 128 255
     let fall[k - 1] = (tc1 - tpf) * 1e12
     let k = k + 1
   end
-  meas tran topen when v(gate)=$&const.half rise=1
+  meas tran topen when v(gate)=$&const.half rise=1 td=7n
   meas tran tfirst when v(dqs)=$&const.half rise=1 td=8n
   let lead = (tfirst - topen) * 1e12
 
