@@ -21,7 +21,7 @@ xm2 hz INN tail vl sg13_lv_pmos w=8u l=0.13u ng=4
 * The rising edge of hz comes straight from the pair and the falling edge through the mirror.
 * The mirror runs at 0.6 of the diode current to even out the two edges.
 xm3 dp dp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5
-xm5 hz dp VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3  $ ratio sets the duty cycle
+xm5 hz dp VSS VSS sg13_lv_nmos w=6.2u l=0.13u ng=3  $ ratio sets the duty cycle
 
 * restoring inverters
 * hz swings from 0 to the tail voltage, about 0.9 V, so the first inverter has a low trip point.
