@@ -33,8 +33,6 @@ xms14 sw14 CODE4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ switch width follows 
 xcs14 dn1 sw14 cap_cmim w=3.064u l=3.064u
 
 * second node, opposite edge
-* dn2 rests high, so the plates of its idle bits are held at vl. They would otherwise rest
-* near VSS and be clamped by the switch junction on the first falling edge after idle.
 * Two restoring inverters give the second driver the same sharp input as the first,
 * so a cap_cmim adds about the same delay on either node.
 xmm1p mid1 dn1 vl vl sg13_lv_pmos w=2u l=0.13u
@@ -46,13 +44,10 @@ xmd2n dr2 mid2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xrd2 dr2 dn2 VSS rppd w=0.5u l=3.8u b=0
 xms22 sw22 CODE2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcs22 dn2 sw22 cap_cmim w=1.538u l=1.538u
-xmk22 sw22 CODE2 vl vl sg13_lv_pmos w=0.15u l=4u  $ weak keeper, holds an idle plate at vl
 xms23 sw23 CODE3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xcs23 dn2 sw23 cap_cmim w=2.205u l=2.205u
-xmk23 sw23 CODE3 vl vl sg13_lv_pmos w=0.15u l=4u
 xms24 sw24 CODE4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xcs24 dn2 sw24 cap_cmim w=3.064u l=3.064u
-xmk24 sw24 CODE4 vl vl sg13_lv_pmos w=0.15u l=4u
 
 * restore
 xmrp e dn2 vl vl sg13_lv_pmos w=2u l=0.13u

@@ -48,7 +48,9 @@ CKIN drives one small inverter (NMOS 0.5 um), because st_clkbuf drives 16 of the
 
 Bits 0 and 1 sit on the first node only, so the LSB is one minimum cap_cmim (2.13 fF). Bits 2 to 4 are split between both nodes, which keeps the switched load on each node near 30 fF. The two nodes see opposite edges, so CK0 rise and fall get the same added delay. Two restoring inverters feed the second stage a sharp edge like the first. The outputs split after a restoring inverter. CK0 goes through two inverters, CK1 through a transmission gate and one inverter, and a weak cross-coupled inverter pair between the two middle nodes makes them cross together. CK0 to CKIN is about 490 ps at tt at code 0.
 
-GATE is the pin's RSTB net, high while the strobe gate is open. While it is low a PMOS and an rppd draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream. dn2 rests high while the strobe is idle, so the plates of its unselected caps are held at vl by weak PMOS keepers, as in st_delay. Without them the first rising CK0 edge after idle came about 12 ps late against CK1.
+GATE is the pin's RSTB net, high while the strobe gate is open. While it is low a PMOS and an rppd draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream.
+
+Note that dn2 rests high while the strobe is idle, so the plates of its unselected caps rest near VSS and are clamped by their switch junctions on the first falling edge of dn2 after idle. The first CK0 rising edge of a read then comes about 12 ps late against CK1 (tt, mid code). Weak PMOS keepers that hold those plates at vl, as in st_delay, cure it, but they load the idle caps enough to raise the largest step at slow from 9.1 to 13.6 ps (deskew_codes), so they were taken out again.
 
 A single-node version was tried to shorten this: the input inverter drives a strong inverter, an rppd and the whole 5-bit bank on one node, and the output split hangs on that node. It gave 300 ps at tt (a hand-run copy of deskew_codes over seven codes) and 229 ps at fast at code 0, a range of 129 and 127 ps at fast with steps up to 5.6 ps. At slow, though, its largest step was 11.5 ps (at code 7 to 8), its LSB fell from 9.6 to 4.5 ps along the codes, and CK0 and CK1 crossed up to 26.8 ps apart (deskew_codes, slow). Reaching 200 ps needs a faster split stage that does not load the delay node, which we have not found. That version is not kept.
 
