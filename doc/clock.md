@@ -75,17 +75,16 @@ Every deck is run from /work/main with `signoff sim CONFIG BENCH --corner CORNER
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
-| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 163.9 | 220.0 | 306.0 |
-| | | code-0 delay, falling edge | 174.5 | 235.2 | 327.6 |
-| | | range_ps, range_fall_ps | 1064.5, 1050.6 | 1509.0, 1462.3 | 2205.9, 2095.9 |
+| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 236.3 | 315.5 | 437.5 |
+| | | range_ps, range_fall_ps | 1155.8, 1154.9 | 1614.8, 1613.4 | 2352.2, 2345.6 |
 | | | reversals | 0 | 0 | 0 |
-| | | fine_step_ps | 13.0 | 18.1 | 29.3 |
-| | | fine_ratio_min, fine_ratio_max | 0.822, 0.863 | 0.862, 0.917 | 0.841, 0.921 |
-| | | rise_fall_diff_max_ps | 12.0 | 31.5 | 88.4 |
-| | | CPU time of the run | 8 min 38 s | 8 min 15 s | 10 min 44 s |
-| deskew_codes (first cut, unchanged) | bench/deskew_codes.sp | delay_code0_ps | 362.2 | 492.2 | 678.1 |
-| | | range_ps (rise, fall) | 123.6, 123.7 | 169.0, 169.0 | 223.7, 224.7 |
-| | | step_max_ps | 5.32 | 7.06 | 9.07 |
+| | | fine_step_ps | 22.2 | 20.8 | 22.4 |
+| | | fine_ratio_min, fine_ratio_max | 0.711, 0.757 | 0.812, 0.862 | 0.871, 0.933 |
+| | | rise_fall_diff_max_ps | 7.3 | 6.9 | 12.5 |
+| | | duty_error_max_ps (lowest, highest) | 14.8 (-14.8, -2.2), not met | 4.2 (-4.2, 3.6) | 6.8 (-6.8, 5.8) |
+| deskew_codes | bench/deskew_codes.sp | delay_code0_ps | 363.8 | 492.2 | 681.5 |
+| | | range_ps | 123.7 | 169.0 | 223.3 |
+| | | step_max_ps | 5.32 | 7.06 | 9.11 |
 | | | reversals | 0 | 0 | 0 |
 | | | cross_skew_max_ps | 6.0 | 6.5 | 5.9 |
 | deser_codes | bench/deser_codes.sp | errors (code 0, code 31), 48 bits each | 0, 0 | | 0, 0 |
@@ -93,7 +92,9 @@ Every deck is run from /work/main with `signoff sim CONFIG BENCH --corner CORNER
 | | | Q stable before RCLK rising (ps, code 0, code 31) | 3393, 3269 | | 3073, 2846 |
 | | | deser_supply_ua | 227.8 | | 195.5 |
 
-delay_codes drives st_delay through a 50 ohm source and two inverters like the GATED output of st_gate, and loads it with the first two stages of st_clkbuf. For each of the 256 codes it runs one 800 MHz transient and measures the second rising and falling edges, because on the first edge from rest the floating plates of the unselected fine caps start from their DC level. It prints the code-0 and code-255 delays, range_ps (rise) and range_fall_ps, the reversals over both edges, fine_step_ps (the largest step over both edges), the fine full scale over the coarse step at each C, and the largest rise-fall difference. The time step is 20 ps. In a nine-code comparison at tt it moved the crossings by 2 to 11 ps (about 0.6 % of the delay) against a 10 ps step, and no step between neighbouring codes by more than 2 ps. A run took 8 to 11 min of CPU on the shared machine, the most at slow, where the transient is longest.
+delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp, st_restore, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient and the code steps from 0 to 255 while it runs, each code set in the low half of a GATED cycle and measured on the next GATED pulse (a new coarse code skips one pulse), so every code sees settled local supplies. For each code the deck finds the st_delay output edges from the delay of the code before, and then CK0 and CK1. It prints the st_delay figures as before and duty_error_max_ps, the largest |CK1 rising - CK0 rising - 625 ps| over the 256 codes. A run takes about 15 min of CPU at fast and tt and 20 to 30 min at slow on the shared machine. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
+
+Note that the duty error carries every block's own: at slow and code 0, st_restore lengthens the high time by about 6 ps, st_delay shortens it by 4.6 ps and rx_deskew by about 7 ps, and st_clkbuf is trimmed to lengthen it. Along the codes the st_delay share drifts by about 0.5 ps a coarse step at slow and less at fast. At fast the whole path sits between -14.8 and -2.2 ps, so the row is met at slow and tt but not at fast.
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 

@@ -57,36 +57,34 @@ Note that SPICE names are not case sensitive, so the internal clear nets are cal
 
 ## Benches
 
-All figures are from the schematic. Every deck runs from /work/main with `signoff sim signoff/wip_strobe.toml BENCH --corner CORNER`. Every figure in the table was taken with the second version of the strobe cells, and with st_delay and rx_deskew as they stood at the same time.
+All figures are from the schematic, each from `signoff sim signoff/lichen_dq.toml BENCH --corner CORNER`.
 
 | Bench | Deck | Figure | tt | slow | fast |
 |---|---|---|---|---|---|
-| restore | bench/restore_duty.sp | dcd_ps | 5.9 | 9.1 | 2.7 |
-| restore | bench/restore_duty.sp | pad_to_dqs_ps | 197.8 | 239.9 | 172.7 |
-| gate | bench/gate_steps.sp | gate_step_ps (min, max) | 625.0 (611.9, 638.1) | 625.0 (604.9, 645.0) | 625.0 (613.5, 636.4) |
-| gate | bench/gate_steps.sp | gated_glitches | 0 | 0 | 0 |
-| gate | bench/gate_steps.sp | gate_flop_tcq_ps, gate_port_tcq_ps | 157, 319 | 208, 433 | 119, 235 |
-| div | bench/div_reset.sp | rclk_period_ns | 5.000 | 5.001 | 5.000 |
-| div | bench/div_reset.sp | first_edge_ok | 1 | 1 | 1 |
-| div | bench/div_reset.sp | first_edge_latency_ps | 390 | 552 | 280 |
-| clkbuf | bench/clkbuf_delay.sp | clkbuf_rise_ps, clkbuf_fall_ps | 105.7, 113.5 | 148.5, 157.4 | |
-| bounce | bench/strobe_bounce.sp | shift_pp_ps | 43.5 (not met) | | |
-| power | bench/strobe_power.sp | strobe_pj_per_bit_per_pin | 0.087 | | |
-| power | bench/strobe_power.sp | ckout_dcd_ps | 0.3 | | |
+| restore_duty | bench/restore_duty.sp | dcd_ps | 2.7 | 6.5 | 5.1 |
+| restore_duty | bench/restore_duty.sp | pad_to_dqs_ps | 199.0 | 241.7 | 174.2 |
+| gate_steps | bench/gate_steps.sp | gate_step_ps (min, max) | 625.0 (611.8, 638.2) | 625.0 | 625.0 |
+| gate_steps | bench/gate_steps.sp | gated_pulses, gated_glitches | 6, 0 | 6, 0 | 6, 0 |
+| gate_steps | bench/gate_steps.sp | gate_port_tcq_ps | 405 | 548 | 299 |
+| clkbuf_delay | bench/clkbuf_delay.sp | clkbuf_rise_ps, clkbuf_fall_ps | 105.5, 114.9 | 148.2, 159.4 | 77.9, 83.4 |
+| first_edge | bench/strobe_first_edge.sp | first_edge_shift_ps | 48.1 (not met) | 94.5 (not met) | 22.8 (not met) |
+| bounce | bench/strobe_bounce.sp | shift_pp_ps, at CK0 | 39.4 | | |
+| bounce | bench/strobe_bounce.sp | data_shift_pp_ps, strobe_data_shift_pp_ps | 2.9, 37.2 | | |
+| strobe_power | bench/strobe_power.sp | strobe_pj_per_bit_per_pin | 0.091 | | |
 
-restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, through two rx_term and a real rx_amp, into st_restore loaded by st_gate. The duty-cycle error is |high time - half period| of DQS at half VDD, which equals |high time - low time| / 2. rx_amp takes about 69 ps of pad_to_dqs_ps at tt, and st_restore the rest.
+restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, through two rx_term and a real rx_amp, into st_restore loaded by st_gate. The duty-cycle error is |high time - half period| of DQS at half VDD. At slow and -40 C it is 14.5 ps, which no row covers.
 
-gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences, and the min and max show the two kinds of step (falling to rising edge and back). DQS toggles only while the gate is open, with low time around each gate edge, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code. A copy of the deck with GPAT0 and GPAT7 high in the third trial (pattern 1, 0, 0, 1, 1, 1, 1, 1) showed the gate at GPAT0 while LOAD was high, closing at t0 + 1.875 ns, opening at t0 + 3.125 ns and holding open to the end (tt).
+gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences. DQS toggles twice inside each gate window and twice more while the gate is closed before each trial, so GATED must carry exactly six pulses, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code and a real st_clkbuf. GATE carries the reset inputs of 16 pins (four rx_srlatch RSTB inputs, the capture ring's reset inverter and the rx_deskew bleeder each), which is why GATE now follows the CK800 edge by 405 ps at tt instead of 319 ps.
 
-div_reset runs st_div behind st_clkbuf with an 800 MHz clock that keeps running through the reset. RSTB rises at 4.3 ns and falls at 18.1 ns, both in the clock's low half. first_edge_ok is 1 when the first RCLK rising edge falls between the first and second CKIN rising edges after the release and RCLK stays below 0.1 V both before the release and after the close.
+clkbuf_delay drives st_clkbuf through an inverter and the st_delay output stage (4 um / 2 um), with one real rx_deskew at mid code and the input stages of the other 15 on OUT.
 
-clkbuf_delay drives st_clkbuf through an inverter like the st_delay output stage, with one real rx_deskew and the input stages of the other 15 on OUT. It prints the IN to OUT delay of both edges at half VDD. The first version of st_clkbuf in the same deck gave 178.5 ps and 180.2 ps at tt.
+strobe_first_edge starts from the operating point with the gate closed, which stands for an idle of any length. The logic loads the pattern 00111111, so the gate opens on a CK800 edge about 0.3 to 0.5 ns before the first DQS edge reaches st_gate, and the DRAM then sends a continuous strobe. The deck takes the pad-to-CK0 delay of each DQS rising edge and the pad-to-CK1 delay of each falling edge, and prints the largest difference of the first four from the mean of edges 13 to 16, at st_delay codes 0, 128 and 255.
 
-strobe_bounce runs the whole strobe path (analog/strobe.sp) at C = 8, F = 8 with the gate held open, one real rx_deskew and the input stages of the other 15 on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0, and shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CKOUT delay difference between the two runs.
+strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open, and one real rx_deskew with its CK0 loads on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0. shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CK0 delay difference between the two runs. A DQ pin's rx_amp against vref_gen, fed by the same DRAM edges, gives data_shift_pp_ps (PAD crossing VREF to OUTP crossing OUTN), and strobe_data_shift_pp_ps is the peak-to-peak of the strobe shift less the data shift.
 
 ## Bounce
 
-The path misses the specification's 40 ps at tt, with shift_pp_ps = 43.5 ps (clean_delay_pp_ps 0.2 ps). The row is set at the typical corner only. Most of the rise came with the reworked st_delay and rx_deskew. With the first versions of st_restore, st_gate and st_clkbuf around them, the same deck gives 40.2 ps, against 29.1 ps with the earlier st_delay. The new st_gate and st_clkbuf with the first st_restore give 40.6 ps, so the new st_restore adds about 3 ps.
+Measured at CK0, with rx_deskew included, the path meets the specification's 40 ps at tt with shift_pp_ps = 39.4 ps. Before the bleeders and matched cells the same figure read 43.5 ps at CKOUT, without rx_deskew. The data path under the same bounce moves by only 2.9 ps, so the strobe moves against the data by 37.2 ps. The row is set at the typical corner only. Most of the rise came with the reworked st_delay and rx_deskew. With the first versions of st_restore, st_gate and st_clkbuf around them, the same deck gives 40.2 ps, against 29.1 ps with the earlier st_delay. The new st_gate and st_clkbuf with the first st_restore give 40.6 ps, so the new st_restore adds about 3 ps.
 
 Doubling the local-supply cap of st_restore to 20 pF (2 ns with the rppd) gave 43.1 ps, and doing the same in st_clkbuf gave 43.4 ps, so the local supplies are not where the extra shift enters, and both cells keep 10 pF. These four runs used copies of the configuration that point at the other cell versions (tt, schematic).
 
@@ -103,9 +101,9 @@ bench/strobe_power.sp runs the strobe path at 800 MHz with the gate open and mid
 | rx_amp | 686 |
 | st_restore | 305 |
 | st_gate | 113 |
-| st_delay | 469 |
-| st_clkbuf | 211 |
+| st_delay | 550 |
+| st_clkbuf | 214 |
 | st_div | 72 |
-| strobe path | 1856 |
+| strobe path | 1942 |
 
-At 1.2 V this is 2.2 mW, or 0.087 pJ/bit per pin over 16 pins at 1.6 Gb/s, against the 0.25 pJ/bit that the energy budget gives the strobe path, bias and VREF together. The IB diodes are counted in st_restore and rx_amp, and bias_gen and vref_gen are not in this figure. The st_delay figure is that of the version in the tree when the deck ran.
+At 1.2 V this is 2.3 mW, or 0.091 pJ/bit per pin over 16 pins at 1.6 Gb/s, against the 0.25 pJ/bit that the energy budget gives the strobe path, bias and VREF together. The IB diodes are counted in st_restore and rx_amp, and bias_gen and vref_gen are not in this figure. The st_delay figure is that of the version in the tree when the deck ran.
