@@ -1,9 +1,13 @@
 * rx_deskew: per-pin clock delay with switched cap_cmim loads
-.subckt rx_deskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 CK0 CK1 VDD VSS
+.subckt rx_deskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 GATE CK0 CK1 VDD VSS
 
 * local supply
 xrsup VDD vl VSS rppd w=4u l=1.6u b=0  $ about 110 ohm
 xcsup vl VSS cap_cmim w=73u l=73u  $ 8 pF, 0.9 ns with the rppd
+
+* bleeder while the gate is closed
+xmbl bl GATE vl vl sg13_lv_pmos w=2u l=0.13u  $ one of 16 loads on GATE
+xrbl bl VSS VSS rppd w=0.5u l=7u b=0  $ about the running current at mid code
 
 * input, one of 16 loads on st_clkbuf
 xminp ckb CKIN vl vl sg13_lv_pmos w=1u l=0.13u

@@ -4,8 +4,8 @@ The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and f
 
 | Cell | Ports | Topology | MOS count |
 |---|---|---|---|
-| st_delay | IN C0..C3 F0..F3 OUT VDD VSS | two entry-point chains of NAND-inverter cells (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then an rppd into a binary switched cap_cmim bank on OUT, all on a local supply (33 ohm rppd, 25 pF cap_cmim) | 174 |
-| rx_deskew | CKIN CODE0..CODE4 CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) | 32 |
+| st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (33 ohm rppd, 25 pF cap_cmim) with a code-weighted bleeder while GATE is low | 221 |
+| rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) with a bleeder while GATE is low | 37 |
 | rx_deser | Y0 Y1 CK0 CK1 RCLK RSTB Q0..Q7 VDD VSS | clock buffers, two 4-bit shift registers of true single-phase clock flops with clear, an RCLK synchroniser on CK1 that opens a load window, and eight clocked-inverter output latches | 204 |
 
 ## Why the strobe path had to get shorter
@@ -26,23 +26,31 @@ Gate-load delay grows about 1.9 times from fast to slow, while the delay added b
 
 ## st_delay
 
-The line is two entry-point chains in series. A chain is a row of cells, each a NAND2, a cap_cmim, an inverter and another cap_cmim. The edge enters at the one selected entry gate and passes every cell between that entry and the chain output, so code 0 passes no cell at all. Chain a (C2, C3) has entries 4, 8 and 12 cells from its output, chain b (C0, C1) entries 1, 2 and 3 cells, so the coarse delay is 4 * C_hi + C_lo cells, which is 16 * C + F in steps of one cell. Both chains use the same cell, so a four-cell step of chain a equals four steps of chain b to within the cell mismatch, and the entry gates and output merges of the two chains are the same size.
+The line is two entry-point chains in series. A chain is a row of cells, and each cell is two equal NAND2 gates, each loaded by the same cap_cmim. The edge enters at the one selected entry gate and passes every cell between that entry and the chain output, so code 0 passes no cell at all. Chain a (C2, C3) has entries 4, 8 and 12 cells from its output, chain b (C0, C1) entries 1, 2 and 3 cells, so the coarse delay is 4 * C_hi + C_lo cells, which is 16 * C + F in steps of one cell.
 
-Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. This replaces the tap mux of the first cut, whose off transmission gates let idle taps couple into the selected path and moved single coarse steps by up to 9 ps at fast.
+The second NAND2 of a cell has its other input tied high, so it is the same gate as the first with the same load. A rising edge at a cell input passes the pull-down of the first gate and the pull-up of the second, and a falling edge the pull-up of the first and the pull-down of the second. Both edges therefore see the same devices in every cell, and the difference between rising and falling delay does not grow with code. In the first cut the cell was a NAND2 and an inverter, and the falling edge fell 21.6 ps behind the rising one at code 0 and the gap grew along the line (88 ps at slow at the top code).
 
-The output merge of chain b drives an rppd into OUT, and OUT carries the binary fine bank (F0 to F3) on NMOS switches. OUT is therefore an RC node that drives st_clkbuf directly. This removes the two fine stages and the output driver of the first cut. The path at code 0 is two NAND2 pairs and the RC, 220 ps (rise) and 235 ps (fall) at tt, 306 and 328 ps at slow, 164 and 175 ps at fast.
+Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. The entry gates and the output merges form fixed pairs of their own. Their PMOS width (2.4 um in the entry against 2 um NMOS in series) sets the rise-fall balance of the path at code 0, and 1 um of it moves that balance by about 35 ps, at every corner alike.
 
-Two sizing rules came out of the corner runs:
-- The cell PMOS are wider than 2:1 (3 um in the NAND2 against two 2 um NMOS in series, 2.5 um against 1 um in the inverter). With equal drive ratios the rising step was 17 to 19 % longer than the falling one at slow, and over 15 steps the output pulse lost 386 ps at code 255, so the falling edge reversed at high codes (15 reversals at slow).
-- The fine full scale on the rising edge is set by the merge PMOS and on the falling edge by the merge NMOS stack. Their widths (4.4 um and 3.5 um) were set at slow, and the fine bank was then scaled so that the ratio on the rising edge stays between 0.82 (fast) and 0.92 (slow).
+The fine bank is split over two RC nodes of opposite edge. The merge of chain b drives fx through an rppd, an inverter drives fy through an equal rppd, and a second equal inverter drives OUT. Every F bit has the same cap_cmim on fx and on fy. A rising edge charges fx and discharges fy, a falling edge does the opposite, and both nodes are received by equal inverters, so a fine step delays both edges alike. With the bank on one node, a receiver trip point only 3 % off the middle would give about 0.1 RC of rise-fall difference at full scale. fy rests high while the strobe is idle, so the plates of its unselected caps are held at vl by weak PMOS keepers. Left to the junction of their switch, they rest near VSS and are clamped on the first falling edge after idle, which slowed that one edge.
 
-The step between codes 16C+15 and 16C+16 is the coarse step less the fine full scale, so fine_step_ps is set by it and not by the fine LSB. It is 29.3 ps at slow, and the stretch row of 10 ps is not met.
+The local supply is a 33 ohm rppd and a 25 pF cap_cmim. While the gate is closed a bleeder draws about the running current, so vl rests where it runs. The running current grows with the coarse code (about 165 uA at code 0 and 720 uA at code 255 at tt), so the bleeder has a base leg and one leg for each C bit, each an rppd and an NMOS switch under one PMOS that GATE turns off. The bleeder current is within about 10 % of the running current at every corner and code.
+
+Two sizing rules from the first cut still hold:
+- The cell PMOS are wider than 2:1 (3 um against two 2 um NMOS in series), so the coarse step and the fine full scale are alike on both edges.
+- The fine full scale tracks the coarse step because the fine delay is mostly an rppd-cap_cmim product. The fine bank is sized for a ratio between about 0.8 (fast) and 0.9 (slow).
+
+The step between codes 16C+15 and 16C+16 is the coarse step less the fine full scale, so fine_step_ps is set by it and not by the fine LSB.
 
 ## rx_deskew
 
 CKIN drives one small inverter (NMOS 0.5 um), because st_clkbuf drives 16 of them. Two delay stages follow. Each has a strong inverter (NMOS 2 um, PMOS 6 um, so that rising and falling nodes are about equally sensitive to a cap), an rppd of about 2 kohm and a bank of switched cap_cmim. The rppd makes most of the added delay an rppd-cap_cmim product, which moves less over corners than an inverter resistance (range ratio slow to fast 1.8 against about 2.5 for a cap behind an inverter).
 
 Bits 0 and 1 sit on the first node only, so the LSB is one minimum cap_cmim (2.13 fF). Bits 2 to 4 are split between both nodes, which keeps the switched load on each node near 30 fF. The two nodes see opposite edges, so CK0 rise and fall get the same added delay. Two restoring inverters feed the second stage a sharp edge like the first. The outputs split after a restoring inverter. CK0 goes through two inverters, CK1 through a transmission gate and one inverter, and a weak cross-coupled inverter pair between the two middle nodes makes them cross together. CK0 to CKIN is about 490 ps at tt at code 0.
+
+GATE is the pin's RSTB net, high while the strobe gate is open. While it is low a PMOS and an rppd draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream.
+
+Note that dn2 rests high while the strobe is idle, so the plates of its unselected caps rest near VSS and are clamped by their switch junctions on the first falling edge of dn2 after idle. The first CK0 rising edge of a read then comes about 12 ps late against CK1 (tt, mid code). Weak PMOS keepers that hold those plates at vl, as in st_delay, cure it, but they load the idle caps enough to raise the largest step at slow from 9.1 to 13.6 ps (deskew_codes), so they were taken out again.
 
 A single-node version was tried to shorten this: the input inverter drives a strong inverter, an rppd and the whole 5-bit bank on one node, and the output split hangs on that node. It gave 300 ps at tt (a hand-run copy of deskew_codes over seven codes) and 229 ps at fast at code 0, a range of 129 and 127 ps at fast with steps up to 5.6 ps. At slow, though, its largest step was 11.5 ps (at code 7 to 8), its LSB fell from 9.6 to 4.5 ps along the codes, and CK0 and CK1 crossed up to 26.8 ps apart (deskew_codes, slow). Reaching 200 ps needs a faster split stage that does not load the delay node, which we have not found. That version is not kept.
 
@@ -67,17 +75,16 @@ Every deck is run from /work/main with `signoff sim CONFIG BENCH --corner CORNER
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
-| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 163.9 | 220.0 | 306.0 |
-| | | code-0 delay, falling edge | 174.5 | 235.2 | 327.6 |
-| | | range_ps, range_fall_ps | 1064.5, 1050.6 | 1509.0, 1462.3 | 2205.9, 2095.9 |
+| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 236.3 | 315.5 | 437.5 |
+| | | range_ps, range_fall_ps | 1155.8, 1154.9 | 1614.8, 1613.4 | 2352.2, 2345.6 |
 | | | reversals | 0 | 0 | 0 |
-| | | fine_step_ps | 13.0 | 18.1 | 29.3 |
-| | | fine_ratio_min, fine_ratio_max | 0.822, 0.863 | 0.862, 0.917 | 0.841, 0.921 |
-| | | rise_fall_diff_max_ps | 12.0 | 31.5 | 88.4 |
-| | | CPU time of the run | 8 min 38 s | 8 min 15 s | 10 min 44 s |
-| deskew_codes (first cut, unchanged) | bench/deskew_codes.sp | delay_code0_ps | 362.2 | 492.2 | 678.1 |
-| | | range_ps (rise, fall) | 123.6, 123.7 | 169.0, 169.0 | 223.7, 224.7 |
-| | | step_max_ps | 5.32 | 7.06 | 9.07 |
+| | | fine_step_ps | 22.2 | 20.8 | 22.4 |
+| | | fine_ratio_min, fine_ratio_max | 0.711, 0.757 | 0.812, 0.862 | 0.871, 0.933 |
+| | | rise_fall_diff_max_ps | 7.3 | 6.9 | 12.5 |
+| | | duty_error_max_ps (lowest, highest) | 14.8 (-14.8, -2.2), not met | 4.2 (-4.2, 3.6) | 6.8 (-6.8, 5.8) |
+| deskew_codes | bench/deskew_codes.sp | delay_code0_ps | 363.8 | 492.2 | 681.5 |
+| | | range_ps | 123.7 | 169.0 | 223.3 |
+| | | step_max_ps | 5.32 | 7.06 | 9.11 |
 | | | reversals | 0 | 0 | 0 |
 | | | cross_skew_max_ps | 6.0 | 6.5 | 5.9 |
 | deser_codes | bench/deser_codes.sp | errors (code 0, code 31), 48 bits each | 0, 0 | | 0, 0 |
@@ -85,7 +92,9 @@ Every deck is run from /work/main with `signoff sim CONFIG BENCH --corner CORNER
 | | | Q stable before RCLK rising (ps, code 0, code 31) | 3393, 3269 | | 3073, 2846 |
 | | | deser_supply_ua | 227.8 | | 195.5 |
 
-delay_codes drives st_delay through a 50 ohm source and two inverters like the GATED output of st_gate, and loads it with the first two stages of st_clkbuf. For each of the 256 codes it runs one 800 MHz transient and measures the second rising and falling edges, because on the first edge from rest the floating plates of the unselected fine caps start from their DC level. It prints the code-0 and code-255 delays, range_ps (rise) and range_fall_ps, the reversals over both edges, fine_step_ps (the largest step over both edges), the fine full scale over the coarse step at each C, and the largest rise-fall difference. The time step is 20 ps. In a nine-code comparison at tt it moved the crossings by 2 to 11 ps (about 0.6 % of the delay) against a 10 ps step, and no step between neighbouring codes by more than 2 ps. A run took 8 to 11 min of CPU on the shared machine, the most at slow, where the transient is longest.
+delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp, st_restore, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient and the code steps from 0 to 255 while it runs, each code set in the low half of a GATED cycle and measured on the next GATED pulse (a new coarse code skips one pulse), so every code sees settled local supplies. For each code the deck finds the st_delay output edges from the delay of the code before, and then CK0 and CK1. It prints the st_delay figures as before and duty_error_max_ps, the largest |CK1 rising - CK0 rising - 625 ps| over the 256 codes. A run takes about 15 min of CPU at fast and tt and 20 to 30 min at slow on the shared machine. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
+
+Note that the duty error carries every block's own: at slow and code 0, st_restore lengthens the high time by about 6 ps, st_delay shortens it by 4.6 ps and rx_deskew by about 7 ps, and st_clkbuf is trimmed to lengthen it. Along the codes the st_delay share drifts by about 0.5 ps a coarse step at slow and less at fast. At fast the whole path sits between -14.8 and -2.2 ps, so the row is met at slow and tt but not at fast.
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 
