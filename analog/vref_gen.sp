@@ -11,7 +11,9 @@ xrtop7 n6 VREF VSS rppd w=1u l=57u b=0
 xrbot VREF VSS VSS rppd w=1u l=57u b=0
 
 * Equal decoupling to both rails, so a VSS step faster than the divider
-* time constant (about 100 ns) moves VREF by half of it, as it moves PAD.
-xctop VREF VDD cap_cmim w=50u l=50u
-xcbot VREF VSS cap_cmim w=50u l=50u
+* time constant (about 400 ns) moves VREF by half of it, as it moves PAD.
+* 15 pF a side also holds the charge that the 16 amplifiers leave on VREF
+* while their outputs settle, about 8 fC a pin for 300 ps after each edge.
+xctop VREF VDD cap_cmim w=100u l=100u
+xcbot VREF VSS cap_cmim w=100u l=100u
 .ends vref_gen
