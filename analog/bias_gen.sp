@@ -1,20 +1,33 @@
 * V/R bias current reference, four 20 uA sinks
 .subckt bias_gen IB0 IB1 IB2 IB3 VDD VSS
-* divider, 5 units over 6, so ref sits at 6/11 VDD
-xrd1 VDD d1 VSS rppd w=1u l=40u b=0
-xrd2 d1 d2 VSS rppd w=1u l=40u b=0
-xrd3 d2 d3 VSS rppd w=1u l=40u b=0
-xrd4 d3 d4 VSS rppd w=1u l=40u b=0
-xrd5 d4 ref VSS rppd w=1u l=40u b=0
-xrd6 ref d6 VSS rppd w=1u l=40u b=0
-xrd7 d6 d7 VSS rppd w=1u l=40u b=0
-xrd8 d7 d8 VSS rppd w=1u l=40u b=0
-xrd9 d8 d9 VSS rppd w=1u l=40u b=0
-xrd10 d9 d10 VSS rppd w=1u l=40u b=0
-xrd11 d10 VSS VSS rppd w=1u l=40u b=0
+* reference: ref mixes VDD, VSS and w = VDD - VSG through 5, 9 and 4 units,
+* so the drop across the current-setting resistor is 0.20 VDD + 0.45 VSG
+* The VSG share cuts the supply sensitivity of the common mode and the ladder from
+* 1:1 to about 0.6. The PMOS diode runs on a copy of the reference current rather
+* than on a resistor, because a V/R current would add its own supply term to VSG.
+xrtop1 VDD top1 VSS rppd w=1u l=40u b=0
+xrtop2 top1 top2 VSS rppd w=1u l=40u b=0
+xrtop3 top2 top3 VSS rppd w=1u l=40u b=0
+xrtop4 top3 top4 VSS rppd w=1u l=40u b=0
+xrtop5 top4 ref VSS rppd w=1u l=40u b=0
+xrbot1 ref bot1 VSS rppd w=1u l=40u b=0
+xrbot2 bot1 bot2 VSS rppd w=1u l=40u b=0
+xrbot3 bot2 bot3 VSS rppd w=1u l=40u b=0
+xrbot4 bot3 bot4 VSS rppd w=1u l=40u b=0
+xrbot5 bot4 bot5 VSS rppd w=1u l=40u b=0
+xrbot6 bot5 bot6 VSS rppd w=1u l=40u b=0
+xrbot7 bot6 bot7 VSS rppd w=1u l=40u b=0
+xrbot8 bot7 bot8 VSS rppd w=1u l=40u b=0
+xrbot9 bot8 VSS VSS rppd w=1u l=40u b=0
+xrmix1 ref mix1 VSS rppd w=1u l=40u b=0
+xrmix2 mix1 mix2 VSS rppd w=1u l=40u b=0
+xrmix3 mix2 mix3 VSS rppd w=1u l=40u b=0
+xrmix4 mix3 w VSS rppd w=1u l=40u b=0
+xmvsg w w VDD VDD sg13_lv_pmos w=6.5u l=2u  $ VSG 0.71 V at 16 uA, flat over temperature
+xmwsink w gate VSS VSS sg13_lv_nmos w=2u l=3u  $ copy of the reference device
 
 * Current-setting resistor, 20 of the rppd units that rx_amp's loads are
-* built from, so 5/11 VDD across it gives 20 uA at tt and the load drops
+* built from, so 0.545 V across it gives 20 uA at tt and the load drops
 * are resistor ratios.
 xrs1 VDD s1 VSS rppd w=2u l=10.25u b=0
 xrs2 s1 s2 VSS rppd w=2u l=10.25u b=0
@@ -42,7 +55,7 @@ xmref sense gate VSS VSS sg13_lv_nmos w=2u l=3u  $ gm/ID 5 at 20 uA, for matchin
 xmdiode gate gate VSS VSS sg13_lv_nmos w=2u l=3u
 xmpass gate drive VDD VDD sg13_lv_pmos w=20u l=2u  $ gm/ID 9, 2.5x the load at 2.5x its current
 
-* error amplifier, NMOS pair at 6/11 VDD
+* error amplifier, NMOS pair at ref
 * The tail is a resistor, so the amplifier is biased before the loop carries
 * current. The pass device matches the load's current density, so the
 * output rests at the load diode voltage and the systematic offset is small.

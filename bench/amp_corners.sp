@@ -22,8 +22,10 @@ rsrc src pad 40
 cpad pad 0 140f
 xterm pad vddx 0 rx_term
 
+* vinn reads the current into INN for its capacitance
 vib0 ibamp ib0 0
-xdut pad vref outp outn ibamp vdda 0 rx_amp
+vinn vref inn 0 ac 0
+xdut pad inn outp outn ibamp vdda 0 rx_amp
 
 * four slicers on each output (OUTN as the dummy), CK low, INN at the CM threshold
 vth th 0 {0.3*vdd/1.2}
@@ -64,26 +66,25 @@ meas dc outp_cm find v(outp) when vdiff=0
 meas dc outn_cm find v(outn) when vdiff=0
 meas dc gain find gainv when vdiff=0
 meas dc vref_v find v(vref) when vdiff=0
-let vdd_now = v(vddb)[0]
-let cm_vs_quarter_vdd_pct = 100*(outp_cm/(vdd_now/4) - 1)
-echo "cm_vs_quarter_vdd_pct = $&cm_vs_quarter_vdd_pct"
 
 * operating point at balance
 alter vsrc dc = vsrc_bal
 op
 
-* error split: reference, sink and tail mirror against the ideal ratios
+* error split: reference loop, sink and tail mirror against the ideal ratios
 * (tail 33 times the sink, each load 2/3 of a unit)
 let tailratio = 33
 let runitscale = 2/3
 let ib_ua = i(vib0)*1e6
 let runit = -1/i(vunit)
 let iref = (v(vddb) - v(xbias.sense))/(20*runit)
-let bias_err_pct = 100*((v(vddb) - v(xbias.sense))/(v(vddb)*5/11) - 1)
+let ref_drop_v = v(vddb) - v(xbias.sense)
+let loop_err_mv = 1000*(v(xbias.sense) - v(xbias.ref))
 let sink_err_pct = 100*(i(vib0)/iref - 1)
 let tail_err_pct = 100*((v(outp)+v(outn))/(runit*runitscale)/(tailratio*i(vib0)) - 1)
 echo "runit = $&runit"
-echo "bias_err_pct = $&bias_err_pct"
+echo "ref_drop_v = $&ref_drop_v"
+echo "loop_err_mv = $&loop_err_mv"
 echo "sink_err_pct = $&sink_err_pct"
 echo "tail_err_pct = $&tail_err_pct"
 
@@ -102,6 +103,21 @@ let hout = abs(v(outp)/v(pad))
 let hdc = hout[0]
 let h3 = hdc/sqrt(2)
 meas ac bw_hz when hout=h3 fall=1
+
+* INN capacitance at 100 MHz, at balance, PAD low and PAD high
+alter @vsrc[acmag] = 0
+alter @vinn[acmag] = 1
+ac lin 1 100e6 100e6
+let inn_cap_bal_ff = 1e15*imag(i(vinn)/v(inn))/(2*pi*100e6)
+echo "inn_cap_bal_ff = $&inn_cap_bal_ff"
+alter vsrc dc = 0
+ac lin 1 100e6 100e6
+let inn_cap_low_ff = 1e15*imag(i(vinn)/v(inn))/(2*pi*100e6)
+echo "inn_cap_low_ff = $&inn_cap_low_ff"
+alter vsrc dc = 0.6
+ac lin 1 100e6 100e6
+let inn_cap_high_ff = 1e15*imag(i(vinn)/v(inn))/(2*pi*100e6)
+echo "inn_cap_high_ff = $&inn_cap_high_ff"
 
 * long 1: PAD 0.28 V
 let vsrc_one = 0.28*(40+40)/40

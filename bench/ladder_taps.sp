@@ -3,9 +3,8 @@
 
 vdd vdd 0 {vdd}
 
-* the lane's bias, IB1 feeds the ladder and the other sinks are parked on VDD
+* the lane's bias: IB0 feeds rx_amp, IB1 the ladder, the other sinks are parked on VDD
 xbias ib0 ib ib2 ib3 vdd 0 bias_gen
-rib0 vdd ib0 1k
 rib2 vdd ib2 1k
 rib3 vdd ib3 1k
 vib ib ibl 0
@@ -18,9 +17,13 @@ xladder ibl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + vddl 0 rx_ladder
 vladder vdd vddl 0
 
+* rx_amp with both inputs on VREF, so OUTP sits at the common mode the taps must span
+xvref vref vdd 0 vref_gen
+xamp vref vref outp outn ib0 vdd 0 rx_amp
+
 .control
 op
-let cm = 0.30*vdd/1.2
+let cm = v(outp)
 let lsbmax = 0
 let k = 1
 dowhile k < 64
@@ -35,6 +38,7 @@ let lsb_max_mv = lsbmax*1000
 let span_low_mv = (cm - v(t0))*1000
 let span_high_mv = (v(t63) - cm)*1000
 let ladder_ua = abs(i(vladder))*1e6
+echo "cm_v = $&cm"
 echo "tap0_v = $&v(t0)"
 echo "tap63_v = $&v(t63)"
 echo "lsb_max_mv = $&lsb_max_mv"
