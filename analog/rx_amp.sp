@@ -12,12 +12,6 @@ xmtail tail IB VDD VDD sg13_lv_pmos w=396u l=1u ng=66  $ 660 uA
 xminp OUTN INP tail VDD sg13_lv_pmos w=132u l=0.13u ng=22  $ gm/ID 16 at 330 uA
 xminn OUTP INN tail VDD sg13_lv_pmos w=132u l=0.13u ng=22
 
-* neutralisation of INN
-* A PAD step moves the tail and OUTP, which push about 32 fC through the INN
-* device onto VREF, shared by 16 pins. OUTN swings the other way, so this cap
-* returns that charge (to within 1 fC at tt and 5 fC at slow and fast).
-xcneut OUTN INN cap_cmim w=6.8u l=6.8u  $ 69 fF
-
 * loads, 2/3 of a bias_gen resistor unit each, so CM is 0.55 of the bias_gen reference drop
 xrloadp1 OUTP lp1 VSS rppd w=2u l=10.25u b=0
 xrloadp2 lp1 VSS VSS rppd w=2u l=10.25u b=0

@@ -6,6 +6,12 @@
 xterm PAD VDD VSS rx_term
 xamp PAD VREF outp outn IBA VDD VSS rx_amp
 
+* INN neutralisation
+* OUTN returns the charge that a PAD step pushes through the INN device onto VREF
+* (about 32 fC a pin, with 16 pins on VREF). The cap sits here, not in rx_amp,
+* because the strobe's amplifier has PADC on INN, where it adds about 5 ps of duty error.
+xcneut outn VREF cap_cmim w=6.8u l=6.8u  $ 69 fF
+
 * OUTN sees the four slicer inputs that OUTP drives, so both outputs settle alike
 xdummy0 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  $ input device of a slicer
 xdummy1 VDD outn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2

@@ -26,6 +26,7 @@ xterm pad vddx 0 rx_term
 vib0 ibamp ib0 0
 vinn vref inn 0 ac 0
 xdut pad inn outp outn ibamp vdda 0 rx_amp
+xcneut outn inn cap_cmim w=6.8u l=6.8u  $ as in rx_pin
 
 * four slicers on each output (OUTN as the dummy), CK low, INN at the CM threshold
 vth th 0 {0.3*vdd/1.2}
