@@ -1,10 +1,9 @@
 * V/R bias current reference, four 20 uA sinks
 .subckt bias_gen IB0 IB1 IB2 IB3 VDD VSS
-* reference: ref mixes VDD, VSS and w = VDD - VSG through 5, 9 and 4 units,
+* reference: ref is tied to VDD, VSS and w = VDD - VSG through 5, 9 and 4 units,
 * so the drop across the current-setting resistor is 0.20 VDD + 0.45 VSG
-* The VSG share cuts the supply sensitivity of the common mode and the ladder from
-* 1:1 to about 0.6. The PMOS diode runs on a copy of the reference current rather
-* than on a resistor, because a V/R current would add its own supply term to VSG.
+* The VSG share lowers the supply sensitivity of the common mode and the ladder. The
+* diode runs on a copy of the reference current, since a resistor would add its own supply term.
 xrtop1 VDD top1 VSS rppd w=1u l=40u b=0
 xrtop2 top1 top2 VSS rppd w=1u l=40u b=0
 xrtop3 top2 top3 VSS rppd w=1u l=40u b=0
@@ -23,7 +22,7 @@ xrmix1 ref mix1 VSS rppd w=1u l=40u b=0
 xrmix2 mix1 mix2 VSS rppd w=1u l=40u b=0
 xrmix3 mix2 mix3 VSS rppd w=1u l=40u b=0
 xrmix4 mix3 w VSS rppd w=1u l=40u b=0
-xmvsg w w VDD VDD sg13_lv_pmos w=6.5u l=2u  $ VSG 0.71 V at 16 uA, flat over temperature
+xmvsg w w VDD VDD sg13_lv_pmos w=6.5u l=2u  $ VSG 0.69 V at 16 uA, flat over temperature
 xmwsink w gate VSS VSS sg13_lv_nmos w=2u l=3u  $ copy of the reference device
 
 * Current-setting resistor, 20 of the rppd units that rx_amp's loads are
