@@ -25,6 +25,9 @@ xrmix4 mix3 w VSS rppd w=1u l=40u b=0
 xmvsg w w VDD VDD sg13_lv_pmos w=6.5u l=2u  $ VSG 0.69 V at 16 uA, flat over temperature
 xmwsink w gate VSS VSS sg13_lv_nmos w=2u l=3u  $ copy of the reference device
 
+* ref filter, to VDD so that a supply step reaches the sinks only through the loop
+xcref ref VDD cap_cmim w=20u l=20u  $ 0.6 pF
+
 * Current-setting resistor, 20 of the rppd units that rx_amp's loads are
 * built from, so 0.545 V across it gives 20 uA at tt and the load drops
 * are resistor ratios.

@@ -7,7 +7,7 @@ The front end of each pin is rx_term on the pad, rx_amp comparing PAD with VREF,
 | Cell | Ports | Topology |
 |---|---|---|
 | rx_term | PAD VDD VSS | diodevdd_2kv and diodevss_2kv on PAD, 40 ohm rppd (w=20u l=2.81u) to VSS |
-| bias_gen | IB0 IB1 IB2 IB3 VDD VSS | 0.545 V across 20 rppd units, held by an NMOS-input error amplifier driving a PMOS pass device into an NMOS diode; four 1:1 NMOS sinks of 20 uA at tt; resistor-biased amplifier and a start-up kicker |
+| bias_gen | IB0 IB1 IB2 IB3 VDD VSS | 0.20 VDD + 0.45 VSG of a PMOS diode (0.545 V at tt) across 20 rppd units, held by an NMOS-input error amplifier driving a PMOS pass device into an NMOS diode; four 1:1 NMOS sinks of 20 uA at tt; resistor-biased amplifier and a start-up kicker |
 | vref_gen | VREF VDD VSS | rppd divider 7:1 (VDD/8), 15 pF cap_cmim to each rail |
 | rx_amp | INP INN OUTP OUTN IB VDD VSS | PMOS pair 132u/0.13u, 1:33 PMOS tail mirror from a diode on IB, loads of 2/3 rppd unit to VSS, 15 fF wire estimate on each output |
 
@@ -17,7 +17,7 @@ rx_pin adds one part to the front end: a 69 fF cap_cmim (w=l=6.8u) from OUTN to 
 
 Every matched resistor is built from one rppd unit (w=2u l=10.25u, 1.36 kohm at tt), so ratios hold at every sheet corner. bias_gen puts a reference drop of 0.545 V at tt across 20 units, giving 20 uA. rx_amp mirrors it 1:33 and each load is 2/3 of a unit, so the output common mode is 0.55 times the reference drop (0.300 V at tt). The ladder runs on a mirror of the same current, so its taps and the common mode move together and the threshold codes do not depend on the reference.
 
-The reference drop used to be 5/11 of VDD, which made the common mode VDD/4. The supply alone then put it at the edges of the 0.285 to 0.315 V band at slow and fast, and the mirrors pushed it out (0.2825 V at slow, 0.3193 V at fast). The drop is now 0.20 VDD plus 0.45 of the VSG of a PMOS diode. The node ref, which the loop copies onto the bottom of the current-setting resistor, is tied through 5 divider units (rppd w=1u l=40u) to VDD, 9 to VSS and 4 to w, the drain of a PMOS diode (6.5u/2u) hanging from VDD. The diode runs on a copy of the reference current (an NMOS sink like IB0 to IB3, less the 3.5 uA that the 4 units feed into w), at 2.5 uA/um (gm/ID 5.5) where its VSG (0.69 V) hardly moves with temperature.
+The reference drop used to be 5/11 of VDD, which made the common mode VDD/4. The supply alone then put it at the edges of the 0.285 to 0.315 V band at slow and fast, and the mirrors pushed it out (0.2825 V at slow, 0.3193 V at fast). The drop is now 0.20 VDD plus 0.45 of the VSG of a PMOS diode. The node ref, which the loop copies onto the bottom of the current-setting resistor, is tied through 5 divider units (rppd w=1u l=40u) to VDD, 9 to VSS and 4 to w, the drain of a PMOS diode (6.5u/2u) hanging from VDD. The diode runs on a copy of the reference current (an NMOS sink like IB0 to IB3, less the 3.5 uA that the 4 units feed into w), at 2.5 uA/um (gm/ID 5.5) where its VSG (0.69 V) hardly moves with temperature. A 0.6 pF cap_cmim from ref to VDD filters the divider. It goes to VDD so that a supply step reaches the current only through the loop: a 30 mV step then settles without overshoot, where a cap to VSS gave 105 % at tt.
 
 We tried three versions of the reference. In the first two the diode sat on a resistor to VSS, and its V/R current fell at slow and rose at fast, which cancelled the process shift of VSG and added a supply term of its own.
 
@@ -91,6 +91,6 @@ vref_bounce: 16 pins, each a DRAM driver and channel, 200 fF of pad with rx_term
 
 VSS_die swings more than the 80 mVpp of 16 pins stepping once, because the word of ones steps 15 pins up and then down. At tt the same bench gives 13.5 mVpp without the neutralising cap, and a run with neither the cap nor the larger decoupling gave 42.4 mVpp (with the earlier bias).
 
-bias_startup: a 20 ns supply ramp starts the reference in 134 ns at tt (218 ns slow, 93 ns fast), and a 30 mV supply step overshoots by 2 % at tt and 7 % at fast. bias_sink: a sink gives 2 % less at 0.5 V than at 0.65 V, and 4 to 6 % more at VDD, at every corner. ladder_taps, with the span taken from rx_amp's own common mode: LSB 4.55, 4.37 and 4.61 mV, span 140/147, 139/136 and 141/149 mV below/above CM at tt, slow and fast.
+bias_startup: a 20 ns supply ramp starts the reference in 182 ns at tt (269 ns slow, 96 ns fast), with 2.2 % of overshoot at fast, and a 30 mV supply step settles without overshoot at every corner. bias_sink: a sink gives 2 % less at 0.5 V than at 0.65 V, and 4 to 6 % more at VDD, at every corner. ladder_taps, with the span taken from rx_amp's own common mode: LSB 4.55, 4.37 and 4.61 mV, span 140/147, 139/136 and 141/149 mV below/above CM at tt, slow and fast.
 
 Supply currents at tt: rx_amp 683 uA (0.51 pJ/bit at 1.6 Gb/s), bias_gen 81 uA, vref_gen 10.2 uA.
