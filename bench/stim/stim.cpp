@@ -20,6 +20,9 @@ namespace {
 constexpr int pin_count = 16;
 constexpr double ramp_per_edge = 1.0 / 0.6; // 0-100 % ramp over the 20-80 % edge
 constexpr double grid_step = 5e-12;
+constexpr double line_impedance = 40.0;
+constexpr long burst_length = 16;
+constexpr int stream_read = 2;
 
 struct Options {
     std::string out;
@@ -31,18 +34,25 @@ struct Options {
     double ck_edge = 50e-12;
     double rterm = 40.0;
     unsigned seeds[pin_count];
+    bool isolated = false;
+    long first = -1;
     long settle = 64;
     long compared = 266;
+    long tail = 0;
     long gap = 4;
     long lead = 4;
     std::string step_file;
+    bool stream_options = false;
 };
 
+// One read: `bits` bits from PRBS7 position `start`, compared from `compare_from` for `compared` bits
 struct Read {
     int id;
-    double preamble;   // start of the static preamble
+    double preamble; // start of the static preamble
+    long start;
     long bits;
-    long settle;
+    long compare_from;
+    long compared;
 };
 
 struct Transition {
@@ -70,8 +80,9 @@ struct Step {
 
 const char* usage =
     "usage: stim --out DIR [--tdqsck S] [--vddq V] [--vdd V] [--ui S] [--edge S]\n"
-    "            [--ck-edge S] [--rterm OHM] [--seeds S0,...,S15] [--settle N]\n"
-    "            [--compared N] [--gap TCK] [--lead TCK] [--step FILE]\n";
+    "            [--ck-edge S] [--rterm OHM] [--seeds S0,...,S15] [--lead TCK] [--step FILE]\n"
+    "            [--isolated [--gap TCK] | [--first N] [--settle N] [--compared N] [--tail N]]\n"
+    "two isolated BL16 reads, or one seamless read of stream bits FIRST-SETTLE .. FIRST+COMPARED+TAIL-1\n";
 
 double parse_number(const std::string& name, const std::string& text)
 {
@@ -105,8 +116,14 @@ Options parse(int argc, char** argv)
 
     for (int i = 1; i < argc; ++i) {
         std::string name = argv[i];
+        if (name == "--isolated") {
+            options.isolated = true;
+            continue;
+        }
         require(i + 1 < argc, "missing value for " + name);
         std::string value = argv[++i];
+        if (name == "--first" || name == "--settle" || name == "--compared" || name == "--tail")
+            options.stream_options = true;
         if (name == "--out")
             options.out = value;
         else if (name == "--tdqsck")
@@ -123,6 +140,10 @@ Options parse(int argc, char** argv)
             options.ck_edge = parse_number(name, value);
         else if (name == "--rterm")
             options.rterm = parse_number(name, value);
+        else if (name == "--first")
+            options.first = parse_count(name, value);
+        else if (name == "--tail")
+            options.tail = parse_count(name, value);
         else if (name == "--settle")
             options.settle = parse_count(name, value);
         else if (name == "--compared")
@@ -158,10 +179,15 @@ Options parse(int argc, char** argv)
     require(options.vddq > 0 && options.vddq <= 1.5, "--vddq must lie in 0 .. 1.5 V");
     require(options.vdd > 0 && options.vdd <= 2.0, "--vdd must lie in 0 .. 2 V");
     require(options.rterm > 0, "--rterm must be positive");
-    require(options.settle >= 0, "--settle must not be negative");
+    require(!(options.isolated && options.stream_options),
+            "--first, --settle, --compared and --tail belong to a stream, not to --isolated");
+    if (options.first < 0)
+        options.first = options.settle;
+    require(options.settle >= 0 && options.tail >= 0, "--settle and --tail must not be negative");
+    require(options.first >= options.settle, "--first must leave room for the settle bits before it");
     require(options.compared >= 1, "--compared must be at least 1");
-    require((options.settle + options.compared) % 2 == 0,
-            "settle plus compared bits must be even, so the stream ends on a whole tCK");
+    require((options.settle + options.compared + options.tail) % 2 == 0,
+            "settle, compared and tail bits must add up to an even count, so the stream ends on a whole tCK");
     require(options.gap >= 1, "--gap must be at least 1 tCK");
     require(options.lead >= 1, "--lead must be at least 1 tCK");
     require(!options.step_file.empty() || std::fabs(options.edge - 100e-12) < 0.5e-12,
@@ -216,6 +242,13 @@ Step read_step(const std::string& path)
     require(step.time.size() >= 10, "step file " + path + " holds too few points");
     require(step.volts.back() > 0.1, "step file " + path + " does not settle high");
     return step;
+}
+
+// A read's bits are a pin's PRBS7 from its seed, entered at the read's stream position
+std::vector<int> read_bits(unsigned seed, const Read& read)
+{
+    auto bits = lichen::prbs7_bits(seed, static_cast<std::size_t>(read.start + read.bits));
+    return std::vector<int>(bits.begin() + read.start, bits.end());
 }
 
 std::string format(double value)
@@ -300,11 +333,18 @@ int run(int argc, char** argv)
     const double ui = options.ui;
     const double tck = 2 * ui;
 
-    // reads: the isolated BL16, then the stream after the gap
+    // reads: two isolated BL16 with the gap between their data, or one seamless stream
     std::vector<Read> reads;
-    reads.push_back({0, options.lead * tck + options.tdqsck, 16, 0});
-    double stream_start = reads[0].preamble + (2 + 8 + 2 + options.gap) * tck;
-    reads.push_back({1, stream_start, options.settle + options.compared, options.settle});
+    double first_preamble = options.lead * tck + options.tdqsck;
+    if (options.isolated) {
+        reads.push_back({0, first_preamble, 0, burst_length, 0, burst_length});
+        double next = first_preamble + burst_length * ui + options.gap * tck;
+        reads.push_back({1, next, 0, burst_length, 0, burst_length});
+    } else {
+        long start = options.first - options.settle;
+        reads.push_back({stream_read, first_preamble, start, options.settle + options.compared + options.tail,
+                         options.settle, options.compared});
+    }
 
     // drive levels in units of vddq; the driver off is 0 V like a driven low
     std::vector<Transition> dq, dqs_t, dqs_c;
@@ -318,7 +358,10 @@ int run(int argc, char** argv)
     };
     double stop = 0;
 
-    for (const auto& read : reads) {
+    // A preamble that starts less than a tCK after the previous postamble ends is joined to it,
+    // as the DRAM keeps DQS driven low between close reads.
+    for (std::size_t r = 0; r < reads.size(); ++r) {
+        const Read& read = reads[r];
         double first_bit = read.preamble + 2 * tck;
         move(dqs_c, dqs_c_level, read.preamble, 1);
         move(dqs_t, dqs_t_level, read.preamble + tck, 1);
@@ -332,7 +375,7 @@ int run(int argc, char** argv)
             move(dqs_c, dqs_c_level, launch, 1 - strobe);
         }
         for (int pin = 0; pin < pin_count; ++pin) {
-            auto bits = lichen::prbs7_bits(options.seeds[pin], read.bits);
+            auto bits = read_bits(options.seeds[pin], read);
             for (long bit = 0; bit < read.bits; ++bit)
                 move(pins[pin], level[pin], first_bit + bit * ui, bits[bit]);
             move(pins[pin], level[pin], first_bit + read.bits * ui, 0);
@@ -340,7 +383,9 @@ int run(int argc, char** argv)
         double data_end = first_bit + read.bits * ui;
         move(dqs_t, dqs_t_level, data_end, 0);
         move(dqs_c, dqs_c_level, data_end, 1);
-        move(dqs_c, dqs_c_level, data_end + 1.5 * tck, 0);
+        bool joined = r + 1 < reads.size() && reads[r + 1].preamble < data_end + 2.5 * tck;
+        if (!joined)
+            move(dqs_c, dqs_c_level, data_end + 1.5 * tck, 0);
         stop = data_end + 1.5 * tck + 2 * tck;
     }
     dq = pins[0];
@@ -378,15 +423,16 @@ int run(int argc, char** argv)
                      pwl_points(0, scaled(clock, options.vdd), options.ck_edge * ramp_per_edge, stop));
     });
 
-    // neighbour termination currents into VSS_die, superposed PAD steps
+    // Neighbour pads: superposed PAD steps, as a Thevenin source behind the line impedance so that
+    // the pad lands on its termination at the stepped level and returns its current through VSS_die.
     write_file(folder / "neighbours.inc", "*", command, [&](std::ostream& out) {
         std::size_t samples = static_cast<std::size_t>(std::ceil(stop / grid_step)) + 1;
         double span = step.time.back();
         double settled = step.volts.back();
-        double scale = options.vddq / options.rterm;
+        double scale = options.vddq * (line_impedance + options.rterm) / options.rterm;
         for (int pin = 1; pin < pin_count; ++pin) {
             const auto& edges = pins[pin];
-            std::vector<double> current(samples, 0.0);
+            std::vector<double> source(samples, 0.0);
             double done = 0;
             std::size_t first_active = 0;
             for (std::size_t n = 0; n < samples; ++n) {
@@ -399,12 +445,15 @@ int run(int argc, char** argv)
                 for (std::size_t e = first_active; e < edges.size() && edges[e].time - t < -step.time.front();
                      ++e)
                     sum += (edges[e].to - edges[e].from) * step.at(t - edges[e].time);
-                current[n] = scale * sum;
+                source[n] = scale * sum;
             }
-            out << "ineighbour" << pin << " 0 vssd pwl(\n";
-            for (const auto& [time, value] : simplify(current, grid_step, 2e-3 * scale * settled))
+            std::string name = std::to_string(pin);
+            out << "vneighbour" << name << " neighbour" << name << "_drive 0 pwl(\n";
+            for (const auto& [time, value] : simplify(source, grid_step, 2e-3 * scale * settled))
                 out << "+ " << format(time) << ' ' << format(value) << '\n';
             out << "+ )\n";
+            out << "rneighbour" << name << " neighbour" << name << "_drive neighbour" << name << "_pad "
+                << format(line_impedance) << '\n';
         }
     });
 
@@ -412,12 +461,12 @@ int run(int argc, char** argv)
         out << "# stop_s " << format(stop) << '\n';
         out << "# read_id bit_index t_launch_s value kind\n";
         for (const auto& read : reads) {
-            auto bits = lichen::prbs7_bits(options.seeds[0], read.bits);
+            auto bits = read_bits(options.seeds[0], read);
             for (long bit = 0; bit < read.bits; ++bit) {
                 double launch = read.preamble + 2 * tck + bit * ui;
-                char kind = bit < read.settle ? 's' : 'c';
-                out << read.id << ' ' << bit << ' ' << format(launch) << ' ' << bits[bit] << ' ' << kind
-                    << '\n';
+                bool compared = bit >= read.compare_from && bit < read.compare_from + read.compared;
+                out << read.id << ' ' << read.start + bit << ' ' << format(launch) << ' ' << bits[bit] << ' '
+                    << (compared ? 'c' : 's') << '\n';
             }
         }
     });

@@ -150,4 +150,31 @@ TEST_CASE(crossings_failures)
     }
 }
 
+TEST_CASE(run_cost_sums_logs)
+{
+    write("tool_run_a.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1.25\n"
+                            "Accepted timepoints = 400\n");
+    write("tool_run_b.log", "Circuit: * b\nNo. of Data Rows : 10\nAccepted timepoints = 600\n"
+                            "Total analysis time (seconds) = 2.5\n");
+    Run both = run("tool_run_cost", std::string(RUN_COST_TOOL) + " tool_run_a.log tool_run_b.log");
+    CHECK(both.status == 0);
+    auto values = figures(both.out);
+    CHECK_NEAR(values["cpu_s"], 3.75, 0.051);
+    CHECK_NEAR(values["timepoints"], 1000, 1e-9);
+}
+
+TEST_CASE(run_cost_failures)
+{
+    write("tool_run_good.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1\n"
+                               "Accepted timepoints = 400\n");
+    write("tool_run_short.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1\n");
+    const std::string tool = RUN_COST_TOOL;
+    for (const std::string& arguments : {std::string(""), std::string(" tool_run_good.log no_such_run.log"),
+                                         std::string(" tool_run_short.log tool_run_good.log")}) {
+        Run result = run("tool_run_cost_fail", tool + arguments);
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+    }
+}
+
 int main(int argc, char** argv) { return check::run(argc, argv); }

@@ -90,6 +90,10 @@ std::map<std::string, Pwl> read_sources(const fs::path& path, std::map<std::stri
         fields >> first;
         if (first.empty())
             continue;
+        if (first[0] == 'r') {
+            current = nullptr; // a source resistor, checked by its own case
+            continue;
+        }
         if (first != "+") {
             std::string plus, minus, shape;
             fields >> plus >> minus >> shape;
@@ -156,24 +160,78 @@ void prbs_bits()
     auto dq = read_sources(folder / "dq.inc").at("vdq");
     auto schedule = read_schedule(folder / "schedule.txt");
 
-    auto isolated = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 16);
     auto stream = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 64 + 266);
-    long counts[2] = {0, 0}, compared = 0, settle = 0;
+    long count = 0, compared = 0, settle = 0;
     for (const auto& bit : schedule) {
-        check(bit.read == 0 || bit.read == 1, "read id 0 or 1");
-        const auto& expected = bit.read == 0 ? isolated : stream;
-        check(bit.index == counts[bit.read]++, "bit indices run in order");
-        check(bit.value == expected.at(bit.index), "schedule value is pin 0's PRBS7");
+        check(bit.read == 2, "the stream is read 2");
+        check(bit.index == count++, "bit indices run in order");
+        check(bit.value == stream.at(bit.index), "schedule value is pin 0's PRBS7");
         int sent = dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0;
-        check(sent == expected.at(bit.index), "dq carries pin 0's PRBS7 at bit " + std::to_string(bit.index));
+        check(sent == stream.at(bit.index), "dq carries pin 0's PRBS7 at bit " + std::to_string(bit.index));
         check(near(dq.at(bit.launch + ui / 2), sent * vddq, 1e-9), "dq sits at 0 or vddq mid-bit");
-        char kind = (bit.read == 1 && bit.index < 64) ? 's' : 'c';
-        check(bit.kind == kind, "bit kind");
+        check(bit.kind == (bit.index < 64 ? 's' : 'c'), "bit kind");
         (bit.kind == 'c' ? compared : settle)++;
     }
-    check(counts[0] == 16 && counts[1] == 330, "16 isolated and 330 stream bits");
-    check(compared == 16 + 266 && settle == 64, "compared and settle counts");
+    check(count == 330 && compared == 266 && settle == 64, "64 settle and 266 compared stream bits");
     check(schedule.size() > 1 && near(schedule[1].launch - schedule[0].launch, ui, 1e-15), "bits one UI apart");
+}
+
+void isolated()
+{
+    auto folder = work("isolated");
+    run_stim(folder, "--isolated --lead 4 --tdqsck 2e-9");
+    auto dq = read_sources(folder / "dq.inc").at("vdq");
+    auto schedule = read_schedule(folder / "schedule.txt");
+    auto burst = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 16);
+    long counts[2] = {0, 0};
+    double first[2] = {0, 0}, last[2] = {0, 0};
+    for (const auto& bit : schedule) {
+        check(bit.read == 0 || bit.read == 1, "isolated reads are 0 and 1");
+        if (bit.read != 0 && bit.read != 1)
+            continue;
+        check(bit.index == counts[bit.read]++, "each read counts its bits from 0");
+        check(bit.kind == 'c', "every isolated bit is compared");
+        check(bit.value == burst.at(bit.index), "each read starts from the pin's seed");
+        int sent = dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0;
+        check(sent == bit.value, "dq carries the burst");
+        if (bit.index == 0)
+            first[bit.read] = bit.launch;
+        last[bit.read] = bit.launch;
+    }
+    check(counts[0] == 16 && counts[1] == 16, "two reads of 16 bits");
+    check(near(first[0], 4 * tck + 2e-9 + 2 * tck, 1e-15), "first read after lead, tDQSCK and preamble");
+    check(near(first[1] - (last[0] + ui), 4 * tck, 1e-15), "4 tCK from the end of one read's data to the next");
+
+    // stream options belong to a stream
+    check(stim_fails(work("isolated_settle"), "--isolated --settle 16"), "--isolated refuses --settle");
+}
+
+void segments()
+{
+    // two segments of one stream: their compared bits are the unbroken stream's, once each
+    auto whole = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 300);
+    auto a = work("segment_a"), b = work("segment_b");
+    run_stim(a, "--first 20 --settle 20 --compared 100 --tail 8");
+    run_stim(b, "--first 120 --settle 20 --compared 100 --tail 8");
+    std::vector<int> seen(300, 0);
+    for (const auto& folder : {a, b}) {
+        auto schedule = read_schedule(folder / "schedule.txt");
+        auto dq = read_sources(folder / "dq.inc").at("vdq");
+        check(schedule.size() == 128, "settle, compared and tail bits in each segment");
+        for (const auto& bit : schedule) {
+            check(bit.value == whole.at(bit.index), "segment bits sit at their stream position");
+            check((dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0) == bit.value, "dq carries the segment");
+            if (bit.kind == 'c')
+                ++seen.at(bit.index);
+        }
+        check(schedule.front().kind == 's' && schedule.back().kind == 's', "settle first and tail last");
+        check(near(schedule.front().launch, 4 * tck + 2e-9 + 2 * tck, 1e-15), "every segment starts from idle");
+    }
+    for (long index = 0; index < 300; ++index)
+        check(seen[index] == (index >= 20 && index < 220 ? 1 : 0), "stream bit " + std::to_string(index)
+                                                                        + " compared exactly once");
+    check(stim_fails(work("segment_early"), "--first 10 --settle 20"), "settle bits before the stream start");
+    check(stim_fails(work("segment_tail"), "--tail -2"), "a negative tail");
 }
 
 void edges()
@@ -235,38 +293,44 @@ void tdqsck()
 
 void strobe()
 {
-    auto folder = work("strobe");
-    run_stim(folder, "");
-    double stop = 0;
-    auto schedule = read_schedule(folder / "schedule.txt", &stop);
-    auto t = read_sources(folder / "dqs_t.inc").at("vdqs_t");
-    auto c = read_sources(folder / "dqs_c.inc").at("vdqs_c");
-    for (int read : {0, 1}) {
-        double first = 0, last = 0;
-        long count = 0;
-        for (const auto& bit : schedule)
-            if (bit.read == read) {
-                if (count++ == 0)
-                    first = bit.launch;
-                last = bit.launch;
-                double middle = bit.launch + ui / 2;
-                double expected = bit.index % 2 == 0 ? vddq : 0;
-                check(near(t.at(middle), expected, 1e-9), "DQS_t toggles with the bits");
-                check(near(c.at(middle), vddq - expected, 1e-9), "DQS_c is the complement");
-            }
-        double end = last + ui;
-        check(near(t.at(first - 2 * tck - ui / 2), 0, 1e-9) && near(c.at(first - 2 * tck - ui / 2), 0, 1e-9),
-              "both strobes off before the read");
-        check(near(t.at(first - 1.5 * tck), 0, 1e-9) && near(c.at(first - 1.5 * tck), vddq, 1e-9),
-              "static preamble low");
-        check(near(t.at(first - 0.75 * tck), vddq, 1e-9) && near(t.at(first - 0.25 * tck), 0, 1e-9),
-              "toggling preamble");
-        check(near(t.at(end + 1.4 * tck), 0, 1e-9) && near(c.at(end + 1.4 * tck), vddq, 1e-9),
-              "postamble low");
-        check(near(t.at(end + 1.7 * tck), 0, 1e-9) && near(c.at(end + 1.7 * tck), 0, 1e-9),
-              "driver off after the postamble");
+    for (bool isolated : {false, true}) {
+        auto folder = work(isolated ? "strobe_isolated" : "strobe");
+        run_stim(folder, isolated ? "--isolated" : "");
+        double stop = 0;
+        auto schedule = read_schedule(folder / "schedule.txt", &stop);
+        auto t = read_sources(folder / "dqs_t.inc").at("vdqs_t");
+        auto c = read_sources(folder / "dqs_c.inc").at("vdqs_c");
+        std::vector<int> reads = isolated ? std::vector<int>{0, 1} : std::vector<int>{2};
+        for (int read : reads) {
+            double first = 0, last = 0;
+            long count = 0;
+            for (const auto& bit : schedule)
+                if (bit.read == read) {
+                    if (count == 0)
+                        first = bit.launch;
+                    last = bit.launch;
+                    double middle = bit.launch + ui / 2;
+                    double expected = count++ % 2 == 0 ? vddq : 0;
+                    check(near(t.at(middle), expected, 1e-9), "DQS_t toggles with the bits");
+                    check(near(c.at(middle), vddq - expected, 1e-9), "DQS_c is the complement");
+                }
+            double end = last + ui;
+            bool after_idle = read != 1;
+            check(near(t.at(first - 2 * tck - ui / 2), 0, 1e-9), "DQS_t low before the read");
+            check(near(c.at(first - 2 * tck - ui / 2), after_idle ? 0 : vddq, 1e-9),
+                  after_idle ? "both strobes off before a read after idle" : "DQS_c held from the last postamble");
+            check(near(t.at(first - 1.5 * tck), 0, 1e-9) && near(c.at(first - 1.5 * tck), vddq, 1e-9),
+                  "static preamble low");
+            check(near(t.at(first - 0.75 * tck), vddq, 1e-9) && near(t.at(first - 0.25 * tck), 0, 1e-9),
+                  "toggling preamble");
+            check(near(t.at(end + 1.4 * tck), 0, 1e-9) && near(c.at(end + 1.4 * tck), vddq, 1e-9),
+                  "postamble low");
+            if (read != 0)
+                check(near(t.at(end + 1.7 * tck), 0, 1e-9) && near(c.at(end + 1.7 * tck), 0, 1e-9),
+                      "driver off after the last postamble");
+        }
+        check(stop > schedule.back().launch, "stop after the last bit");
     }
-    check(stop > schedule.back().launch, "stop after the last bit");
 }
 
 void neighbours()
@@ -287,11 +351,11 @@ void neighbours()
     std::map<std::string, std::string> nodes;
     auto sources = read_sources(first / "neighbours.inc", &nodes);
     check(sources.size() == 15, "15 neighbour sources");
-    double swing = vddq / 40;
     std::vector<std::vector<double>> seen;
     for (int pin = 1; pin <= 15; ++pin) {
-        std::string name = "ineighbour" + std::to_string(pin);
-        check(sources.count(name) == 1 && nodes[name] == "0 vssd", name + " from 0 into vssd");
+        std::string name = "vneighbour" + std::to_string(pin);
+        check(sources.count(name) == 1 && nodes[name] == "neighbour" + std::to_string(pin) + "_drive 0",
+              name + " from its drive node to 0");
         if (!sources.count(name))
             continue;
         const auto& wave = sources[name];
@@ -300,8 +364,9 @@ void neighbours()
             high = std::max(high, v);
             low = std::min(low, v);
         }
-        check(high > 0.4 * swing && high < 0.55 * swing, name + " peaks near vddq/2/40 ohm");
-        check(low > -0.02 * swing, name + " never reverses");
+        // the source is twice the PAD level, which settles near half the drive
+        check(high > 0.8 * vddq && high < 1.1 * vddq, name + " peaks near vddq");
+        check(low > -0.02 * vddq, name + " never reverses");
         std::vector<double> samples;
         for (double t = 10e-9; t < 100e-9; t += ui)
             samples.push_back(wave.at(t));
@@ -309,11 +374,27 @@ void neighbours()
             check(other != samples, name + " differs from the other neighbours");
         seen.push_back(samples);
     }
+
+    // every neighbour source sits behind 40 ohm to its own pad
+    std::ifstream file(first / "neighbours.inc");
+    std::string line;
+    int resistors = 0;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        std::string name, plus, minus, value;
+        if (!(fields >> name >> plus >> minus >> value) || name[0] != 'r')
+            continue;
+        std::string pin = name.substr(std::string("rneighbour").size());
+        check(plus == "neighbour" + pin + "_drive" && minus == "neighbour" + pin + "_pad" && value == "40",
+              name + " is 40 ohm from the source to the pad");
+        ++resistors;
+    }
+    check(resistors == 15, "15 source resistors");
 }
 
 void step_file()
 {
-    // an ideal step of 0.5 V gives every neighbour exactly vddq/2/40 ohm per 1 bit
+    // an ideal step of 0.5 V gives every neighbour source exactly vddq per 1 bit
     auto folder = work("step");
     fs::create_directories(folder.parent_path());
     auto step = fs::current_path() / "stim_ideal_step.txt";
@@ -328,12 +409,11 @@ void step_file()
     auto schedule = read_schedule(folder / "schedule.txt");
     auto sources = read_sources(folder / "neighbours.inc");
     for (int pin = 1; pin <= 15; ++pin) {
-        const auto& wave = sources.at("ineighbour" + std::to_string(pin));
-        auto isolated = lichen::prbs7_bits(lichen::prbs7_pin_seed(pin), 16);
+        const auto& wave = sources.at("vneighbour" + std::to_string(pin));
         auto stream = lichen::prbs7_bits(lichen::prbs7_pin_seed(pin), 330);
         for (const auto& bit : schedule) {
-            int value = (bit.read == 0 ? isolated : stream).at(bit.index);
-            check(near(wave.at(bit.launch + ui / 2), value * vddq / 2 / 40, 2e-5),
+            int value = stream.at(bit.index);
+            check(near(wave.at(bit.launch + ui / 2), value * vddq, 2e-3),
                   "neighbour " + std::to_string(pin) + " follows its own PRBS7");
         }
     }
@@ -367,8 +447,10 @@ void ngspice_reads()
         deck << "* generated stimulus read by ngspice\n";
         for (const char* file : {"dq.inc", "dqs_t.inc", "dqs_c.inc", "ck800.inc", "neighbours.inc"})
             deck << ".include " << (folder / file).string() << '\n';
-        deck << "rdq drive_dq 0 1k\nrt drive_dqs_t 0 1k\nrc drive_dqs_c 0 1k\nrck drive_ck800 0 1k\n"
-             << "rvss vssd 0 1\n.control\ntran 10p 100n\n"
+        deck << "rdq drive_dq 0 1k\nrt drive_dqs_t 0 1k\nrc drive_dqs_c 0 1k\nrck drive_ck800 0 1k\n";
+        for (int pin = 1; pin <= 15; ++pin)
+            deck << "rterm" << pin << " neighbour" << pin << "_pad vssd 40\n";
+        deck << "rvss vssd 0 1\n.control\ntran 10p 100n\n"
              << "meas tran ck_high find v(drive_ck800) at=1.5625n\n"
              << "meas tran dq_one find v(drive_dq) at=" << one->launch + ui / 2 << '\n'
              << "meas tran vss_peak max v(vssd)\n.endc\n.end\n";
@@ -388,16 +470,17 @@ void ngspice_reads()
     }
     check(figures.count("ck_high") && near(figures["ck_high"], 1.2, 1e-6), "CK800 high after its first edge");
     check(figures.count("dq_one") && near(figures["dq_one"], vddq, 1e-6), "DQ at vddq in a 1 bit");
-    check(figures.count("vss_peak") && figures["vss_peak"] > 15 * 0.3 * vddq / 40 &&
+    check(figures.count("vss_peak") && figures["vss_peak"] > 15 * 0.3 * vddq / 41 &&
               figures["vss_peak"] < 15 * 0.5 * vddq / 40,
-          "neighbour currents flow into vssd");
+          "neighbour pad currents return through vssd");
 }
 
 } // namespace
 
 int main(int argc, char** argv)
 {
-    std::map<std::string, void (*)()> cases = {{"prbs_bits", prbs_bits}, {"edges", edges},
+    std::map<std::string, void (*)()> cases = {{"prbs_bits", prbs_bits}, {"isolated", isolated},
+                                               {"segments", segments}, {"edges", edges},
                                                {"tdqsck", tdqsck},       {"strobe", strobe},
                                                {"neighbours", neighbours}, {"step_file", step_file},
                                                {"ngspice_reads", ngspice_reads}};
