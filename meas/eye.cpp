@@ -51,4 +51,16 @@ EyeReport eye_per_slicer(const std::vector<SlicerSample>& samples)
     return report;
 }
 
+EyeReport eye_per_slicer(std::vector<SlicerSample> samples, const std::vector<double>& offsets)
+{
+    for (auto& sample : samples) {
+        if (sample.slicer < 0 || static_cast<std::size_t>(sample.slicer) >= offsets.size())
+            throw std::runtime_error("eye: no threshold offset for slicer " + std::to_string(sample.slicer));
+        if (!std::isfinite(offsets[static_cast<std::size_t>(sample.slicer)]))
+            throw std::runtime_error("eye: non-finite offset for slicer " + std::to_string(sample.slicer));
+        sample.threshold += offsets[static_cast<std::size_t>(sample.slicer)];
+    }
+    return eye_per_slicer(samples);
+}
+
 } // namespace lichen

@@ -31,4 +31,8 @@ struct EyeReport {
 // cancel the threshold and hide a threshold error. A slicer without both ones and zeros throws.
 EyeReport eye_per_slicer(const std::vector<SlicerSample>& samples);
 
+// Against effective thresholds: each sample's threshold is moved by its slicer's offset (indexed by
+// slicer id), for a slicer whose decisions do not switch at its tap. A slicer without an offset throws.
+EyeReport eye_per_slicer(std::vector<SlicerSample> samples, const std::vector<double>& offsets);
+
 } // namespace lichen

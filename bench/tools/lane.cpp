@@ -6,7 +6,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -142,6 +144,14 @@ double Transfer::operator()(double input) const
     return interpolate(input_, output_, input);
 }
 
+double Transfer::inverse(double output) const
+{
+    for (std::size_t n = 1; n < input_.size(); ++n)
+        if (output >= output_[n - 1] && output <= output_[n] && output_[n] > output_[n - 1])
+            return input_[n - 1] + (output - output_[n - 1]) / (output_[n] - output_[n - 1]) * (input_[n] - input_[n - 1]);
+    throw std::runtime_error("transfer curve never reaches " + std::to_string(output) + " V");
+}
+
 int nearest_tap(const std::vector<double>& taps, double v)
 {
     require(taps.size() >= 2, "a ladder needs taps");
@@ -175,6 +185,63 @@ StrobeCode choose_strobe_code(const std::vector<double>& coarse_delay, double fi
     return best;
 }
 
+double OffsetLine::at(double tap) const
+{
+    require(std::isfinite(tap_a) && std::isfinite(offset_a) && std::isfinite(tap_b) && std::isfinite(offset_b),
+            "offset line needs finite points");
+    if (std::fabs(tap_b - tap_a) < 1e-6)
+        return (offset_a + offset_b) / 2;
+    return offset_a + (offset_b - offset_a) * (tap - tap_a) / (tap_b - tap_a);
+}
+
+int code_for_target(const std::vector<double>& taps, const OffsetLine& line, double target)
+{
+    require(taps.size() >= 2, "a ladder needs taps");
+    int best = -1;
+    double best_miss = 0;
+    for (std::size_t n = 0; n < taps.size(); ++n) {
+        require(n == 0 || taps[n] > taps[n - 1], "ladder taps must rise with the index");
+        double miss = std::fabs(taps[n] + line.at(taps[n]) - target);
+        if (best < 0 || miss < best_miss) {
+            best = static_cast<int>(n);
+            best_miss = miss;
+        }
+    }
+    double widest = 0;
+    for (std::size_t n = 1; n < taps.size(); ++n)
+        widest = std::max(widest, taps[n] - taps[n - 1]);
+    require(best_miss <= widest, "no code reaches the threshold");
+    return best;
+}
+
+std::vector<RampPoint> threshold_ramp(const Transfer& transfer, std::vector<double> targets, double below,
+                                      double above, double step, double tck, double start)
+{
+    require(!targets.empty() && below >= 0 && above >= 0 && below + above > 0, "a ramp needs targets and a window");
+    require(step > 0 && tck > 0 && start >= 0, "a ramp needs a positive step and cycle");
+    std::sort(targets.begin(), targets.end());
+    std::vector<std::pair<double, double>> windows;
+    for (double target : targets) {
+        if (!windows.empty() && target - below <= windows.back().second)
+            windows.back().second = target + above;
+        else
+            windows.push_back({target - below, target + above});
+    }
+
+    std::vector<RampPoint> points{{0, transfer.inverse(windows.front().first)}};
+    double t = start;
+    for (const auto& [low, high] : windows) {
+        double input_low = transfer.inverse(low);
+        if (t > start)
+            points.push_back({t + 0.1 * tck, input_low});
+        t += tck;
+        points.push_back({t, input_low});
+        t += std::ceil((high - low) / step - 1e-9) * tck;
+        points.push_back({t, transfer.inverse(high)});
+    }
+    return points;
+}
+
 double energy_per_bit(double pin_watts, double shared_watts, double pins, double bit_rate)
 {
     require(pin_watts > 0 && shared_watts >= 0, "supply power must be positive");
@@ -182,95 +249,301 @@ double energy_per_bit(double pin_watts, double shared_watts, double pins, double
     return (pin_watts + shared_watts / pins) / bit_rate;
 }
 
-LaneFigures evaluate_lane(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
-                          double vdd, double ui, double latency)
+namespace {
+
+struct ReadSpan {
+    int read;
+    double first;
+    double last;
+};
+
+std::vector<ReadSpan> read_spans(const std::vector<SentBit>& sent)
 {
-    require(names.th.size() == 4 && names.q.size() == 8, "lane names need four thresholds and eight Q bits");
-    LaneFigures figures{};
-
-    // sampler input at each clock's 50 % crossing
-    struct Instant {
-        double t;
-        int phase;
-    };
-    std::vector<Instant> instants;
-    for (double t : crossings(wave, names.ck0, vdd / 2, Edge::rise))
-        instants.push_back({t, 0});
-    for (double t : crossings(wave, names.ck1, vdd / 2, Edge::rise))
-        instants.push_back({t, 1});
-
-    std::vector<SlicerSample> samples;
-    for (const auto& instant : instants) {
-        auto nearest = std::min_element(sent.begin(), sent.end(), [&](const SentBit& a, const SentBit& b) {
-            return std::fabs(instant.t - a.launch - latency) < std::fabs(instant.t - b.launch - latency);
-        });
-        if (std::fabs(instant.t - nearest->launch - latency) > ui / 2 || !nearest->compared)
-            continue;
-        int previous = nearest->index == 0 ? 0 : (nearest - 1)->value;
-        int slicer = 2 * instant.phase + (previous ? 0 : 1);
-        samples.push_back({slicer, wave.at(names.in, instant.t), wave.at(names.th[slicer], instant.t), nearest->value});
+    std::vector<ReadSpan> spans;
+    for (const auto& bit : sent) {
+        if (spans.empty() || spans.back().read != bit.read)
+            spans.push_back({bit.read, bit.launch, bit.launch});
+        spans.back().last = bit.launch;
     }
-    EyeReport eye = eye_per_slicer(samples);
+    return spans;
+}
+
+long step_of(double t, double ui) { return std::lround(t / ui); }
+
+} // namespace
+
+std::vector<GateWindow> gate_windows(const std::vector<SentBit>& sent, double ui, double dqs_delay)
+{
+    require(!sent.empty(), "no bits to open the gate for");
+    const double tcq = 0.3e-9; // gate flop clock to output
+    auto edge = [ui](double t) { return static_cast<double>(step_of(t, ui)) * ui; };
+    std::vector<GateWindow> windows;
+    for (const auto& span : read_spans(sent)) {
+        double preamble = span.first - 4 * ui;
+        double finish = span.last + ui;
+        GateWindow window{edge(preamble + dqs_delay + ui - tcq), edge(finish + dqs_delay + 3 * ui - 0.6e-9 - tcq)};
+        require(window.close > window.open, "gate window closes before it opens");
+        if (!windows.empty() && window.open <= windows.back().close)
+            windows.back().close = std::max(windows.back().close, window.close);
+        else
+            windows.push_back(window);
+    }
+    return windows;
+}
+
+std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double ui)
+{
+    // wanted gate state after each step, and the steps where it changes
+    std::vector<std::pair<long, long>> open;
+    std::vector<long> changes;
+    for (const auto& window : windows) {
+        long from = step_of(window.open, ui), to = step_of(window.close, ui);
+        require(to > from && (open.empty() || from > open.back().second), "gate windows must rise and not touch");
+        open.push_back({from, to});
+        changes.push_back(from);
+        changes.push_back(to);
+    }
+    auto state = [&](long step) {
+        for (const auto& [from, to] : open)
+            if (step >= from && step < to)
+                return 1;
+        return 0;
+    };
+
+    std::vector<GateLoad> loads;
+    long t0 = 0;
+    for (long change : changes) {
+        if (!loads.empty() && change >= t0 + 3 && change <= t0 + 9)
+            continue;
+        // LOAD falls on a CK800 rising edge (even step), two or three steps before the change shows
+        t0 = change - 4;
+        t0 -= ((t0 % 2) + 2) % 2;
+        require(t0 >= 2, "a gate change comes too early to load");
+        for (long step = t0 - 2; step <= t0 + 2; ++step)
+            require(state(step) == state(t0 - 3), "the gate changes while a pattern is loaded");
+        GateLoad load{static_cast<double>(t0) * ui, {}};
+        for (int k = 0; k < 8; ++k)
+            load.pattern[k] = state(t0 + k + 2);
+        loads.push_back(load);
+    }
+    return loads;
+}
+
+std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double vdd)
+{
+    auto format = [](double value) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", value);
+        return std::string(text);
+    };
+    // LOAD spans the CK800 falling edge before t0, GPAT settles 0.64 UI ahead of it
+    std::string load = " 0 0", gpat[8];
+    int level[8] = {0, 0, 0, 0, 0, 0, 0, 0};
+    for (auto& text : gpat)
+        text = " 0 0";
+    for (const auto& entry : loads) {
+        double t0 = entry.t0;
+        load += " " + format(t0 - 1.76 * ui) + " 0 " + format(t0 - 1.6 * ui) + " " + format(vdd) + " "
+                + format(t0 + 0.24 * ui) + " " + format(vdd) + " " + format(t0 + 0.4 * ui) + " 0";
+        for (int k = 0; k < 8; ++k)
+            if (entry.pattern[k] != level[k]) {
+                gpat[k] += " " + format(t0 - 2.4 * ui) + " " + format(level[k] * vdd) + " " + format(t0 - 2.24 * ui)
+                           + " " + format(entry.pattern[k] * vdd);
+                level[k] = entry.pattern[k];
+            }
+    }
+    std::string text = "vload load_drive 0 pwl(" + load.substr(1) + ")\nrload load_drive load 1k\n";
+    for (int k = 0; k < 8; ++k) {
+        std::string n = std::to_string(k);
+        text += "vgpat" + n + " gpat" + n + "_drive 0 pwl(" + gpat[k].substr(1) + ")\nrgpat" + n + " gpat" + n
+                + "_drive gpat" + n + " 1k\n";
+    }
+    return text;
+}
+
+std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
+                                              const std::vector<SentBit>& sent, double vdd, double latency)
+{
+    require(names.q.size() == 8, "lane names need eight Q bits");
+
+    // gate openings
+    std::vector<std::pair<double, double>> openings;
+    auto rises = crossings(wave, names.gate, vdd / 2, Edge::rise);
+    auto falls = crossings(wave, names.gate, vdd / 2, Edge::fall);
+    if (wave.column(names.gate).front() > vdd / 2)
+        rises.insert(rises.begin(), wave.time().front());
+    for (std::size_t n = 0; n < rises.size(); ++n) {
+        double end = wave.time().back();
+        for (double fall : falls)
+            if (fall > rises[n]) {
+                end = fall;
+                break;
+            }
+        openings.push_back({rises[n], end});
+    }
+
+    auto spans = read_spans(sent);
+    auto edges = crossings(wave, names.rclk, vdd / 2, Edge::rise);
+    std::map<int, std::vector<int>> received;
+    for (const auto& [from, to] : openings) {
+        std::vector<double> words;
+        for (double t : edges)
+            if (t > from && t <= to)
+                words.push_back(t);
+        if (words.empty())
+            continue;
+        int owner = -1;
+        for (const auto& span : spans)
+            if (span.first + latency >= from && span.first + latency <= to) {
+                require(owner < 0, "two reads in one gate opening");
+                owner = span.read;
+            }
+        require(owner >= 0, "RCLK ran in a gate opening that holds no read");
+        auto& bits = received[owner];
+        require(bits.empty(), "one read in two gate openings");
+        for (double t : words)
+            for (const auto& q : names.q)
+                bits.push_back(wave.at(q, t) > vdd / 2 ? 1 : 0);
+    }
+    return received;
+}
+
+SegmentResult evaluate_segment(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
+                               double vdd, double ui, double latency)
+{
+    require(names.th.size() == 4, "lane names need four thresholds");
+    require(!sent.empty(), "a segment needs bits");
+    SegmentResult result;
+    result.sent = sent;
+    result.received = received_bits(wave, names, sent, vdd, latency);
+
+    // sampler input at each clock's 50 % crossing; the bit before a read's first is the preamble's 0
+    for (int phase = 0; phase < 2; ++phase)
+        for (double t : crossings(wave, phase == 0 ? names.ck0 : names.ck1, vdd / 2, Edge::rise)) {
+            auto after = std::lower_bound(sent.begin(), sent.end(), t - latency - ui / 2,
+                                          [](const SentBit& bit, double at) { return bit.launch < at; });
+            if (after == sent.end() || std::fabs(t - after->launch - latency) > ui / 2 || !after->compared)
+                continue;
+            bool first = after == sent.begin() || (after - 1)->read != after->read;
+            int previous = first ? 0 : (after - 1)->value;
+            int slicer = 2 * phase + (previous ? 0 : 1);
+            result.samples.push_back(
+                {slicer, wave.at(names.in, t), wave.at(names.th[static_cast<std::size_t>(slicer)], t), after->value});
+        }
+    return result;
+}
+
+LaneFigures merge_segments(const std::vector<SegmentResult>& segments, const std::vector<double>& offsets,
+                           int max_framing)
+{
+    require(!segments.empty(), "no segments to merge");
+    require(max_framing >= 0, "framing window must not be negative");
+
+    // each read of each segment, its bits by position
+    struct Read {
+        int id;
+        std::vector<const SentBit*> bits;
+        const std::vector<int>* received;
+    };
+    static const std::vector<int> nothing;
+    std::vector<Read> reads;
+    std::set<std::pair<int, long>> compared;
+    std::vector<long> stream;
+    std::vector<SlicerSample> samples;
+    for (const auto& segment : segments) {
+        for (std::size_t n = 0; n < segment.sent.size(); ++n) {
+            const SentBit& bit = segment.sent[n];
+            if (n == 0 || segment.sent[n - 1].read != bit.read) {
+                auto found = segment.received.find(bit.read);
+                reads.push_back({bit.read, {}, found == segment.received.end() ? &nothing : &found->second});
+            }
+            reads.back().bits.push_back(&bit);
+            if (!bit.compared)
+                continue;
+            require(compared.insert({bit.read, bit.index}).second,
+                    "bit " + std::to_string(bit.index) + " of read " + std::to_string(bit.read) + " is compared twice");
+            if (bit.read == stream_read)
+                stream.push_back(bit.index);
+        }
+        samples.insert(samples.end(), segment.samples.begin(), segment.samples.end());
+    }
+    std::sort(stream.begin(), stream.end());
+    for (std::size_t n = 1; n < stream.size(); ++n)
+        require(stream[n] == stream[n - 1] + 1, "the segments leave stream bit " + std::to_string(stream[n - 1] + 1)
+                                                    + " uncompared");
+
+    // framing over the bits that every offset in the window reaches
+    LaneFigures figures;
+    std::size_t best = 0;
+    bool reachable = false;
+    for (int offset = 0; offset <= max_framing; ++offset) {
+        std::size_t mismatches = 0;
+        for (const auto& read : reads)
+            for (std::size_t p = 0; p < read.bits.size(); ++p)
+                if (read.bits[p]->compared && p + static_cast<std::size_t>(max_framing) < read.received->size()) {
+                    mismatches += (*read.received)[p + static_cast<std::size_t>(offset)] != read.bits[p]->value;
+                    reachable = true;
+                }
+        if (offset == 0 || mismatches < best) {
+            best = mismatches;
+            figures.framing = offset;
+        }
+    }
+    require(reachable, "no compared bit reached Q at every framing offset");
+
+    std::map<int, std::size_t> reached;
+    for (const auto& read : reads) {
+        bool isolated = read.id != stream_read;
+        if (isolated)
+            reached[read.id] += 0;
+        for (std::size_t p = 0; p < read.bits.size(); ++p) {
+            const SentBit& bit = *read.bits[p];
+            if (!bit.compared)
+                continue;
+            std::size_t at = p + static_cast<std::size_t>(figures.framing);
+            bool captured = at < read.received->size();
+            bool wrong = !captured || (*read.received)[at] != bit.value;
+            ++figures.bits;
+            figures.errors += wrong;
+            if (isolated) {
+                reached[read.id] += captured;
+                figures.read_errors += wrong;
+                if (bit.index == 0)
+                    figures.burst_bit0_errors += wrong;
+            } else {
+                ++figures.stream_bits;
+            }
+        }
+    }
+    figures.isolated_reads = reached.size();
+    if (!reached.empty()) {
+        figures.isolated_bits = reached.begin()->second;
+        for (const auto& [read, count] : reached)
+            figures.isolated_bits = std::min(figures.isolated_bits, count);
+    }
+
+    EyeReport eye = eye_per_slicer(samples, offsets);
     figures.inner_eye = eye.worst.eye;
     figures.worst_slicer = eye.worst.slicer;
     for (const auto& slicer : eye.slicers)
         figures.slicer_eye.push_back(slicer.eye);
-
-    // words on RCLK, a group a read because RCLK stops while the gate is closed
-    auto edges = crossings(wave, names.rclk, vdd / 2, Edge::rise);
-    require(edges.size() >= 2, "RCLK never ran");
-    std::vector<std::vector<double>> groups{{edges[0]}};
-    for (std::size_t n = 1; n < edges.size(); ++n) {
-        if (edges[n] - edges[n - 1] > 12 * ui)
-            groups.emplace_back();
-        groups.back().push_back(edges[n]);
-    }
-
-    int reads = sent.back().read + 1;
-    std::vector<std::vector<int>> received(static_cast<std::size_t>(reads));
-    std::vector<std::vector<int>> expected(static_cast<std::size_t>(reads));
-    for (const auto& bit : sent)
-        expected[static_cast<std::size_t>(bit.read)].push_back(bit.value);
-    for (const auto& group : groups) {
-        int owner = -1;
-        for (const auto& bit : sent)
-            if (bit.index == 0 && bit.launch < group.front())
-                owner = bit.read;
-        require(owner >= 0, "RCLK ran before the first read");
-        auto& stream = received[static_cast<std::size_t>(owner)];
-        require(stream.empty(), "RCLK stopped and started again within one read");
-        for (double t : group)
-            for (const auto& q : names.q)
-                stream.push_back(wave.at(q, t) > vdd / 2 ? 1 : 0);
-    }
-
-    // framing from the longest read, which the word offset of every read shares
-    int longest = 0;
-    for (int read = 1; read < reads; ++read)
-        if (expected[static_cast<std::size_t>(read)].size() > expected[static_cast<std::size_t>(longest)].size())
-            longest = read;
-    require(received[static_cast<std::size_t>(longest)].size() > 24, "too few words in the stream read");
-    figures.framing = count_errors(received[static_cast<std::size_t>(longest)],
-                                   expected[static_cast<std::size_t>(longest)], 0, 24).offset;
-
-    for (const auto& bit : sent) {
-        if (!bit.compared)
-            continue;
-        const auto& stream = received[static_cast<std::size_t>(bit.read)];
-        std::size_t at = static_cast<std::size_t>(bit.index + figures.framing);
-        bool captured = at < stream.size();
-        bool wrong = captured && stream[at] != bit.value;
-        if (bit.read != longest) {
-            figures.burst_bits_captured += captured;
-            if (bit.index == 0)
-                figures.burst_bit0_errors = captured ? wrong : 1;
-        }
-        if (!captured)
-            continue;
-        ++figures.bits;
-        figures.errors += wrong;
-    }
     return figures;
+}
+
+std::vector<std::vector<Decision>> slicer_decisions(const Waveform& wave, const LaneNames& names,
+                                                    const std::vector<std::string>& latches, double vdd,
+                                                    double ui, double from)
+{
+    require(names.th.size() == 4 && latches.size() == 4, "four slicers need four thresholds and four latches");
+    std::vector<std::vector<Decision>> decisions(4);
+    for (std::size_t slicer = 0; slicer < 4; ++slicer)
+        for (double t : crossings(wave, slicer < 2 ? names.ck0 : names.ck1, vdd / 2, Edge::rise)) {
+            if (t < from || t + 1.5 * ui > wave.time().back())
+                continue;
+            decisions[slicer].push_back({wave.at(names.in, t), wave.at(names.th[slicer], t),
+                                         wave.at(latches[slicer], t + 1.5 * ui) > vdd / 2 ? 1 : 0});
+        }
+    return decisions;
 }
 
 } // namespace lichen

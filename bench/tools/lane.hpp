@@ -1,15 +1,19 @@
 // First codes from the lane's characterisation, and the lane's own figures
 #pragma once
 
+#include "eye.hpp"
+#include "threshold.hpp"
 #include "waveform.hpp"
 
 #include <cstddef>
+#include <map>
 #include <string>
 #include <vector>
 
 namespace lichen {
 
-// Bits as the DRAM sends them, from bench/stim's schedule.txt
+// Bits as the DRAM sends them, from bench/stim's schedule.txt. Reads 0 and 1 are the isolated
+// reads and read 2 is the stream, whose index counts from the start of the unbroken stream.
 struct SentBit {
     int read;
     long index;
@@ -17,6 +21,8 @@ struct SentBit {
     int value;
     bool compared;
 };
+
+constexpr int stream_read = 2;
 
 std::vector<SentBit> read_schedule(const std::string& path);
 
@@ -56,6 +62,7 @@ class Transfer {
 public:
     Transfer(std::vector<double> input, std::vector<double> output);
     double operator()(double input) const;
+    double inverse(double output) const; // the curve must rise there
 
 private:
     std::vector<double> input_;
@@ -77,28 +84,103 @@ struct StrobeCode {
 StrobeCode choose_strobe_code(const std::vector<double>& coarse_delay, double fine_fullscale,
                               const std::vector<double>& targets);
 
+// A slicer's offset from its tap against the tap voltage: the line through two measured codes, or
+// their mean where both codes share a tap
+struct OffsetLine {
+    double tap_a;
+    double offset_a;
+    double tap_b;
+    double offset_b;
+
+    double at(double tap) const;
+};
+
+// The code whose tap plus its offset lands nearest to the target
+int code_for_target(const std::vector<double>& taps, const OffsetLine& line, double target);
+
+// Input levels of a threshold ramp. Each OUTP window [target - below, target + above] is held for a
+// settling cycle at its low end and then swept at `step` a cycle, windows that overlap are swept as
+// one, and the levels are taken back to the input through the inverse transfer curve.
+struct RampPoint {
+    double time;
+    double input;
+};
+
+std::vector<RampPoint> threshold_ramp(const Transfer& transfer, std::vector<double> targets, double below,
+                                      double above, double step, double tck, double start);
+
 // Energy per bit per pin: the pin's own power plus the shared power over 16 pins
 double energy_per_bit(double pin_watts, double shared_watts, double pins, double bit_rate);
 
-// Sampler-input eye and PRBS errors of a lane run
-struct LaneFigures {
-    std::size_t errors;
-    std::size_t bits;
-    double inner_eye;
-    int worst_slicer;
-    std::vector<double> slicer_eye;
-    std::size_t burst_bits_captured;
-    std::size_t burst_bit0_errors;
-    int framing;
+// Gate pattern for st_gate from the reads' first and last launches. The gate opens in the middle
+// of each read's static preamble and closes late in its postamble, both on the CK800 edge grid,
+// and stays open between reads closer than that. Each LOAD places an 8-step pattern of the wanted
+// gate state, and a pattern covers every change up to 7 steps after its first.
+struct GateLoad {
+    double t0;       // CK800 rising edge on which LOAD falls
+    int pattern[8];  // GPAT0..GPAT7, GATE follows GPATk from t0 + (k + 2) UI
 };
+
+struct GateWindow {
+    double open;
+    double close;
+};
+
+std::vector<GateWindow> gate_windows(const std::vector<SentBit>& sent, double ui, double dqs_delay);
+std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double ui);
+
+// PWL sources of st_gate's LOAD and GPAT0..7 inputs, each through 1 kohm, for the given loads
+std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double vdd);
 
 struct LaneNames {
-    std::string ck0, ck1, in, rclk;
-    std::vector<std::string> th;  // TH0..TH3
-    std::vector<std::string> q;   // Q0..Q7
+    std::string ck0, ck1, in, rclk, gate;
+    std::vector<std::string> th; // TH0..TH3
+    std::vector<std::string> q;  // Q0..Q7
 };
 
-LaneFigures evaluate_lane(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
-                          double vdd, double ui, double latency);
+// Q samples to received bits, a list a read. rx_deser loads Q on RCLK, which runs only while the
+// gate is open, so the words taken on RCLK's rising edges inside one gate opening belong to the
+// read whose data reach the sampler inside it, Q0 first. A capture ring read on a free-running
+// RCLK replaces this step.
+std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
+                                              const std::vector<SentBit>& sent, double vdd, double latency);
+
+// What one segment's run gives the merge
+struct SegmentResult {
+    std::vector<SentBit> sent;
+    std::map<int, std::vector<int>> received;
+    std::vector<SlicerSample> samples; // compared bits at each clock's 50 % crossing
+};
+
+SegmentResult evaluate_segment(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
+                               double vdd, double ui, double latency);
+
+// Figures of the whole lane. Every compared bit counts once in `bits`, and one that never reached Q
+// is an error.
+struct LaneFigures {
+    std::size_t errors = 0;
+    std::size_t bits = 0;
+    std::size_t isolated_reads = 0;
+    std::size_t isolated_bits = 0;     // the smaller count of an isolated read's bits that reached Q
+    std::size_t read_errors = 0;       // over the isolated reads
+    std::size_t burst_bit0_errors = 0; // bit 0 of the isolated reads
+    std::size_t stream_bits = 0;
+    double inner_eye = 0;
+    int worst_slicer = -1;
+    std::vector<double> slicer_eye;
+    int framing = 0;
+};
+
+// Framing is the offset in [0, max_framing] with the fewest mismatches over every read's compared
+// bits that each offset can reach, the lower on a tie, and it serves every read. The eye is taken
+// against each slicer's effective threshold, its tap plus its offset.
+LaneFigures merge_segments(const std::vector<SegmentResult>& segments, const std::vector<double>& offsets,
+                           int max_framing);
+
+// Decisions of the four slicers on a threshold ramp, from their latch outputs 1.5 UI after each of
+// their clock's rising crossings later than `from`
+std::vector<std::vector<Decision>> slicer_decisions(const Waveform& wave, const LaneNames& names,
+                                                    const std::vector<std::string>& latches, double vdd,
+                                                    double ui, double from);
 
 } // namespace lichen

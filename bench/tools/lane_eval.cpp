@@ -1,13 +1,41 @@
-// Errors, compared bits, inner eye and energy of one transistor lane run
+// Errors, compared bits, inner eye and energy of a segmented transistor lane
 
 #include "lane.hpp"
 #include "options.hpp"
 
 #include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
 
 using namespace lichen;
 
 namespace {
+
+// "name = value" lines of a segment's power.txt
+std::map<std::string, double> read_power(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    std::map<std::string, double> values;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        std::string name, equals, value;
+        if (!(fields >> name >> equals >> value) || equals != "=")
+            throw std::runtime_error("garbled line in " + path + ": " + line);
+        char* end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(number))
+            throw std::runtime_error("not a number in " + path + ": " + line);
+        values[name] = number;
+    }
+    for (const char* name : {"pin_amps", "strobe_amps", "bias_amps", "window_s"})
+        if (!values.count(name))
+            throw std::runtime_error(path + " has no " + name);
+    return values;
+}
 
 int run(int argc, char** argv)
 {
@@ -18,26 +46,53 @@ int run(int argc, char** argv)
     names.ck1 = prefix + "ck1";
     names.in = prefix + "outp";
     names.rclk = options.text("rclk", "rclk");
+    names.gate = options.text("gate", "gate");
     for (int n = 0; n < 4; ++n)
         names.th.push_back(prefix + "th" + std::to_string(n));
     for (int n = 0; n < 8; ++n)
         names.q.push_back("q" + std::to_string(n));
 
-    Waveform wave = Waveform::read_wrdata(options.text("wave"));
-    auto sent = read_schedule(options.text("schedule"));
     double vdd = options.number("vdd");
     double ui = options.number("ui");
-    LaneFigures figures = evaluate_lane(wave, names, sent, vdd, ui, options.number("latency"));
-    double energy = energy_per_bit(options.number("pin-watts"), options.number("shared-watts"), 16, 1 / ui);
+    double latency = options.number("latency");
+    std::vector<double> offsets = options.numbers("offsets");
+    if (offsets.size() != 4)
+        throw std::runtime_error("--offsets takes one offset a slicer, four in all");
+
+    // segments, and the stream's power weighted by each segment's compared window
+    std::vector<SegmentResult> segments;
+    double window = 0, pin_joules = 0, shared_joules = 0;
+    for (const auto& folder : options.list("segments")) {
+        Waveform wave = Waveform::read_wrdata(folder + "/lane.txt");
+        auto sent = read_schedule(folder + "/stim/schedule.txt");
+        segments.push_back(evaluate_segment(wave, names, sent, vdd, ui, latency));
+        std::ifstream power(folder + "/power.txt");
+        if (power) {
+            auto values = read_power(folder + "/power.txt");
+            window += values["window_s"];
+            pin_joules += -values["pin_amps"] * vdd * values["window_s"];
+            shared_joules += -(values["strobe_amps"] + values["bias_amps"]) * vdd * values["window_s"];
+        }
+        std::fprintf(stderr, "%s: %zu bits, %zu eye samples\n", folder.c_str(), sent.size(),
+                     segments.back().samples.size());
+    }
+    if (window <= 0)
+        throw std::runtime_error("no segment holds a stream window for the energy figure");
+    LaneFigures figures = merge_segments(segments, offsets, static_cast<int>(options.number("framing")));
+    if (figures.isolated_reads != 2)
+        throw std::runtime_error("the lane needs its two isolated reads");
+    double energy = energy_per_bit(pin_joules / window, shared_joules / window, 16, 1 / ui);
     options.finish();
 
     std::printf("errors = %zu\n", figures.errors);
     std::printf("bits = %zu\n", figures.bits);
+    std::printf("isolated_bits = %zu\n", figures.isolated_bits);
+    std::printf("read_errors = %zu\n", figures.read_errors);
+    std::printf("burst_bit0_errors = %zu\n", figures.burst_bit0_errors);
     std::printf("inner_eye_mv = %.2f\n", figures.inner_eye * 1e3);
     std::printf("energy_pj_per_bit = %.4f\n", energy * 1e12);
-    std::printf("burst_bits_captured = %zu\n", figures.burst_bits_captured);
-    std::printf("burst_bit0_errors = %zu\n", figures.burst_bit0_errors);
-    std::fprintf(stderr, "framing offset %d; eye per slicer (mV):", figures.framing);
+    std::fprintf(stderr, "framing offset %d; %zu stream bits; eye per slicer (mV):", figures.framing,
+                 figures.stream_bits);
     for (double eye : figures.slicer_eye)
         std::fprintf(stderr, " %.1f", eye * 1e3);
     std::fprintf(stderr, "; worst slicer %d\n", figures.worst_slicer);

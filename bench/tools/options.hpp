@@ -6,6 +6,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace lichen {
 
@@ -43,6 +44,36 @@ public:
         if (word.empty() || *end != '\0' || !std::isfinite(value))
             throw std::runtime_error("--" + name + " takes a number, not '" + word + "'");
         return value;
+    }
+
+    // A comma-separated list, none of its items empty
+    std::vector<std::string> list(const std::string& name) const
+    {
+        std::string word = text(name);
+        std::vector<std::string> items;
+        std::size_t start = 0;
+        while (true) {
+            std::size_t comma = word.find(',', start);
+            items.push_back(word.substr(start, comma == std::string::npos ? std::string::npos : comma - start));
+            if (items.back().empty())
+                throw std::runtime_error("--" + name + " holds an empty item: '" + word + "'");
+            if (comma == std::string::npos)
+                return items;
+            start = comma + 1;
+        }
+    }
+
+    std::vector<double> numbers(const std::string& name) const
+    {
+        std::vector<double> values;
+        for (const auto& item : list(name)) {
+            char* end = nullptr;
+            double value = std::strtod(item.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(value))
+                throw std::runtime_error("--" + name + " takes numbers, not '" + item + "'");
+            values.push_back(value);
+        }
+        return values;
     }
 
     // Every option given must have been asked for, so a misspelt one is not silently ignored.

@@ -156,4 +156,39 @@ TEST_CASE(garbled_samples_fail)
     CHECK_THROWS(eye_per_slicer(samples));
 }
 
+TEST_CASE(effective_threshold_below_tap)
+{
+    // taps centred on a 140 mV eye, but slicer 0 switches 24 mV below its tap: 92 mV
+    for (bool ones_first : {true, false}) {
+        EyeReport report = eye_per_slicer(eye_140mv(0, 0.0, ones_first), {-24 * mv});
+        CHECK_NEAR(report.worst.eye, 92 * mv, 1e-9);
+        CHECK_NEAR(report.worst.margin_one, 94 * mv, 1e-9);
+        CHECK_NEAR(report.worst.margin_zero, 46 * mv, 1e-9);
+    }
+}
+
+TEST_CASE(offset_moves_tap_back_to_centre)
+{
+    // a tap set 24 mV high for a slicer that switches 24 mV low reads the whole eye
+    EyeReport report = eye_per_slicer(eye_140mv(0, 24 * mv, true), {-24 * mv});
+    CHECK_NEAR(report.worst.eye, 140 * mv, 1e-9);
+}
+
+TEST_CASE(offsets_pick_the_worst_slicer_both_orders)
+{
+    EyeReport first = eye_per_slicer(join(eye_140mv(0, 0.0, true), eye_140mv(1, 0.0, false)), {-24 * mv, 10 * mv});
+    CHECK(first.worst.slicer == 0);
+    CHECK_NEAR(first.worst.eye, 92 * mv, 1e-9);
+    CHECK_NEAR(first.slicers.at(1).eye, 120 * mv, 1e-9);
+    EyeReport second = eye_per_slicer(join(eye_140mv(0, 0.0, true), eye_140mv(1, 0.0, false)), {10 * mv, -24 * mv});
+    CHECK(second.worst.slicer == 1);
+    CHECK_NEAR(second.worst.eye, 92 * mv, 1e-9);
+}
+
+TEST_CASE(missing_offset_fails)
+{
+    CHECK_THROWS(eye_per_slicer(join(eye_140mv(0, 0.0, true), eye_140mv(1, 0.0, true)), {0.0}));
+    CHECK_THROWS(eye_per_slicer(eye_140mv(0, 0.0, true), {std::nan("")}));
+}
+
 int main(int argc, char** argv) { return check::run(argc, argv); }

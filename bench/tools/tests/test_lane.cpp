@@ -95,6 +95,33 @@ TEST_CASE(nearest_tap_both_sides)
     CHECK_THROWS(nearest_tap(taps, 0.2));
 }
 
+TEST_CASE(offset_line_between_two_codes)
+{
+    OffsetLine line{0.296, -34 * mv, 0.328, -30 * mv};
+    CHECK_NEAR(line.at(0.296), -34 * mv, 1e-12);
+    CHECK_NEAR(line.at(0.312), -32 * mv, 1e-12);
+    CHECK_NEAR(line.at(0.344), -28 * mv, 1e-12);
+    OffsetLine same{0.3, -30 * mv, 0.3, -32 * mv};
+    CHECK_NEAR(same.at(0.25), -31 * mv, 1e-12);
+}
+
+TEST_CASE(code_for_effective_threshold)
+{
+    std::vector<double> taps;
+    for (int n = 0; n < 64; ++n)
+        taps.push_back(0.16 + n * 4.5 * mv);
+    // tap + offset = target lands at tap 324.7 mV, between codes 36 and 37, nearer 37; either order
+    for (bool swapped : {false, true}) {
+        OffsetLine line = swapped ? OffsetLine{0.328, -30 * mv, 0.296, -34 * mv} : OffsetLine{0.296, -34 * mv, 0.328, -30 * mv};
+        CHECK(code_for_target(taps, line, 0.2943) == 37);
+    }
+    // an offset above the tap moves the code down
+    CHECK(code_for_target(taps, OffsetLine{0.25, 9 * mv, 0.25, 9 * mv}, 0.25) == 18);
+    CHECK(nearest_tap(taps, 0.25) == 20);
+    CHECK_THROWS(code_for_target(taps, OffsetLine{0.3, -30 * mv, 0.3, -30 * mv}, 0.5));
+    CHECK_THROWS(code_for_target(taps, OffsetLine{0.3, std::nan(""), 0.32, -30 * mv}, 0.3));
+}
+
 TEST_CASE(strobe_code_nearest_target)
 {
     std::vector<double> coarse;
@@ -152,91 +179,140 @@ TEST_CASE(schedule_reading)
 
 namespace {
 
-// A lane run made by hand: two reads, clocks sampling every bit at launch + latency, sampler input
-// at 0.3 V +- 50 mV for the bit and +- 40 mV for the previous bit, words on RCLK three bits late.
-struct SyntheticLane {
-    std::vector<SentBit> sent;
+// A segment run made by hand. Clocks sample every bit at launch + latency, the sampler input sits at
+// 0.3 V +- 50 mV for the bit and +- 40 mV for the previous bit, and each read's words come on RCLK
+// inside its own gate opening, `framing` bits late, `words` words long.
+struct SyntheticRead {
+    int id;
+    long first_index;
+    double first_launch;
+    std::vector<int> bits;
+    long settle;
+    long compared;
+    int words;
+};
+
+struct SyntheticSegment {
+    std::vector<SyntheticRead> reads;
     double latency = 1000 * ps;
     double vdd = 1.2;
     int framing = 3;
     double th_offset[4] = {0, 0, 0, 0};
-    int flip_word = -1;
+    int flip_read = -1;
+    int flip_bit = -1;
+
+    std::vector<SentBit> sent() const
+    {
+        std::vector<SentBit> bits;
+        for (const auto& read : reads)
+            for (std::size_t k = 0; k < read.bits.size(); ++k) {
+                long position = static_cast<long>(k);
+                bool compared = position >= read.settle && position < read.settle + read.compared;
+                bits.push_back({read.id, read.first_index + position, read.first_launch + position * ui,
+                                read.bits[k], compared});
+            }
+        return bits;
+    }
 
     Waveform build() const
     {
-        const double step = 25 * ps, stop = 70e-9;
+        auto bits = sent();
+        const double step = 25 * ps;
+        double stop = reads.back().first_launch + static_cast<double>(reads.back().bits.size()) * ui + 30e-9;
         std::vector<double> time;
         for (double t = 0; t < stop; t += step)
             time.push_back(t);
         std::vector<std::string> names = {"xpin.ck0", "xpin.ck1", "xpin.outp", "xpin.th0", "xpin.th1",
-                                          "xpin.th2", "xpin.th3", "rclk"};
+                                          "xpin.th2", "xpin.th3", "rclk", "gate"};
         for (int n = 0; n < 8; ++n)
             names.push_back("q" + std::to_string(n));
         std::vector<std::vector<double>> columns(names.size(), std::vector<double>(time.size(), 0));
 
-        double t0 = 2e-9 + latency;
-        std::vector<std::vector<int>> streams(2);
-        for (int read = 0; read < 2; ++read) {
-            streams[read].assign(static_cast<std::size_t>(framing), 0);
-            for (const auto& bit : sent)
-                if (bit.read == read)
-                    streams[read].push_back(bit.value);
-        }
-        double word_base[2] = {3e-9, 33e-9};
-        std::size_t words[2] = {2, 6};
-
+        double t0 = reads.front().first_launch + latency;
         for (std::size_t n = 0; n < time.size(); ++n) {
             double t = time[n];
             double phase = std::fmod(t - t0 + 100 * ui, 2 * ui);
             columns[0][n] = phase < ui - step / 2 ? vdd : 0;
             columns[1][n] = phase >= ui - step / 2 && phase < 2 * ui - step / 2 ? vdd : 0;
             double v = 0.3;
-            for (std::size_t b = 0; b < sent.size(); ++b)
-                if (std::fabs(t - sent[b].launch - latency) < ui / 2) {
-                    int previous = sent[b].index == 0 ? 0 : sent[b - 1].value;
-                    v += (sent[b].value ? 50 * mv : -50 * mv) + (previous ? 40 * mv : -40 * mv);
+            for (std::size_t b = 0; b < bits.size(); ++b)
+                if (std::fabs(t - bits[b].launch - latency) < ui / 2) {
+                    bool first = b == 0 || bits[b - 1].read != bits[b].read;
+                    int previous = first ? 0 : bits[b - 1].value;
+                    v += (bits[b].value ? 50 * mv : -50 * mv) + (previous ? 40 * mv : -40 * mv);
                 }
             columns[2][n] = v;
             columns[3][n] = 0.34 + th_offset[0];
             columns[4][n] = 0.26 + th_offset[1];
             columns[5][n] = 0.34 + th_offset[2];
             columns[6][n] = 0.26 + th_offset[3];
-            for (int read = 0; read < 2; ++read)
-                for (std::size_t j = 0; j < words[read]; ++j) {
-                    double edge = word_base[read] + j * 5e-9;
+        }
+
+        for (const auto& read : reads) {
+            std::vector<int> stream(static_cast<std::size_t>(framing), 0);
+            stream.insert(stream.end(), read.bits.begin(), read.bits.end());
+            double open = read.first_launch + latency - 1e-9;
+            double word_base = read.first_launch + latency + 2e-9;
+            double close = word_base + (read.words - 1) * 5e-9 + 1e-9;
+            for (std::size_t n = 0; n < time.size(); ++n) {
+                double t = time[n];
+                if (t >= open && t < close)
+                    columns[8][n] = vdd;
+                for (int j = 0; j < read.words; ++j) {
+                    double edge = word_base + j * 5e-9;
                     if (t >= edge && t < edge + 2.5e-9)
                         columns[7][n] = vdd;
                     if (t > edge - 2.5e-9 && t <= edge + 2.5e-9)
                         for (int q = 0; q < 8; ++q) {
-                            std::size_t at = j * 8 + static_cast<std::size_t>(q);
-                            int bit = at < streams[read].size() ? streams[read][at] : 0;
-                            if (read == 1 && static_cast<int>(j) == flip_word && q == 2)
+                            std::size_t at = static_cast<std::size_t>(j * 8 + q);
+                            int bit = at < stream.size() ? stream[at] : 0;
+                            if (read.id == flip_read && static_cast<int>(at) - framing == flip_bit)
                                 bit = 1 - bit;
-                            columns[8 + q][n] = bit ? vdd : 0;
+                            columns[9 + q][n] = bit ? vdd : 0;
                         }
                 }
+            }
         }
         return Waveform(time, names, columns);
     }
 };
 
-SyntheticLane synthetic()
+std::vector<int> pattern(unsigned seed, std::size_t count)
 {
-    SyntheticLane lane;
-    auto bits0 = std::vector<int>{1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1};
-    for (long k = 0; k < 16; ++k)
-        lane.sent.push_back({0, k, 2e-9 + k * ui, bits0[static_cast<std::size_t>(k)], true});
-    unsigned state = 5;
-    for (long k = 0; k < 48; ++k) {
+    std::vector<int> bits;
+    unsigned state = seed;
+    for (std::size_t k = 0; k < count; ++k) {
         state = (state * 1103515245u + 12345u) & 0x7fffffffu;
-        lane.sent.push_back({1, k, 32e-9 + k * ui, static_cast<int>((state >> 16) & 1), k >= 8});
+        bits.push_back(static_cast<int>((state >> 16) & 1));
     }
-    return lane;
+    return bits;
+}
+
+const std::vector<int> burst = {1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1};
+
+// two isolated reads of which 13 bits reach Q (two words, three framing bits)
+SyntheticSegment isolated_segment()
+{
+    SyntheticSegment segment;
+    segment.reads.push_back({0, 0, 5e-9, burst, 0, 16, 2});
+    segment.reads.push_back({1, 0, 5e-9 + 32 * ui, burst, 0, 16, 2});
+    return segment;
+}
+
+// a stream segment: 8 settle bits, `compared` compared bits from stream bit `first`, 8 tail bits
+SyntheticSegment stream_segment(long first, long compared)
+{
+    auto whole = pattern(7, 200);
+    SyntheticSegment segment;
+    std::vector<int> bits(whole.begin() + (first - 8), whole.begin() + (first + compared + 8));
+    int words = static_cast<int>((bits.size() + 3) / 8);
+    segment.reads.push_back({stream_read, first - 8, 5e-9, bits, 8, compared, words});
+    return segment;
 }
 
 LaneNames names()
 {
-    LaneNames n{"xpin.ck0", "xpin.ck1", "xpin.outp", "rclk", {}, {}};
+    LaneNames n{"xpin.ck0", "xpin.ck1", "xpin.outp", "rclk", "gate", {}, {}};
     for (int k = 0; k < 4; ++k)
         n.th.push_back("xpin.th" + std::to_string(k));
     for (int k = 0; k < 8; ++k)
@@ -244,47 +320,227 @@ LaneNames names()
     return n;
 }
 
+SegmentResult evaluate(const SyntheticSegment& segment)
+{
+    return evaluate_segment(segment.build(), names(), segment.sent(), segment.vdd, ui, segment.latency);
+}
+
+const std::vector<double> no_offsets(4, 0.0);
+
 } // namespace
+
+TEST_CASE(received_bits_by_gate_opening)
+{
+    SyntheticSegment segment = isolated_segment();
+    auto received = received_bits(segment.build(), names(), segment.sent(), segment.vdd, segment.latency);
+    CHECK(received.size() == 2);
+    CHECK(received[0].size() == 16 && received[1].size() == 16);
+    for (int read : {0, 1})
+        for (std::size_t k = 0; k < 13; ++k)
+            CHECK(received[read].at(k + 3) == burst[k]);
+}
+
+TEST_CASE(two_reads_in_one_opening_fail)
+{
+    SyntheticSegment segment = isolated_segment();
+    auto wave = segment.build();
+    std::vector<double> gate(wave.rows(), segment.vdd);
+    std::vector<std::vector<double>> columns;
+    std::vector<std::string> wave_names = wave.names();
+    for (const auto& name : wave_names)
+        columns.push_back(name == "gate" ? gate : wave.column(name));
+    Waveform open(wave.time(), wave_names, columns);
+    CHECK_THROWS(received_bits(open, names(), segment.sent(), segment.vdd, segment.latency));
+}
 
 TEST_CASE(lane_clean_run)
 {
-    SyntheticLane lane = synthetic();
-    LaneFigures figures = evaluate_lane(lane.build(), names(), lane.sent, lane.vdd, ui, lane.latency);
+    std::vector<SegmentResult> segments{evaluate(isolated_segment()), evaluate(stream_segment(8, 40)),
+                                        evaluate(stream_segment(48, 40))};
+    LaneFigures figures = merge_segments(segments, no_offsets, 24);
     CHECK(figures.framing == 3);
-    CHECK(figures.errors == 0);
-    CHECK(figures.burst_bits_captured == 13);
-    CHECK(figures.bits == 13 + 37);
+    CHECK(figures.bits == 32 + 80);
+    CHECK(figures.stream_bits == 80);
+    CHECK(figures.isolated_reads == 2);
+    CHECK(figures.isolated_bits == 13);
+    // three bits of each isolated read never reach Q, and each of them is an error
+    CHECK(figures.read_errors == 6);
+    CHECK(figures.errors == 6);
     CHECK(figures.burst_bit0_errors == 0);
     CHECK_NEAR(figures.inner_eye, 100 * mv, 0.5 * mv);
 }
 
-TEST_CASE(lane_counts_a_wrong_word_bit)
+TEST_CASE(lane_counts_a_wrong_bit_in_either_segment)
 {
-    SyntheticLane lane = synthetic();
-    lane.flip_word = 3;
-    LaneFigures figures = evaluate_lane(lane.build(), names(), lane.sent, lane.vdd, ui, lane.latency);
-    CHECK(figures.errors == 1);
-    CHECK(figures.framing == 3);
+    for (int which : {1, 2}) {
+        SyntheticSegment first = stream_segment(8, 40), second = stream_segment(48, 40);
+        SyntheticSegment& broken = which == 1 ? first : second;
+        broken.flip_read = stream_read;
+        broken.flip_bit = 20;
+        LaneFigures figures = merge_segments({evaluate(isolated_segment()), evaluate(first), evaluate(second)},
+                                             no_offsets, 24);
+        CHECK(figures.errors == 7);
+        CHECK(figures.read_errors == 6);
+        CHECK(figures.framing == 3);
+    }
 }
 
-TEST_CASE(lane_eye_against_threshold_in_use)
+TEST_CASE(lane_counts_bit0_of_a_read)
 {
-    // one threshold 15 mV high: its slicer's eye is 70 mV and it is the worst, whichever it is
+    SyntheticSegment segment = isolated_segment();
+    segment.flip_read = 1;
+    segment.flip_bit = 0;
+    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 24);
+    CHECK(figures.burst_bit0_errors == 1);
+    CHECK(figures.read_errors == 7);
+}
+
+TEST_CASE(lane_read_lost_whole)
+{
+    // the second read never reaches Q: 16 errors, and its count of bits is the smaller
+    SyntheticSegment segment = isolated_segment();
+    segment.reads[1].words = 0;
+    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 24);
+    CHECK(figures.isolated_bits == 0);
+    CHECK(figures.read_errors == 3 + 16);
+    CHECK(figures.burst_bit0_errors == 1);
+}
+
+TEST_CASE(lane_segments_must_not_overlap_or_leave_gaps)
+{
+    auto isolated = evaluate(isolated_segment());
+    CHECK_THROWS(merge_segments({isolated, evaluate(stream_segment(8, 40)), evaluate(stream_segment(40, 40))},
+                                no_offsets, 24));
+    CHECK_THROWS(merge_segments({isolated, evaluate(stream_segment(8, 40)), evaluate(stream_segment(50, 40))},
+                                no_offsets, 24));
+    CHECK_THROWS(merge_segments({isolated, isolated, evaluate(stream_segment(8, 40))}, no_offsets, 24));
+}
+
+TEST_CASE(lane_eye_against_effective_threshold)
+{
+    // one tap 15 mV high reads a 70 mV eye on its slicer; an offset of -15 mV puts it back at 100 mV
     for (int slicer : {0, 3}) {
-        SyntheticLane lane = synthetic();
-        lane.th_offset[slicer] = 15 * mv;
-        LaneFigures figures = evaluate_lane(lane.build(), names(), lane.sent, lane.vdd, ui, lane.latency);
+        SyntheticSegment isolated = isolated_segment(), stream = stream_segment(8, 80);
+        isolated.th_offset[slicer] = 15 * mv;
+        stream.th_offset[slicer] = 15 * mv;
+        std::vector<SegmentResult> segments{evaluate(isolated), evaluate(stream)};
+        LaneFigures figures = merge_segments(segments, no_offsets, 24);
         CHECK_NEAR(figures.inner_eye, 70 * mv, 0.5 * mv);
         CHECK(figures.worst_slicer == slicer);
+        std::vector<double> offsets(4, 0.0);
+        offsets[static_cast<std::size_t>(slicer)] = -15 * mv;
+        CHECK_NEAR(merge_segments(segments, offsets, 24).inner_eye, 100 * mv, 0.5 * mv);
+        offsets[static_cast<std::size_t>(slicer)] = -30 * mv;
+        CHECK_NEAR(merge_segments(segments, offsets, 24).inner_eye, 70 * mv, 0.5 * mv);
     }
 }
 
 TEST_CASE(lane_missing_column_fails)
 {
-    SyntheticLane lane = synthetic();
-    LaneNames bad = names();
-    bad.rclk = "no_such_clock";
-    CHECK_THROWS(evaluate_lane(lane.build(), bad, lane.sent, lane.vdd, ui, lane.latency));
+    SyntheticSegment segment = isolated_segment();
+    for (int broken = 0; broken < 2; ++broken) {
+        LaneNames bad = names();
+        (broken == 0 ? bad.rclk : bad.gate) = "no_such_node";
+        CHECK_THROWS(evaluate_segment(segment.build(), bad, segment.sent(), segment.vdd, ui, segment.latency));
+    }
+}
+
+TEST_CASE(gate_windows_of_close_reads)
+{
+    // reads 4 tCK apart from data end to data start: the gate closes for three steps between them
+    std::vector<SentBit> sent;
+    for (int read = 0; read < 2; ++read)
+        for (long k = 0; k < 16; ++k)
+            sent.push_back({read, k, 10e-9 + read * 24 * ui + k * ui, 0, true});
+    auto windows = gate_windows(sent, ui, 1.4e-9);
+    CHECK(windows.size() == 2);
+    CHECK_NEAR(windows[0].open, 10e-9 - 4 * ui + 1.4e-9 + ui - 0.3e-9, ui / 2 + 1e-15);
+    double closed = windows[1].open - windows[0].close;
+    CHECK(closed > 1.5 * ui && closed < 3.5 * ui);
+
+    // the same reads one tCK apart keep the gate open
+    for (auto& bit : sent)
+        if (bit.read == 1)
+            bit.launch -= 6 * ui;
+    CHECK(gate_windows(sent, ui, 1.4e-9).size() == 1);
+}
+
+TEST_CASE(gate_loads_cover_every_change)
+{
+    for (long gap : {3L, 12L}) {
+        std::vector<GateWindow> windows{{20 * ui, 40 * ui}, {(40 + gap) * ui, (70 + gap) * ui}};
+        auto loads = gate_loads(windows, ui);
+        CHECK(loads.size() == (gap == 3 ? 3u : 4u));
+        // replay: GATE follows GPATk from t0 + (k + 2) UI and holds GPAT7 after it
+        for (long step = 10; step < 90 + gap; ++step) {
+            int gate = 0;
+            for (const auto& load : loads) {
+                long t0 = std::lround(load.t0 / ui);
+                CHECK(t0 % 2 == 0);
+                if (step >= t0 + 2)
+                    gate = load.pattern[std::min<long>(step - t0 - 2, 7)];
+            }
+            bool open = (step >= 20 && step < 40) || (step >= 40 + gap && step < 70 + gap);
+            CHECK(gate == (open ? 1 : 0));
+        }
+    }
+    CHECK_THROWS(gate_loads({{2 * ui, 10 * ui}}, ui));
+    CHECK_THROWS(gate_loads({{20 * ui, 30 * ui}, {25 * ui, 40 * ui}}, ui));
+}
+
+TEST_CASE(threshold_ramp_windows)
+{
+    // OUTP = 2 PAD: windows of 40 mV at 4 mV a cycle take ten cycles after a settling cycle
+    Transfer transfer({0.0, 0.3}, {0.0, 0.6});
+    auto apart = threshold_ramp(transfer, {0.35, 0.25}, 30e-3, 10e-3, 4e-3, 1.25e-9, 2.5e-9);
+    CHECK(apart.size() == 6);
+    CHECK_NEAR(apart[1].time, 3.75e-9, 1e-15);
+    CHECK_NEAR(apart[1].input, 0.11, 1e-9);
+    CHECK_NEAR(apart[2].time, 3.75e-9 + 10 * 1.25e-9, 1e-15);
+    CHECK_NEAR(apart[2].input, 0.13, 1e-9);
+    CHECK_NEAR(apart[5].input, 0.18, 1e-9);
+
+    // overlapping windows are swept as one
+    auto joined = threshold_ramp(transfer, {0.25, 0.27}, 30e-3, 10e-3, 4e-3, 1.25e-9, 2.5e-9);
+    CHECK(joined.size() == 3);
+    CHECK_NEAR(joined[2].input, 0.14, 1e-9);
+    CHECK_THROWS(threshold_ramp(transfer, {0.59}, 30e-3, 20e-3, 4e-3, 1.25e-9, 2.5e-9));
+}
+
+TEST_CASE(slicer_decisions_from_latches)
+{
+    // a ramp from 0.25 to 0.35 V over 40 cycles; slicer k decides 1 above 0.29 + 0.01 k
+    const double tck = 2 * ui, step = 10 * ps, stop = 40 * tck;
+    std::vector<double> time;
+    for (double t = 0; t < stop; t += step)
+        time.push_back(t);
+    std::vector<std::string> names = {"ck0", "ck1", "outp", "th0", "th1", "th2", "th3", "q0", "q1", "q2", "q3"};
+    std::vector<std::vector<double>> columns(names.size(), std::vector<double>(time.size(), 0));
+    for (std::size_t n = 0; n < time.size(); ++n) {
+        double t = time[n];
+        double phase = std::fmod(t + tck - 100 * ps, tck);
+        columns[0][n] = phase < ui ? 1.2 : 0;
+        columns[1][n] = phase >= ui ? 1.2 : 0;
+        columns[2][n] = 0.25 + 0.1 * t / stop;
+        for (int k = 0; k < 4; ++k) {
+            columns[3 + k][n] = 0.3;
+            // the latch shows the decision taken at the last rising edge of its clock
+            double since = std::fmod(t - 100 * ps - (k < 2 ? 0 : ui) + 2 * tck, tck);
+            double decided_at = t - since;
+            double level = 0.25 + 0.1 * decided_at / stop;
+            columns[7 + k][n] = decided_at > 0 && level > 0.29 + 0.01 * k ? 1.2 : 0;
+        }
+    }
+    Waveform wave(time, names, columns);
+    LaneNames lane{"ck0", "ck1", "outp", "", "", {"th0", "th1", "th2", "th3"}, {}};
+    auto decisions = slicer_decisions(wave, lane, {"q0", "q1", "q2", "q3"}, 1.2, ui, 1e-9);
+    for (std::size_t k = 0; k < 4; ++k) {
+        CHECK(decisions[k].size() > 30);
+        ThresholdFit fit = effective_threshold(decisions[k]);
+        CHECK_NEAR(fit.threshold, 0.29 + 0.01 * static_cast<double>(k), 2e-3);
+        CHECK_NEAR(fit.offset, fit.threshold - 0.3, 1e-12);
+        CHECK(fit.disagreements == 0);
+    }
 }
 
 int main(int argc, char** argv) { return check::run(argc, argv); }
