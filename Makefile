@@ -31,11 +31,17 @@ signoff: tools
 sweeps:
 	signoff sim $(CONFIG) gmid_nmos gmid_pmos delay_inv ladder_rppd --corner tt
 
-# doc plots; the eye needs a lane run at tt first (make lane)
-plots:
+# doc plots, with matplotlib from Debian where it is missing; the eye comes from a segmented lane
+# run at tt, which is made first when there is none
+LANE_TT := $(SIM).lane/spec/lane/tt
+
+plots: tools
+	@python3 -c "import matplotlib" 2>/dev/null || \
+	  (apt-get update -q && apt-get install -y -q --no-install-recommends python3-matplotlib)
 	signoff sim $(CONFIG) channel_s21 --corner tt
 	python3 bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
-	python3 bench/eye_plot.py $(SIM).lane/spec/lane/tt 1.2 doc/eye_tt.png
+	test -f $(LANE_TT)/stream1/lane.txt || signoff sim $(CONFIG) lane --corner tt
+	python3 bench/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
 
 clean:
 	rm -rf build

@@ -17,6 +17,12 @@ if [ -z "$stop" ]; then
     exit 1
 fi
 vddq=$SIGNOFF_VDDQ
+neighbours=$(for ((n = 1; n < 16; n++)); do
+    echo "xdrv_n$n neighbour${n}_drive near_n$n dram_drv"
+    echo "xch_n$n near_n$n pad_n$n channel"
+    echo "cpad_n$n pad_n$n vssd 143f"
+    echo "xterm_n$n pad_n$n vdd vssd rx_term"
+done)
 
 cat > "$out/channel_pad.sp" <<EOF
 * DQ pin 0 through the channel onto rx_term
@@ -29,9 +35,10 @@ cat > "$out/channel_pad.sp" <<EOF
 xvss vssd vss_bumps
 xvdd vdd vdd_feed
 
-* read schedule on VSS_die with the 15 neighbours
+* read schedule on VSS_die with the 15 neighbours, each through its own channel and rx_term
 .include $out/stim/dq.inc
 .include $out/stim/neighbours.inc
+$neighbours
 xdrv drive_dq near dram_drv
 xch near pad channel
 * pad metal: 200 fF less the 57 fF of rx_term at tt

@@ -1,6 +1,5 @@
 // Read stimulus for the lane: DRAM drives, CK800, neighbour currents and the bit schedule
 
-#include "pad_step_table.hpp"
 #include "prbs7.hpp"
 
 #include <algorithm>
@@ -19,8 +18,6 @@ namespace {
 
 constexpr int pin_count = 16;
 constexpr double ramp_per_edge = 1.0 / 0.6; // 0-100 % ramp over the 20-80 % edge
-constexpr double grid_step = 5e-12;
-constexpr double line_impedance = 40.0;
 constexpr long burst_length = 16;
 constexpr int stream_read = 2;
 
@@ -32,7 +29,6 @@ struct Options {
     double ui = 625e-12;
     double edge = 100e-12;
     double ck_edge = 50e-12;
-    double rterm = 40.0;
     unsigned seeds[pin_count];
     bool isolated = false;
     long first = -1;
@@ -41,7 +37,7 @@ struct Options {
     long tail = 0;
     long gap = 4;
     long lead = 4;
-    std::string step_file;
+    double end = 3.5;
     bool stream_options = false;
 };
 
@@ -61,26 +57,9 @@ struct Transition {
     double to;
 };
 
-struct Step {
-    std::vector<double> time;
-    std::vector<double> volts;
-
-    double at(double t) const
-    {
-        if (t <= time.front())
-            return 0.0;
-        if (t >= time.back())
-            return volts.back();
-        auto upper = std::upper_bound(time.begin(), time.end(), t);
-        std::size_t i = upper - time.begin();
-        double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
-        return volts[i - 1] + share * (volts[i] - volts[i - 1]);
-    }
-};
-
 const char* usage =
     "usage: stim --out DIR [--tdqsck S] [--vddq V] [--vdd V] [--ui S] [--edge S]\n"
-    "            [--ck-edge S] [--rterm OHM] [--seeds S0,...,S15] [--lead TCK] [--step FILE]\n"
+    "            [--ck-edge S] [--seeds S0,...,S15] [--lead TCK] [--end TCK]\n"
     "            [--isolated [--gap TCK] | [--first N] [--settle N] [--compared N] [--tail N]]\n"
     "two isolated BL16 reads, or one seamless read of stream bits FIRST-SETTLE .. FIRST+COMPARED+TAIL-1\n";
 
@@ -138,8 +117,6 @@ Options parse(int argc, char** argv)
             options.edge = parse_number(name, value);
         else if (name == "--ck-edge")
             options.ck_edge = parse_number(name, value);
-        else if (name == "--rterm")
-            options.rterm = parse_number(name, value);
         else if (name == "--first")
             options.first = parse_count(name, value);
         else if (name == "--tail")
@@ -152,8 +129,8 @@ Options parse(int argc, char** argv)
             options.gap = parse_count(name, value);
         else if (name == "--lead")
             options.lead = parse_count(name, value);
-        else if (name == "--step")
-            options.step_file = value;
+        else if (name == "--end")
+            options.end = parse_number(name, value);
         else if (name == "--seeds") {
             std::stringstream list(value);
             std::string item;
@@ -178,7 +155,6 @@ Options parse(int argc, char** argv)
     require(options.tdqsck >= 0 && options.tdqsck <= 20 * options.ui, "--tdqsck must lie in 0 .. 10 tCK");
     require(options.vddq > 0 && options.vddq <= 1.5, "--vddq must lie in 0 .. 1.5 V");
     require(options.vdd > 0 && options.vdd <= 2.0, "--vdd must lie in 0 .. 2 V");
-    require(options.rterm > 0, "--rterm must be positive");
     require(!(options.isolated && options.stream_options),
             "--first, --settle, --compared and --tail belong to a stream, not to --isolated");
     if (options.first < 0)
@@ -190,58 +166,8 @@ Options parse(int argc, char** argv)
             "settle, compared and tail bits must add up to an even count, so the stream ends on a whole tCK");
     require(options.gap >= 1, "--gap must be at least 1 tCK");
     require(options.lead >= 1, "--lead must be at least 1 tCK");
-    require(!options.step_file.empty() || std::fabs(options.edge - 100e-12) < 0.5e-12,
-            "the built-in PAD step is for 100 ps edges: give --step for another edge");
+    require(options.end >= 1.5, "--end must leave the 1.5 tCK postamble in the run");
     return options;
-}
-
-Step builtin_step()
-{
-    Step step;
-    step.time.push_back(-1e-9);
-    step.volts.push_back(0.0);
-    for (const auto& point : lichen::pad_step_table) {
-        step.time.push_back(point.time_ps * 1e-12);
-        step.volts.push_back(point.volts);
-    }
-    return step;
-}
-
-// Two or more columns: time from the drive's 50 % point, then the PAD volts in the last column.
-// One header line of names (as wrdata writes with wr_vecnames) may come first.
-Step read_step(const std::string& path)
-{
-    std::ifstream file(path);
-    require(file.good(), "cannot read step file " + path);
-    Step step;
-    std::string line;
-    bool header_allowed = true;
-    while (std::getline(file, line)) {
-        std::istringstream fields(line);
-        std::vector<std::string> tokens;
-        for (std::string token; fields >> token;)
-            tokens.push_back(token);
-        if (tokens.empty() || tokens[0][0] == '#' || tokens[0][0] == '*')
-            continue;
-        std::vector<double> values;
-        try {
-            for (const auto& token : tokens)
-                values.push_back(parse_number("step file", token));
-        } catch (const std::runtime_error&) {
-            require(header_allowed, "garbled line in step file " + path + ": " + line);
-            header_allowed = false;
-            continue;
-        }
-        header_allowed = false;
-        require(values.size() >= 2, "step file needs two columns: " + line);
-        require(step.time.empty() || values.front() > step.time.back(),
-                "step file times must increase: " + line);
-        step.time.push_back(values.front());
-        step.volts.push_back(values.back());
-    }
-    require(step.time.size() >= 10, "step file " + path + " holds too few points");
-    require(step.volts.back() > 0.1, "step file " + path + " does not settle high");
-    return step;
 }
 
 // A read's bits are a pin's PRBS7 from its seed, entered at the read's stream position
@@ -282,32 +208,6 @@ void write_source(std::ostream& out, const std::string& line_start,
     out << "+ )\n";
 }
 
-// Drop points that lie within tolerance of the straight line between their neighbours
-std::vector<std::pair<double, double>> simplify(const std::vector<double>& values, double step,
-                                                double tolerance)
-{
-    std::vector<std::pair<double, double>> points{{0.0, values[0]}};
-    std::size_t anchor = 0;
-    std::size_t end = values.size() - 1;
-    while (anchor < end) {
-        std::size_t reach = anchor + 1;
-        for (std::size_t next = anchor + 2; next <= end; ++next) {
-            bool fits = true;
-            for (std::size_t k = anchor + 1; k < next && fits; ++k) {
-                double share = double(k - anchor) / double(next - anchor);
-                double line = values[anchor] + share * (values[next] - values[anchor]);
-                fits = std::fabs(values[k] - line) <= tolerance;
-            }
-            if (!fits)
-                break;
-            reach = next;
-        }
-        points.emplace_back(reach * step, values[reach]);
-        anchor = reach;
-    }
-    return points;
-}
-
 // Writes one output file under its header line; a failed write is an error.
 template <typename Body>
 void write_file(const std::filesystem::path& path, const std::string& comment, const std::string& command,
@@ -324,7 +224,6 @@ void write_file(const std::filesystem::path& path, const std::string& comment, c
 int run(int argc, char** argv)
 {
     Options options = parse(argc, argv);
-    Step step = options.step_file.empty() ? builtin_step() : read_step(options.step_file);
 
     std::string command = "stim";
     for (int i = 1; i < argc; ++i)
@@ -386,7 +285,7 @@ int run(int argc, char** argv)
         bool joined = r + 1 < reads.size() && reads[r + 1].preamble < data_end + 2.5 * tck;
         if (!joined)
             move(dqs_c, dqs_c_level, data_end + 1.5 * tck, 0);
-        stop = data_end + 1.5 * tck + 2 * tck;
+        stop = data_end + options.end * tck;
     }
     dq = pins[0];
 
@@ -423,38 +322,11 @@ int run(int argc, char** argv)
                      pwl_points(0, scaled(clock, options.vdd), options.ck_edge * ramp_per_edge, stop));
     });
 
-    // Neighbour pads: superposed PAD steps, as a Thevenin source behind the line impedance so that
-    // the pad lands on its termination at the stepped level and returns its current through VSS_die.
+    // the other 15 pins' DRAM drives, each carrying its own stream
     write_file(folder / "neighbours.inc", "*", command, [&](std::ostream& out) {
-        std::size_t samples = static_cast<std::size_t>(std::ceil(stop / grid_step)) + 1;
-        double span = step.time.back();
-        double settled = step.volts.back();
-        double scale = options.vddq * (line_impedance + options.rterm) / options.rterm;
-        for (int pin = 1; pin < pin_count; ++pin) {
-            const auto& edges = pins[pin];
-            std::vector<double> source(samples, 0.0);
-            double done = 0;
-            std::size_t first_active = 0;
-            for (std::size_t n = 0; n < samples; ++n) {
-                double t = n * grid_step;
-                while (first_active < edges.size() && t - edges[first_active].time >= span) {
-                    done += (edges[first_active].to - edges[first_active].from) * settled;
-                    ++first_active;
-                }
-                double sum = done;
-                for (std::size_t e = first_active; e < edges.size() && edges[e].time - t < -step.time.front();
-                     ++e)
-                    sum += (edges[e].to - edges[e].from) * step.at(t - edges[e].time);
-                source[n] = scale * sum;
-            }
-            std::string name = std::to_string(pin);
-            out << "vneighbour" << name << " neighbour" << name << "_drive 0 pwl(\n";
-            for (const auto& [time, value] : simplify(source, grid_step, 2e-3 * scale * settled))
-                out << "+ " << format(time) << ' ' << format(value) << '\n';
-            out << "+ )\n";
-            out << "rneighbour" << name << " neighbour" << name << "_drive neighbour" << name << "_pad "
-                << format(line_impedance) << '\n';
-        }
+        for (int pin = 1; pin < pin_count; ++pin)
+            write_source(out, "vneighbour" + std::to_string(pin) + " neighbour" + std::to_string(pin) + "_drive 0",
+                         pwl_points(0, scaled(pins[pin], options.vddq), ramp, stop));
     });
 
     write_file(folder / "schedule.txt", "#", command, [&](std::ostream& out) {

@@ -231,6 +231,15 @@ void segments()
         check(seen[index] == (index >= 20 && index < 220 ? 1 : 0), "stream bit " + std::to_string(index)
                                                                         + " compared exactly once");
     check(stim_fails(work("segment_early"), "--first 10 --settle 20"), "settle bits before the stream start");
+
+    // a short segment starts two tCK after idle and ends with its postamble
+    auto shortened = work("segment_short");
+    run_stim(shortened, "--first 20 --settle 20 --compared 100 --tail 8 --lead 2 --end 1.5");
+    double stop = 0;
+    auto bits = read_schedule(shortened / "schedule.txt", &stop);
+    check(near(bits.front().launch, 2 * tck + 2e-9 + 2 * tck, 1e-15), "--lead sets the idle start");
+    check(near(stop, bits.back().launch + ui + 1.5 * tck, 1e-15), "--end sets the stop after the data");
+    check(stim_fails(work("segment_end"), "--end 1"), "a run that ends inside the postamble");
     check(stim_fails(work("segment_tail"), "--tail -2"), "a negative tail");
 }
 
@@ -348,87 +357,27 @@ void neighbours()
     };
     check(body(first / "neighbours.inc") == body(second / "neighbours.inc"), "reruns are identical");
 
+    // each neighbour's drive carries its own PRBS7 at the bit times of pin 0
     std::map<std::string, std::string> nodes;
     auto sources = read_sources(first / "neighbours.inc", &nodes);
-    check(sources.size() == 15, "15 neighbour sources");
-    std::vector<std::vector<double>> seen;
+    auto schedule = read_schedule(first / "schedule.txt");
+    check(sources.size() == 15, "15 neighbour drives");
     for (int pin = 1; pin <= 15; ++pin) {
         std::string name = "vneighbour" + std::to_string(pin);
         check(sources.count(name) == 1 && nodes[name] == "neighbour" + std::to_string(pin) + "_drive 0",
               name + " from its drive node to 0");
         if (!sources.count(name))
             continue;
-        const auto& wave = sources[name];
-        double high = 0, low = 1;
-        for (double v : wave.value) {
-            high = std::max(high, v);
-            low = std::min(low, v);
-        }
-        // the source is twice the PAD level, which settles near half the drive
-        check(high > 0.8 * vddq && high < 1.1 * vddq, name + " peaks near vddq");
-        check(low > -0.02 * vddq, name + " never reverses");
-        std::vector<double> samples;
-        for (double t = 10e-9; t < 100e-9; t += ui)
-            samples.push_back(wave.at(t));
-        for (const auto& other : seen)
-            check(other != samples, name + " differs from the other neighbours");
-        seen.push_back(samples);
-    }
-
-    // every neighbour source sits behind 40 ohm to its own pad
-    std::ifstream file(first / "neighbours.inc");
-    std::string line;
-    int resistors = 0;
-    while (std::getline(file, line)) {
-        std::istringstream fields(line);
-        std::string name, plus, minus, value;
-        if (!(fields >> name >> plus >> minus >> value) || name[0] != 'r')
-            continue;
-        std::string pin = name.substr(std::string("rneighbour").size());
-        check(plus == "neighbour" + pin + "_drive" && minus == "neighbour" + pin + "_pad" && value == "40",
-              name + " is 40 ohm from the source to the pad");
-        ++resistors;
-    }
-    check(resistors == 15, "15 source resistors");
-}
-
-void step_file()
-{
-    // an ideal step of 0.5 V gives every neighbour source exactly vddq per 1 bit
-    auto folder = work("step");
-    fs::create_directories(folder.parent_path());
-    auto step = fs::current_path() / "stim_ideal_step.txt";
-    {
-        std::ofstream file(step);
-        file << "# ideal step\n from_edge pad_v\n-1e-9 0\n";
-        for (int i = 0; i < 10; ++i)
-            file << (-1e-12 + i * 1e-15) << " 0\n";
-        file << "1e-12 0.5\n40e-9 0.5\n";
-    }
-    run_stim(folder, "--edge 80e-12 --step '" + step.string() + "'");
-    auto schedule = read_schedule(folder / "schedule.txt");
-    auto sources = read_sources(folder / "neighbours.inc");
-    for (int pin = 1; pin <= 15; ++pin) {
-        const auto& wave = sources.at("vneighbour" + std::to_string(pin));
         auto stream = lichen::prbs7_bits(lichen::prbs7_pin_seed(pin), 330);
-        for (const auto& bit : schedule) {
-            int value = stream.at(bit.index);
-            check(near(wave.at(bit.launch + ui / 2), value * vddq, 2e-3),
-                  "neighbour " + std::to_string(pin) + " follows its own PRBS7");
-        }
+        for (const auto& bit : schedule)
+            check(near(sources[name].at(bit.launch + ui / 2), stream.at(bit.index) * vddq, 1e-9),
+                  name + " follows its own PRBS7");
     }
-    auto dq = read_sources(folder / "dq.inc").at("vdq");
-    auto low = dq.crossings(0.2 * vddq, true), high = dq.crossings(0.8 * vddq, true);
-    check(!low.empty() && near(high[0] - low[0], 80e-12, 0.5e-12), "--edge sets the edge");
-
-    auto garbled = fs::current_path() / "stim_garbled_step.txt";
-    {
-        std::ofstream file(garbled);
-        file << "from_edge pad_v\n0 0\n1e-12 0.5\nnot a number\n";
-    }
-    check(stim_fails(work("garbled"), "--edge 80e-12 --step '" + garbled.string() + "'"),
-          "a garbled step file is refused");
-    check(stim_fails(work("edge_without_step"), "--edge 80e-12"), "another edge needs a step file");
+    auto a = sources["vneighbour1"], b = sources["vneighbour2"];
+    auto low = a.crossings(0.2 * vddq, true), high = a.crossings(0.8 * vddq, true);
+    check(!low.empty() && low.size() == high.size() && near(high[0] - low[0], 100e-12, 0.5e-12),
+          "neighbour edges of 100 ps");
+    check(a.time != b.time || a.value != b.value, "neighbours differ");
 }
 
 void ngspice_reads()
@@ -449,11 +398,11 @@ void ngspice_reads()
             deck << ".include " << (folder / file).string() << '\n';
         deck << "rdq drive_dq 0 1k\nrt drive_dqs_t 0 1k\nrc drive_dqs_c 0 1k\nrck drive_ck800 0 1k\n";
         for (int pin = 1; pin <= 15; ++pin)
-            deck << "rterm" << pin << " neighbour" << pin << "_pad vssd 40\n";
-        deck << "rvss vssd 0 1\n.control\ntran 10p 100n\n"
+            deck << "rneighbour" << pin << " neighbour" << pin << "_drive 0 1k\n";
+        deck << ".control\ntran 10p 100n\n"
              << "meas tran ck_high find v(drive_ck800) at=1.5625n\n"
              << "meas tran dq_one find v(drive_dq) at=" << one->launch + ui / 2 << '\n'
-             << "meas tran vss_peak max v(vssd)\n.endc\n.end\n";
+             << "meas tran neighbour_peak max v(neighbour3_drive)\n.endc\n.end\n";
     }
     std::string command = "cd '" + folder.string() + "' && '" + NGSPICE + "' -b reads.sp > reads.log 2>&1";
     if (std::system(command.c_str()) != 0)
@@ -470,9 +419,8 @@ void ngspice_reads()
     }
     check(figures.count("ck_high") && near(figures["ck_high"], 1.2, 1e-6), "CK800 high after its first edge");
     check(figures.count("dq_one") && near(figures["dq_one"], vddq, 1e-6), "DQ at vddq in a 1 bit");
-    check(figures.count("vss_peak") && figures["vss_peak"] > 15 * 0.3 * vddq / 41 &&
-              figures["vss_peak"] < 15 * 0.5 * vddq / 40,
-          "neighbour pad currents return through vssd");
+    check(figures.count("neighbour_peak") && near(figures["neighbour_peak"], vddq, 1e-6),
+          "a neighbour drive reaches vddq");
 }
 
 } // namespace
@@ -482,7 +430,7 @@ int main(int argc, char** argv)
     std::map<std::string, void (*)()> cases = {{"prbs_bits", prbs_bits}, {"isolated", isolated},
                                                {"segments", segments}, {"edges", edges},
                                                {"tdqsck", tdqsck},       {"strobe", strobe},
-                                               {"neighbours", neighbours}, {"step_file", step_file},
+                                               {"neighbours", neighbours},
                                                {"ngspice_reads", ngspice_reads}};
     if (argc != 2 || !cases.count(argv[1])) {
         std::cerr << "usage: test_stim CASE\n";

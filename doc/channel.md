@@ -68,11 +68,11 @@ Note that a PRBS on 16 pins excites the 430 MHz resonance more than one step doe
 
 ## Stimulus generator
 
-bench/stim builds `stim` (build/cmake/bin/stim). Each pin sends its own PRBS7 (seed 1 + 37·pin mod 127 from meas/prbs7.hpp), restarted from its seed at the first bit of every read. All 16 DQ pins follow the same read schedule.
+bench/stim builds `stim` (build/cmake/bin/stim). Each pin sends its own PRBS7 (seed 1 + 37·pin mod 127 from meas/prbs7.hpp), and all 16 DQ pins follow the same read schedule. A run holds either two isolated BL16 reads or one seamless read that carries a stretch of the stream, so that the lane can cut its stream into segments.
 
     stim --out DIR [--tdqsck S] [--vddq V] [--vdd V] [--ui S] [--edge S] [--ck-edge S]
-         [--rterm OHM] [--seeds S0,...,S15] [--settle N] [--compared N] [--gap TCK]
-         [--lead TCK] [--step FILE]
+         [--seeds S0,...,S15] [--lead TCK] [--end TCK]
+         [--isolated [--gap TCK] | [--first N] [--settle N] [--compared N] [--tail N]]
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -81,19 +81,23 @@ bench/stim builds `stim` (build/cmake/bin/stim). Each pin sends its own PRBS7 (s
 | --vddq | 0.6 | DRAM drive high level (V) |
 | --vdd | 1.2 | CK800 high level (V) |
 | --ui | 625e-12 | unit interval (s); tCK is two UI |
-| --edge | 100e-12 | 20-80 % edge of DQ and DQS (s) |
+| --edge | 100e-12 | 20-80 % edge of DQ, DQS and the neighbours (s) |
 | --ck-edge | 50e-12 | 20-80 % edge of CK800 (s) |
-| --rterm | 40 | termination that turns a neighbour's PAD voltage into its current (ohm) |
 | --seeds | 1 + 37·pin mod 127 | 16 comma-separated PRBS7 seeds, pin 0 first |
-| --settle | 64 | settle bits at the start of the stream |
-| --compared | 266 | compared bits of the stream; settle plus compared must be even |
-| --gap | 4 | idle tCK between the isolated read's postamble slot and the stream's preamble |
-| --lead | 4 | CK800 edge after which the isolated read starts |
-| --step | built-in | PAD step file for the neighbours (see below) |
+| --lead | 4 | CK800 edge after which the first read starts |
+| --end | 3.5 | tCK from the end of the last read's data to the stop time, at least the 1.5 tCK postamble |
+| --isolated | off | two isolated reads instead of the stream |
+| --gap | 4 | tCK from the end of the first isolated read's data to the start of the second's |
+| --first | the settle count | position in the stream of the first compared bit |
+| --settle | 64 | stream bits before the first compared one |
+| --compared | 266 | compared stream bits |
+| --tail | 0 | stream bits after the compared ones; settle, compared and tail must add up to an even count |
 
 Numbers are plain floating point in SI units (no SPICE suffixes). A missing, unknown or bad argument makes stim print its usage and exit with status 2.
 
-Times are built from tCK = 2·UI. The isolated read's static preamble starts at P0 = lead·tCK + tDQSCK, and the stream's at P1 = P0 + (12 + gap)·tCK. Each read has 1 tCK of static preamble (DQS_t low, DQS_c high), 1 tCK of toggling (DQS_t high for one UI, then low), its data from P + 2·tCK (DQS_t high during even bits), and 1.5 tCK of postamble with DQS_t low. Then both strobes are off at 0 V. DQ is low outside the data bits. The PWL edges are straight ramps of edge/0.6 (167 ps for 100 ps 20-80 %), centred on the 50 % time.
+Times are built from tCK = 2·UI. The first read's static preamble starts at P0 = lead·tCK + tDQSCK. Each read has 1 tCK of static preamble (DQS_t low, DQS_c high), 1 tCK of toggling (DQS_t high for one UI, then low), its data from P + 2·tCK (DQS_t high during even bits), and 1.5 tCK of postamble with DQS_t low. Then both strobes are off at 0 V, unless the next read's preamble starts within a tCK of the postamble's end. The DRAM then keeps DQS driven low, as it does between the two isolated reads. DQ is low outside the data bits. The PWL edges are straight ramps of edge/0.6 (167 ps for 100 ps 20-80 %), centred on the 50 % time.
+
+Each isolated read carries the first 16 bits of its pin's PRBS7, as the checker restarts from the seed at every read. A stream run carries the stream's bits from position first − settle to first + compared + tail − 1, so runs with adjoining compared stretches together compare the same bits as one unbroken stream. For example, `--first 16 --settle 16 --compared 44 --tail 10` and `--first 60 --settle 16 --compared 44 --tail 10` compare stream bits 16 to 59 and 60 to 103.
 
 | File | Contents |
 |---|---|
@@ -101,30 +105,28 @@ Times are built from tCK = 2·UI. The isolated read's static preamble starts at 
 | dqs_t.inc | `vdqs_t drive_dqs_t 0 pwl(...)` |
 | dqs_c.inc | `vdqs_c drive_dqs_c 0 pwl(...)` |
 | ck800.inc | `vck800 drive_ck800 0 pwl(...)`, 0 .. vdd, low at t = 0, rising (50 %) at n·tCK for n ≥ 1 |
-| neighbours.inc | `ineighbour1 0 vssd pwl(...)` .. `ineighbour15`, each pin's termination current into VSS_die |
+| neighbours.inc | `vneighbour1 neighbour1_drive 0 pwl(...)` .. `vneighbour15`, the other pins' drives, 0 .. vddq |
 | schedule.txt | one line per DQ bit of pin 0 |
 
-Every file starts with a comment line `generated by bench/stim: stim ...` carrying the command line (`*` in the .inc files, `#` in schedule.txt). The .inc files are netlist fragments with `+` continuation lines (one time and value per line, closed by `+ )`), which ngspice 45 reads with `.include`. The PWL sources hold their last value after the last point. The drive nodes are ideal, so the deck puts dram_drv (DQ, DQS) or its own source resistance (CK800) behind them.
+Every file starts with a comment line `generated by bench/stim: stim ...` carrying the command line (`*` in the .inc files, `#` in schedule.txt). The .inc files are netlist fragments with `+` continuation lines (one time and value per line, closed by `+ )`), which ngspice 45 reads with `.include`. The PWL sources hold their last value after the last point. The drive nodes are ideal, so the deck puts dram_drv and a channel (DQ, DQS, neighbours) or its own source resistance (CK800) behind them.
 
-schedule.txt has two header lines, `# stop_s T` (the stream's postamble end plus 2 tCK, a suitable transient stop) and `# read_id bit_index t_launch_s value kind`. Each further line holds one bit, for example `1 64 6.95e-08 0 c` (the stream's first compared bit at tt):
+The neighbours were first current sources on VSS_die, shaped by the PAD step response. As voltage sources behind 40 ohm onto their pads, their several thousand PWL points each doubled the lane's time points. Driving each neighbour through its own DRAM model and channel costs nothing measurable, because its few breakpoints fall on the bit boundaries that pin 0 already has.
+
+schedule.txt has two header lines, `# stop_s T` (the transient stop) and `# read_id bit_index t_launch_s value kind`. Each further line holds one bit, for example `2 16 1.45e-08 0 c` (the first compared bit of a stream run at tt with --lead 4 and --settle 16):
 
 | Column | Meaning |
 |---|---|
-| read_id | 0 for the isolated BL16 read, 1 for the stream |
-| bit_index | bit within its read, from 0 |
+| read_id | 0 and 1 for the isolated reads, 2 for the stream |
+| bit_index | bit within its read, or position in the stream, from 0 |
 | t_launch_s | start of the bit's UI at the DRAM drive, at the 50 % point of its edge (s) |
 | value | 0 or 1 |
-| kind | c compared, s settle; all 16 bits of the isolated read are c |
+| kind | c compared, s settle or tail; every bit of an isolated read is c |
 
-With the defaults at tt (tDQSCK 2 ns), bit 0 of the isolated read launches at 9.5 ns, bit 0 of the stream at 29.5 ns, and stop_s is 240.1 ns.
-
-A neighbour's current is vddq/rterm times the sum of its drive steps, each shaped by the PAD response to a 1 V drive step. By default this shape is a table (bench/stim/pad_step_table.hpp) taken from bench/channel_step.sp at tt: DRAM driver, channel, an ideal 200 fF and 40 ohm, settling to 0.487 V, so a neighbour's 1 gives 7.3 mA at tt. The table holds for 100 ps edges only, so another --edge needs --step. A step file has the time from the drive's 50 % point in its first column and the PAD volts in its last, as `wrdata channel_step.txt` writes it in bench/channel_step.sp. One header line may come first, and `#` or `*` lines are skipped. Each current is sampled every 5 ps and reduced to the points that keep it within 0.2 % of a pin's current (about 2700 points a neighbour with the defaults).
-
-The CTest cases stim.* check the generator on its own output: DQ's bits against meas/prbs7.hpp and the schedule, 100 ps 20-80 % edges on bit boundaries, a tDQSCK change moving every launch, CK800 on whole tCK, the preamble, toggling and postamble of both strobes, identical reruns and distinct neighbours, exact neighbour levels from an ideal step file, and ngspice reading all five .inc files. Nine stim.rejects cases give bad arguments and expect a failure.
+The CTest cases stim.* check the generator on its own output: DQ's bits against meas/prbs7.hpp and the schedule, two isolated reads 4 tCK apart, two stream runs whose compared bits are the unbroken stream's once each, 100 ps 20-80 % edges on bit boundaries, a tDQSCK change moving every launch, CK800 on whole tCK, the preamble, toggling and postamble of both strobes, identical reruns and neighbours that follow their own PRBS7, and ngspice reading all five .inc files. The stim.rejects cases give bad arguments and expect a failure.
 
 ## Integration deck
 
-bench/channel_pad.sh is a command bench (cell rx_term). It runs stim into $SIGNOFF_DIR/stim at the corner's tdqsck, vddq and vdd, then one ngspice deck with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Pin 0 runs the read schedule onto rx_term on vssd with the bump network and the 15 neighbours. A second copy of the pin, on quiet ground, takes a single 625 ps pulse at 1 ns and a step at 11 ns, and gives the levels and cursors. h0 is the pulse peak and h1 the value one UI later, both as shares of pad_high_v - pad_low_v. stim must be built first (build/cmake/bin/stim, or $STIM).
+bench/channel_pad.sh is a command bench (cell rx_term). It runs stim into $SIGNOFF_DIR/stim at the corner's tdqsck, vddq and vdd, then one ngspice deck with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Pin 0 runs the stream onto rx_term on vssd with the bump network, and the 15 neighbours run theirs through their own channels and rx_term. A second copy of the pin, on quiet ground, takes a single 625 ps pulse at 1 ns and a step at 11 ns, and gives the levels and cursors. h0 is the pulse peak and h1 the value one UI later, both as shares of pad_high_v - pad_low_v. stim must be built first (build/cmake/bin/stim, or $STIM).
 
 | Figure (schematic) | tt | slow | fast |
 |---|---|---|---|
@@ -143,4 +145,3 @@ pad_high_v hardly moves over the corners because rx_term's resistance falls as v
 |---|---|
 | Refit the channel | `python3 bench/channel_fit.py` (numpy) |
 | Loss plot | `signoff sim signoff/lichen_dq.toml channel_s21 --corner tt`, then `python3 bench/channel_plot.py build/signoff/lichen_dq.sim.channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png` (matplotlib) |
-| PAD step for --step | `signoff sim CONFIG channel_step --corner C`, then the run folder's channel_step.txt |
