@@ -31,17 +31,19 @@ signoff: tools
 sweeps:
 	signoff sim $(CONFIG) gmid_nmos gmid_pmos delay_inv ladder_rppd --corner tt
 
-# doc plots, with matplotlib from Debian where it is missing; the eye comes from a segmented lane
-# run at tt, which is made first when there is none
+# Doc plots, with matplotlib from Debian where it is missing. Debian's own interpreter is named,
+# because a python3 earlier on the PATH does not see Debian's packages. The eye comes from a
+# segmented lane run at tt, which is made first when there is none.
+PLOT_PYTHON := /usr/bin/python3
 LANE_TT := $(SIM).lane/spec/lane/tt
 
 plots: tools
-	@python3 -c "import matplotlib" 2>/dev/null || \
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  (apt-get update -q && apt-get install -y -q --no-install-recommends python3-matplotlib)
 	signoff sim $(CONFIG) channel_s21 --corner tt
-	python3 bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
+	$(PLOT_PYTHON) bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
 	test -f $(LANE_TT)/stream1/lane.txt || signoff sim $(CONFIG) lane --corner tt
-	python3 bench/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
+	$(PLOT_PYTHON) bench/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
 
 clean:
 	rm -rf build

@@ -75,8 +75,9 @@ def main():
     # effective thresholds of the phase-0 slicers, their taps dashed
     for slicer, colour in ((0, "tab:red"), (1, "tab:green")):
         tap = np.median(taps[slicer]) * 1e3
-        axes.axhline(tap, color=colour, linestyle="--", linewidth=0.8)
-        axes.axhline(tap + offsets[slicer], color=colour, linewidth=1.2)
+        axes.axhline(tap, color=colour, linestyle="--", linewidth=0.8, label=f"TH{slicer} tap")
+        axes.axhline(tap + offsets[slicer], color=colour, linewidth=1.2, label=f"TH{slicer} effective")
+    axes.legend(loc="center right", fontsize=7)
     axes.axvline(0, color="grey", linestyle=":")
     axes.set_xlabel("time from CK0 rising (ps)")
     axes.set_ylabel("OUTP (mV)")
