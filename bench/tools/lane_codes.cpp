@@ -108,10 +108,11 @@ int run(int argc, char** argv)
     }
 
     // One ramp of the DRAM drive serves both code sets. It goes through the channel like the DC
-    // sweep, so the channel's divider is the same.
+    // sweep, so the channel's divider is the same. The window reaches further above the centres,
+    // because the clocked OUTP settles up to 14 mV below the DC transfer during the ramp.
     double tck = 2 * ui;
     Transfer drive(transfer_wave.time(), transfer_wave.column(outp));
-    auto ramp = threshold_ramp(drive, {lower, upper}, 70e-3, 20e-3, 6e-3, tck, 2 * tck);
+    auto ramp = threshold_ramp(drive, {lower, upper}, 50e-3, 45e-3, 6e-3, tck, 2 * tck);
 
     // strobe code: the path at code 0, moved by st_delay's own change with code
     double strobe_launch = options.number("strobe-launch");

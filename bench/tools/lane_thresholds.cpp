@@ -29,7 +29,12 @@ int run(int argc, char** argv)
 
     // one "slicer tap offset" line a slicer, in volts
     for (std::size_t slicer = 0; slicer < 4; ++slicer) {
-        ThresholdFit fit = effective_threshold(decisions[slicer]);
+        ThresholdFit fit;
+        try {
+            fit = effective_threshold(decisions[slicer]);
+        } catch (const std::exception& error) {
+            throw std::runtime_error("slicer " + std::to_string(slicer) + ": " + error.what());
+        }
         std::printf("%zu %.6g %.6g\n", slicer, fit.threshold - fit.offset, fit.offset);
         std::fprintf(stderr, "slicer %zu: effective threshold %.2f mV, %.2f mV from its tap, %zu decisions, %zu on the "
                              "wrong side\n",
