@@ -64,7 +64,7 @@ The network is sized so that 16 pins stepping together give 80 mVpp at VSS_die a
 | slow | 76.5 | 10.9 mV | 6.78 mA |
 | fast | 84.6 | 12.0 mV | 7.49 mA |
 
-Note that a PRBS on 16 pins excites the 430 MHz resonance more than one step does. In bench/channel_pad.sh, pin 0 and the 15 neighbour sources give lane_vss_pp_mv = 111.9 at tt, 106.3 at slow and 117.5 at fast (schematic, from 5 ns to the end of the stream).
+Note that a PRBS on 16 pins excites the 430 MHz resonance more than one step does. In bench/channel_pad.sh, pin 0 and the 15 neighbours, each through its own channel, give lane_vss_pp_mv = 85.1 at tt (schematic, from 5 ns to the end of the stream). With the neighbours as current sources shaped by the PAD step, and an isolated read before the stream, it read 111.9 at tt, 106.3 at slow and 117.5 at fast.
 
 ## Stimulus generator
 
@@ -135,7 +135,7 @@ bench/channel_pad.sh is a command bench (cell rx_term). It runs stim into $SIGNO
 | h0 | 0.697 | 0.696 | 0.697 |
 | h1 | 0.096 | 0.096 | 0.096 |
 | pulse_delay_ps (peak after the pulse centre) | 1186 | 1186 | 1186 |
-| lane_vss_pp_mv | 111.9 | 106.3 | 117.5 |
+| lane_vss_pp_mv | 85.1 | | |
 
 pad_high_v hardly moves over the corners because rx_term's resistance falls as vddq rises (44.2 ohm with 0.57 V at slow, 36.3 ohm with 0.63 V at fast).
 
