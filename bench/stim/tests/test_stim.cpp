@@ -90,6 +90,10 @@ std::map<std::string, Pwl> read_sources(const fs::path& path, std::map<std::stri
         fields >> first;
         if (first.empty())
             continue;
+        if (first[0] == 'r') {
+            current = nullptr; // a source resistor, checked by its own case
+            continue;
+        }
         if (first != "+") {
             std::string plus, minus, shape;
             fields >> plus >> minus >> shape;
@@ -156,24 +160,87 @@ void prbs_bits()
     auto dq = read_sources(folder / "dq.inc").at("vdq");
     auto schedule = read_schedule(folder / "schedule.txt");
 
-    auto isolated = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 16);
     auto stream = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 64 + 266);
-    long counts[2] = {0, 0}, compared = 0, settle = 0;
+    long count = 0, compared = 0, settle = 0;
     for (const auto& bit : schedule) {
-        check(bit.read == 0 || bit.read == 1, "read id 0 or 1");
-        const auto& expected = bit.read == 0 ? isolated : stream;
-        check(bit.index == counts[bit.read]++, "bit indices run in order");
-        check(bit.value == expected.at(bit.index), "schedule value is pin 0's PRBS7");
+        check(bit.read == 2, "the stream is read 2");
+        check(bit.index == count++, "bit indices run in order");
+        check(bit.value == stream.at(bit.index), "schedule value is pin 0's PRBS7");
         int sent = dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0;
-        check(sent == expected.at(bit.index), "dq carries pin 0's PRBS7 at bit " + std::to_string(bit.index));
+        check(sent == stream.at(bit.index), "dq carries pin 0's PRBS7 at bit " + std::to_string(bit.index));
         check(near(dq.at(bit.launch + ui / 2), sent * vddq, 1e-9), "dq sits at 0 or vddq mid-bit");
-        char kind = (bit.read == 1 && bit.index < 64) ? 's' : 'c';
-        check(bit.kind == kind, "bit kind");
+        check(bit.kind == (bit.index < 64 ? 's' : 'c'), "bit kind");
         (bit.kind == 'c' ? compared : settle)++;
     }
-    check(counts[0] == 16 && counts[1] == 330, "16 isolated and 330 stream bits");
-    check(compared == 16 + 266 && settle == 64, "compared and settle counts");
+    check(count == 330 && compared == 266 && settle == 64, "64 settle and 266 compared stream bits");
     check(schedule.size() > 1 && near(schedule[1].launch - schedule[0].launch, ui, 1e-15), "bits one UI apart");
+}
+
+void isolated()
+{
+    auto folder = work("isolated");
+    run_stim(folder, "--isolated --lead 4 --tdqsck 2e-9");
+    auto dq = read_sources(folder / "dq.inc").at("vdq");
+    auto schedule = read_schedule(folder / "schedule.txt");
+    auto burst = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 16);
+    long counts[2] = {0, 0};
+    double first[2] = {0, 0}, last[2] = {0, 0};
+    for (const auto& bit : schedule) {
+        check(bit.read == 0 || bit.read == 1, "isolated reads are 0 and 1");
+        if (bit.read != 0 && bit.read != 1)
+            continue;
+        check(bit.index == counts[bit.read]++, "each read counts its bits from 0");
+        check(bit.kind == 'c', "every isolated bit is compared");
+        check(bit.value == burst.at(bit.index), "each read starts from the pin's seed");
+        int sent = dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0;
+        check(sent == bit.value, "dq carries the burst");
+        if (bit.index == 0)
+            first[bit.read] = bit.launch;
+        last[bit.read] = bit.launch;
+    }
+    check(counts[0] == 16 && counts[1] == 16, "two reads of 16 bits");
+    check(near(first[0], 4 * tck + 2e-9 + 2 * tck, 1e-15), "first read after lead, tDQSCK and preamble");
+    check(near(first[1] - (last[0] + ui), 4 * tck, 1e-15), "4 tCK from the end of one read's data to the next");
+
+    // stream options belong to a stream
+    check(stim_fails(work("isolated_settle"), "--isolated --settle 16"), "--isolated refuses --settle");
+}
+
+void segments()
+{
+    // two segments of one stream: their compared bits are the unbroken stream's, once each
+    auto whole = lichen::prbs7_bits(lichen::prbs7_pin_seed(0), 300);
+    auto a = work("segment_a"), b = work("segment_b");
+    run_stim(a, "--first 20 --settle 20 --compared 100 --tail 8");
+    run_stim(b, "--first 120 --settle 20 --compared 100 --tail 8");
+    std::vector<int> seen(300, 0);
+    for (const auto& folder : {a, b}) {
+        auto schedule = read_schedule(folder / "schedule.txt");
+        auto dq = read_sources(folder / "dq.inc").at("vdq");
+        check(schedule.size() == 128, "settle, compared and tail bits in each segment");
+        for (const auto& bit : schedule) {
+            check(bit.value == whole.at(bit.index), "segment bits sit at their stream position");
+            check((dq.at(bit.launch + ui / 2) > vddq / 2 ? 1 : 0) == bit.value, "dq carries the segment");
+            if (bit.kind == 'c')
+                ++seen.at(bit.index);
+        }
+        check(schedule.front().kind == 's' && schedule.back().kind == 's', "settle first and tail last");
+        check(near(schedule.front().launch, 4 * tck + 2e-9 + 2 * tck, 1e-15), "every segment starts from idle");
+    }
+    for (long index = 0; index < 300; ++index)
+        check(seen[index] == (index >= 20 && index < 220 ? 1 : 0), "stream bit " + std::to_string(index)
+                                                                        + " compared exactly once");
+    check(stim_fails(work("segment_early"), "--first 10 --settle 20"), "settle bits before the stream start");
+
+    // a short segment starts two tCK after idle and ends with its postamble
+    auto shortened = work("segment_short");
+    run_stim(shortened, "--first 20 --settle 20 --compared 100 --tail 8 --lead 2 --end 1.5");
+    double stop = 0;
+    auto bits = read_schedule(shortened / "schedule.txt", &stop);
+    check(near(bits.front().launch, 2 * tck + 2e-9 + 2 * tck, 1e-15), "--lead sets the idle start");
+    check(near(stop, bits.back().launch + ui + 1.5 * tck, 1e-15), "--end sets the stop after the data");
+    check(stim_fails(work("segment_end"), "--end 1"), "a run that ends inside the postamble");
+    check(stim_fails(work("segment_tail"), "--tail -2"), "a negative tail");
 }
 
 void edges()
@@ -235,38 +302,44 @@ void tdqsck()
 
 void strobe()
 {
-    auto folder = work("strobe");
-    run_stim(folder, "");
-    double stop = 0;
-    auto schedule = read_schedule(folder / "schedule.txt", &stop);
-    auto t = read_sources(folder / "dqs_t.inc").at("vdqs_t");
-    auto c = read_sources(folder / "dqs_c.inc").at("vdqs_c");
-    for (int read : {0, 1}) {
-        double first = 0, last = 0;
-        long count = 0;
-        for (const auto& bit : schedule)
-            if (bit.read == read) {
-                if (count++ == 0)
-                    first = bit.launch;
-                last = bit.launch;
-                double middle = bit.launch + ui / 2;
-                double expected = bit.index % 2 == 0 ? vddq : 0;
-                check(near(t.at(middle), expected, 1e-9), "DQS_t toggles with the bits");
-                check(near(c.at(middle), vddq - expected, 1e-9), "DQS_c is the complement");
-            }
-        double end = last + ui;
-        check(near(t.at(first - 2 * tck - ui / 2), 0, 1e-9) && near(c.at(first - 2 * tck - ui / 2), 0, 1e-9),
-              "both strobes off before the read");
-        check(near(t.at(first - 1.5 * tck), 0, 1e-9) && near(c.at(first - 1.5 * tck), vddq, 1e-9),
-              "static preamble low");
-        check(near(t.at(first - 0.75 * tck), vddq, 1e-9) && near(t.at(first - 0.25 * tck), 0, 1e-9),
-              "toggling preamble");
-        check(near(t.at(end + 1.4 * tck), 0, 1e-9) && near(c.at(end + 1.4 * tck), vddq, 1e-9),
-              "postamble low");
-        check(near(t.at(end + 1.7 * tck), 0, 1e-9) && near(c.at(end + 1.7 * tck), 0, 1e-9),
-              "driver off after the postamble");
+    for (bool isolated : {false, true}) {
+        auto folder = work(isolated ? "strobe_isolated" : "strobe");
+        run_stim(folder, isolated ? "--isolated" : "");
+        double stop = 0;
+        auto schedule = read_schedule(folder / "schedule.txt", &stop);
+        auto t = read_sources(folder / "dqs_t.inc").at("vdqs_t");
+        auto c = read_sources(folder / "dqs_c.inc").at("vdqs_c");
+        std::vector<int> reads = isolated ? std::vector<int>{0, 1} : std::vector<int>{2};
+        for (int read : reads) {
+            double first = 0, last = 0;
+            long count = 0;
+            for (const auto& bit : schedule)
+                if (bit.read == read) {
+                    if (count == 0)
+                        first = bit.launch;
+                    last = bit.launch;
+                    double middle = bit.launch + ui / 2;
+                    double expected = count++ % 2 == 0 ? vddq : 0;
+                    check(near(t.at(middle), expected, 1e-9), "DQS_t toggles with the bits");
+                    check(near(c.at(middle), vddq - expected, 1e-9), "DQS_c is the complement");
+                }
+            double end = last + ui;
+            bool after_idle = read != 1;
+            check(near(t.at(first - 2 * tck - ui / 2), 0, 1e-9), "DQS_t low before the read");
+            check(near(c.at(first - 2 * tck - ui / 2), after_idle ? 0 : vddq, 1e-9),
+                  after_idle ? "both strobes off before a read after idle" : "DQS_c held from the last postamble");
+            check(near(t.at(first - 1.5 * tck), 0, 1e-9) && near(c.at(first - 1.5 * tck), vddq, 1e-9),
+                  "static preamble low");
+            check(near(t.at(first - 0.75 * tck), vddq, 1e-9) && near(t.at(first - 0.25 * tck), 0, 1e-9),
+                  "toggling preamble");
+            check(near(t.at(end + 1.4 * tck), 0, 1e-9) && near(c.at(end + 1.4 * tck), vddq, 1e-9),
+                  "postamble low");
+            if (read != 0)
+                check(near(t.at(end + 1.7 * tck), 0, 1e-9) && near(c.at(end + 1.7 * tck), 0, 1e-9),
+                      "driver off after the last postamble");
+        }
+        check(stop > schedule.back().launch, "stop after the last bit");
     }
-    check(stop > schedule.back().launch, "stop after the last bit");
 }
 
 void neighbours()
@@ -284,71 +357,27 @@ void neighbours()
     };
     check(body(first / "neighbours.inc") == body(second / "neighbours.inc"), "reruns are identical");
 
+    // each neighbour's drive carries its own PRBS7 at the bit times of pin 0
     std::map<std::string, std::string> nodes;
     auto sources = read_sources(first / "neighbours.inc", &nodes);
-    check(sources.size() == 15, "15 neighbour sources");
-    double swing = vddq / 40;
-    std::vector<std::vector<double>> seen;
+    auto schedule = read_schedule(first / "schedule.txt");
+    check(sources.size() == 15, "15 neighbour drives");
     for (int pin = 1; pin <= 15; ++pin) {
-        std::string name = "ineighbour" + std::to_string(pin);
-        check(sources.count(name) == 1 && nodes[name] == "0 vssd", name + " from 0 into vssd");
+        std::string name = "vneighbour" + std::to_string(pin);
+        check(sources.count(name) == 1 && nodes[name] == "neighbour" + std::to_string(pin) + "_drive 0",
+              name + " from its drive node to 0");
         if (!sources.count(name))
             continue;
-        const auto& wave = sources[name];
-        double high = 0, low = 1;
-        for (double v : wave.value) {
-            high = std::max(high, v);
-            low = std::min(low, v);
-        }
-        check(high > 0.4 * swing && high < 0.55 * swing, name + " peaks near vddq/2/40 ohm");
-        check(low > -0.02 * swing, name + " never reverses");
-        std::vector<double> samples;
-        for (double t = 10e-9; t < 100e-9; t += ui)
-            samples.push_back(wave.at(t));
-        for (const auto& other : seen)
-            check(other != samples, name + " differs from the other neighbours");
-        seen.push_back(samples);
-    }
-}
-
-void step_file()
-{
-    // an ideal step of 0.5 V gives every neighbour exactly vddq/2/40 ohm per 1 bit
-    auto folder = work("step");
-    fs::create_directories(folder.parent_path());
-    auto step = fs::current_path() / "stim_ideal_step.txt";
-    {
-        std::ofstream file(step);
-        file << "# ideal step\n from_edge pad_v\n-1e-9 0\n";
-        for (int i = 0; i < 10; ++i)
-            file << (-1e-12 + i * 1e-15) << " 0\n";
-        file << "1e-12 0.5\n40e-9 0.5\n";
-    }
-    run_stim(folder, "--edge 80e-12 --step '" + step.string() + "'");
-    auto schedule = read_schedule(folder / "schedule.txt");
-    auto sources = read_sources(folder / "neighbours.inc");
-    for (int pin = 1; pin <= 15; ++pin) {
-        const auto& wave = sources.at("ineighbour" + std::to_string(pin));
-        auto isolated = lichen::prbs7_bits(lichen::prbs7_pin_seed(pin), 16);
         auto stream = lichen::prbs7_bits(lichen::prbs7_pin_seed(pin), 330);
-        for (const auto& bit : schedule) {
-            int value = (bit.read == 0 ? isolated : stream).at(bit.index);
-            check(near(wave.at(bit.launch + ui / 2), value * vddq / 2 / 40, 2e-5),
-                  "neighbour " + std::to_string(pin) + " follows its own PRBS7");
-        }
+        for (const auto& bit : schedule)
+            check(near(sources[name].at(bit.launch + ui / 2), stream.at(bit.index) * vddq, 1e-9),
+                  name + " follows its own PRBS7");
     }
-    auto dq = read_sources(folder / "dq.inc").at("vdq");
-    auto low = dq.crossings(0.2 * vddq, true), high = dq.crossings(0.8 * vddq, true);
-    check(!low.empty() && near(high[0] - low[0], 80e-12, 0.5e-12), "--edge sets the edge");
-
-    auto garbled = fs::current_path() / "stim_garbled_step.txt";
-    {
-        std::ofstream file(garbled);
-        file << "from_edge pad_v\n0 0\n1e-12 0.5\nnot a number\n";
-    }
-    check(stim_fails(work("garbled"), "--edge 80e-12 --step '" + garbled.string() + "'"),
-          "a garbled step file is refused");
-    check(stim_fails(work("edge_without_step"), "--edge 80e-12"), "another edge needs a step file");
+    auto a = sources["vneighbour1"], b = sources["vneighbour2"];
+    auto low = a.crossings(0.2 * vddq, true), high = a.crossings(0.8 * vddq, true);
+    check(!low.empty() && low.size() == high.size() && near(high[0] - low[0], 100e-12, 0.5e-12),
+          "neighbour edges of 100 ps");
+    check(a.time != b.time || a.value != b.value, "neighbours differ");
 }
 
 void ngspice_reads()
@@ -367,11 +396,13 @@ void ngspice_reads()
         deck << "* generated stimulus read by ngspice\n";
         for (const char* file : {"dq.inc", "dqs_t.inc", "dqs_c.inc", "ck800.inc", "neighbours.inc"})
             deck << ".include " << (folder / file).string() << '\n';
-        deck << "rdq drive_dq 0 1k\nrt drive_dqs_t 0 1k\nrc drive_dqs_c 0 1k\nrck drive_ck800 0 1k\n"
-             << "rvss vssd 0 1\n.control\ntran 10p 100n\n"
+        deck << "rdq drive_dq 0 1k\nrt drive_dqs_t 0 1k\nrc drive_dqs_c 0 1k\nrck drive_ck800 0 1k\n";
+        for (int pin = 1; pin <= 15; ++pin)
+            deck << "rneighbour" << pin << " neighbour" << pin << "_drive 0 1k\n";
+        deck << ".control\ntran 10p 100n\n"
              << "meas tran ck_high find v(drive_ck800) at=1.5625n\n"
              << "meas tran dq_one find v(drive_dq) at=" << one->launch + ui / 2 << '\n'
-             << "meas tran vss_peak max v(vssd)\n.endc\n.end\n";
+             << "meas tran neighbour_peak max v(neighbour3_drive)\n.endc\n.end\n";
     }
     std::string command = "cd '" + folder.string() + "' && '" + NGSPICE + "' -b reads.sp > reads.log 2>&1";
     if (std::system(command.c_str()) != 0)
@@ -388,18 +419,18 @@ void ngspice_reads()
     }
     check(figures.count("ck_high") && near(figures["ck_high"], 1.2, 1e-6), "CK800 high after its first edge");
     check(figures.count("dq_one") && near(figures["dq_one"], vddq, 1e-6), "DQ at vddq in a 1 bit");
-    check(figures.count("vss_peak") && figures["vss_peak"] > 15 * 0.3 * vddq / 40 &&
-              figures["vss_peak"] < 15 * 0.5 * vddq / 40,
-          "neighbour currents flow into vssd");
+    check(figures.count("neighbour_peak") && near(figures["neighbour_peak"], vddq, 1e-6),
+          "a neighbour drive reaches vddq");
 }
 
 } // namespace
 
 int main(int argc, char** argv)
 {
-    std::map<std::string, void (*)()> cases = {{"prbs_bits", prbs_bits}, {"edges", edges},
+    std::map<std::string, void (*)()> cases = {{"prbs_bits", prbs_bits}, {"isolated", isolated},
+                                               {"segments", segments}, {"edges", edges},
                                                {"tdqsck", tdqsck},       {"strobe", strobe},
-                                               {"neighbours", neighbours}, {"step_file", step_file},
+                                               {"neighbours", neighbours},
                                                {"ngspice_reads", ngspice_reads}};
     if (argc != 2 || !cases.count(argv[1])) {
         std::cerr << "usage: test_stim CASE\n";
