@@ -361,61 +361,211 @@ std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double v
     return text;
 }
 
-std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
-                                              const std::vector<SentBit>& sent, double vdd, double latency)
+std::vector<GroupRead> ring_reads(const std::vector<SentBit>& sent, double ui, double latency, int framing,
+                                  double rclk_first, double rclk_period)
 {
-    require(names.q.size() == 8, "lane names need eight Q bits");
+    require(!sent.empty(), "no bits to read");
+    require(framing >= 0 && rclk_period > 0 && ui > 0, "ring reads need a framing, a UI and an RCLK period");
+    const double store = 0.25e-9; // capture clock delay and setup inside the ring
+    const double window = 17 * ui;
+    auto spans = read_spans(sent);
 
-    // gate openings
-    std::vector<std::pair<double, double>> openings;
+    // edge k of a read's opening, nominally
+    auto edge = [&](const ReadSpan& span, long k) { return span.first + latency + static_cast<double>(k - framing) * ui; };
+    auto last_k = [&](const ReadSpan& span) { return framing + std::lround((span.last - span.first) / ui); };
+
+    std::vector<GroupRead> reads;
+    double previous = -1;
+    for (std::size_t r = 0; r < spans.size(); ++r) {
+        const ReadSpan& span = spans[r];
+        long end = last_k(span);
+        for (long base = 0; base <= end; base += 8) {
+            int group = static_cast<int>((base / 8) % 3);
+            double complete = edge(span, std::min(base + 7, end) + 1) + store;
+
+            // rewritten by this opening a lap later, or by the next opening at this group's first position
+            double rewrite = 1e9;
+            if (base + ring_positions <= end + 3) // postamble edges store too
+                rewrite = edge(span, base + ring_positions + 1);
+            else if (r + 1 < spans.size())
+                rewrite = edge(spans[r + 1], 8 * group + 1);
+            double target = (complete + std::min(rewrite, complete + window)) / 2;
+
+            long m = std::lround((target - rclk_first) / rclk_period);
+            double at = rclk_first + static_cast<double>(m) * rclk_period;
+            if (at <= previous + rclk_period / 2)
+                at = previous + rclk_period;
+            require(at >= complete && at <= rewrite - store,
+                    "no RCLK edge reads group " + std::to_string(group) + " of read " + std::to_string(span.read)
+                        + " while it is stable");
+            reads.push_back({at, group});
+            previous = at;
+        }
+    }
+    return reads;
+}
+
+std::string hsel_sources(const std::vector<GroupRead>& reads, double rclk_period, double vdd)
+{
+    auto format = [](double value) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", value);
+        return std::string(text);
+    };
+    const double edge = 100e-12;
+    std::string points[2] = {" 0 0", " 0 0"};
+    int level = 0;
+    for (const auto& read : reads) {
+        double change = read.rclk - rclk_period / 2;
+        require(change > edge, "an RCLK read comes before HSEL can be set");
+        for (int bit = 0; bit < 2; ++bit) {
+            int from = (level >> bit) & 1, to = (read.group >> bit) & 1;
+            if (from != to)
+                points[bit] += " " + format(change) + " " + format(from * vdd) + " " + format(change + edge) + " "
+                               + format(to * vdd);
+        }
+        level = read.group;
+    }
+    std::string text;
+    for (int bit = 0; bit < 2; ++bit) {
+        std::string n = std::to_string(bit);
+        text += "vhsel" + n + " hsel" + n + "_drive 0 pwl(" + points[bit].substr(1) + ")\n";
+        text += "rhsel" + n + " hsel" + n + "_drive hsel" + n + " 1k\n";
+    }
+    return text;
+}
+
+void write_ring_reads(const std::string& path, const std::vector<GroupRead>& reads, double stop)
+{
+    std::ofstream file(path);
+    require(file.good(), "cannot write " + path);
+    file << "# stop_s " << stop << "\n# rclk_s group\n";
+    for (const auto& read : reads)
+        file << read.rclk << ' ' << read.group << '\n';
+    require(file.good(), "cannot write " + path);
+}
+
+std::vector<GroupRead> read_ring_reads(const std::string& path)
+{
+    std::ifstream file(path);
+    require(file.good(), "cannot read ring reads " + path);
+    std::vector<GroupRead> reads;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string at, group, extra;
+        require(static_cast<bool>(fields >> at >> group) && !(fields >> extra), "garbled ring read in " + path + ": " + line);
+        double g = number(group, path);
+        require(g == 0 || g == 1 || g == 2, "ring group out of range in " + path + ": " + line);
+        reads.push_back({number(at, path), static_cast<int>(g)});
+        require(reads.size() == 1 || reads.back().rclk > reads[reads.size() - 2].rclk,
+                "ring reads out of order in " + path);
+    }
+    require(!reads.empty(), "no ring reads in " + path);
+    return reads;
+}
+
+std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
+                                              const std::vector<SentBit>& sent, const std::vector<GroupRead>& reads,
+                                              double vdd, double latency, double rclk_period)
+{
+    require(names.q.size() == 8 && names.hsel.size() == 2, "lane names need eight Q bits and two HSEL bits");
+
+    // gate openings, each up to the next one's start
     auto rises = crossings(wave, names.gate, vdd / 2, Edge::rise);
-    auto falls = crossings(wave, names.gate, vdd / 2, Edge::fall);
     if (wave.column(names.gate).front() > vdd / 2)
         rises.insert(rises.begin(), wave.time().front());
+    auto ck0 = crossings(wave, names.ck0, vdd / 2, Edge::rise);
+    auto ck1 = crossings(wave, names.ck1, vdd / 2, Edge::rise);
+
+    // owner read and clock edges of each opening; an edge stores the decision of the edge before it
+    struct Store {
+        double at;
+        int read;
+        long k;
+    };
+    std::vector<Store> stores;
+    auto spans = read_spans(sent);
+    std::map<int, std::vector<int>> received;
+    auto falls = crossings(wave, names.gate, vdd / 2, Edge::fall);
     for (std::size_t n = 0; n < rises.size(); ++n) {
-        double end = wave.time().back();
+        double from = rises[n];
+        double to = n + 1 < rises.size() ? rises[n + 1] : wave.time().back();
+        double close = to;
         for (double fall : falls)
-            if (fall > rises[n]) {
-                end = fall;
+            if (fall > from) {
+                close = std::min(close, fall);
                 break;
             }
-        openings.push_back({rises[n], end});
-    }
-
-    auto spans = read_spans(sent);
-    auto edges = crossings(wave, names.rclk, vdd / 2, Edge::rise);
-    std::map<int, std::vector<int>> received;
-    for (const auto& [from, to] : openings) {
-        std::vector<double> words;
-        for (double t : edges)
-            if (t > from && t <= to)
-                words.push_back(t);
-        if (words.empty())
-            continue;
         int owner = -1;
         for (const auto& span : spans)
-            if (span.first + latency >= from && span.first + latency <= to) {
+            if (span.first + latency >= from && span.first + latency < close) {
                 require(owner < 0, "two reads in one gate opening");
                 owner = span.read;
             }
-        require(owner >= 0, "RCLK ran in a gate opening that holds no read");
-        auto& bits = received[owner];
-        require(bits.empty(), "one read in two gate openings");
-        for (double t : words)
-            for (const auto& q : names.q)
-                bits.push_back(wave.at(q, t) > vdd / 2 ? 1 : 0);
+        std::vector<std::pair<double, int>> edges;
+        for (double t : ck0)
+            if (t > from && t < to)
+                edges.push_back({t, 0});
+        for (double t : ck1)
+            if (t > from && t < to)
+                edges.push_back({t, 1});
+        std::sort(edges.begin(), edges.end());
+        while (!edges.empty() && edges.front().second != 0)
+            edges.erase(edges.begin());
+        for (std::size_t k = 1; k < edges.size(); ++k)
+            require(edges[k].second != edges[k - 1].second, "CK0 and CK1 edges do not alternate");
+        if (owner < 0)
+            continue;
+        received[owner].assign(edges.size(), -1);
+        for (std::size_t k = 1; k < edges.size(); ++k)
+            stores.push_back({edges[k].first, owner, static_cast<long>(k) - 1});
+    }
+
+    // scheduled reads: Q half a period after the RCLK edge, each position credited to its last store
+    auto rclk = crossings(wave, names.rclk, vdd / 2, Edge::rise);
+    std::map<std::pair<int, long>, int> seen;
+    for (const auto& read : reads) {
+        auto nearest = std::min_element(rclk.begin(), rclk.end(), [&](double a, double b) {
+            return std::fabs(a - read.rclk) < std::fabs(b - read.rclk);
+        });
+        require(nearest != rclk.end() && std::fabs(*nearest - read.rclk) < rclk_period / 4,
+                "RCLK has no rising edge near the scheduled read at " + std::to_string(read.rclk * 1e9) + " ns");
+        double edge = *nearest, sample = edge + rclk_period / 2;
+        require(sample <= wave.time().back(), "the run ends before a scheduled read is taken");
+        int group = (wave.at(names.hsel[0], edge) > vdd / 2 ? 1 : 0) + (wave.at(names.hsel[1], edge) > vdd / 2 ? 2 : 0);
+        require(group == read.group, "HSEL does not hold the scheduled group at an RCLK edge");
+        for (int b = 0; b < 8; ++b) {
+            long position = 8 * group + b;
+            const Store* last = nullptr;
+            for (const auto& store : stores)
+                if (store.at < edge && store.k % ring_positions == position && (!last || store.at > last->at))
+                    last = &store;
+            if (!last)
+                continue;
+            int value = wave.at(names.q[static_cast<std::size_t>(b)], sample) > vdd / 2 ? 1 : 0;
+            auto& slot = received[last->read][static_cast<std::size_t>(last->k)];
+            auto found = seen.find({last->read, last->k});
+            if (found == seen.end())
+                seen[{last->read, last->k}] = slot = value;
+            else if (found->second != value)
+                found->second = slot = -1;
+        }
     }
     return received;
 }
 
 SegmentResult evaluate_segment(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
-                               double vdd, double ui, double latency)
+                               const std::vector<GroupRead>& reads, double vdd, double ui, double latency,
+                               double rclk_period)
 {
     require(names.th.size() == 4, "lane names need four thresholds");
     require(!sent.empty(), "a segment needs bits");
     SegmentResult result;
     result.sent = sent;
-    result.received = received_bits(wave, names, sent, vdd, latency);
+    result.received = received_bits(wave, names, sent, reads, vdd, latency, rclk_period);
 
     // sampler input at each clock's 50 % crossing; the bit before a read's first is the preamble's 0
     for (int phase = 0; phase < 2; ++phase)
@@ -501,7 +651,7 @@ LaneFigures merge_segments(const std::vector<SegmentResult>& segments, const std
             if (!bit.compared)
                 continue;
             std::size_t at = p + static_cast<std::size_t>(figures.framing);
-            bool captured = at < read.received->size();
+            bool captured = at < read.received->size() && (*read.received)[at] >= 0;
             bool wrong = !captured || (*read.received)[at] != bit.value;
             ++figures.bits;
             figures.errors += wrong;

@@ -134,16 +134,43 @@ std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double v
 
 struct LaneNames {
     std::string ck0, ck1, in, rclk, gate;
-    std::vector<std::string> th; // TH0..TH3
-    std::vector<std::string> q;  // Q0..Q7
+    std::vector<std::string> th;   // TH0..TH3
+    std::vector<std::string> q;    // Q0..Q7
+    std::vector<std::string> hsel; // HSEL0, HSEL1
 };
 
-// Q samples to received bits, a list a read. rx_deser loads Q on RCLK, which runs only while the
-// gate is open, so the words taken on RCLK's rising edges inside one gate opening belong to the
-// read whose data reach the sampler inside it, Q0 first. A capture ring read on a free-running
-// RCLK replaces this step.
+// Reads of rx_deser's capture ring. The decision of the k-th gated clock edge of a gate opening
+// (k = 0 is CK0's first rising edge) sits at ring position k mod 24, and RCLK's rising edge loads
+// Q[b] from position 8 HSEL + b.
+constexpr int ring_positions = 24;
+
+struct GroupRead {
+    double rclk; // nominal RCLK rising edge
+    int group;
+};
+
+// The lane's read schedule until the training logic takes it over. Bit p of a read is taken as the
+// decision of edge p + framing of its own gate opening, the edges a UI apart from the first bit's
+// launch plus latency. A group is complete once the edge after its last position in use has
+// stored it, and it is read on the RCLK edge nearest the middle of its stable window (17 UI, less
+// where the next read's opening rewrites it sooner), each read on a later edge than the last and
+// before the group is rewritten.
+std::vector<GroupRead> ring_reads(const std::vector<SentBit>& sent, double ui, double latency, int framing,
+                                  double rclk_first, double rclk_period);
+
+// HSEL0 and HSEL1 sources, each through 1 kohm, changing half an RCLK period ahead of each read
+std::string hsel_sources(const std::vector<GroupRead>& reads, double rclk_period, double vdd);
+
+void write_ring_reads(const std::string& path, const std::vector<GroupRead>& reads, double stop);
+std::vector<GroupRead> read_ring_reads(const std::string& path);
+
+// Received bits of each read, by edge index k of the read's gate opening (-1 where no scheduled
+// RCLK read brought that decision to Q, or two reads disagreed). Each scheduled read takes Q half
+// an RCLK period after the RCLK edge, and each position of its group is credited to the last edge
+// of any opening that stored that position before the RCLK edge.
 std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
-                                              const std::vector<SentBit>& sent, double vdd, double latency);
+                                              const std::vector<SentBit>& sent, const std::vector<GroupRead>& reads,
+                                              double vdd, double latency, double rclk_period);
 
 // What one segment's run gives the merge
 struct SegmentResult {
@@ -153,7 +180,8 @@ struct SegmentResult {
 };
 
 SegmentResult evaluate_segment(const Waveform& wave, const LaneNames& names, const std::vector<SentBit>& sent,
-                               double vdd, double ui, double latency);
+                               const std::vector<GroupRead>& reads, double vdd, double ui, double latency,
+                               double rclk_period);
 
 // Figures of the whole lane. Every compared bit counts once in `bits`, and one that never reached Q
 // is an error.

@@ -51,10 +51,13 @@ int run(int argc, char** argv)
         names.th.push_back(prefix + "th" + std::to_string(n));
     for (int n = 0; n < 8; ++n)
         names.q.push_back("q" + std::to_string(n));
+    for (int n = 0; n < 2; ++n)
+        names.hsel.push_back("hsel" + std::to_string(n));
 
     double vdd = options.number("vdd");
     double ui = options.number("ui");
     double latency = options.number("latency");
+    double rclk_period = options.number("rclk-period");
     std::vector<double> offsets = options.numbers("offsets");
     if (offsets.size() != 4)
         throw std::runtime_error("--offsets takes one offset a slicer, four in all");
@@ -65,7 +68,8 @@ int run(int argc, char** argv)
     for (const auto& folder : options.list("segments")) {
         Waveform wave = Waveform::read_wrdata(folder + "/lane.txt");
         auto sent = read_schedule(folder + "/stim/schedule.txt");
-        segments.push_back(evaluate_segment(wave, names, sent, vdd, ui, latency));
+        auto reads = read_ring_reads(folder + "/reads.txt");
+        segments.push_back(evaluate_segment(wave, names, sent, reads, vdd, ui, latency, rclk_period));
         std::ifstream power(folder + "/power.txt");
         if (power) {
             auto values = read_power(folder + "/power.txt");

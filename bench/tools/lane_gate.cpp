@@ -1,4 +1,4 @@
-// st_gate's LOAD and GPAT sources for the reads of a lane segment
+// st_gate's LOAD and GPAT sources and the capture ring's HSEL schedule for the reads of a lane segment
 
 #include "lane.hpp"
 #include "options.hpp"
@@ -17,11 +17,19 @@ int run(int argc, char** argv)
     double vdd = options.number("vdd");
     auto windows = gate_windows(sent, ui, options.number("dqs-delay"));
     auto loads = gate_loads(windows, ui);
+    double period = options.number("rclk-period");
+    auto reads = ring_reads(sent, ui, options.number("latency"), static_cast<int>(options.number("framing")),
+                            options.number("rclk-first"), period);
+    std::string reads_out = options.text("reads");
     options.finish();
 
-    std::printf("%s", gate_sources(loads, ui, vdd).c_str());
+    // the run lasts until the last read's Q is taken, half a period after its RCLK edge
+    write_ring_reads(reads_out, reads, reads.back().rclk + period / 2 + 0.3e-9);
+    std::printf("%s%s", gate_sources(loads, ui, vdd).c_str(), hsel_sources(reads, period, vdd).c_str());
     for (const auto& window : windows)
         std::fprintf(stderr, "gate open %.4g to %.4g ns\n", window.open * 1e9, window.close * 1e9);
+    for (const auto& read : reads)
+        std::fprintf(stderr, "group %d on RCLK at %.4g ns\n", read.group, read.rclk * 1e9);
     return 0;
 }
 

@@ -179,9 +179,11 @@ TEST_CASE(schedule_reading)
 
 namespace {
 
-// A segment run made by hand. Clocks sample every bit at launch + latency, the sampler input sits at
-// 0.3 V +- 50 mV for the bit and +- 40 mV for the previous bit, and each read's words come on RCLK
-// inside its own gate opening, `framing` bits late, `words` words long.
+// A segment run made by hand. Clocks sample every bit at launch + latency and run only while a
+// read's gate is open, edge k of an opening sampling bit k - framing. The sampler input sits at
+// 0.3 V +- 50 mV for the bit and +- 40 mV for the previous bit. The capture ring stores the decision
+// of edge k at position k mod 24 on edge k + 1, and RCLK (every 5 ns from 2.7 ns) loads Q from the
+// group that HSEL names, HSEL following the lane's read schedule.
 struct SyntheticRead {
     int id;
     long first_index;
@@ -189,17 +191,22 @@ struct SyntheticRead {
     std::vector<int> bits;
     long settle;
     long compared;
-    int words;
+    bool gate = true;
 };
+
+const double rclk_first = 2.7e-9;
+const double rclk_period = 5e-9;
 
 struct SyntheticSegment {
     std::vector<SyntheticRead> reads;
     double latency = 1000 * ps;
     double vdd = 1.2;
-    int framing = 3;
+    int framing = 1;          // edges before the one that samples bit 0
+    int schedule_framing = 1; // what the read schedule takes it to be
     double th_offset[4] = {0, 0, 0, 0};
     int flip_read = -1;
     int flip_bit = -1;
+    int drop_read = -1; // index of a scheduled ring read left out
 
     std::vector<SentBit> sent() const
     {
@@ -214,26 +221,78 @@ struct SyntheticSegment {
         return bits;
     }
 
+    std::vector<GroupRead> schedule() const
+    {
+        auto all = ring_reads(sent(), ui, latency, schedule_framing, rclk_first, rclk_period);
+        if (drop_read >= 0)
+            all.erase(all.begin() + drop_read);
+        return all;
+    }
+
     Waveform build() const
     {
         auto bits = sent();
+        auto plan = ring_reads(sent(), ui, latency, schedule_framing, rclk_first, rclk_period);
         const double step = 25 * ps;
-        double stop = reads.back().first_launch + static_cast<double>(reads.back().bits.size()) * ui + 30e-9;
+        double stop = plan.back().rclk + rclk_period;
         std::vector<double> time;
         for (double t = 0; t < stop; t += step)
             time.push_back(t);
         std::vector<std::string> names = {"xpin.ck0", "xpin.ck1", "xpin.outp", "xpin.th0", "xpin.th1",
-                                          "xpin.th2", "xpin.th3", "rclk", "gate"};
+                                          "xpin.th2", "xpin.th3", "rclk",     "gate",     "hsel0",
+                                          "hsel1"};
         for (int n = 0; n < 8; ++n)
             names.push_back("q" + std::to_string(n));
         std::vector<std::vector<double>> columns(names.size(), std::vector<double>(time.size(), 0));
 
-        double t0 = reads.front().first_launch + latency;
+        // gate openings and their clock edges: 2 UI of preamble edges, 3 of postamble
+        struct Opening {
+            double open, first_edge;
+            long edges;
+            const SyntheticRead* read;
+        };
+        std::vector<Opening> openings;
+        for (const auto& read : reads) {
+            if (!read.gate)
+                continue;
+            double first_edge = read.first_launch + latency - framing * ui;
+            long edges = framing + static_cast<long>(read.bits.size()) + 3;
+            openings.push_back({first_edge - 0.7 * ui, first_edge, edges, &read});
+        }
+
+        // ring contents: (store time, position, value)
+        struct Store {
+            double at;
+            int position;
+            int value;
+        };
+        std::vector<Store> stores;
+        for (const auto& opening : openings)
+            for (long k = 0; k + 1 < opening.edges; ++k) {
+                long bit = k - framing;
+                int value = 0;
+                if (bit >= 0 && bit < static_cast<long>(opening.read->bits.size())) {
+                    value = opening.read->bits[static_cast<std::size_t>(bit)];
+                    if (opening.read->id == flip_read && bit == flip_bit)
+                        value = 1 - value;
+                }
+                stores.push_back({opening.first_edge + (k + 1) * ui + 50 * ps, static_cast<int>(k % 24), value});
+            }
+
         for (std::size_t n = 0; n < time.size(); ++n) {
             double t = time[n];
-            double phase = std::fmod(t - t0 + 100 * ui, 2 * ui);
-            columns[0][n] = phase < ui - step / 2 ? vdd : 0;
-            columns[1][n] = phase >= ui - step / 2 && phase < 2 * ui - step / 2 ? vdd : 0;
+            for (const auto& opening : openings) {
+                double since = t - opening.first_edge;
+                if (t >= opening.open && since < opening.edges * ui + ui)
+                    columns[8][n] = vdd;
+                if (since >= 0 && since < opening.edges * ui) {
+                    double phase = std::fmod(since, 2 * ui);
+                    columns[0][n] = phase < ui ? vdd : 0;
+                    columns[1][n] = phase >= ui ? vdd : 0;
+                } else if (since >= opening.edges * ui && since < opening.edges * ui + 10 * ui) {
+                    columns[1][n] = vdd; // CK1 rests high once the strobe stops
+                }
+            }
             double v = 0.3;
             for (std::size_t b = 0; b < bits.size(); ++b)
                 if (std::fabs(t - bits[b].launch - latency) < ui / 2) {
@@ -246,31 +305,32 @@ struct SyntheticSegment {
             columns[4][n] = 0.26 + th_offset[1];
             columns[5][n] = 0.34 + th_offset[2];
             columns[6][n] = 0.26 + th_offset[3];
-        }
 
-        for (const auto& read : reads) {
-            std::vector<int> stream(static_cast<std::size_t>(framing), 0);
-            stream.insert(stream.end(), read.bits.begin(), read.bits.end());
-            double open = read.first_launch + latency - 1e-9;
-            double word_base = read.first_launch + latency + 2e-9;
-            double close = word_base + (read.words - 1) * 5e-9 + 1e-9;
-            for (std::size_t n = 0; n < time.size(); ++n) {
-                double t = time[n];
-                if (t >= open && t < close)
-                    columns[8][n] = vdd;
-                for (int j = 0; j < read.words; ++j) {
-                    double edge = word_base + j * 5e-9;
-                    if (t >= edge && t < edge + 2.5e-9)
-                        columns[7][n] = vdd;
-                    if (t > edge - 2.5e-9 && t <= edge + 2.5e-9)
-                        for (int q = 0; q < 8; ++q) {
-                            std::size_t at = static_cast<std::size_t>(j * 8 + q);
-                            int bit = at < stream.size() ? stream[at] : 0;
-                            if (read.id == flip_read && static_cast<int>(at) - framing == flip_bit)
-                                bit = 1 - bit;
-                            columns[9 + q][n] = bit ? vdd : 0;
-                        }
-                }
+            // RCLK, HSEL from the schedule, and Q loaded 100 ps after each RCLK edge
+            double since_rclk = std::fmod(t - rclk_first + 100 * rclk_period, rclk_period);
+            columns[7][n] = t >= rclk_first && since_rclk < rclk_period / 2 ? vdd : 0;
+            int group = 0;
+            for (const auto& read : plan)
+                if (t >= read.rclk - rclk_period / 2)
+                    group = read.group;
+            columns[9][n] = group & 1 ? vdd : 0;
+            columns[10][n] = group & 2 ? vdd : 0;
+            double loaded = t - 100 * ps - std::fmod(t - 100 * ps - rclk_first + 100 * rclk_period, rclk_period);
+            if (loaded < rclk_first)
+                continue;
+            int loaded_group = 0;
+            for (const auto& read : plan)
+                if (loaded >= read.rclk - rclk_period / 2)
+                    loaded_group = read.group;
+            for (int b = 0; b < 8; ++b) {
+                int value = 0;
+                double latest = -1;
+                for (const auto& store : stores)
+                    if (store.position == 8 * loaded_group + b && store.at < loaded && store.at > latest) {
+                        latest = store.at;
+                        value = store.value;
+                    }
+                columns[11 + static_cast<std::size_t>(b)][n] = value ? vdd : 0;
             }
         }
         return Waveform(time, names, columns);
@@ -290,29 +350,28 @@ std::vector<int> pattern(unsigned seed, std::size_t count)
 
 const std::vector<int> burst = {1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1};
 
-// two isolated reads of which 13 bits reach Q (two words, three framing bits)
+// two isolated reads, the second 13 UI after the first's last bit as after a 4 tCK gap
 SyntheticSegment isolated_segment()
 {
     SyntheticSegment segment;
-    segment.reads.push_back({0, 0, 5e-9, burst, 0, 16, 2});
-    segment.reads.push_back({1, 0, 5e-9 + 32 * ui, burst, 0, 16, 2});
+    segment.reads.push_back({0, 0, 8e-9, burst, 0, 16});
+    segment.reads.push_back({1, 0, 8e-9 + 28 * ui, burst, 0, 16});
     return segment;
 }
 
-// a stream segment: 8 settle bits, `compared` compared bits from stream bit `first`, 8 tail bits
+// a stream segment: 8 settle bits, `compared` compared bits from stream bit `first`, 2 tail bits
 SyntheticSegment stream_segment(long first, long compared)
 {
     auto whole = pattern(7, 200);
     SyntheticSegment segment;
-    std::vector<int> bits(whole.begin() + (first - 8), whole.begin() + (first + compared + 8));
-    int words = static_cast<int>((bits.size() + 3) / 8);
-    segment.reads.push_back({stream_read, first - 8, 5e-9, bits, 8, compared, words});
+    std::vector<int> bits(whole.begin() + (first - 8), whole.begin() + (first + compared + 2));
+    segment.reads.push_back({stream_read, first - 8, 8e-9, bits, 8, compared});
     return segment;
 }
 
 LaneNames names()
 {
-    LaneNames n{"xpin.ck0", "xpin.ck1", "xpin.outp", "rclk", "gate", {}, {}};
+    LaneNames n{"xpin.ck0", "xpin.ck1", "xpin.outp", "rclk", "gate", {}, {}, {"hsel0", "hsel1"}};
     for (int k = 0; k < 4; ++k)
         n.th.push_back("xpin.th" + std::to_string(k));
     for (int k = 0; k < 8; ++k)
@@ -322,22 +381,100 @@ LaneNames names()
 
 SegmentResult evaluate(const SyntheticSegment& segment)
 {
-    return evaluate_segment(segment.build(), names(), segment.sent(), segment.vdd, ui, segment.latency);
+    return evaluate_segment(segment.build(), names(), segment.sent(), segment.schedule(), segment.vdd, ui,
+                            segment.latency, rclk_period);
+}
+
+std::map<int, std::vector<int>> received(const SyntheticSegment& segment)
+{
+    return received_bits(segment.build(), names(), segment.sent(), segment.schedule(), segment.vdd,
+                         segment.latency, rclk_period);
 }
 
 const std::vector<double> no_offsets(4, 0.0);
 
 } // namespace
 
-TEST_CASE(received_bits_by_gate_opening)
+TEST_CASE(ring_reads_of_a_stream)
+{
+    // edge k at 9 ns + (k - 1) UI: one group every RCLK period, in turn, each inside its stable window
+    SyntheticSegment segment = stream_segment(8, 80);
+    auto reads = ring_reads(segment.sent(), ui, segment.latency, 1, rclk_first, rclk_period);
+    long edges = 1 + 90;
+    CHECK(reads.size() == static_cast<std::size_t>((edges + 7) / 8));
+    for (std::size_t n = 0; n < reads.size(); ++n) {
+        CHECK(reads[n].group == static_cast<int>(n % 3));
+        CHECK_NEAR(std::remainder(reads[n].rclk - rclk_first, rclk_period), 0, 1e-15);
+        double complete = 9e-9 + (std::min<double>(8.0 * n + 7, edges - 1) + 1 - 1) * ui + 0.25e-9;
+        CHECK(reads[n].rclk >= complete && reads[n].rclk <= complete + 17 * ui);
+        if (n > 0)
+            CHECK_NEAR(reads[n].rclk - reads[n - 1].rclk, rclk_period, 1e-15);
+    }
+}
+
+TEST_CASE(ring_reads_of_close_reads)
+{
+    // the first read's groups come before the second read rewrites them; an RCLK four times
+    // slower finds no edge inside a stable window
+    SyntheticSegment segment = isolated_segment();
+    auto reads = ring_reads(segment.sent(), ui, segment.latency, 1, rclk_first, rclk_period);
+    CHECK(reads.size() == 6);
+    for (std::size_t n = 0; n < reads.size(); ++n)
+        CHECK(reads[n].group == static_cast<int>(n % 3));
+    double second = 8e-9 + 28 * ui + segment.latency;
+    CHECK(reads[2].rclk < second + 16 * ui);
+    CHECK(reads[3].rclk > second + 7 * ui);
+    CHECK_THROWS(ring_reads(segment.sent(), ui, segment.latency, 1, rclk_first, 4 * rclk_period));
+}
+
+TEST_CASE(hsel_follows_the_schedule)
+{
+    std::vector<GroupRead> reads{{12.7e-9, 1}, {17.7e-9, 2}, {22.7e-9, 0}};
+    std::string text = hsel_sources(reads, rclk_period, 1.2);
+    CHECK(text.find("vhsel0 hsel0_drive 0 pwl(0 0 1.02e-08 0 1.03e-08 1.2 1.52e-08 1.2 1.53e-08 0)") != std::string::npos);
+    CHECK(text.find("vhsel1 hsel1_drive 0 pwl(0 0 1.52e-08 0 1.53e-08 1.2 2.02e-08 1.2 2.03e-08 0)") != std::string::npos);
+    CHECK(text.find("rhsel1 hsel1_drive hsel1 1k") != std::string::npos);
+    CHECK_THROWS(hsel_sources({{2e-9, 1}}, rclk_period, 1.2));
+}
+
+TEST_CASE(ring_reads_file)
+{
+    std::vector<GroupRead> reads{{12.7e-9, 1}, {17.7e-9, 2}};
+    write_ring_reads("reads_good.txt", reads, 21e-9);
+    auto back = read_ring_reads("reads_good.txt");
+    CHECK(back.size() == 2 && back[1].group == 2);
+    CHECK_NEAR(back[0].rclk, 12.7e-9, 1e-18);
+    for (const char* text : {"1e-8 3\n", "1e-8x 1\n", "2e-8 1\n1e-8 2\n", "1e-8\n", "# stop_s 1\n"}) {
+        std::ofstream("reads_bad.txt") << text;
+        CHECK_THROWS(read_ring_reads("reads_bad.txt"));
+    }
+    CHECK_THROWS(read_ring_reads("no_such_reads.txt"));
+}
+
+TEST_CASE(received_bits_by_ring_position)
+{
+    for (int framing : {1, 2}) {
+        SyntheticSegment segment = isolated_segment();
+        segment.framing = framing;
+        auto bits = received(segment);
+        CHECK(bits.size() == 2);
+        for (int read : {0, 1})
+            for (std::size_t k = 0; k < 16; ++k)
+                CHECK(bits[read].at(k + static_cast<std::size_t>(framing)) == burst[k]);
+    }
+}
+
+TEST_CASE(received_bits_needs_a_scheduled_rclk_and_hsel)
 {
     SyntheticSegment segment = isolated_segment();
-    auto received = received_bits(segment.build(), names(), segment.sent(), segment.vdd, segment.latency);
-    CHECK(received.size() == 2);
-    CHECK(received[0].size() == 16 && received[1].size() == 16);
-    for (int read : {0, 1})
-        for (std::size_t k = 0; k < 13; ++k)
-            CHECK(received[read].at(k + 3) == burst[k]);
+    auto wave = segment.build();
+    auto reads = segment.schedule();
+    auto shifted = reads;
+    shifted[1].rclk += rclk_period / 2;
+    CHECK_THROWS(received_bits(wave, names(), segment.sent(), shifted, segment.vdd, segment.latency, rclk_period));
+    auto wrong = reads;
+    wrong[1].group = (wrong[1].group + 1) % 3;
+    CHECK_THROWS(received_bits(wave, names(), segment.sent(), wrong, segment.vdd, segment.latency, rclk_period));
 }
 
 TEST_CASE(two_reads_in_one_opening_fail)
@@ -350,24 +487,38 @@ TEST_CASE(two_reads_in_one_opening_fail)
     for (const auto& name : wave_names)
         columns.push_back(name == "gate" ? gate : wave.column(name));
     Waveform open(wave.time(), wave_names, columns);
-    CHECK_THROWS(received_bits(open, names(), segment.sent(), segment.vdd, segment.latency));
+    CHECK_THROWS(received_bits(open, names(), segment.sent(), segment.schedule(), segment.vdd, segment.latency,
+                               rclk_period));
 }
 
 TEST_CASE(lane_clean_run)
 {
     std::vector<SegmentResult> segments{evaluate(isolated_segment()), evaluate(stream_segment(8, 40)),
                                         evaluate(stream_segment(48, 40))};
-    LaneFigures figures = merge_segments(segments, no_offsets, 24);
-    CHECK(figures.framing == 3);
+    LaneFigures figures = merge_segments(segments, no_offsets, 4);
+    CHECK(figures.framing == 1);
     CHECK(figures.bits == 32 + 80);
     CHECK(figures.stream_bits == 80);
     CHECK(figures.isolated_reads == 2);
-    CHECK(figures.isolated_bits == 13);
-    // three bits of each isolated read never reach Q, and each of them is an error
-    CHECK(figures.read_errors == 6);
-    CHECK(figures.errors == 6);
+    CHECK(figures.isolated_bits == 16);
+    CHECK(figures.read_errors == 0);
+    CHECK(figures.errors == 0);
     CHECK(figures.burst_bit0_errors == 0);
     CHECK_NEAR(figures.inner_eye, 100 * mv, 0.5 * mv);
+}
+
+TEST_CASE(lane_framing_found_off_schedule)
+{
+    // the clocks take bit 0 one edge later than the schedule assumes, and every bit still arrives
+    std::vector<SyntheticSegment> runs{isolated_segment(), stream_segment(8, 40)};
+    std::vector<SegmentResult> segments;
+    for (auto& run : runs) {
+        run.framing = 2;
+        segments.push_back(evaluate(run));
+    }
+    LaneFigures figures = merge_segments(segments, no_offsets, 4);
+    CHECK(figures.framing == 2);
+    CHECK(figures.errors == 0 && figures.isolated_bits == 16);
 }
 
 TEST_CASE(lane_counts_a_wrong_bit_in_either_segment)
@@ -378,10 +529,10 @@ TEST_CASE(lane_counts_a_wrong_bit_in_either_segment)
         broken.flip_read = stream_read;
         broken.flip_bit = 20;
         LaneFigures figures = merge_segments({evaluate(isolated_segment()), evaluate(first), evaluate(second)},
-                                             no_offsets, 24);
-        CHECK(figures.errors == 7);
-        CHECK(figures.read_errors == 6);
-        CHECK(figures.framing == 3);
+                                             no_offsets, 4);
+        CHECK(figures.errors == 1);
+        CHECK(figures.read_errors == 0);
+        CHECK(figures.framing == 1);
     }
 }
 
@@ -390,30 +541,41 @@ TEST_CASE(lane_counts_bit0_of_a_read)
     SyntheticSegment segment = isolated_segment();
     segment.flip_read = 1;
     segment.flip_bit = 0;
-    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 24);
+    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 4);
     CHECK(figures.burst_bit0_errors == 1);
-    CHECK(figures.read_errors == 7);
+    CHECK(figures.read_errors == 1);
 }
 
 TEST_CASE(lane_read_lost_whole)
 {
-    // the second read never reaches Q: 16 errors, and its count of bits is the smaller
+    // the second read's gate never opens: 16 errors, and its count of bits is the smaller
     SyntheticSegment segment = isolated_segment();
-    segment.reads[1].words = 0;
-    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 24);
+    segment.reads[1].gate = false;
+    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 4);
     CHECK(figures.isolated_bits == 0);
-    CHECK(figures.read_errors == 3 + 16);
+    CHECK(figures.read_errors == 16);
     CHECK(figures.burst_bit0_errors == 1);
+}
+
+TEST_CASE(lane_group_never_read)
+{
+    // without the read of the first read's middle group, its bits 7 to 14 never reach Q
+    SyntheticSegment segment = isolated_segment();
+    segment.drop_read = 1;
+    LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 4);
+    CHECK(figures.isolated_bits == 8);
+    CHECK(figures.read_errors == 8);
+    CHECK(figures.errors == 8);
 }
 
 TEST_CASE(lane_segments_must_not_overlap_or_leave_gaps)
 {
     auto isolated = evaluate(isolated_segment());
     CHECK_THROWS(merge_segments({isolated, evaluate(stream_segment(8, 40)), evaluate(stream_segment(40, 40))},
-                                no_offsets, 24));
+                                no_offsets, 4));
     CHECK_THROWS(merge_segments({isolated, evaluate(stream_segment(8, 40)), evaluate(stream_segment(50, 40))},
-                                no_offsets, 24));
-    CHECK_THROWS(merge_segments({isolated, isolated, evaluate(stream_segment(8, 40))}, no_offsets, 24));
+                                no_offsets, 4));
+    CHECK_THROWS(merge_segments({isolated, isolated, evaluate(stream_segment(8, 40))}, no_offsets, 4));
 }
 
 TEST_CASE(lane_eye_against_effective_threshold)
@@ -424,24 +586,25 @@ TEST_CASE(lane_eye_against_effective_threshold)
         isolated.th_offset[slicer] = 15 * mv;
         stream.th_offset[slicer] = 15 * mv;
         std::vector<SegmentResult> segments{evaluate(isolated), evaluate(stream)};
-        LaneFigures figures = merge_segments(segments, no_offsets, 24);
+        LaneFigures figures = merge_segments(segments, no_offsets, 4);
         CHECK_NEAR(figures.inner_eye, 70 * mv, 0.5 * mv);
         CHECK(figures.worst_slicer == slicer);
         std::vector<double> offsets(4, 0.0);
         offsets[static_cast<std::size_t>(slicer)] = -15 * mv;
-        CHECK_NEAR(merge_segments(segments, offsets, 24).inner_eye, 100 * mv, 0.5 * mv);
+        CHECK_NEAR(merge_segments(segments, offsets, 4).inner_eye, 100 * mv, 0.5 * mv);
         offsets[static_cast<std::size_t>(slicer)] = -30 * mv;
-        CHECK_NEAR(merge_segments(segments, offsets, 24).inner_eye, 70 * mv, 0.5 * mv);
+        CHECK_NEAR(merge_segments(segments, offsets, 4).inner_eye, 70 * mv, 0.5 * mv);
     }
 }
 
 TEST_CASE(lane_missing_column_fails)
 {
     SyntheticSegment segment = isolated_segment();
-    for (int broken = 0; broken < 2; ++broken) {
+    for (int broken = 0; broken < 3; ++broken) {
         LaneNames bad = names();
-        (broken == 0 ? bad.rclk : bad.gate) = "no_such_node";
-        CHECK_THROWS(evaluate_segment(segment.build(), bad, segment.sent(), segment.vdd, ui, segment.latency));
+        (broken == 0 ? bad.rclk : broken == 1 ? bad.gate : bad.hsel[1]) = "no_such_node";
+        CHECK_THROWS(evaluate_segment(segment.build(), bad, segment.sent(), segment.schedule(), segment.vdd, ui,
+                                      segment.latency, rclk_period));
     }
 }
 
@@ -532,7 +695,7 @@ TEST_CASE(slicer_decisions_from_latches)
         }
     }
     Waveform wave(time, names, columns);
-    LaneNames lane{"ck0", "ck1", "outp", "", "", {"th0", "th1", "th2", "th3"}, {}};
+    LaneNames lane{"ck0", "ck1", "outp", "", "", {"th0", "th1", "th2", "th3"}, {}, {}};
     auto decisions = slicer_decisions(wave, lane, {"q0", "q1", "q2", "q3"}, 1.2, ui, 1e-9);
     for (std::size_t k = 0; k < 4; ++k) {
         CHECK(decisions[k].size() > 30);
