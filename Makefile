@@ -4,7 +4,7 @@ CONFIG   := signoff/lichen_dq.toml
 JOBS     ?= $(shell nproc)
 SIM      := build/signoff/lichen_dq.sim
 
-.PHONY: all setup tools test lane signoff sweeps plots clean
+.PHONY: all setup tools test lane signoff sweeps crossings plots clean
 
 all: tools
 
@@ -30,6 +30,23 @@ signoff: tools
 # gm/ID, inverter delay and rppd tables used for sizing
 sweeps:
 	signoff sim $(CONFIG) gmid_nmos gmid_pmos delay_inv ladder_rppd --corner tt
+
+# Each bench once at the crossings of process, supply, temperature and passives that the
+# locked corners leave out, one corner after another. A bench that fails or cannot run is
+# listed at the end and fails the target, after the rest have run.
+CROSS_CONFIG  := bench/crossings.toml
+CROSS_CORNERS := slow_cold fast_hot_low ss_bcs ff_wcs
+CROSS_BENCHES := bump_step bias_startup bias_sink vref_bounce amp_corners ladder_taps tapsel_settle
+
+crossings: tools
+	@failed=""; \
+	for corner in $(CROSS_CORNERS); do \
+	  for bench in $(CROSS_BENCHES); do \
+	    signoff sim $(CROSS_CONFIG) $$bench --corner $$corner || failed="$$failed $$bench/$$corner"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi; \
+	echo "crossings: every bench ran and held its rows"
 
 # Doc plots, with matplotlib from Debian where it is missing. Debian's own interpreter is named,
 # because a python3 earlier on the PATH does not see Debian's packages. The eye comes from a
