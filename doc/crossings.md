@@ -9,9 +9,9 @@ The specification holds the lane from 1.14 to 1.26 V and from -40 to 125 °C ove
 | ss_bcs | ss | 1.14 V | 125 °C | bcs | 0.57 V, 3.0 ns |
 | ff_wcs | ff | 1.26 V | -40 °C | wcs | 0.63 V, 1.5 ns |
 
-bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
+bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. It takes about 15 minutes on one core. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
 
-Every figure here is from the schematic. The crossings were run with `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The long rx_tapsel runs are the one exception, and their section says how they were made.
+Every figure here is from the schematic. The crossings were run with `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The device figures behind two of the causes and the long rx_tapsel runs come from copies of those decks run by hand, and their sections say so.
 
 ## Termination and channel
 
@@ -101,7 +101,7 @@ ladder_taps biases rx_ladder from bias_gen's IB1 and reads the taps against the 
 | ladder_taps | slow (locked) | 0.2942 | 0.1549 | 0.4301 | 4.37 | 139.3 | 135.9 | 17.02 | yes |
 | ladder_taps | fast (locked) | 0.3027 | 0.1615 | 0.4521 | 4.61 | 141.2 | 149.4 | 21.96 | yes |
 
-At ss_bcs the span above CM is 121.9 mV against 125 mV, so the Vref+h1 slicer cannot be set to CM + 125 mV. The ladder's resistors scale with the sheet as they should (tap63 over the string current is 6.94 kohm at ss_bcs and 8.43 kohm at slow, the ratio of the two sheets). The loss is in the current. rx_ladder's 2 um by 0.5 um diode drops 0.75 V at ss, 125 °C and the high bcs current, which puts bias_gen's IB1 sink at 0.39 V, below its 0.52 V knee (read from the ladder_taps deck rerun by hand). The ladder then gets 20.31 uA, while rx_amp's sink gives 21.95 uA in amp_corners at the same corner. That shortfall is 7.5 % at ss_bcs, against 2 % at tt and 3.6 % at slow, and the taps fall with it while CM does not. A ladder diode with a lower VSG, or a sink with more headroom, would give the span back.
+At ss_bcs the span above CM is 121.9 mV against 125 mV, so the Vref+h1 slicer cannot be set to CM + 125 mV. The ladder's resistors scale with the sheet as they should (tap63 over the string current is 6.94 kohm at ss_bcs and 8.43 kohm at slow, the ratio of the two sheets). The loss is in the current. rx_ladder's 2 um by 0.5 um diode drops 0.75 V at ss, 125 °C and the high bcs current, which puts bias_gen's IB1 sink at 0.39 V, below its 0.52 V knee (read from the ladder_taps deck rerun by hand). The ladder then gets 20.31 uA, while rx_amp's sink gives 21.95 uA in amp_corners at the same corner. That shortfall is 7.5 % at ss_bcs, against 2 % at tt and 3.6 % at slow, and the taps fall with it while CM does not. In a hand run of the same deck at ss_bcs with both of rx_ladder's mirror devices four times wider, the sink rose to 0.60 V and gave 22.05 uA, as rx_amp's does. The span above CM then went to 165.1 mV, more than the current alone explains, because the mirror's output (about 0.72 V VSD) no longer matched its diode. A mend must therefore give the sink headroom and keep the two VSDs matched.
 
 ## rx_tapsel
 
