@@ -336,15 +336,17 @@ std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double v
         std::snprintf(text, sizeof text, "%.6g", value);
         return std::string(text);
     };
-    // LOAD spans the CK800 falling edge before t0, GPAT settles 0.64 UI ahead of it
-    std::string load = " 0 0", gpat[8];
+    // LOAD spans the CK800 falling edge before t0, GPAT settles 0.64 UI ahead of it. LOAD is held
+    // from the start until the first pattern, so that the gate register holds zeros out of reset.
+    std::string load = " 0 " + format(vdd), gpat[8];
     int level[8] = {0, 0, 0, 0, 0, 0, 0, 0};
     for (auto& text : gpat)
         text = " 0 0";
     for (const auto& entry : loads) {
         double t0 = entry.t0;
-        load += " " + format(t0 - 1.76 * ui) + " 0 " + format(t0 - 1.6 * ui) + " " + format(vdd) + " "
-                + format(t0 + 0.24 * ui) + " " + format(vdd) + " " + format(t0 + 0.4 * ui) + " 0";
+        if (&entry != &loads.front())
+            load += " " + format(t0 - 1.76 * ui) + " 0 " + format(t0 - 1.6 * ui) + " " + format(vdd);
+        load += " " + format(t0 + 0.24 * ui) + " " + format(vdd) + " " + format(t0 + 0.4 * ui) + " 0";
         for (int k = 0; k < 8; ++k)
             if (entry.pattern[k] != level[k]) {
                 gpat[k] += " " + format(t0 - 2.4 * ui) + " " + format(level[k] * vdd) + " " + format(t0 - 2.24 * ui)
@@ -526,7 +528,7 @@ std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNa
 
     // scheduled reads: Q half a period after the RCLK edge, each position credited to its last store
     auto rclk = crossings(wave, names.rclk, vdd / 2, Edge::rise);
-    std::map<std::pair<int, long>, int> seen;
+    std::set<std::pair<int, long>> taken;
     for (const auto& read : reads) {
         auto nearest = std::min_element(rclk.begin(), rclk.end(), [&](double a, double b) {
             return std::fabs(a - read.rclk) < std::fabs(b - read.rclk);
@@ -545,13 +547,11 @@ std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNa
                     last = &store;
             if (!last)
                 continue;
+            // the first scheduled read after the store is the one the logic takes
+            if (!taken.insert({last->read, last->k}).second)
+                continue;
             int value = wave.at(names.q[static_cast<std::size_t>(b)], sample) > vdd / 2 ? 1 : 0;
-            auto& slot = received[last->read][static_cast<std::size_t>(last->k)];
-            auto found = seen.find({last->read, last->k});
-            if (found == seen.end())
-                seen[{last->read, last->k}] = slot = value;
-            else if (found->second != value)
-                found->second = slot = -1;
+            received[last->read][static_cast<std::size_t>(last->k)] = value;
         }
     }
     return received;
@@ -655,6 +655,9 @@ LaneFigures merge_segments(const std::vector<SegmentResult>& segments, const std
             bool wrong = !captured || (*read.received)[at] != bit.value;
             ++figures.bits;
             figures.errors += wrong;
+            if (wrong)
+                figures.wrong.push_back(std::to_string(bit.read) + ":" + std::to_string(bit.index)
+                                        + (captured ? "" : " lost"));
             if (isolated) {
                 reached[read.id] += captured;
                 figures.read_errors += wrong;

@@ -129,7 +129,8 @@ struct GateWindow {
 std::vector<GateWindow> gate_windows(const std::vector<SentBit>& sent, double ui, double dqs_delay);
 std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double ui);
 
-// PWL sources of st_gate's LOAD and GPAT0..7 inputs, each through 1 kohm, for the given loads
+// PWL sources of st_gate's LOAD and GPAT0..7 inputs, each through 1 kohm, for the given loads.
+// LOAD is high from the start until the first load, so the gate starts closed.
 std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double vdd);
 
 struct LaneNames {
@@ -165,9 +166,10 @@ void write_ring_reads(const std::string& path, const std::vector<GroupRead>& rea
 std::vector<GroupRead> read_ring_reads(const std::string& path);
 
 // Received bits of each read, by edge index k of the read's gate opening (-1 where no scheduled
-// RCLK read brought that decision to Q, or two reads disagreed). Each scheduled read takes Q half
-// an RCLK period after the RCLK edge, and each position of its group is credited to the last edge
-// of any opening that stored that position before the RCLK edge.
+// RCLK read brought that decision to Q). Each scheduled read takes Q half an RCLK period after the
+// RCLK edge, and each position of its group is credited to the last edge of any opening that
+// stored that position before the RCLK edge. A decision counts at the first read that credits it,
+// as the logic takes each group once a lap.
 std::map<int, std::vector<int>> received_bits(const Waveform& wave, const LaneNames& names,
                                               const std::vector<SentBit>& sent, const std::vector<GroupRead>& reads,
                                               double vdd, double latency, double rclk_period);
@@ -197,6 +199,7 @@ struct LaneFigures {
     int worst_slicer = -1;
     std::vector<double> slicer_eye;
     int framing = 0;
+    std::vector<std::string> wrong; // "read:index" of each error, with "lost" where it never reached Q
 };
 
 // Framing is the offset in [0, max_framing] with the fewest mismatches over every read's compared

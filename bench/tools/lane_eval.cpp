@@ -100,6 +100,8 @@ int run(int argc, char** argv)
     for (double eye : figures.slicer_eye)
         std::fprintf(stderr, " %.1f", eye * 1e3);
     std::fprintf(stderr, "; worst slicer %d\n", figures.worst_slicer);
+    for (const auto& bit : figures.wrong)
+        std::fprintf(stderr, "error at read:bit %s\n", bit.c_str());
     return 0;
 }
 

@@ -531,6 +531,7 @@ TEST_CASE(lane_counts_a_wrong_bit_in_either_segment)
         LaneFigures figures = merge_segments({evaluate(isolated_segment()), evaluate(first), evaluate(second)},
                                              no_offsets, 4);
         CHECK(figures.errors == 1);
+        CHECK(figures.wrong.size() == 1 && figures.wrong[0] == (which == 1 ? "2:20" : "2:60"));
         CHECK(figures.read_errors == 0);
         CHECK(figures.framing == 1);
     }
@@ -565,6 +566,7 @@ TEST_CASE(lane_group_never_read)
     LaneFigures figures = merge_segments({evaluate(segment), evaluate(stream_segment(8, 40))}, no_offsets, 4);
     CHECK(figures.isolated_bits == 8);
     CHECK(figures.read_errors == 8);
+    CHECK(figures.wrong.size() == 8 && figures.wrong[0] == "0:7 lost");
     CHECK(figures.errors == 8);
 }
 
@@ -649,6 +651,22 @@ TEST_CASE(gate_loads_cover_every_change)
     }
     CHECK_THROWS(gate_loads({{2 * ui, 10 * ui}}, ui));
     CHECK_THROWS(gate_loads({{20 * ui, 30 * ui}, {25 * ui, 40 * ui}}, ui));
+}
+
+TEST_CASE(gate_sources_hold_load_from_the_start)
+{
+    GateLoad first{10 * ui, {0, 1, 1, 1, 1, 1, 1, 1}}, second{40 * ui, {1, 1, 1, 0, 0, 0, 0, 0}};
+    std::string text = gate_sources({first, second}, ui, 1.2);
+    auto line = [&](const std::string& name) {
+        auto at = text.find(name);
+        CHECK(at != std::string::npos);
+        return text.substr(at, text.find('\n', at) - at);
+    };
+    // LOAD high at 0, low after the first load, one pulse around the second
+    CHECK(line("vload").find("pwl(0 1.2 6.4e-09 1.2 6.5e-09 0 2.39e-08 0 2.4e-08 1.2 2.515e-08 1.2 2.525e-08 0)")
+          != std::string::npos);
+    CHECK(line("vgpat0").find("pwl(0 0 2.35e-08 0 2.36e-08 1.2)") != std::string::npos);
+    CHECK(line("vgpat3").find("pwl(0 0 4.75e-09 0 4.85e-09 1.2 2.35e-08 1.2 2.36e-08 0)") != std::string::npos);
 }
 
 TEST_CASE(threshold_ramp_windows)
