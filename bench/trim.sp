@@ -2,24 +2,11 @@
 .param vdd=1.2
 .param tck=1.25n
 
-* reset codes, the codes trained at tt with nominal devices
-.param code0=43
-.param code1=26
-.param code2=43
-.param code3=26
-
-* search window as PAD source levels, set again by every pass
-.param lowfrom=0.1
-.param lowto=0.12
-.param highfrom=0.16
-.param highto=0.18
-.param lowcycles=8
-.param highcycles=8
-.param preroll=1
-
-* Only decisions are read here, not edge shapes. At trtol 20 the flips at tt were
-* those of the default setting, in a sixth less time.
-.option klu trtol=20
+* Only decisions are read here, not edge shapes, so trtol is raised to 20. The
+* thresholds then differ from those at the default setting by one fine step at most.
+* xmu 0.4 damps the trapezoidal ringing that stopped some mismatch samples with a
+* time step too small (on the ESD diode and the bias_gen nodes) at 0.5 and at 0.45.
+.option klu trtol=20 xmu=0.4
 
 vdd vdd 0 {vdd}
 
@@ -34,34 +21,34 @@ xladder ib1
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vdd 0 rx_ladder
 
-* code registers, one source a bit
-vsel0_0 sel0_0 0 {vdd*(code0-2*floor(code0/2))}
-vsel0_1 sel0_1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
-vsel0_2 sel0_2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
-vsel0_3 sel0_3 0 {vdd*(floor(code0/8)-2*floor(code0/16))}
-vsel0_4 sel0_4 0 {vdd*(floor(code0/16)-2*floor(code0/32))}
-vsel0_5 sel0_5 0 {vdd*(floor(code0/32)-2*floor(code0/64))}
+* code registers, one source a bit, set by the search
+vsel0_0 sel0_0 0 0
+vsel0_1 sel0_1 0 0
+vsel0_2 sel0_2 0 0
+vsel0_3 sel0_3 0 0
+vsel0_4 sel0_4 0 0
+vsel0_5 sel0_5 0 0
 
-vsel1_0 sel1_0 0 {vdd*(code1-2*floor(code1/2))}
-vsel1_1 sel1_1 0 {vdd*(floor(code1/2)-2*floor(code1/4))}
-vsel1_2 sel1_2 0 {vdd*(floor(code1/4)-2*floor(code1/8))}
-vsel1_3 sel1_3 0 {vdd*(floor(code1/8)-2*floor(code1/16))}
-vsel1_4 sel1_4 0 {vdd*(floor(code1/16)-2*floor(code1/32))}
-vsel1_5 sel1_5 0 {vdd*(floor(code1/32)-2*floor(code1/64))}
+vsel1_0 sel1_0 0 0
+vsel1_1 sel1_1 0 0
+vsel1_2 sel1_2 0 0
+vsel1_3 sel1_3 0 0
+vsel1_4 sel1_4 0 0
+vsel1_5 sel1_5 0 0
 
-vsel2_0 sel2_0 0 {vdd*(code2-2*floor(code2/2))}
-vsel2_1 sel2_1 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
-vsel2_2 sel2_2 0 {vdd*(floor(code2/4)-2*floor(code2/8))}
-vsel2_3 sel2_3 0 {vdd*(floor(code2/8)-2*floor(code2/16))}
-vsel2_4 sel2_4 0 {vdd*(floor(code2/16)-2*floor(code2/32))}
-vsel2_5 sel2_5 0 {vdd*(floor(code2/32)-2*floor(code2/64))}
+vsel2_0 sel2_0 0 0
+vsel2_1 sel2_1 0 0
+vsel2_2 sel2_2 0 0
+vsel2_3 sel2_3 0 0
+vsel2_4 sel2_4 0 0
+vsel2_5 sel2_5 0 0
 
-vsel3_0 sel3_0 0 {vdd*(code3-2*floor(code3/2))}
-vsel3_1 sel3_1 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
-vsel3_2 sel3_2 0 {vdd*(floor(code3/4)-2*floor(code3/8))}
-vsel3_3 sel3_3 0 {vdd*(floor(code3/8)-2*floor(code3/16))}
-vsel3_4 sel3_4 0 {vdd*(floor(code3/16)-2*floor(code3/32))}
-vsel3_5 sel3_5 0 {vdd*(floor(code3/32)-2*floor(code3/64))}
+vsel3_0 sel3_0 0 0
+vsel3_1 sel3_1 0 0
+vsel3_2 sel3_2 0 0
+vsel3_3 sel3_3 0 0
+vsel3_4 sel3_4 0 0
+vsel3_5 sel3_5 0 0
 
 * tap selectors
 xtapsel0
@@ -89,14 +76,8 @@ xtapsel3
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + sel3_0 sel3_1 sel3_2 sel3_3 sel3_4 sel3_5 th3 vdd 0 rx_tapsel
 
-* PAD: a ramp through the low window (Vref-h1 slicers), a jump and one settling
-* cycle, then a ramp through the high window (Vref+h1 slicers). The window edges
-* are PAD source levels that put OUTP at the wanted offsets from CM. The jump waits
-* 300 ps after the last low cycle so that a slicer still resolving a near-threshold
-* input is not disturbed.
-vin insrc 0 pwl(0 {lowfrom} {preroll*tck} {lowfrom}
-+ {(preroll+lowcycles)*tck+300p} {lowto} {(preroll+lowcycles)*tck+400p} {highfrom}
-+ {(preroll+lowcycles+1)*tck} {highfrom} {(preroll+lowcycles+highcycles+1)*tck} {highto})
+* PAD source, a ramp through each window, rewritten by every pass
+vin insrc 0 pwl(0 0.3 1n 0.3)
 rsrc insrc pad 40
 cpad pad 0 140f  $ pad metal beside the ESD
 xterm pad vdd 0 rx_term
@@ -143,7 +124,7 @@ xy1n y1c y1 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .control
 setplot const
 
-* search settings, matching the .param lines above
+* search settings
 let tck = 1.25e-9
 let grid = 25e-12
 let preroll = 1
@@ -151,26 +132,29 @@ let h1 = 0.042
 let coarsehalf = 0.030
 let coarsecycles = 8
 let finehalf = 0.006
-let finecycles = 8
+let finecycles = 6
 let passes = 6
 
-* state, kept in the const plot so that it survives each new analysis
+* reset codes, the codes trained at tt with nominal devices
 let code = vector(4)
 let code[0] = 43
 let code[1] = 26
 let code[2] = 43
 let code[3] = 26
+
+* state, kept in the const plot so that it survives each new analysis
 let target = vector(4)
 let veff = vector(4)
 let found = vector(4)*0
 let seen = vector(4)*0
 let done = vector(4)*0
-let lastcode = vector(4)*0 - 1
-let lasterr = vector(4)*0
+let measured = vector(256)*0
+let measurederror = vector(256)*0
 let finalerr = vector(4)*0
 let untrimmed = vector(4)*0
 let untrimmedcount = 0
 let tap = vector(64)
+let srcmid = vector(4)
 let supply = 0
 let reversals = 0
 let pass = 0
@@ -184,8 +168,15 @@ let lowfrom = 0
 let lowto = 0
 let highfrom = 0
 let highto = 0
-let value = 0
+let rampstart = 0
+let jump = 0
+let landed = 0
+let settled = 0
 let tstop = 0
+let value = 0
+let level = 0
+let bit = 0
+let b = 0
 let k = 0
 let i = 0
 let n = 0
@@ -205,16 +196,17 @@ let current = 0
 let best = 0
 let bestdistance = 0
 let distance = 0
-let srcmid = vector(4)
-let level = 0
 
 * OUTP against the PAD source, CM where PAD = VREF. Thresholds are referred to
 * OUTP through this transfer, so the amplifier's own offset is not counted.
-dc vin 0 0.6 0.5m
+* A 2 mV step gives the levels of a 0.5 mV step to within 0.01 mV.
+dc vin 0.1 0.5 2m
 let vdiff = v(pad) - v(vref)
 meas dc cm find v(in) when vdiff=0
+meas dc vddop find v(vdd) at=0.3
 setplot const
 let cm = dc1.cm
+let supply = dc1.vddop
 let target[0] = cm + h1
 let target[1] = cm - h1
 let target[2] = cm + h1
@@ -241,48 +233,50 @@ dowhile pass < passes & left > 0
   if done[0] = 0 | done[2] = 0
     let highcycles = cycles
   end
-  let lowfrom = -h1 - half
-  let lowto = -h1 + half
-  let highfrom = h1 - half
-  let highto = h1 + half
 
-  * ngspice takes one parameter an alterparam line
-  let value = code[0]
-  alterparam code0 = $&value
-  let value = code[1]
-  alterparam code1 = $&value
-  let value = code[2]
-  alterparam code2 = $&value
-  let value = code[3]
-  alterparam code3 = $&value
+  * codes
+  let k = 0
+  dowhile k < 4
+    let b = 0
+    dowhile b < 6
+      let bit = floor(code[k]/2^b) - 2*floor(code[k]/2^(b+1))
+      let level = bit*supply
+      alter vsel{$&k}_{$&b} = $&level
+      let b = b + 1
+    end
+    let k = k + 1
+  end
+
+  * Window edges as PAD source levels. The ramp runs through the low window
+  * (Vref-h1 slicers), jumps, settles for a cycle and runs through the high
+  * window (Vref+h1 slicers). The jump waits 300 ps after the last low cycle,
+  * so that a slicer still resolving a near-threshold input is not disturbed.
   setplot dc1
-  let level = cm + lowfrom
+  let level = cm - h1 - half
   meas dc srclowfrom when v(in)=$&level
-  let level = cm + lowto
+  let level = cm - h1 + half
   meas dc srclowto when v(in)=$&level
-  let level = cm + highfrom
+  let level = cm + h1 - half
   meas dc srchighfrom when v(in)=$&level
-  let level = cm + highto
+  let level = cm + h1 + half
   meas dc srchighto when v(in)=$&level
   setplot const
-  let value = dc1.srclowfrom
-  alterparam lowfrom = $&value
-  let value = dc1.srclowto
-  alterparam lowto = $&value
-  let value = dc1.srchighfrom
-  alterparam highfrom = $&value
-  let value = dc1.srchighto
-  alterparam highto = $&value
-  alterparam lowcycles = $&lowcycles
-  alterparam highcycles = $&highcycles
-  reset
+  let lowfrom = dc1.srclowfrom
+  let lowto = dc1.srclowto
+  let highfrom = dc1.srchighfrom
+  let highto = dc1.srchighto
+  let rampstart = preroll*tck
+  let jump = (preroll + lowcycles)*tck + 300e-12
+  let landed = jump + 100e-12
+  let settled = (preroll + lowcycles + 1)*tck
+  let tstop = (preroll + lowcycles + highcycles + 1)*tck
+  alter @vin[pwl] = [ 0 $&lowfrom $&rampstart $&lowfrom $&jump $&lowto $&landed $&highfrom $&settled $&highfrom $&tstop $&highto ]
 
-  let tstop = (preroll + lowcycles + highcycles)*tck + 1750e-12
+  let tstop = tstop + 1750e-12
   tran 25p $&tstop 0 100p
 
-  * taps and targets from the operating point
+  * taps from the operating point
   if pass = 0
-    let supply = v(vdd)[0]
     let i = 0
     dowhile i < 64
       let tap[i] = v(t{$&i})[0]
@@ -383,27 +377,29 @@ dowhile pass < passes & left > 0
       if found[k] > 0
         let seen[k] = 1
       end
+      let code[k] = best
       if found[k] > 0 & coarse = 0
-        if best = current
+        let measured[64*k + current] = 1
+        let measurederror[64*k + current] = error
+
+        * The search points to a code measured already, so the slicer is settled
+        * on the measured code nearest the target. This also ends a search that
+        * cycles over neighbouring codes on noisy decisions.
+        if measured[64*k + best] > 0
           let done[k] = 1
+          let code[k] = current
           let finalerr[k] = error
-        else
-          if best = lastcode[k]
-            * back to the code measured one pass before: keep the nearer of the two
-            let done[k] = 1
-            let finalerr[k] = error
-            if abs(lasterr[k]) < abs(error)
-              let finalerr[k] = lasterr[k]
-              let code[k] = lastcode[k]
+          let i = 0
+          dowhile i < 64
+            if measured[64*k + i] > 0
+              if abs(measurederror[64*k + i]) < abs(finalerr[k])
+                let code[k] = i
+                let finalerr[k] = measurederror[64*k + i]
+              end
             end
-          else
-            let lastcode[k] = current
-            let lasterr[k] = error
-            let code[k] = best
+            let i = i + 1
           end
         end
-      else
-        let code[k] = best
       end
     end
     let k = k + 1
