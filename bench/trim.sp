@@ -133,7 +133,7 @@ let coarsehalf = 0.030
 let coarsecycles = 8
 let finehalf = 0.006
 let finecycles = 6
-let passes = 6
+let passes = 8
 
 * reset codes, the codes trained at tt with nominal devices
 let code = vector(4)
