@@ -2,12 +2,18 @@
 .subckt rx_deskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 GATE CK0 CK1 VDD VSS
 
 * local supply
-xrsup VDD vl VSS rppd w=4u l=1.6u b=0  $ about 110 ohm
-xcsup vl VSS cap_cmim w=73u l=73u  $ 8 pF, 0.9 ns with the rppd
+* The bleeder tracks the running current only to about 15 % over corners, so the rppd is low
+* to keep that error out of the first edges of a read.
+xrsup VDD vl VSS rppd w=8u l=1.6u b=0  $ about 55 ohm
+xcsup vl VSS cap_cmim w=103u l=103u  $ 16 pF, 0.9 ns with the rppd
 
 * bleeder while the gate is closed
-xmbl bl GATE vl vl sg13_lv_pmos w=2u l=0.13u  $ one of 16 loads on GATE
-xrbl bl VSS VSS rppd w=0.5u l=7u b=0  $ about the running current at mid code
+* It stays on after GATE rises until the first edge arrives on CKIN, because the cell draws
+* nothing before that edge and vl would otherwise rise ahead of it.
+xrbl vl bl VSS rppd w=0.5u l=7u b=0  $ about the running current at mid code
+xmbl bl bon VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmbp bon GATE vl vl sg13_lv_pmos w=0.3u l=0.13u  $ one of 16 loads on GATE
+xmbt bon CKIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * input, one of 16 loads on st_clkbuf
 xminp ckb CKIN vl vl sg13_lv_pmos w=1u l=0.13u
@@ -48,6 +54,18 @@ xms23 sw23 CODE3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xcs23 dn2 sw23 cap_cmim w=2.205u l=2.205u
 xms24 sw24 CODE4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xcs24 dn2 sw24 cap_cmim w=3.064u l=3.064u
+
+* idle plate ties
+* dn2 rests high, so the plate of an unselected cap there would rest near VSS and be clamped by
+* its switch junction on the first falling edge of a read, which makes the first CK0 edge about
+* 15 ps late. While the gate is closed each such plate is tied to vl. The ties are minimum size
+* with the GATE device at the plate, because their junctions add to the idle caps and cut the range.
+xmt22a sw22 GATE t22 vl sg13_lv_pmos w=0.15u l=0.13u
+xmt22b t22 CODE2 vl vl sg13_lv_pmos w=0.15u l=0.13u
+xmt23a sw23 GATE t23 vl sg13_lv_pmos w=0.15u l=0.13u
+xmt23b t23 CODE3 vl vl sg13_lv_pmos w=0.15u l=0.13u
+xmt24a sw24 GATE t24 vl sg13_lv_pmos w=0.15u l=0.13u
+xmt24b t24 CODE4 vl vl sg13_lv_pmos w=0.15u l=0.13u
 
 * restore
 xmrp e dn2 vl vl sg13_lv_pmos w=2u l=0.13u

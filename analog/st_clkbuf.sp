@@ -3,12 +3,16 @@
 
 * local supply
 * Fast bounce on VSS is carried onto vl through the cap, so the inverters see it on both rails.
-xrsup VDD vl VSS rppd w=8u l=3u b=0  $ 101 ohm, about 21 mV drop at 800 MHz
-xcsup vl VSS cap_cmim w=82u l=82u  $ 10 pF, 1 ns with the rppd
+* Each rising edge takes its trunk charge from the cap, and vl recovers before the next one, so
+* the cap is large to keep the first edge of a read close to the stream.
+xrsup VDD vl VSS rppd w=24u l=3u b=0  $ 34 ohm, about 7 mV drop at 800 MHz
+xcsup vl VSS cap_cmim w=142u l=142u  $ 30 pF, 1 ns with the rppd
 
-* bleeder while the gate is closed
-xmbl bl GATE vl vl sg13_lv_pmos w=4u l=0.13u ng=2
-xrbl bl VSS VSS rppd w=0.5u l=9.5u b=0  $ about the 210 uA the buffer draws at 800 MHz
+* bleeder while the gate is closed, held on until the first edge reaches OUT
+xrbl vl bl VSS rppd w=0.5u l=9.5u b=0  $ about the 210 uA the buffer draws at 800 MHz
+xmbl bl bon VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmbp bon GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmbt bon OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * two stages of about equal fanout
 * The first PMOS is narrow on purpose. It lengthens the high time at OUT by about 9 ps at

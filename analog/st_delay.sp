@@ -2,23 +2,52 @@
 .subckt st_delay IN C0 C1 C2 C3 F0 F1 F2 F3 GATE OUT VDD VSS
 
 * local supply
-xrsup VDD vl VSS rppd w=16u l=1.8u b=0  $ 33 ohm, about 15 mV drop at 800 MHz
-xcsup vl VSS cap_cmim w=129u l=129u  $ 25 pF, 0.8 ns with the rppd
+* The supply is stiff because at code 255 the line moves by about 3 ps/mV at slow, and the
+* bleeder's error over corners must not show in the first edges of a read.
+xrsup VDD vl VSS rppd w=53u l=1.8u b=0  $ 10 ohm, about 9 mV drop at code 255
+xcsup vl VSS cap_cmim w=234u l=234u  $ 82 pF, 0.8 ns with the rppd
 
 * bleeder while the gate is closed
-* The line draws more current at higher coarse codes, so the bleeder has a base leg and one
-* leg per C bit. vl then rests near its running level and the first edges of a read see the
-* supply of a stream.
-xmbl bl GATE vl vl sg13_lv_pmos w=20u l=0.13u ng=10  $ small drop against the legs
-xrbl bl VSS VSS rppd w=0.5u l=13.5u b=0  $ entries, merges and fine stage
-xrbl0 bl bl0 VSS rppd w=0.5u l=53u b=0  $ about 32 uA a coarse step at tt
-xmbl0 bl0 C0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xrbl1 bl bl1 VSS rppd w=0.5u l=26.5u b=0
-xmbl1 bl1 C1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xrbl2 bl bl2 VSS rppd w=0.5u l=12.8u b=0
-xmbl2 bl2 C2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xrbl3 bl bl3 VSS rppd w=0.5u l=6.1u b=0
-xmbl3 bl3 C3 VSS VSS sg13_lv_nmos w=3u l=0.13u
+* One leg stands for each part of the line (entries and merges, each chain a segment of four
+* cells, each chain b cell) and draws only while its part is in the path. A leg stays on after
+* GATE rises until the first edge reaches its part, since the part draws nothing before, so vl
+* does not rise while the first edge of a read is still in the line.
+xrlbase vl lbase VSS rppd w=0.5u l=12u b=0  $ entries, merges and fine stage
+xmlbase lbase bbase VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmpbase bbase GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmtbase bbase oa VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrla3 vl la3 VSS rppd w=0.5u l=12u b=0  $ four cells, about 135 uA at tt
+xmla3 la3 ba3 la3s VSS sg13_lv_nmos w=2u l=0.13u
+xmsa3 la3s sa3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmpa3 ba3 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmta3 ba3 ma3_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrla2 vl la2 VSS rppd w=0.5u l=12u b=0
+xmla2 la2 ba2 la2s VSS sg13_lv_nmos w=2u l=0.13u
+xmsa2 la2s C3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmpa2 ba2 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmta2 ba2 ma2_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrla1 vl la1 VSS rppd w=0.5u l=12u b=0
+xmla1 la1 ba1 la1s VSS sg13_lv_nmos w=2u l=0.13u
+xmsa1a la1s C2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmsa1b la1s C3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmpa1 ba1 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmta1 ba1 ma1_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrlb3 vl lb3 VSS rppd w=0.5u l=49.7u b=0  $ one cell, about 34 uA at tt
+xmlb3 lb3 bb3 lb3s VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsb3 lb3s sb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpb3 bb3 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmtb3 bb3 mb3_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrlb2 vl lb2 VSS rppd w=0.5u l=49.7u b=0
+xmlb2 lb2 bb2 lb2s VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsb2 lb2s C1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpb2 bb2 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmtb2 bb2 mb2_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrlb1 vl lb1 VSS rppd w=0.5u l=49.7u b=0
+xmlb1 lb1 bb1 lb1s VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsb1a lb1s C0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsb1b lb1s C1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpb1 bb1 GATE vl vl sg13_lv_pmos w=0.3u l=0.13u
+xmtb1 bb1 mb1_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * select complements
 xmsc0p cb0 C0 vl vl sg13_lv_pmos w=0.6u l=0.13u

@@ -4,12 +4,18 @@
 * local supply
 * Ground bounce reaches the output edges through the supply, so the cell runs from VDD
 * through an rppd with a cap_cmim to VSS, like the clock-path cells.
-xrsup VDD vl VSS rppd w=8u l=3u b=0  $ 101 ohm, 30 mV drop
-xcsup vl VSS cap_cmim w=82u l=82u  $ 10 pF, 1 ns with the rppd
+* The cell draws about 60 uA more with DQS resting low than while it toggles, so a low rppd
+* keeps the first edges of a read close to the stream.
+xrsup VDD vl VSS rppd w=24u l=3u b=0  $ 34 ohm, 11 mV drop
+xcsup vl VSS cap_cmim w=142u l=142u  $ 30 pF, 1 ns with the rppd
 
 * bias
 xmb IB IB vl vl sg13_lv_pmos w=2u l=0.5u ng=1  $ diode for the 20 uA sink
 xmt tail IB vl vl sg13_lv_pmos w=40u l=0.5u ng=20  $ 400 uA tail, 1:20
+* The tail swings about 0.35 V each edge and kicks IB through the tail gate. On the bare diode
+* node the kicks rectify into a 23 mV shift that builds over several edges, so the first edges
+* of a read ran 4 ps slow. IB is decoupled to vl.
+xcib IB vl cap_cmim w=26u l=26u  $ 1 pF, 5 ns with the diode
 
 * input pair
 * The pair is small, so its drains load hz lightly. It still switches fully, since rx_amp

@@ -1,17 +1,34 @@
 * delay_codes: strobe path over all 256 st_delay codes, DQS pads to CK0 and CK1
 
 vdd vdd 0 {vdd}
+vbias vdd_bias 0 {vdd}
 vld vdd_ld 0 {vdd}
 
-* codes, set by the control loop
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vf0 f0 0 0
-vf1 f1 0 0
-vf2 f2 0 0
-vf3 f3 0 0
+* codes from register outputs, 1 kohm and the wire across the strobe block, set by the control loop
+vc0 c0_s 0 0
+vc1 c1_s 0 0
+vc2 c2_s 0 0
+vc3 c3_s 0 0
+vf0 f0_s 0 0
+vf1 f1_s 0 0
+vf2 f2_s 0 0
+vf3 f3_s 0 0
+rc0 c0_s c0 1k
+rc1 c1_s c1 1k
+rc2 c2_s c2 1k
+rc3 c3_s c3 1k
+rf0 f0_s f0 1k
+rf1 f1_s f1 1k
+rf2 f2_s f2 1k
+rf3 f3_s f3 1k
+cwire_c0 c0 0 40f
+cwire_c1 c1 0 40f
+cwire_c2 c2 0 40f
+cwire_c3 c3 0 40f
+cwire_f0 f0 0 40f
+cwire_f1 f1 0 40f
+cwire_f2 f2 0 40f
+cwire_f3 f3 0 40f
 
 * DRAM strobe pair: 40 ohm drivers to vddq, 100 ps edges, pad metal of 143 fF beside rx_term,
 * PADT rising at 0.3 ns + k x 1.25 ns, running through the whole run
@@ -24,12 +41,9 @@ cpadc padc 0 143f
 xtt padt vdd 0 rx_term
 xtc padc vdd 0 rx_term
 
-* bias_gen sinks
-iba iba 0 20u
-ibr ibr 0 20u
-
-xamp padt padc outp outn iba vdd 0 rx_amp
-xrestore outp outn ibr dqs vdd 0 st_restore
+xbias ib0 ib1 ib2 ib3 vdd_bias 0 bias_gen
+xamp padt padc outp outn ib2 vdd 0 rx_amp
+xrestore outp outn ib3 dqs vdd 0 st_restore
 
 * gate open from 0.1 ns on
 vgt gate_s 0 pwl(0 0 0.05n 0 0.15n {vdd})
@@ -50,6 +64,7 @@ xclkbuf delayed gate ckout vdd 0 st_clkbuf
 xdsk ckout 0 0 0 0 vdd gate ck0 ck1 vdd 0 rx_deskew
 xo15p o15 ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
 xo15n o15 ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
+xo15t 0 ckout 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 
 * pin clock loads on each phase: the clock inputs of two rx_slicer (ckb and ckd inverters
 * with the tail, reset and dummy gates they drive) and the rx_deser clock input
@@ -82,86 +97,99 @@ let vhigh = op1.vsupply
 let half = vhigh / 2
 destroy all
 
-* The strobe runs without a break and the codes change while it runs, so every code is
-* measured with the local supplies settled at their running level. A code is set in the
-* low half of a GATED cycle and the next GATED pulse is measured. An entry change with
-* GATED low moves no edge, but a change of chain b's entry can cut a runt out of a pulse
-* still in chain a, and the select gates are slow, so a new coarse code skips one pulse. The schedule takes the
-* delay of st_delay with 10 % to spare.
-let dzero = 0.48e-9
-let dcode = 10.2e-12
-if vhigh > 1.17
-  let dzero = 0.34e-9
-  let dcode = 6.9e-12
-end
-if vhigh > 1.23
-  let dzero = 0.26e-9
-  let dcode = 5e-12
-end
-let tset = vector(256)
-let tmeas = vector(256)
-let tset[0] = 7.85e-9
-let tmeas[0] = 9.1e-9
-let k = 1
-while k < 256
-  let tset[k] = tmeas[k - 1] + ceil((1.09e-9 + dzero + (k - 1) * dcode) / 1.25e-9) * 1.25e-9
-  let tmeas[k] = tset[k]
-  if k - 16 * floor(k / 16) eq 0
-    let tmeas[k] = tset[k] + 1.25e-9
-  end
-  let k = k + 1
-end
-let tend = tmeas[255] + 3.4e-9 + dzero + 255 * dcode
-let tnext = tset[1]
-set tend = $&tend
-stop when time > $&tnext
+* Schedule
+* The strobe runs without a break, so the local supplies stay at their running level, and a DQS
+* pulse carries each code. A fine code changes between two pulses while the fine bank is quiet,
+* at a time taken from the delay of the pulse two before. A fine bit that turns off there leaves
+* its plate at VSS, and the junction clamps it on the next pulse, so after an even fine code that
+* pulse is not measured. A coarse code changes only once the last pulse of the coarse code before
+* has left st_delay, in the low half of GATED. The pulses that enter before it may be cut and one
+* more lets vl settle, so none of them is measured.
+set tend = 560n
+stop when time > 7.6n
 tran 20p $tend
 
-* one code at each stop
-let code = 1
-while code < 256
-  let coarse = floor(code / 16)
-  let fine = code - 16 * coarse
-  let b0 = const.vhigh * (fine - 2 * floor(fine / 2))
-  let b1 = const.vhigh * (floor(fine / 2) - 2 * floor(fine / 4))
-  let b2 = const.vhigh * (floor(fine / 4) - 2 * floor(fine / 8))
-  let b3 = const.vhigh * floor(fine / 8)
-  alter vf0 dc = $&b0
-  alter vf1 dc = $&b1
-  alter vf2 dc = $&b2
-  alter vf3 dc = $&b3
-  let b0 = const.vhigh * (coarse - 2 * floor(coarse / 2))
-  let b1 = const.vhigh * (floor(coarse / 2) - 2 * floor(coarse / 4))
-  let b2 = const.vhigh * (floor(coarse / 4) - 2 * floor(coarse / 8))
-  let b3 = const.vhigh * floor(coarse / 8)
-  alter vc0 dc = $&b0
-  alter vc1 dc = $&b1
-  alter vc2 dc = $&b2
-  alter vc3 dc = $&b3
-  delete all
-  if code < 255
-    let tnext = const.tset[code + 1]
-    stop when time > $&tnext
-  end
-  resume
-  let code = code + 1
+let period = 1.25e-9
+let lead = 0.3e-9
+let dpad = 0.8e-9
+if const.vhigh > 1.17
+  let dpad = 0.6e-9
 end
+if const.vhigh > 1.23
+  let dpad = 0.5e-9
+end
+let pulse = vector(256)
+let pulse[0] = 6
+
+let cc = 0
+while cc < 16
+  if cc > 0
+    let j = pulse[16 * cc - 1]
+    let jnext = j + ceil((dpad + 0.85e-9) / period)
+    let tchange = lead + jnext * period - 0.1e-9
+    delete all
+    stop when time > $&tchange
+    resume
+    let b0 = const.vhigh * (cc - 2 * floor(cc / 2))
+    let b1 = const.vhigh * (floor(cc / 2) - 2 * floor(cc / 4))
+    let b2 = const.vhigh * (floor(cc / 4) - 2 * floor(cc / 8))
+    let b3 = const.vhigh * floor(cc / 8)
+    alter vc0 dc = $&b0
+    alter vc1 dc = $&b1
+    alter vc2 dc = $&b2
+    alter vc3 dc = $&b3
+    alter vf0 dc = 0
+    alter vf1 dc = 0
+    alter vf2 dc = 0
+    alter vf3 dc = 0
+    let pulse[16 * cc] = jnext + 1
+  end
+  let m = pulse[16 * cc]
+  let f = 1
+  while f < 16
+    let skip = f - 2 * floor(f / 2) eq 0
+    let m = m + 1 + skip
+    let mchange = m - skip
+    let tchange = lead + mchange * period + dpad - 0.5e-9
+    delete all
+    stop when time > $&tchange
+    resume
+    let from = lead + (mchange - 2) * period + dpad - 0.35e-9
+    meas tran tdone when v(delayed)=$&const.half rise=1 td=$&from
+    let dpad = tdone - lead - (mchange - 2) * period
+    let b0 = const.vhigh * (f - 2 * floor(f / 2))
+    let b1 = const.vhigh * (floor(f / 2) - 2 * floor(f / 4))
+    let b2 = const.vhigh * (floor(f / 4) - 2 * floor(f / 8))
+    let b3 = const.vhigh * floor(f / 8)
+    alter vf0 dc = $&b0
+    alter vf1 dc = $&b1
+    alter vf2 dc = $&b2
+    alter vf3 dc = $&b3
+    let pulse[16 * cc + f] = m
+    let f = f + 1
+  end
+  let cc = cc + 1
+end
+let tlast = lead + pulse[255] * period + dpad + 2.5e-9
+delete all
+stop when time > $&tlast
+resume
 
 * Edges of code k: its GATED pulse, the st_delay output edges found from the delay of
-* code k - 1 (neighbouring codes differ by far less than a cycle), then CK0 and CK1.
+* code k - 1, then CK0 and CK1.
 let drise = vector(256)
 let dfall = vector(256)
 let duty = vector(256)
-let lastrise = 0
-let lastfall = 0
+let lastrise = 0.2e-9
+let lastfall = lastrise
 let k = 0
 while k < 256
-  let from = const.tmeas[k]
+  let from = lead + pulse[k] * period - 0.05e-9
   meas tran tinr when v(gated)=$&const.half rise=1 td=$&from
   meas tran tinf when v(gated)=$&const.half fall=1 td=$&tinr
-  let from = tinr + lastrise - 0.45e-9
+  let from = tinr + lastrise - 0.3e-9
   meas tran toutr when v(delayed)=$&const.half rise=1 td=$&from
-  let from = tinf + lastfall - 0.45e-9
+  let from = tinf + lastfall - 0.3e-9
   meas tran toutf when v(delayed)=$&const.half fall=1 td=$&from
   let from = toutr + 50e-12
   meas tran tck0 when v(ck0)=$&const.half rise=1 td=$&from
@@ -205,9 +233,9 @@ let ratiomin = 10
 let ratiomax = 0
 let k = 0
 while k < 15
-  let cstep = drise[16 * k + 16] - drise[16 * k]
+  let cstepk = drise[16 * k + 16] - drise[16 * k]
   let ffs = drise[16 * k + 15] - drise[16 * k]
-  let ratio = ffs / cstep
+  let ratio = ffs / cstepk
   if ratio < ratiomin
     let ratiomin = ratio
   end

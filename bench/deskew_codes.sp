@@ -26,6 +26,7 @@ xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
 xbuf drv2 gate ckin vdd_drv 0 st_clkbuf
 xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
 xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
+xo15t 0 ckin 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=3
 
 xdut ckin code0 code1 code2 code3 code4 gate ck0 ck1 vdd 0 rx_deskew
 

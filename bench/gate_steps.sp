@@ -48,12 +48,12 @@ xdl gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate dly vdd_dl 0 st_delay
 xcb dly gate ckout vdd_dl 0 st_clkbuf
 
 * GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
-* inverter and the rx_deskew bleeder
+* inverter, and the rx_deskew bleeder and plate ties
 xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
 xrsp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=64
 xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
 xrgp rg gate vdd_dl vdd_dl sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=16
+xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=19.2u l=0.13u ng=64
 
 .control
 tran 10p 45n

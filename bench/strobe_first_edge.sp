@@ -1,6 +1,7 @@
 * strobe_first_edge: first strobe edges after a long idle against a settled stream, pads to CK0 and CK1
 
 vdd vdd 0 {vdd}
+vbias vdd_bias 0 {vdd}
 vld vdd_ld 0 {vdd}
 
 * codes, set by the control loop
@@ -40,31 +41,27 @@ cpadc padc 0 143f
 xtt padt vdd 0 rx_term
 xtc padc vdd 0 rx_term
 
-* bias_gen sinks
-iba iba 0 20u
-ibr ibr 0 20u
-
-* strobe path as in the parent
-xamp padt padc outp outn iba vdd 0 rx_amp
-xrestore outp outn ibr dqs vdd 0 st_restore
+* strobe path as in the parent, biased as in the lane
+xbias ib0 ib1 ib2 ib3 vdd_bias 0 bias_gen
+xamp padt padc outp outn ib2 vdd 0 rx_amp
+xrestore outp outn ib3 dqs vdd 0 st_restore
 xgate dqs ck800 gpat0 gpat1 gpat2 gpat3 gpat4 gpat5 gpat6 gpat7 load gate gated vdd 0 st_gate
 xdelay gated c0 c1 c2 c3 f0 f1 f2 f3 gate delayed vdd 0 st_delay
 xclkbuf delayed gate ckout vdd 0 st_clkbuf
 
-* trunk loads: one pin at deskew mid code, the input stages of the other 15 and the st_div input
+* trunk loads: one pin at deskew mid code and the input stages of the other 15
 xdsk ckout 0 0 0 0 vdd gate ck0 ck1 vdd 0 rx_deskew
 xo15p o15 ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
 xo15n o15 ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
-xdvp dv ckout vdd_ld vdd_ld sg13_lv_pmos w=1u l=0.13u
-xdvn dv ckout 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xo15t 0 ckout 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 
 * GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
-* inverter and the rx_deskew bleeder (one of them is the real cell above)
+* inverter, and the rx_deskew bleeder and plate ties (one of them is the real cell above)
 xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
 xrsp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=64
 xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
 xrgp rg gate vdd_ld vdd_ld sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=30u l=0.13u ng=15
+xrbp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=18u l=0.13u ng=60
 
 * pin clock loads on each phase: the clock inputs of two rx_slicer (ckb and ckd inverters
 * with the tail, reset and dummy gates they drive) and the rx_deser clock input
