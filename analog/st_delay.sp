@@ -80,19 +80,19 @@ xmsa3pa sa3m cb2 vl vl sg13_lv_pmos w=0.6u l=0.13u
 xmsa3pb sa3 cb3 sa3m vl sg13_lv_pmos w=0.6u l=0.13u
 xmsa3na sa3 cb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmsa3nb sa3 cb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmea0pa ea0 IN vl vl sg13_lv_pmos w=2.4u l=0.13u  $ PMOS sets the rise-fall balance of entry and merge
+xmea0pa ea0 IN vl vl sg13_lv_pmos w=2.25u l=0.13u  $ sets the rise-fall balance of the whole strobe path
 xmea0pb ea0 sa0 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmea0na ea0 IN ea0s VSS sg13_lv_nmos w=2u l=0.13u
 xmea0nb ea0s sa0 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmea1pa ea1 IN vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmea1pa ea1 IN vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmea1pb ea1 sa1 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmea1na ea1 IN ea1s VSS sg13_lv_nmos w=2u l=0.13u
 xmea1nb ea1s sa1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmea2pa ea2 IN vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmea2pa ea2 IN vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmea2pb ea2 sa2 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmea2na ea2 IN ea2s VSS sg13_lv_nmos w=2u l=0.13u
 xmea2nb ea2s sa2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmea3pa ea3 IN vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmea3pa ea3 IN vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmea3pb ea3 sa3 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmea3na ea3 IN ea3s VSS sg13_lv_nmos w=2u l=0.13u
 xmea3nb ea3s sa3 VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -244,19 +244,19 @@ xmsb3pa sb3m cb0 vl vl sg13_lv_pmos w=0.6u l=0.13u
 xmsb3pb sb3 cb1 sb3m vl sg13_lv_pmos w=0.6u l=0.13u
 xmsb3na sb3 cb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmsb3nb sb3 cb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmeb0pa eb0 oa vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmeb0pa eb0 oa vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmeb0pb eb0 sb0 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmeb0na eb0 oa eb0s VSS sg13_lv_nmos w=2u l=0.13u
 xmeb0nb eb0s sb0 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmeb1pa eb1 oa vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmeb1pa eb1 oa vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmeb1pb eb1 sb1 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmeb1na eb1 oa eb1s VSS sg13_lv_nmos w=2u l=0.13u
 xmeb1nb eb1s sb1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmeb2pa eb2 oa vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmeb2pa eb2 oa vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmeb2pb eb2 sb2 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmeb2na eb2 oa eb2s VSS sg13_lv_nmos w=2u l=0.13u
 xmeb2nb eb2s sb2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmeb3pa eb3 oa vl vl sg13_lv_pmos w=2.4u l=0.13u
+xmeb3pa eb3 oa vl vl sg13_lv_pmos w=2.25u l=0.13u
 xmeb3pb eb3 sb3 vl vl sg13_lv_pmos w=2.4u l=0.13u
 xmeb3na eb3 oa eb3s VSS sg13_lv_nmos w=2u l=0.13u
 xmeb3nb eb3s sb3 VSS VSS sg13_lv_nmos w=2u l=0.13u

@@ -53,7 +53,7 @@ xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
 xrsp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=64
 xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
 xrgp rg gate vdd_dl vdd_dl sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=19.2u l=0.13u ng=64
+xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=12u l=0.13u ng=64
 
 .control
 tran 10p 45n

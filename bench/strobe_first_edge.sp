@@ -61,7 +61,7 @@ xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
 xrsp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=64
 xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
 xrgp rg gate vdd_ld vdd_ld sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=18u l=0.13u ng=60
+xrbp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=11.25u l=0.13u ng=60
 
 * pin clock loads on each phase: the clock inputs of two rx_slicer (ckb and ckd inverters
 * with the tail, reset and dummy gates they drive) and the rx_deser clock input
