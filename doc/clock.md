@@ -4,8 +4,8 @@ The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and f
 
 | Cell | Ports | Topology | MOS count |
 |---|---|---|---|
-| st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (33 ohm rppd, 25 pF cap_cmim) with a code-weighted bleeder while GATE is low | 221 |
-| rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) with a bleeder while GATE is low | 37 |
+| st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (10 ohm rppd, 82 pF cap_cmim) with a bleeder leg for each part of the line, each held on after GATE rises until the first edge reaches its part | 245 |
+| rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (55 ohm rppd, 16 pF cap_cmim) with a bleeder held on until the first CKIN edge, idle plate ties on the second node | 41 |
 | rx_deser | Y0 Y1 CK0 CK1 RCLK RSTB Q0..Q7 VDD VSS | clock buffers, two 4-bit shift registers of true single-phase clock flops with clear, an RCLK synchroniser on CK1 that opens a load window, and eight clocked-inverter output latches | 204 |
 
 ## Why the strobe path had to get shorter
@@ -30,11 +30,15 @@ The line is two entry-point chains in series. A chain is a row of cells, and eac
 
 The second NAND2 of a cell has its other input tied high, so it is the same gate as the first with the same load. A rising edge at a cell input passes the pull-down of the first gate and the pull-up of the second, and a falling edge the pull-up of the first and the pull-down of the second. Both edges therefore see the same devices in every cell, and the difference between rising and falling delay does not grow with code. In the first cut the cell was a NAND2 and an inverter, and the falling edge fell 21.6 ps behind the rising one at code 0 and the gap grew along the line (88 ps at slow at the top code).
 
-Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. The entry gates and the output merges form fixed pairs of their own. Their PMOS width (2.4 um in the entry against 2 um NMOS in series) sets the rise-fall balance of the path at code 0, and 1 um of it moves that balance by about 35 ps, at every corner alike.
+Each entry is a NAND2 of the chain input (IN, or the output of chain a) and a static one-hot select from a NOR2 on C and its complement. An unselected entry holds its output high, and the unselected cells above the selected entry hold their nodes at a constant level, so no idle tap moves while the edge passes. The entry gates and the output merges form fixed pairs of their own. Their PMOS width (2.25 um on the chain input and 2.4 um on the select, against 2 um NMOS in series) sets the rise-fall balance of the path at code 0, and 1 um of it moves that balance by about 35 ps, at every corner alike. Narrowing the input PMOS from 2.4 to 2.25 um moved the duty error of the whole strobe path by about 8 ps at both slow and fast (delay bench).
 
 The fine bank is split over two RC nodes of opposite edge. The merge of chain b drives fx through an rppd, an inverter drives fy through an equal rppd, and a second equal inverter drives OUT. Every F bit has the same cap_cmim on fx and on fy. A rising edge charges fx and discharges fy, a falling edge does the opposite, and both nodes are received by equal inverters, so a fine step delays both edges alike. With the bank on one node, a receiver trip point only 3 % off the middle would give about 0.1 RC of rise-fall difference at full scale. fy rests high while the strobe is idle, so the plates of its unselected caps are held at vl by weak PMOS keepers. Left to the junction of their switch, they rest near VSS and are clamped on the first falling edge after idle, which slowed that one edge.
 
-The local supply is a 33 ohm rppd and a 25 pF cap_cmim. While the gate is closed a bleeder draws about the running current, so vl rests where it runs. The running current grows with the coarse code (about 165 uA at code 0 and 720 uA at code 255 at tt), so the bleeder has a base leg and one leg for each C bit, each an rppd and an NMOS switch under one PMOS that GATE turns off. The bleeder current is within about 10 % of the running current at every corner and code.
+The local supply is a 10 ohm rppd and an 82 pF cap_cmim (0.8 ns). While the gate is closed a bleeder draws about the running current, so vl rests where it runs. The running current grows with the coarse code (about 165 uA at code 0 and 720 uA at code 255 at tt), so the bleeder has one leg for the entries, merges and fine stage, one for each four-cell segment of chain a and one for each cell of chain b. A leg draws only while its part is in the path (decoded from C), and each is an rppd and an NMOS switch.
+
+The switch of each leg is held by a small dynamic node. GATE low precharges it, and the first rising edge at the first cell of the part discharges it, so a leg stays on after the gate opens until the first edge of the read reaches its part. The first version turned the whole bleeder off with GATE. The line then drew nothing until the edge arrived, vl rose by up to 14 mV while the first edge was still in the line, and the first edges at code 255 came 47 ps early at tt (strobe_first_edge). With the legs handed over piece by piece, that part of the error is about 1 ps.
+
+What is left is the tracking of rppd legs against a switched-capacitor current over corners. At code 255 the bleeder is about 5 % weak at slow and a little strong at fast, and the line moves by about 3 ps/mV at slow. This is why the supply is 10 ohm rather than the 33 ohm of the first version: the same current error gives a third of the voltage. The time constant is kept at 0.8 ns, so the bounce filtering is unchanged.
 
 Two sizing rules from the first cut still hold:
 - The cell PMOS are wider than 2:1 (3 um against two 2 um NMOS in series), so the coarse step and the fine full scale are alike on both edges.
@@ -48,9 +52,9 @@ CKIN drives one small inverter (NMOS 0.5 um), because st_clkbuf drives 16 of the
 
 Bits 0 and 1 sit on the first node only, so the LSB is one minimum cap_cmim (2.13 fF). Bits 2 to 4 are split between both nodes, which keeps the switched load on each node near 30 fF. The two nodes see opposite edges, so CK0 rise and fall get the same added delay. Two restoring inverters feed the second stage a sharp edge like the first. The outputs split after a restoring inverter. CK0 goes through two inverters, CK1 through a transmission gate and one inverter, and a weak cross-coupled inverter pair between the two middle nodes makes them cross together. CK0 to CKIN is about 490 ps at tt at code 0.
 
-GATE is the pin's RSTB net, high while the strobe gate is open. While it is low a PMOS and an rppd draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream.
+GATE is the pin's RSTB net, high while the strobe gate is open. While it is low an rppd and an NMOS switch draw about the running current of the cell at mid code from vl, so the first edges of a read see the supply of a stream. As in st_delay, the switch is held by a dynamic node that GATE low precharges and the first CKIN edge discharges, because the cell draws nothing between the opening of the gate and its first edge. The supply is 55 ohm and 16 pF, half the resistance of the first version, because the bleeder tracks the running current only to about 15 % over corners (weak at slow, strong at fast).
 
-Note that dn2 rests high while the strobe is idle, so the plates of its unselected caps rest near VSS and are clamped by their switch junctions on the first falling edge of dn2 after idle. The first CK0 rising edge of a read then comes about 12 ps late against CK1 (tt, mid code). Weak PMOS keepers that hold those plates at vl, as in st_delay, cure it, but they load the idle caps enough to raise the largest step at slow from 9.1 to 13.6 ps (deskew_codes), so they were taken out again.
+Note that dn2 rests high while the strobe is idle, so the plates of its unselected caps rest near VSS and are clamped by their switch junctions on the first falling edge of dn2 after idle. Without a cure the first CK0 rising edge of a read comes 15 to 25 ps late (strobe_first_edge at slow and fast). Weak PMOS keepers that hold those plates at vl, as in st_delay, cure it, but they load the idle caps while the strobe runs and raised the largest step at slow from 9.1 to 13.6 ps (deskew_codes). The cell therefore ties each unselected plate of dn2 to vl only while GATE is low, through two minimum PMOS in series (GATE and the code bit), which are off while the strobe runs. The GATE device sits at the plate, so a running plate sees one small junction. With 0.3 um ties and the code device at the plate, the extra junction cut the range at fast to 119.8 ps and raised the slow step to 11.3 ps.
 
 A single-node version was tried to shorten this: the input inverter drives a strong inverter, an rppd and the whole 5-bit bank on one node, and the output split hangs on that node. It gave 300 ps at tt (a hand-run copy of deskew_codes over seven codes) and 229 ps at fast at code 0, a range of 129 and 127 ps at fast with steps up to 5.6 ps. At slow, though, its largest step was 11.5 ps (at code 7 to 8), its LSB fell from 9.6 to 4.5 ps along the codes, and CK0 and CK1 crossed up to 26.8 ps apart (deskew_codes, slow). Reaching 200 ps needs a faster split stage that does not load the delay node, which we have not found. That version is not kept.
 
@@ -71,30 +75,35 @@ The word content is the same as in the first cut, which loaded a flop register o
 
 ## Benches
 
-Every deck is run from /work/main with `signoff sim CONFIG BENCH --corner CORNER`.
+Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. deser_codes was not rerun with it.
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
-| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 236.3 | 315.5 | 437.5 |
-| | | range_ps, range_fall_ps | 1155.8, 1154.9 | 1614.8, 1613.4 | 2352.2, 2345.6 |
+| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 232.4 | 311.4 | 432.0 |
+| | | range_ps, range_fall_ps | 1122.9, 1120.3 | 1556.4, 1553.9 | 2252.6, 2248.3 |
 | | | reversals | 0 | 0 | 0 |
-| | | fine_step_ps | 22.2 | 20.8 | 22.4 |
-| | | fine_ratio_min, fine_ratio_max | 0.711, 0.757 | 0.812, 0.862 | 0.871, 0.933 |
-| | | rise_fall_diff_max_ps | 7.3 | 6.9 | 12.5 |
-| | | duty_error_max_ps (lowest, highest) | 14.8 (-14.8, -2.2), not met | 4.2 (-4.2, 3.6) | 6.8 (-6.8, 5.8) |
-| deskew_codes | bench/deskew_codes.sp | delay_code0_ps | 363.8 | 492.2 | 681.5 |
-| | | range_ps | 123.7 | 169.0 | 223.3 |
-| | | step_max_ps | 5.32 | 7.06 | 9.11 |
+| | | fine_step_ps | 21.6 | 20.5 | 22.1 |
+| | | fine_ratio_min, fine_ratio_max | 0.708, 0.761 | 0.797, 0.836 | 0.865, 0.900 |
+| | | rise_fall_diff_max_ps | 3.6 | 4.0 | 3.9 |
+| | | duty_error_max_ps (lowest, highest) | 6.0 (-6.0, 4.2) | 5.7 (-1.6, 5.7) | 5.8 (-2.3, 5.8) |
+| | | CPU time of the run (min) | 6.9 | 5.6 | 6.2 |
+| deskew_codes | bench/deskew_codes.sp | delay_code0_ps | 355.4 | 481.6 | 662.3 |
+| | | range_ps | 121.3 | 164.9 | 218.3 |
+| | | step_max_ps | 5.40 | 7.14 | 9.17 |
 | | | reversals | 0 | 0 | 0 |
-| | | cross_skew_max_ps | 6.0 | 6.5 | 5.9 |
+| | | cross_skew_max_ps | 7.1 | 8.1 | 8.3 |
 | deser_codes | bench/deser_codes.sp | errors (code 0, code 31), 48 bits each | 0, 0 | | 0, 0 |
 | | | Q stable after RCLK rising (ps, code 0, code 31) | 1574, 1698 | | 1848, 2074 |
 | | | Q stable before RCLK rising (ps, code 0, code 31) | 3393, 3269 | | 3073, 2846 |
 | | | deser_supply_ua | 227.8 | | 195.5 |
 
-delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp, st_restore, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient and the code steps from 0 to 255 while it runs, each code set in the low half of a GATED cycle and measured on the next GATED pulse (a new coarse code skips one pulse), so every code sees settled local supplies. For each code the deck finds the st_delay output edges from the delay of the code before, and then CK0 and CK1. It prints the st_delay figures as before and duty_error_max_ps, the largest |CK1 rising - CK0 rising - 625 ps| over the 256 codes. A run takes about 15 min of CPU at fast and tt and 20 to 30 min at slow on the shared machine. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
+delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp and st_restore biased from bias_gen as in the lane, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient, so the local supplies stay at their running level, and one DQS pulse carries each code. The code lines come from 1 kohm sources with 40 fF of wire, so a bit moves in about 100 ps like a register output.
 
-Note that the duty error carries every block's own: at slow and code 0, st_restore lengthens the high time by about 6 ps, st_delay shortens it by 4.6 ps and rx_deskew by about 7 ps, and st_clkbuf is trimmed to lengthen it. Along the codes the st_delay share drifts by about 0.5 ps a coarse step at slow and less at fast. At fast the whole path sits between -14.8 and -2.2 ps, so the row is met at slow and tt but not at fast.
+Within a coarse code the fine code changes between two pulses while the fine bank is quiet, at a time taken from the delay of the pulse two before. A fine bit that turns off there leaves its plate at VSS while its node is high, and the switch junction clamps it on the next edge. In a first cut that made the rise steps read 9.2 ps and then 1.0 ps around code 8 at tt, so the pulse after a change to an even fine code is not measured. A coarse code changes only once the last pulse of the coarse code before has left st_delay, in the low half of GATED. The pulses that enter before the change may be cut, and one more lets vl settle, so none of them is measured. The deck then finds the st_delay output edges of each code from the delay of the code before, and then CK0 and CK1. It prints the st_delay figures and duty_error_max_ps, the largest |CK1 rising - CK0 rising - 625 ps| over the 256 codes.
+
+A run takes 5.6 to 6.9 min of CPU a corner (table below), against 15 min at fast and tt and 20 to 30 min at slow for the first version, which waited for each pulse to leave the whole path before setting the next code. Note that the time step matters here. In hand-run copies of the deck over the first 48 codes at tt (schematic), a 50 ps maximum step instead of 20 ps moved the delays by up to 13 ps. Against a 5 ps step, the 20 ps step was within 5.3 ps in delay and 1.8 ps in a step, and trtol = 20 saved a third of the CPU time but was 2.3 ps off in a step. The smallest fine step at fast is 1.7 ps, so the deck keeps the 20 ps step and the default tolerances. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
+
+Note that the duty error carries every block's own, and the entry PMOS of st_delay sets the balance of the whole path because it moves every corner alike. With the entry at 2.4 um and the present st_restore, st_clkbuf and rx_deskew, the path sat between -9.5 and -1.4 ps at slow and between -9.7 and -1.6 ps at fast. With 2.25 um it sits between -2.3 and 5.8 ps at slow and between -6.0 and 4.2 ps at fast. The first version of the path sat between -14.8 and -2.2 ps at fast.
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 

@@ -4,9 +4,9 @@ The strobe path turns the DQS pair into the clock trunk of the 16 pins and into 
 
 | Cell | Ports | Topology |
 |---|---|---|
-| st_restore | INP INN IB OUT VDD VSS | PMOS pair (400 uA tail, 1:20 from the IB diode) with an NMOS mirror load (one diode), two inverters, all on a local supply of 101 ohm rppd and 10 pF cap_cmim |
+| st_restore | INP INN IB OUT VDD VSS | PMOS pair (400 uA tail, 1:20 from the IB diode) with an NMOS mirror load (one diode), two inverters, all on a local supply of 34 ohm rppd and 30 pF cap_cmim, 1 pF on IB |
 | st_gate | DQS CK800 GPAT0..GPAT7 LOAD GATE GATED VDD VSS | LOAD retiming flop on the CK800 falling edge, two loadable 4-bit registers (even bits on the falling edge, odd bits on the rising edge), a static GPAT7 hold latch, a CK800-selected mux as the gate, GATE buffer, NAND and inverter for GATED |
-| st_clkbuf | IN GATE OUT VDD VSS | two inverters (fanout about 5) on a local supply of 101 ohm rppd and 10 pF cap_cmim with a bleeder while GATE is low, 100 fF trunk wire |
+| st_clkbuf | IN GATE OUT VDD VSS | two inverters (fanout about 5) on a local supply of 34 ohm rppd and 30 pF cap_cmim with a bleeder held on until the first edge reaches OUT, 100 fF trunk wire |
 | st_div | CKIN RSTB RCLK VDD VSS | two-flop twisted ring on the CKIN rising edge with asynchronous clear, RCLK buffer and 100 fF of wire |
 
 ## st_restore
@@ -17,7 +17,9 @@ The strobe reaches st_restore with a large swing (rx_amp's outputs go from about
 
 The sizes came from a sweep of tail current, pair width, diode and mirror width, and inverter sizes in a copy of bench/restore_duty.sp. Two findings set them. First, a small pair (8 um) is faster than a 16 um one, because its drain loads hz less and rx_amp's swing switches it fully anyway. Second, the mirror runs at 0.6 of the diode current, which slows the pull-down a little and speeds the pull-up, and brings the two edges within 12 ps of each other at tt. hz swings from 0 to the tail voltage, not to the rail, so the first inverter has a low trip point (1 um NMOS against 3 um PMOS).
 
-The cell draws 305 uA at tt against 266 uA for the first version. The local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) stays as it was, so the cell keeps its share of the bounce rejection (see Bounce). It drops about 30 mV at tt.
+The cell draws 305 uA at tt against 266 uA for the first version. The local supply is a 34 ohm rppd from VDD and a 30 pF cap_cmim to VSS, with the same 1 ns time constant as the first version (101 ohm, 10 pF), so the cell keeps its share of the bounce rejection (see Bounce). It drops about 11 mV at tt. The lower resistance is there for the first edges of a read: with DQS resting low the pair sends its whole tail current into the diode, while toggling it draws about 60 uA less on average at tt (87 uA at slow, 24 uA at fast), and through 101 ohm that difference left vl about 8 mV lower after idle than in a stream at tt.
+
+IB is decoupled to vl by 1 pF of cap_cmim. The tail swings by about 0.35 V at each edge and kicks the IB diode node through the gate of the 40 um tail device. On the bare diode node these kicks rectified into a 23 mV larger VSG that built up over about six edges (fast), so the tail current of a stream was larger than after idle and the first rising edge of a read was 4 to 5 ps late at every corner. With the capacitor the first edge is within about 1 ps of the stream.
 
 Note that the duty-cycle error at slow (9.1 ps) is close to the 10 ps limit, with the falling edge of OUT the late one. In the sweep a 6.5 um mirror centred slow but put the tt delay at 201 ps, and a 6.5 um mirror with a 1.2 um first-inverter NMOS gave 194.8 ps at tt but 11.9 ps of duty-cycle error at slow (restore_duty). The tt delay and the slow duty cycle trade against each other in this topology.
 
@@ -45,7 +47,7 @@ Two inverters drive the trunk: a 2 um / 3.9 um input stage and a 10 um / 20 um o
 
 The two stages have about equal fanout, so each edge sees one pull-up and one pull-down of about the same strength. The input PMOS then sets the balance. At 4.6 um the two edges were within 2.5 ps at every corner (clkbuf_delay), and at 3.9 um the falling edge at OUT comes later than the rising one. That is on purpose: it lengthens the high time by about 9 ps at slow and 4 ps at fast and offsets the short CK0 high time that st_restore and rx_deskew leave over the whole path (see the delay bench in doc/clock.md).
 
-The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS) as before, and the rppd drops about 21 mV at 800 MHz. A bleeder (PMOS on GATE and an rppd) draws about the running current while the gate is closed, so the supply does not rise to VDD between reads.
+The stages run from a local supply of a 34 ohm rppd from VDD and a 30 pF cap_cmim to VSS (1 ns, as the first version's 101 ohm and 10 pF), which drops about 7 mV at 800 MHz. Each rising edge takes the trunk charge (about 160 fC) from the cap, and vl recovers before the next edge, so in a stream vl before a rising edge sits above its average. With 10 pF the first edge of a read started 13 mV below that level at fast. A bleeder (an rppd and an NMOS switch) draws about the running current while the gate is closed, so the supply does not rise to VDD between reads. Its switch is held by a dynamic node that GATE low precharges and the first rising edge at OUT discharges, so the bleeder stays on from the opening of the gate until the buffer itself draws current.
 
 ## st_div
 
@@ -61,32 +63,42 @@ All figures are from the schematic, each from `signoff sim signoff/lichen_dq.tom
 
 | Bench | Deck | Figure | tt | slow | fast |
 |---|---|---|---|---|---|
-| restore_duty | bench/restore_duty.sp | dcd_ps | 2.7 | 6.5 | 5.1 |
-| restore_duty | bench/restore_duty.sp | pad_to_dqs_ps | 199.0 | 241.7 | 174.2 |
-| gate_steps | bench/gate_steps.sp | gate_step_ps (min, max) | 625.0 (611.8, 638.2) | 625.0 | 625.0 |
+| restore_duty | bench/restore_duty.sp | dcd_ps | 0.4 | 2.6 | 8.3 |
+| restore_duty | bench/restore_duty.sp | pad_to_dqs_ps | 197.9 | 238.5 | 175.0 |
+| gate_steps | bench/gate_steps.sp | gate_step_ps (min, max) | 625.0 (611.9, 638.1) | 625.0 (604.8, 645.2) | 625.0 (613.6, 636.4) |
 | gate_steps | bench/gate_steps.sp | gated_pulses, gated_glitches | 6, 0 | 6, 0 | 6, 0 |
-| gate_steps | bench/gate_steps.sp | gate_port_tcq_ps | 405 | 548 | 299 |
-| clkbuf_delay | bench/clkbuf_delay.sp | clkbuf_rise_ps, clkbuf_fall_ps | 105.5, 114.9 | 148.2, 159.4 | 77.9, 83.4 |
-| first_edge | bench/strobe_first_edge.sp | first_edge_shift_ps | 48.1 (not met) | 94.5 (not met) | 22.8 (not met) |
-| bounce | bench/strobe_bounce.sp | shift_pp_ps, at CK0 | 39.4 | | |
-| bounce | bench/strobe_bounce.sp | data_shift_pp_ps, strobe_data_shift_pp_ps | 2.9, 37.2 | | |
+| gate_steps | bench/gate_steps.sp | gate_port_tcq_ps | 387 | 524 | 287 |
+| clkbuf_delay | bench/clkbuf_delay.sp | clkbuf_rise_ps, clkbuf_fall_ps | 104.9, 112.9 | 147.3, 156.4 | 77.5, 82.1 |
+| first_edge | bench/strobe_first_edge.sp | first_edge_shift_ps (code 0, 128, 255) | 2.7 (1.0, 1.2, 2.7) | 5.7 (4.7, 4.7, 5.7), 4.6 at -40 C | 7.4 (1.2, 3.9, 7.4) |
+| bounce | bench/strobe_bounce.sp | shift_pp_ps, at CK0 | 41.2 (not met) | | |
+| bounce | bench/strobe_bounce.sp | data_shift_pp_ps, strobe_data_shift_pp_ps | 3.0, 39.0 | | |
 | strobe_power | bench/strobe_power.sp | strobe_pj_per_bit_per_pin | 0.091 | | |
 
 restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, through two rx_term and a real rx_amp, into st_restore loaded by st_gate. The duty-cycle error is |high time - half period| of DQS at half VDD. At slow and -40 C it is 14.5 ps, which no row covers.
 
-gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences. DQS toggles twice inside each gate window and twice more while the gate is closed before each trial, so GATED must carry exactly six pulses, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code and a real st_clkbuf. GATE carries the reset inputs of 16 pins (four rx_srlatch RSTB inputs, the capture ring's reset inverter and the rx_deskew bleeder each), which is why GATE now follows the CK800 edge by 405 ps at tt instead of 319 ps.
+gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences. DQS toggles twice inside each gate window and twice more while the gate is closed before each trial, so GATED must carry exactly six pulses, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code and a real st_clkbuf. GATE carries the reset inputs of 16 pins (four rx_srlatch RSTB inputs, the capture ring's reset inverter, and the rx_deskew bleeder and plate ties each), which is why GATE follows the CK800 edge by 387 ps at tt instead of 319 ps.
 
 clkbuf_delay drives st_clkbuf through an inverter and the st_delay output stage (4 um / 2 um), with one real rx_deskew at mid code and the input stages of the other 15 on OUT.
 
-strobe_first_edge starts from the operating point with the gate closed, which stands for an idle of any length. The logic loads the pattern 00111111, so the gate opens on a CK800 edge about 0.3 to 0.5 ns before the first DQS edge reaches st_gate, and the DRAM then sends a continuous strobe. The deck takes the pad-to-CK0 delay of each DQS rising edge and the pad-to-CK1 delay of each falling edge, and prints the largest difference of the first four from the mean of edges 13 to 16, at st_delay codes 0, 128 and 255.
+strobe_first_edge starts from the operating point with the gate closed, which stands for an idle of any length. The logic loads the pattern 00111111, so the gate opens on a CK800 edge about 0.4 ns before the first DQS edge reaches st_gate, and the DRAM then sends a continuous strobe. rx_amp and st_restore are biased from bias_gen as in the lane, GATE carries the reset inputs, bleeders and plate ties of 16 pins, and the trunk carries one real rx_deskew and the input stages of the other 15 (st_div now runs from CK800, so it is not on the trunk). The deck takes the pad-to-CK0 delay of each DQS rising edge and the pad-to-CK1 delay of each falling edge, and prints the largest difference of the first four from the mean of edges 13 to 16, at st_delay codes 0, 128 and 255.
 
 strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open, and one real rx_deskew with its CK0 loads on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0. shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CK0 delay difference between the two runs. A DQ pin's rx_amp against vref_gen, fed by the same DRAM edges, gives data_shift_pp_ps (PAD crossing VREF to OUTP crossing OUTN), and strobe_data_shift_pp_ps is the peak-to-peak of the strobe shift less the data shift.
 
+## First edges
+
+The first edges of a read must see the same path as the stream on which the strobe was centred. Three kinds of memory made them differ, and the path was first 48.1 ps off at tt, 94.5 ps at slow and 22.8 ps at fast.
+
+The largest was the local supplies of st_delay, st_clkbuf and rx_deskew. Their bleeders stopped when GATE rose, but the cells draw nothing until the first edge reaches them, which is 0.4 to 3.3 ns later, so vl rose by up to 14 mV in st_delay and 26 mV in rx_deskew ahead of the first edge (code 255, tt). Each bleeder is now held on by a small dynamic node until the first edge reaches the part that it stands for (see doc/clock.md for st_delay's legs). The rest is the bleeder's tracking of the running current over corners, which the stiffer supplies of st_delay (10 ohm), rx_deskew (55 ohm) and st_clkbuf (34 ohm) keep small. st_clkbuf also takes the trunk charge from its cap at every rising edge, which is why its cap is 30 pF.
+
+The second was the idle plates of rx_deskew's second node, which made the first CK0 edge 15 to 25 ps late. They are tied to vl while the gate is closed (doc/clock.md). The third was the IB node of st_restore, decoupled as described above.
+
+A hand-run copy of the deck with the stage outputs written out gives the split at code 255, as the first rising edge less the settled one. At fast, with the supplies as they are now but before the IB capacitor and the last bleeder trim, it was st_restore +4.8 ps, st_delay +4.7 ps, rx_deskew +2.8 ps and the rest within 0.5 ps. With the IB capacitor, a deck of rx_amp and st_restore alone with the same pads gave +0.8 ps for st_restore at fast.
+
 ## Bounce
 
-Measured at CK0, with rx_deskew included, the path meets the specification's 40 ps at tt with shift_pp_ps = 39.4 ps. Before the bleeders and matched cells the same figure read 43.5 ps at CKOUT, without rx_deskew. The data path under the same bounce moves by only 2.9 ps, so the strobe moves against the data by 37.2 ps. The row is set at the typical corner only. Most of the rise came with the reworked st_delay and rx_deskew. With the first versions of st_restore, st_gate and st_clkbuf around them, the same deck gives 40.2 ps, against 29.1 ps with the earlier st_delay. The new st_gate and st_clkbuf with the first st_restore give 40.6 ps, so the new st_restore adds about 3 ps.
+Measured at CK0, with rx_deskew included, the path met the specification's 40 ps at tt with shift_pp_ps = 39.4 ps before the first-edge work, and now gives 41.2 ps, so the row is not met. Copies of the configuration with one change undone each gave 40.9 ps without the IB capacitor of st_restore, 40.9 ps with st_restore back on 101 ohm and 10 pF, 41.0 ps with rx_deskew back on 110 ohm and 8 pF, 41.3 ps with st_clkbuf back on 101 ohm and 10 pF, 40.4 ps with st_delay back on 33 ohm and 25 pF, and 41.6 ps with the st_delay entry PMOS back at 2.4 um (tt, schematic). No single change carries the 1.8 ps, and undoing the supplies would undo the first edges. Before the bleeders and matched cells the same figure read 43.5 ps at CKOUT, without rx_deskew. The data path under the same bounce moves by only 3.0 ps, so the strobe moves against the data by 39.0 ps. The row is set at the typical corner only. Most of the rise came with the reworked st_delay and rx_deskew. With the first versions of st_restore, st_gate and st_clkbuf around them, the same deck gives 40.2 ps, against 29.1 ps with the earlier st_delay. The new st_gate and st_clkbuf with the first st_restore give 40.6 ps, so the new st_restore adds about 3 ps.
 
-Doubling the local-supply cap of st_restore to 20 pF (2 ns with the rppd) gave 43.1 ps, and doing the same in st_clkbuf gave 43.4 ps, so the local supplies are not where the extra shift enters, and both cells keep 10 pF. These four runs used copies of the configuration that point at the other cell versions (tt, schematic).
+Doubling the local-supply cap of st_restore to 20 pF (2 ns with the rppd) gave 43.1 ps, and doing the same in st_clkbuf gave 43.4 ps, so the local supplies are not where the extra shift enters. These four runs used copies of the configuration that point at the other cell versions (tt, schematic). Both cells now run from 34 ohm and 30 pF, which keeps the 1 ns time constant of the first versions.
 
 The bounce waveform matters a great deal. An earlier version of the deck used independent uniform levels each UI, which have much more low-frequency content, and gave 92.7 ps (with st_restore on VDD). Another early version seeded the 16 PRBS7 pins with seeds that differed only in four bits. Their sum then stayed at 8 ones in most UIs, so the bounce was mostly one quiet level. The deck now draws the seeds at random.
 
