@@ -88,9 +88,9 @@ strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open
 
 The first edges of a read must see the same path as the stream on which the strobe was centred. Three kinds of memory made them differ, and the path was first 48.1 ps off at tt, 94.5 ps at slow and 22.8 ps at fast.
 
-The largest was the local supplies of st_delay, st_clkbuf and rx_deskew. Their bleeders stopped when GATE rose, but the cells draw nothing until the first edge reaches them, which is 0.4 to 3.3 ns later, so vl rose by up to 14 mV in st_delay and 26 mV in rx_deskew ahead of the first edge (code 255, tt). Each bleeder is now held on by a small dynamic node until the first edge reaches the part that it stands for (see doc/clock.md for st_delay's legs). The rest is the bleeder's tracking of the running current over corners, which the stiffer supplies of st_delay (10 ohm), rx_deskew (55 ohm) and st_clkbuf (34 ohm) keep small. st_clkbuf also takes the trunk charge from its cap at every rising edge, which is why its cap is 30 pF.
+The largest was the local supplies of st_delay, st_clkbuf and rx_deskew. Their bleeders stopped when GATE rose, but the cells draw nothing until the first edge reaches them, which is 0.4 to 3.3 ns later, so vl rose by up to 14 mV in st_delay and 26 mV in rx_deskew ahead of the first edge (code 255, tt). Each bleeder is now held on by a small dynamic node until the first edge reaches the part that it stands for (see the st_delay section of Clock cells for its legs). The rest is the bleeder's tracking of the running current over corners, which the stiffer supplies of st_delay (10 ohm), rx_deskew (55 ohm) and st_clkbuf (34 ohm) keep small. st_clkbuf also takes the trunk charge from its cap at every rising edge, which is why its cap is 30 pF.
 
-The second was the idle plates of rx_deskew's second node, which made the first CK0 edge 15 to 25 ps late. They are tied to vl while the gate is closed (doc/clock.md). The third was the IB node of st_restore, decoupled as described above.
+The second was the idle plates of rx_deskew's second node, which made the first CK0 edge 15 to 25 ps late. They are tied to vl while the gate is closed (see the rx_deskew section of Clock cells). The third was the IB node of st_restore, decoupled as described above.
 
 A hand-run copy of the deck with the stage outputs written out gives the split at code 255, as the first rising edge less the settled one. At fast, with the supplies as they are now but before the IB capacitor and the last bleeder trim, it was st_restore +4.8 ps, st_delay +4.7 ps, rx_deskew +2.8 ps and the rest within 0.5 ps. With the IB capacitor, a deck of rx_amp and st_restore alone with the same pads gave +0.8 ps for st_restore at fast.
 
