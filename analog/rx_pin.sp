@@ -1,6 +1,6 @@
 * rx_pin: one DQ receiver, termination to word
 .subckt rx_pin PAD VREF IBA IBL CKIN CODE0 CODE1 CODE2 CODE3 CODE4 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14
-+ S15 S20 S21 S22 S23 S24 S25 S30 S31 S32 S33 S34 S35 RCLK RSTB FORCE FVAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
++ S15 S20 S21 S22 S23 S24 S25 S30 S31 S32 S33 S34 S35 RCLK RSTB HSEL0 HSEL1 FORCE FVAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 
 * front end
 xterm PAD VDD VSS rx_term
@@ -42,8 +42,8 @@ xsel3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 S30 S31 S32 S33 S34 S35 th3 VDD VSS rx_tapsel
 cwire_taps tap32 VSS 20f  $ ladder bus to four selectors
 
-* sampling, DFE and deserialiser
+* sampling, DFE and capture ring
 xslice outp th0 th1 th2 th3 ck0 ck1 RSTB FORCE FVAL y0 y1 VDD VSS rx_slice
 xdeskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 RSTB ck0 ck1 VDD VSS rx_deskew
-xdeser y0 y1 ck0 ck1 RCLK RSTB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS rx_deser
+xdeser y0 y1 ck0 ck1 RSTB RCLK HSEL0 HSEL1 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS rx_deser
 .ends rx_pin

@@ -1,4 +1,4 @@
-* strobe clock divide by four, 200 MHz RCLK
+* st_div: CK800 divided by four into RCLK (200 MHz) for the capture rings and the logic
 .subckt st_div CKIN RSTB RCLK VDD VSS
 
 * clock and reset phases
@@ -63,7 +63,7 @@ xmbbp qbb qb VDD VDD sg13_lv_pmos w=1u l=0.13u
 * RCLK driver
 xmo1n rclk_b qa VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmo1p rclk_b qa VDD VDD sg13_lv_pmos w=2u l=0.13u
-xmo2n RCLK rclk_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ 16 deserialisers, the FIFO and the trunk
+xmo2n RCLK rclk_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ 16 capture rings, the logic clock buffer and the trunk
 xmo2p RCLK rclk_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
 cwire_rclk RCLK VSS 100f
 

@@ -1,5 +1,5 @@
 * strobe path, DQS pads to the pin clock trunk and RCLK
-.subckt strobe PADT PADC IBA IBR CK800 GPAT0 GPAT1 GPAT2 GPAT3 GPAT4 GPAT5 GPAT6 GPAT7 LOAD
+.subckt strobe PADT PADC IBA IBR CK800 RSTB GPAT0 GPAT1 GPAT2 GPAT3 GPAT4 GPAT5 GPAT6 GPAT7 LOAD
 + C0 C1 C2 C3 F0 F1 F2 F3 CKOUT GATE RCLK VDD VSS
 
 * pads
@@ -18,6 +18,6 @@ xdelay gated C0 C1 C2 C3 F0 F1 F2 F3 GATE delayed VDD VSS st_delay
 xclkbuf delayed GATE CKOUT VDD VSS st_clkbuf
 
 * read clock
-xdiv CKOUT GATE RCLK VDD VSS st_div
+xdiv CK800 RSTB RCLK VDD VSS st_div
 
 .ends
