@@ -15,58 +15,76 @@ xmpc2p p0 p0b VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * delayed capture clocks
 * Y reaches the ring after the next edge of the other phase at slow and -40 C, so each front flop
-* stores on that edge delayed by two gates. RSTB holds both clocks low while the gate is closed.
+* stores on that edge delayed by six gates, which puts the store about midway between the latest
+* arrival of Y (slow, -40 C) and its earliest change (fast). RSTB holds both clocks low while the
+* gate is closed.
 xmc0n1 c0n CK1 c0_s VSS sg13_lv_nmos w=1u l=0.13u
 xmc0n2 c0_s rstb_i VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmc0p1 c0n CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmc0p2 c0n rstb_i VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmc0in c0t c0n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmc0ip c0t c0n VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc0in c0_d1 c0n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc0ip c0_d1 c0n VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc0jn c0_d2 c0_d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc0jp c0_d2 c0_d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc0kn c0_d3 c0_d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc0kp c0_d3 c0_d2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc0ln c0_d4 c0_d3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc0lp c0_d4 c0_d3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc0mn c0t c0_d4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc0mp c0t c0_d4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmc1n1 c1n CK0 c1_s VSS sg13_lv_nmos w=1u l=0.13u
 xmc1n2 c1_s rstb_i VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmc1p1 c1n CK0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmc1p2 c1n rstb_i VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmc1in c1t c1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmc1ip c1t c1n VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc1in c1_d1 c1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc1ip c1_d1 c1n VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc1jn c1_d2 c1_d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc1jp c1_d2 c1_d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc1kn c1_d3 c1_d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc1kp c1_d3 c1_d2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc1ln c1_d4 c1_d3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc1lp c1_d4 c1_d3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmc1mn c1t c1_d4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmc1mp c1t c1_d4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * front flops, Y0 on the CK1 clock and Y1 on the CK0 clock
 * Y is a pass-gate mux output, so it sees only a small inverter.
 xmf0yn f0_y Y0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf0yp f0_y Y0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmf0mn f0_y c0n f0_m VSS sg13_lv_nmos w=0.6u l=0.13u
+xmf0mn f0_y c0_d4 f0_m VSS sg13_lv_nmos w=0.6u l=0.13u
 xmf0mp f0_y c0t f0_m VDD sg13_lv_pmos w=0.6u l=0.13u
 xmf0min f0_mb f0_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf0mip f0_mb f0_m VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmf0mkn1 f0mk_n f0_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf0mkn2 f0_m c0t f0mk_n VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf0mkp1 f0mk_p f0_mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xmf0mkp2 f0_m c0n f0mk_p VDD sg13_lv_pmos w=0.3u l=0.13u
+xmf0mkp2 f0_m c0_d4 f0mk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf0sn f0_mb c0t f0_s VSS sg13_lv_nmos w=0.5u l=0.13u
-xmf0sp f0_mb c0n f0_s VDD sg13_lv_pmos w=0.5u l=0.13u
+xmf0sp f0_mb c0_d4 f0_s VDD sg13_lv_pmos w=0.5u l=0.13u
 xmf0on f0_sb f0_s VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf0op f0_sb f0_s VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmf0skn1 f0sk_n f0_sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmf0skn2 f0_s c0n f0sk_n VSS sg13_lv_nmos w=0.3u l=0.13u
+xmf0skn2 f0_s c0_d4 f0sk_n VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf0skp1 f0sk_p f0_sb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf0skp2 f0_s c0t f0sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf0dn d0 f0_sb VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ twelve slot inputs
 xmf0dp d0 f0_sb VDD VDD sg13_lv_pmos w=3u l=0.13u
 xmf1yn f1_y Y1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf1yp f1_y Y1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmf1mn f1_y c1n f1_m VSS sg13_lv_nmos w=0.6u l=0.13u
+xmf1mn f1_y c1_d4 f1_m VSS sg13_lv_nmos w=0.6u l=0.13u
 xmf1mp f1_y c1t f1_m VDD sg13_lv_pmos w=0.6u l=0.13u
 xmf1min f1_mb f1_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf1mip f1_mb f1_m VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmf1mkn1 f1mk_n f1_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf1mkn2 f1_m c1t f1mk_n VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf1mkp1 f1mk_p f1_mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xmf1mkp2 f1_m c1n f1mk_p VDD sg13_lv_pmos w=0.3u l=0.13u
+xmf1mkp2 f1_m c1_d4 f1mk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf1sn f1_mb c1t f1_s VSS sg13_lv_nmos w=0.5u l=0.13u
-xmf1sp f1_mb c1n f1_s VDD sg13_lv_pmos w=0.5u l=0.13u
+xmf1sp f1_mb c1_d4 f1_s VDD sg13_lv_pmos w=0.5u l=0.13u
 xmf1on f1_sb f1_s VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmf1op f1_sb f1_s VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmf1skn1 f1sk_n f1_sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmf1skn2 f1_s c1n f1sk_n VSS sg13_lv_nmos w=0.3u l=0.13u
+xmf1skn2 f1_s c1_d4 f1sk_n VSS sg13_lv_nmos w=0.3u l=0.13u
 xmf1skp1 f1sk_p f1_sb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf1skp2 f1_s c1t f1sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 xmf1dn d1 f1_sb VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ twelve slot inputs
@@ -231,8 +249,8 @@ xmb5skp2 b5_xs p0 b5sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * slots
 * Y0 of pair p is written while the pointer is at p and closes on the next CK0 rising edge. Y1 of
-* pair p is written while the master state is p + 1 and closes on the next CK0 falling edge. Each
-* closes about half a cycle after its front flop has settled.
+* pair p is written while the master state is p + 1 and closes on the next CK0 falling edge, each
+* after its front flop has settled.
 * The keeper is weak so that the three-high write stack overrides it at every corner.
 xmw0_0n1 x0_0 b0_xs w0_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw0_0n2 w0_0_n1 b5_xs w0_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -1,10 +1,10 @@
-* deser_codes: rx_deskew, rx_deser and st_div at deskew codes 0 and 31
+* deser_codes: rx_deskew and the capture ring at deskew codes 0 and 31, read out on RCLK from st_div
 
 .param code=0
 .param tck0=1n
-* clock to Y of the slice: the slicer, latch and mux delay. The slow value is the
-* longest seen in the lane, which leaves Y0 about 60 ps of setup to CK1.
-.param tcy={vdd < 1.17 ? 566p : (vdd > 1.23 ? 190p : 260p)}
+* clock to Y of the slice at 35 mV of overdrive: the slow value is the one at -40 C, the fast value the
+* shortest at any overdrive
+.param tcy={vdd < 1.17 ? 532p : (vdd > 1.23 ? 229p : 362p)}
 
 vdd vdd 0 {vdd}
 vdrv vdd_drv 0 {vdd}
@@ -17,8 +17,7 @@ vcode code 0 {code*vdd}
 vrst rst_s 0 pwl(0 0 3n 0 3.1n {vdd})
 rrst rst_s rstb 200
 
-* st_delay output stage stand-in, then the real st_clkbuf and st_div; the other 15
-* rx_deskew inputs and rx_deser RCLK inputs are lumped
+* st_delay output stage stand-in, then the real st_clkbuf; the other 15 rx_deskew inputs are lumped
 vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
 rsrc src drv0 50
 xd1p drv1 drv0 vdd_drv vdd_drv sg13_lv_pmos w=1u l=0.13u
@@ -28,8 +27,25 @@ xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
 xbuf drv2 rstb ckin vdd_drv 0 st_clkbuf
 xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
 xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
-xdiv ckin rstb rclk vdd_drv 0 st_div
-crclk15 rclk 0 15f
+
+* CK800 in step with the strobe through a clock driver into st_div, logic reset released at 3.3 ns,
+* so RCLK rises about 4.5 ns + k x 5 ns, in the middle of the time each group holds still
+vck800 c8s 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
+rck800 c8s c8_in 100
+xc1p c8_1 c8_in vdd_drv vdd_drv sg13_lv_pmos w=2u l=0.13u
+xc1n c8_1 c8_in 0 0 sg13_lv_nmos w=1u l=0.13u
+xc2p ck800 c8_1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
+xc2n ck800 c8_1 0 0 sg13_lv_nmos w=2u l=0.13u
+vdrs drss 0 pwl(0 0 3.3n 0 3.4n {vdd})
+rdrs drss divrst 1k
+xdiv ck800 divrst rclk vdd_drv 0 st_div
+crclk15 rclk 0 50f  $ the other 15 rings
+
+* HSEL steps 1 ns after each RCLK edge from 14.5 ns on: groups 0, 1, 2, 0, ...
+vhs0 hs0s 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 30.5n 0 30.6n {vdd} 35.5n {vdd} 35.6n 0)
+vhs1 hs1s 0 pwl(0 0 20.5n 0 20.6n {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 40.5n {vdd} 40.6n 0)
+rhs0 hs0s hsel0 1k
+rhs1 hs1s hsel1 1k
 
 vdk vdd_dk 0 {vdd}
 xdsk ckin code code code code code rstb ck0 ck1 vdd_dk 0 rx_deskew
@@ -145,9 +161,9 @@ cy0 y0 0 5f
 cy1 y1 0 5f
 
 vds vdd_ds 0 {vdd}
-xdut y0 y1 ck0 ck1 rclk rstb q0 q1 q2 q3 q4 q5 q6 q7 vdd_ds 0 rx_deser
+xdut y0 y1 ck0 ck1 rstb rclk hsel0 hsel1 q0 q1 q2 q3 q4 q5 q6 q7 vdd_ds 0 rx_deser
 
-* FIFO input stand-ins
+* logic inputs on Q
 cq0 q0 0 3f
 cq1 q1 0 3f
 cq2 q2 0 3f
@@ -161,7 +177,7 @@ cq7 q7 0 3f
 option klu
 compose p0 values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1
 compose p1 values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0
-let nwords = 7
+let nwords = 6
 let total = 0
 foreach cc 0 31
   let cval = $cc / 31
@@ -177,7 +193,7 @@ foreach cc 0 31
   setplot const
   alterparam tck0 = $tedgev
   reset
-  tran 10p 48n
+  tran 10p 45n
   let half = v(vdd)[0] / 2
   meas tran idk avg i(vdk) from=10n to=45n
   meas tran ids avg i(vds) from=10n to=45n
@@ -186,14 +202,14 @@ foreach cc 0 31
   echo "deskew_supply_ua_code$cc = $&idkua"
   echo "deser_supply_ua_code$cc = $&idsua"
 
-  * Q sampled at every RCLK rising edge, as the FIFO does
+  * Q sampled at the RCLK rising edges from 14.5 ns on, as the logic does
   let q = vector(8 * const.nwords)
   let hold = 1
   let setup = 1
   let j = 0
   while j < const.nwords
-    let r = j + 2
-    let rn = j + 3
+    let r = j + 3
+    let rn = j + 4
     meas tran trc when v(rclk)=$&half rise=$&r
     meas tran trnext when v(rclk)=$&half rise=$&rn
     let k = 0
@@ -218,17 +234,17 @@ foreach cc 0 31
     let j = j + 1
   end
 
-  * best word alignment, then errors; the first sampled word may still hold reset zeros
+  * best word alignment, then errors
   let best = 1000
   let shift = 0
   let off = 0
   while off < 8
     let err = 0
-    let j = 1
+    let j = 0
     while j < const.nwords
       let i = 0
       while i < 4
-        let n = off + 4 * (j - 1) + i
+        let n = off + 4 * j + i
         let err = err + abs(q[8 * j + 2 * i] - const.p0[n]) + abs(q[8 * j + 2 * i + 1] - const.p1[n])
         let i = i + 1
       end
@@ -241,14 +257,14 @@ foreach cc 0 31
     let off = off + 1
   end
   * words as sampled and as sent, oldest bit first
-  let j = 1
+  let j = 0
   while j < const.nwords
     set got = ""
     set sent = ""
     let i = 0
     while i < 8
       let g = q[8 * j + i]
-      let n = shift + 4 * (j - 1) + floor(i / 2)
+      let n = shift + 4 * j + floor(i / 2)
       if i - 2 * floor(i / 2) = 0
         let e = const.p0[n]
       else
@@ -261,7 +277,7 @@ foreach cc 0 31
     echo "word $&j got $got sent $sent"
     let j = j + 1
   end
-  let bitsn = 8 * (const.nwords - 1)
+  let bitsn = 8 * const.nwords
   let holdps = hold * 1e12
   let setupps = setup * 1e12
   echo "errors_code$cc = $&best"

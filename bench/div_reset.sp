@@ -1,4 +1,4 @@
-* div_reset: st_div behind st_clkbuf, reset released and applied while the clock runs
+* div_reset: st_div on CK800 through a clock driver, logic reset released and applied while the clock runs
 
 vdd vdd 0 {vdd}
 vcb vdd_cb 0 {vdd}
@@ -8,15 +8,20 @@ vdv vdd_dv 0 {vdd}
 vck ck_s 0 pulse(0 {vdd} 1n 100p 100p 525p 1.25n)
 rck ck_s ck 200
 
-* gate: opens at 4.3 ns and closes at 18.1 ns, both in the clock's low half
+* logic reset: released at 4.3 ns and applied again at 18.1 ns, both in the clock's low half
 vrst rst_s 0 pwl(0 0 4.3n 0 4.4n {vdd} 18.1n {vdd} 18.2n 0)
-rrst rst_s rstb 200
+rrst rst_s rstb 1k
 
-xbuf ck vdd_cb ckin vdd_cb 0 st_clkbuf
+* CK800 driver
+xd1p ck_1 ck vdd_cb vdd_cb sg13_lv_pmos w=2u l=0.13u
+xd1n ck_1 ck 0 0 sg13_lv_nmos w=1u l=0.13u
+xd2p ckin ck_1 vdd_cb vdd_cb sg13_lv_pmos w=4u l=0.13u
+xd2n ckin ck_1 0 0 sg13_lv_nmos w=2u l=0.13u
+cwire_ckin ckin 0 20f
 xdut ckin rstb rclk vdd_dv 0 st_div
 
-* 16 deserialiser clock inputs and the FIFO
-crclk rclk 0 40f
+* read clock inputs of 16 capture rings and the logic's clock buffer
+crclk rclk 0 60f
 
 .control
 tran 5p 21n
@@ -45,7 +50,7 @@ echo "first_edge_ok = $&ok"
 echo "first_edge_latency_ps = $&latency"
 echo "rclk_reset_max_mv = $&held"
 echo "rclk_closed_max_mv = $&closed"
-echo "clkbuf_vdd_ua = $&buf"
+echo "driver_vdd_ua = $&buf"
 echo "div_vdd_ua = $&div"
 .endc
 .end

@@ -68,7 +68,8 @@ vfval fval 0 0
 .include analog/rx_slice.sp
 xslice outp th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdds 0 rx_slice
 vslice vdd vdds 0
-xdeser y0 y1 ck0 ck1 rclk rstb q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_deser
+vhsel hsel 0 0
+xdeser y0 y1 ck0 ck1 rstb rclk hsel hsel q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 rx_deser
 
 .tran 2p {t1+22*ui}
 
@@ -81,17 +82,13 @@ let half = v(vdd)[0]/2
 compose expected values 0 0 1 1 0 0 0 1 1 1 0 1 1 0 0 1 1 0 1 1
 let nbits = length(expected)
 
-* bit k is sampled by CK0 (k even) or CK1 (k odd) at t1 + k ui, and rx_deser's first
-* stage holds it from the other clock's next rising edge
+* bit k is sampled by CK0 (k even) or CK1 (k odd) at t1 + k ui and stored at ring position k,
+* the store of pair k/2 on its phase, read at the end of the run (the pattern has 20 bits)
 let errors = 0
+let tend = t1 + 21.5*ui
 let k = 0
-dowhile k < nbits
-  let tsample = t1 + (k + 2)*ui
-  if k % 2 = 0
-    meas tran captured find v(xdeser.s00) at=$&tsample
-  else
-    meas tran captured find v(xdeser.s10) at=$&tsample
-  end
+foreach node x0_0b x0_1b x1_0b x1_1b x2_0b x2_1b x3_0b x3_1b x4_0b x4_1b x5_0b x5_1b x6_0b x6_1b x7_0b x7_1b x8_0b x8_1b x9_0b x9_1b
+  meas tran captured find v(xdeser.$node) at=$&tend
   let bit = 0
   if captured > half
     let bit = 1

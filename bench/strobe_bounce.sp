@@ -118,7 +118,7 @@ xrestore outp outn ibr dqs vdd vssd st_restore
 xgate dqs ck800 vdd vdd vdd vdd vdd vdd vdd vdd vdd gate gated vdd vssd st_gate
 xdelay gated vssd vssd vssd vdd vssd vssd vssd vdd gate delayed vdd vssd st_delay
 xclkbuf delayed gate ckout vdd vssd st_clkbuf
-xdiv ckout divrst rclk vdd vssd st_div
+xdiv ck800 divrst rclk vdd vssd st_div
 
 * st_div held in reset at the operating point, released at 1 ns
 vdr divrst_s vssd pwl(0 0 1n 0 1.1n {vdd})

@@ -33,7 +33,11 @@ xrestore outp outn ibr dqs vdd_rs 0 st_restore
 xgate dqs ck800 vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt gate gated vdd_gt 0 st_gate
 xdelay gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate delayed vdd_dl 0 st_delay
 xclkbuf delayed gate ckout vdd_cb 0 st_clkbuf
-xdiv ckout gate rclk vdd_dv 0 st_div
+xdiv ck800 divrst rclk vdd_dv 0 st_div
+
+* logic reset of st_div released at 1 ns
+vdr divrst_s 0 pwl(0 0 1n 0 1.1n {vdd})
+rdr divrst_s divrst 1k
 
 * loads: one real rx_deskew, the input stages of the other 15, 16 pins of resets, RCLK loads
 xdsk ckout 0 0 0 0 vdd_ld gate ck0 ck1 vdd_ld 0 rx_deskew
