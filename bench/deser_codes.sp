@@ -202,7 +202,7 @@ foreach cc 0 31
   echo "deskew_supply_ua_code$cc = $&idkua"
   echo "deser_supply_ua_code$cc = $&idsua"
 
-  * Q sampled at the RCLK rising edges from 14.5 ns on, as the logic does
+  * Q 1 ns after each RCLK rising edge from 14.5 ns on, the word loaded at that edge
   let q = vector(8 * const.nwords)
   let hold = 1
   let setup = 1
@@ -214,7 +214,8 @@ foreach cc 0 31
     meas tran trnext when v(rclk)=$&half rise=$&rn
     let k = 0
     while k < 8
-      meas tran qv find v(q$&k) at=$&trc
+      let tqs = trc + 1e-9
+      meas tran qv find v(q$&k) at=$&tqs
       let q[8 * j + k] = qv gt half
 
       * first change of this bit after the RCLK edge, if within the cycle

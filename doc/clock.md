@@ -1,12 +1,12 @@
 # Clock cells: st_delay, rx_deskew, rx_deser
 
-The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and fine-aligned per pin by rx_deskew, which also makes the two phase clocks CK0 and CK1. rx_deser turns the two half-rate decision streams into an 8-bit word once per RCLK cycle. All figures below are from the schematic.
+The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and fine-aligned per pin by rx_deskew, which also makes the two phase clocks CK0 and CK1. rx_deser stores the two half-rate decision streams by strobe count in a capture ring, and the logic reads it eight bits at a time on RCLK. All figures below are from the schematic.
 
 | Cell | Ports | Topology | MOS count |
 |---|---|---|---|
 | st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (33 ohm rppd, 25 pF cap_cmim) with a code-weighted bleeder while GATE is low | 221 |
 | rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (110 ohm rppd, 8 pF cap_cmim) with a bleeder while GATE is low | 37 |
-| rx_deser | Y0 Y1 CK0 CK1 RCLK RSTB Q0..Q7 VDD VSS | clock buffers, two 4-bit shift registers of true single-phase clock flops with clear, an RCLK synchroniser on CK1 that opens a load window, and eight clocked-inverter output latches | 204 |
+| rx_deser | Y0 Y1 CK0 CK1 RSTB RCLK HSEL0 HSEL1 Q0..Q7 VDD VSS | two front flops on delayed clocks, a six-stage twisted-ring write pointer with a start flop, 24 keeper-held slots, a 3:1 group mux and eight output flops on RCLK | 658 |
 
 ## Why the strobe path had to get shorter
 
@@ -56,18 +56,23 @@ A single-node version was tried to shorten this: the input inverter drives a str
 
 ## rx_deser
 
-Y0 is captured on CK1 rising and Y1 on CK0 rising, because each mux output holds its bit for only about one UI (the other phase changes SEL). The capture flop is the first of a 4-bit shift register per phase, clocked by the capturing clock.
+The ring holds 12 pairs, 24 positions in all. The decision of the k-th gated clock edge after RSTB rises (k = 0 the first CK0 rising edge, k = 1 the first CK1 rising edge after it, and so on) is stored at position k mod 24, and Q[b] is position 8*HSEL + b, loaded on the RCLK rising edge. A read of 16 bits with its framing offset fills positions 0 to 17, so the logic reads groups 0, 1 and 2 of it on three RCLK edges.
 
-| Q | Source |
-|---|---|
-| Q0, Q2, Q4, Q6 | phase-0 register, oldest to newest |
-| Q1, Q3, Q5, Q7 | phase-1 register, oldest to newest |
+| HSEL | Q0..Q7 | Pairs |
+|---|---|---|
+| 0 | positions 0 to 7 | 0 to 3 |
+| 1 | positions 8 to 15 | 4 to 7 |
+| 2 (and 3) | positions 16 to 23 | 8 to 11 |
 
-Every flop is a true single-phase clock (TSPC) flop of nine transistors with two more for the clear. RSTB low pulls the first-stage node low and the output node high, which clears the flop whatever its clock does (the clocks stop with CK0 low and CK1 high while the gate is closed). An inverter after each flop makes the register non-inverting and keeps the next flop's input static. The first flop of each register has a wider first stage, because at slow Y0 reaches the CK1 flop only about 60 ps before its edge.
+Each mux output Y holds its bit for only about one UI, so Y0 is stored on CK1 and Y1 on CK0, each by a front flop. At slow and -40 C the slice's CK to Y is longer than one UI less the flop's setup, so each front flop is clocked six gates after the other phase's edge. That puts the store about midway between the latest arrival of Y at slow and -40 C and its earliest change at fast, which comes when the other phase's decision re-selects the mux. The front flop alone samples about 87 ps before its clock edge at slow and -40 C and about 45 ps before it at fast (a data step swept against the clock in a copy of the ring, schematic), which is why the setup rows ask for more than the hold row. RSTB holds both store clocks low, so the front flops do not take the edges of a stopped strobe.
 
-RCLK comes from st_div, which is clocked by the st_clkbuf output ahead of rx_deskew, so the pin clocks move against RCLK by the deskew range. We retime the load inside the cell. Two flops on CK1 sample RCLK, and their AND is high for the one CK1 cycle after the edge that first sees RCLK high. A NOR with CK1 turns it into a load window, the CK1 low half of that cycle, during which the eight output latches are open. The phase-1 register changes at the CK0 rising edge in the middle of the window and has half a period to settle before it closes. The phase-0 register changes a flop delay after the CK1 rising edge that closes the window, while the window closes one gate after that edge, so the latches hold the values from the edge before. The output latch is a clocked inverter and an inverter, cleared by a PMOS on its store node while RSTB is low, when the window is also shut.
+The write pointer is a six-stage twisted ring clocked by CK0. Its slave state changes on CK0 rising and names the pair whose Y0 slot is open, and its master state changes on CK0 falling and names the pair after the one whose Y1 slot is open. Every state is decoded from two adjacent stages, so a slot's write stack has three devices in series, and a slot closes after its front flop has settled. The slots are never cleared. Each holds its bit in an inverter and a weak keeper, which the write stack overrides at every corner.
 
-The word content is the same as in the first cut, which loaded a flop register on the CK1 edge that now closes the window. Q changes once per RCLK cycle, in the CK1 low half after the first CK1 rising edge that sees RCLK high.
+Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. Note that positions 0 and 23 stay open to the front flops while RSTB is low, so they keep their bits only until the next read starts.
+
+RSTB reaches only one inverter in the cell, and an internal copy drives the nine NAND inputs. RCLK drives eight master-slave output flops. Each slave takes its input from the master's inverter rather than from the master's store node, because at slow the store node, held only by a clocked inverter, shared its charge with the slave and Q settled about 0.5 ns after the edge.
+
+Note that RSTB must stay high until the last CK1 edge of a read has stored bit 15, about 0.7 ns after that edge at slow. The rx_slice SR latches clear on the same RSTB.
 
 ## Benches
 
