@@ -103,8 +103,22 @@ Note that the duty error carries every block's own: at slow and code 0, st_resto
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 
-deser_codes runs st_clkbuf, st_div, rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser. RSTB rises at 3 ns. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a capture on the wrong edge reads the complement. tcy is 190 and 260 ps at fast and tt, and 566 ps at slow, the longest slice CK-to-Y delay seen in the lane. Q is sampled at each RCLK rising edge as the FIFO does, the best of eight word alignments is taken, and six words (48 bits) are compared after the first.
+deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, the slice's CK to Y at 35 mV of overdrive (the slow value is the one at -40 C). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
+
+deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and rx_amp from a 40 ohm DQ source, the OUTN dummies of rx_pin, rx_slice with its thresholds on hold caps, rx_deskew at mid code behind st_clkbuf, and the ring, with st_div on CK800. Read 1 swings the pad to vddq, except three bits halfway between the thresholds, each a 1 after a 0 and before a 1, whose mux output is re-selected one UI later. That gives the earliest change of Y after a store. Read 2 sits 50 mV beyond the threshold in use at OUTP (source levels from a DC sweep), so its Y edges come late. Between the reads the gate closes with the strobe resting high, the strobe drops while the gate is closed, and the gate opens again with the strobe low. The logic steps HSEL through groups 0, 1 and 2 once per RCLK cycle, and every bit of both reads is compared on Q, so a bit that never reaches Q is an error. The deck also prints the setup and hold of the front flops, worst over the data bits, and the static supply of the slice and ring with the gate closed, between RCLK edges.
+
+| Figure (deser_reads) | fast | tt | slow | slow, -40 C |
+|---|---|---|---|---|
+| errors (32 bits) | 0 | 0 | 0 | 0 |
+| capture_setup_ps | 461.1 | 388.0 | 305.0 | 263.5 |
+| capture_hold_ps | 275.0 | 388.4 | 542.1 | 577.8 |
+| idle_ua | 0.32 | 0.51 | 4.62 | 0.44 |
+| closed_rclk_cycle_ua | 40.1 | 40.1 | 50.5 | 45.0 |
+
+The idle figure is leakage, the larger of the gap between the reads and the time after read 2. With the gate closed the read port still switches on RCLK, which closed_rclk_cycle_ua shows over one RCLK cycle. With 35 mV in read 2 the untrimmed slicers decided its first bit wrong at fast, and with a 0.9 kohm source in place of rx_amp, slicer kickback of about 75 mV on OUTP flipped some bits at slow and fast, so the deck keeps the real amplifier and 50 mV.
+
+slice_011 stores its 20 bits in the ring and reads them from the slot stores at the end of the run. It gave 0 errors at slow (CK to Y 464.6 ps), slow -40 C (481.3 ps) and fast (244.5 ps).
 
 ## Supply current
 
-The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The new rx_deser takes 195.5 uA at slow and 227.8 uA at fast (deser_codes), against 207 uA for the first cut at tt, because its output stage is eight latches opened once per RCLK cycle instead of eight flops clocked every CK1 cycle.
+The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The capture ring takes 227.4 uA at slow and 265.3 uA at fast on a running strobe (deser_codes, codes 0 and 31 within 0.3 uA), against 195.5 and 227.8 uA for the previous rx_deser. With the gate closed it draws only leakage (at most 4.6 uA, at slow) plus about 45 uA of read-port switching on RCLK (deser_reads).
