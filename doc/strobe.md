@@ -1,6 +1,6 @@
 # Strobe path
 
-The strobe path turns the DQS pair into the clock trunk of the 16 pins and into RCLK. The pads are terminated by rx_term and amplified by the same rx_amp as a DQ pin. st_restore makes a CMOS strobe of it, st_gate lets it through only inside the read burst, st_delay places it in the data eye, and st_clkbuf drives the trunk to the 16 rx_deskew inputs. st_div divides the trunk clock by four into RCLK. The parent analog/strobe.sp holds this chain and nothing else.
+The strobe path turns the DQS pair into the clock trunk of the 16 pins and into RCLK. The pads are terminated by rx_term and amplified by the same rx_amp as a DQ pin. st_restore makes a CMOS strobe of it, st_gate lets it through only inside the read burst, st_delay places it in the data eye, and st_clkbuf drives the trunk to the 16 rx_deskew inputs. st_div divides CK800 by four into RCLK, so RCLK runs whether or not a read is in flight. The parent analog/strobe.sp holds this chain and nothing else.
 
 | Cell | Ports | Topology |
 |---|---|---|
@@ -35,7 +35,7 @@ The flops are master-slave pairs of a transmission gate and an inverter. The lat
 
 The steps launched by the two CK800 edges differ (612 and 638 ps at tt, 605 and 645 ps at slow), because the rising and falling edges reach the switches through different inverter delays. Their mean is 625 ps at every corner, and either step lands the gate well inside the 1.25 ns static preamble.
 
-GATE changes only at CK800 edges, and the read protocol keeps DQS low while it does (the 1.25 ns static part of the toggling preamble, and the postamble). GATED = DQS AND GATE is then free of glitches without retiming. GATE also drives RSTB of the SR latches, rx_deser and st_div on 16 pins, so it has its own two-stage buffer and a 100 fF wire estimate, and the AND takes g directly.
+GATE changes only at CK800 edges, and the read protocol keeps DQS low while it does (the 1.25 ns static part of the toggling preamble, and the postamble). GATED = DQS AND GATE is then free of glitches without retiming. GATE also drives RSTB of the SR latches and rx_deser on 16 pins, so it has its own two-stage buffer and a 100 fF wire estimate, and the AND takes g directly.
 
 The cell has 160 transistors, against 270 in the first version, which had a double-edge flop (two static latches and a mux) for every bit and for the gate.
 
@@ -51,7 +51,7 @@ The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS
 
 Two flops form a twisted ring (00, 10, 11, 01) on the CKIN rising edge, and RCLK is the first flop, so RCLK has a 50 % duty cycle. The master latch of each flop has a NAND in its loop and the slave a NOR, so RSTB low clears both flops at once, whatever CKIN does.
 
-The first RCLK rising edge after RSTB rises comes on the first CKIN rising edge after the release (390 ps later at tt, 552 ps at slow and 280 ps at fast, from CKIN to RCLK at half VDD). RCLK is then high for two CKIN cycles and low for two. In the lane RSTB is GATE, which rises while DQS is low and at least one st_delay ahead of the first CKIN edge, so the release always has more than enough recovery time.
+CKIN is CK800, and RSTB is a reset from the logic, held low at start. The first RCLK rising edge after RSTB rises comes on the first CK800 rising edge after the release (398 ps later at tt, 563 ps at slow and 285 ps at fast, from the CK800 source to RCLK at half VDD through a two-inverter clock driver, div_reset). RCLK is then high for two CK800 cycles and low for two.
 
 Note that SPICE names are not case sensitive, so the internal clear nets are called clr and clr_b. A first version that used rstb inside the cell shorted its own inverter output to the RSTB port.
 
