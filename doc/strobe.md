@@ -51,7 +51,7 @@ The stages run from a local supply (101 ohm rppd from VDD, 10 pF cap_cmim to VSS
 
 Two flops form a twisted ring (00, 10, 11, 01) on the CKIN rising edge, and RCLK is the first flop, so RCLK has a 50 % duty cycle. The master latch of each flop has a NAND in its loop and the slave a NOR, so RSTB low clears both flops at once, whatever CKIN does.
 
-CKIN is CK800, and RSTB is a reset from the logic, held low at start. The first RCLK rising edge after RSTB rises comes on the first CK800 rising edge after the release (398 ps later at tt, 563 ps at slow and 285 ps at fast, from the CK800 source to RCLK at half VDD through a two-inverter clock driver, div_reset). RCLK is then high for two CK800 cycles and low for two.
+CKIN is CK800, and RSTB is a reset from the logic, held low at start. The first RCLK rising edge after RSTB rises comes on the first CK800 rising edge after the release (398 ps later at tt, 563 ps at slow and 285 ps at fast, from CKIN to RCLK at half VDD, div_reset with a two-inverter clock driver). RCLK is then high for two CK800 cycles and low for two.
 
 Note that SPICE names are not case sensitive, so the internal clear nets are called clr and clr_b. A first version that used rstb inside the cell shorted its own inverter output to the RSTB port.
 
