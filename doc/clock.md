@@ -1,12 +1,12 @@
 # Clock cells: st_delay, rx_deskew, rx_deser
 
-The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and fine-aligned per pin by rx_deskew, which also makes the two phase clocks CK0 and CK1. rx_deser turns the two half-rate decision streams into an 8-bit word once per RCLK cycle. All figures below are from the schematic.
+The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and fine-aligned per pin by rx_deskew, which also makes the two phase clocks CK0 and CK1. rx_deser stores the two half-rate decision streams by strobe count in a capture ring, and the logic reads it eight bits at a time on RCLK. All figures below are from the schematic.
 
 | Cell | Ports | Topology | MOS count |
 |---|---|---|---|
 | st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (10 ohm rppd, 82 pF cap_cmim) with a bleeder leg for each part of the line, each held on after GATE rises until the first edge reaches its part | 245 |
 | rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (55 ohm rppd, 16 pF cap_cmim) with a bleeder held on until the first CKIN edge, idle plate ties on the second node | 41 |
-| rx_deser | Y0 Y1 CK0 CK1 RCLK RSTB Q0..Q7 VDD VSS | clock buffers, two 4-bit shift registers of true single-phase clock flops with clear, an RCLK synchroniser on CK1 that opens a load window, and eight clocked-inverter output latches | 204 |
+| rx_deser | Y0 Y1 CK0 CK1 RSTB RCLK HSEL0 HSEL1 Q0..Q7 VDD VSS | two front flops on delayed clocks, a six-stage twisted-ring write pointer with a start flop, 24 keeper-held slots, a 3:1 group mux and eight output flops on RCLK | 658 |
 
 ## Why the strobe path had to get shorter
 
@@ -60,18 +60,23 @@ A single-node version was tried to shorten this: the input inverter drives a str
 
 ## rx_deser
 
-Y0 is captured on CK1 rising and Y1 on CK0 rising, because each mux output holds its bit for only about one UI (the other phase changes SEL). The capture flop is the first of a 4-bit shift register per phase, clocked by the capturing clock.
+The ring holds 12 pairs, 24 positions in all. The decision of the k-th gated clock edge after RSTB rises (k = 0 the first CK0 rising edge, k = 1 the first CK1 rising edge after it, and so on) is stored at position k mod 24, and Q[b] is position 8*HSEL + b, loaded on the RCLK rising edge. A read of 16 bits with its framing offset fills positions 0 to 17, so the logic reads groups 0, 1 and 2 of it on three RCLK edges.
 
-| Q | Source |
-|---|---|
-| Q0, Q2, Q4, Q6 | phase-0 register, oldest to newest |
-| Q1, Q3, Q5, Q7 | phase-1 register, oldest to newest |
+| HSEL | Q0..Q7 | Pairs |
+|---|---|---|
+| 0 | positions 0 to 7 | 0 to 3 |
+| 1 | positions 8 to 15 | 4 to 7 |
+| 2 (and 3) | positions 16 to 23 | 8 to 11 |
 
-Every flop is a true single-phase clock (TSPC) flop of nine transistors with two more for the clear. RSTB low pulls the first-stage node low and the output node high, which clears the flop whatever its clock does (the clocks stop with CK0 low and CK1 high while the gate is closed). An inverter after each flop makes the register non-inverting and keeps the next flop's input static. The first flop of each register has a wider first stage, because at slow Y0 reaches the CK1 flop only about 60 ps before its edge.
+Each mux output Y holds its bit for only about one UI, so Y0 is stored on CK1 and Y1 on CK0, each by a front flop. At slow and -40 C the slice's CK to Y is longer than one UI less the flop's setup, so each front flop is clocked six gates after the other phase's edge. That puts the store about midway between the latest arrival of Y at slow and -40 C and its earliest change at fast, which comes when the other phase's decision re-selects the mux. The front flop alone samples about 87 ps before its clock edge at slow and -40 C and about 45 ps before it at fast (a data step swept against the clock in a copy of the ring, schematic), which is why the setup rows ask for more than the hold row. RSTB holds both store clocks low, so the front flops do not take the edges of a stopped strobe.
 
-RCLK comes from st_div, which is clocked by the st_clkbuf output ahead of rx_deskew, so the pin clocks move against RCLK by the deskew range. We retime the load inside the cell. Two flops on CK1 sample RCLK, and their AND is high for the one CK1 cycle after the edge that first sees RCLK high. A NOR with CK1 turns it into a load window, the CK1 low half of that cycle, during which the eight output latches are open. The phase-1 register changes at the CK0 rising edge in the middle of the window and has half a period to settle before it closes. The phase-0 register changes a flop delay after the CK1 rising edge that closes the window, while the window closes one gate after that edge, so the latches hold the values from the edge before. The output latch is a clocked inverter and an inverter, cleared by a PMOS on its store node while RSTB is low, when the window is also shut.
+The write pointer is a six-stage twisted ring clocked by CK0. Its slave state changes on CK0 rising and names the pair whose Y0 slot is open, and its master state changes on CK0 falling and names the pair after the one whose Y1 slot is open. Every state is decoded from two adjacent stages, so a slot's write stack has three devices in series, and a slot closes after its front flop has settled. The slots are never cleared. Each holds its bit in an inverter and a weak keeper, which the write stack overrides at every corner.
 
-The word content is the same as in the first cut, which loaded a flop register on the CK1 edge that now closes the window. Q changes once per RCLK cycle, in the CK1 low half after the first CK1 rising edge that sees RCLK high.
+Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. Note that positions 0 and 23 stay open to the front flops while RSTB is low, so they keep their bits only until the next read starts.
+
+RSTB reaches only one inverter in the cell, and an internal copy drives the nine NAND inputs. RCLK drives eight master-slave output flops. Each slave takes its input from the master's inverter rather than from the master's store node, because at slow the store node, held only by a clocked inverter, shared its charge with the slave and Q settled about 0.5 ns after the edge.
+
+Note that RSTB must stay high until the last CK1 edge of a read has stored bit 15, about 0.7 ns after that edge at slow. The rx_slice SR latches clear on the same RSTB.
 
 ## Benches
 
@@ -107,8 +112,22 @@ Note that the duty error carries every block's own, and the entry PMOS of st_del
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 
-deser_codes runs st_clkbuf, st_div, rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser. RSTB rises at 3 ns. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a capture on the wrong edge reads the complement. tcy is 190 and 260 ps at fast and tt, and 566 ps at slow, the longest slice CK-to-Y delay seen in the lane. Q is sampled at each RCLK rising edge as the FIFO does, the best of eight word alignments is taken, and six words (48 bits) are compared after the first.
+deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, the slice's CK to Y at 35 mV of overdrive (the slow value is the one at -40 C). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
+
+deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and rx_amp from a 40 ohm DQ source, the OUTN dummies of rx_pin, rx_slice with its thresholds on hold caps, rx_deskew at mid code behind st_clkbuf, and the ring, with st_div on CK800. Read 1 swings the pad to vddq, except three bits halfway between the thresholds, each a 1 after a 0 and before a 1, whose mux output is re-selected one UI later. That gives the earliest change of Y after a store. Read 2 sits 50 mV beyond the threshold in use at OUTP (source levels from a DC sweep), so its Y edges come late. Between the reads the gate closes with the strobe resting high, the strobe drops while the gate is closed, and the gate opens again with the strobe low. The logic steps HSEL through groups 0, 1 and 2 once per RCLK cycle, and every bit of both reads is compared on Q, so a bit that never reaches Q is an error. The deck also prints the setup and hold of the front flops, worst over the data bits, and the static supply of the slice and ring with the gate closed, between RCLK edges.
+
+| Figure (deser_reads) | fast | tt | slow | slow, -40 C |
+|---|---|---|---|---|
+| errors (32 bits) | 0 | 0 | 0 | 0 |
+| capture_setup_ps | 461.1 | 388.0 | 305.0 | 263.5 |
+| capture_hold_ps | 275.0 | 388.4 | 542.1 | 577.8 |
+| idle_ua | 0.32 | 0.51 | 4.62 | 0.44 |
+| closed_rclk_cycle_ua | 40.1 | 40.1 | 50.5 | 45.0 |
+
+The idle figure is leakage, the larger of the gap between the reads and the time after read 2. With the gate closed the read port still switches on RCLK, which closed_rclk_cycle_ua shows over one RCLK cycle. With 35 mV in read 2 the untrimmed slicers decided its first bit wrong at fast, and with a 0.9 kohm source in place of rx_amp, slicer kickback of about 75 mV on OUTP flipped some bits at slow and fast, so the deck keeps the real amplifier and 50 mV.
+
+slice_011 stores its 20 bits in the ring and reads them from the slot stores at the end of the run. It gave 0 errors at slow (CK to Y 464.6 ps), slow -40 C (481.3 ps) and fast (244.5 ps).
 
 ## Supply current
 
-The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The new rx_deser takes 195.5 uA at slow and 227.8 uA at fast (deser_codes), against 207 uA for the first cut at tt, because its output stage is eight latches opened once per RCLK cycle instead of eight flops clocked every CK1 cycle.
+The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The capture ring takes 227.4 uA at slow and 265.3 uA at fast on a running strobe (deser_codes, codes 0 and 31 within 0.3 uA), against 195.5 and 227.8 uA for the previous rx_deser. With the gate closed it draws only leakage (at most 4.6 uA, at slow) plus about 45 uA of read-port switching on RCLK (deser_reads).
