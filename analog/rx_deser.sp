@@ -252,12 +252,17 @@ xmb5skp2 b5_xs p0 b5sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 * pair p is written while the master state is p + 1 and closes on the next CK0 falling edge, each
 * after its front flop has settled.
 * The keeper is weak so that the three-high write stack overrides it at every corner.
+* The pointer rests at slot 0 while RSTB is low, which leaves positions 0 and 23 open to the front
+* flops. Their stacks take RSTB as a fourth device, so the last lap of a read survives the gate
+* closing until the logic has read it.
 xmw0_0n1 x0_0 b0_xs w0_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw0_0n2 w0_0_n1 b5_xs w0_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw0_0n3 w0_0_n2 d0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_0n3 w0_0_n2 d0 w0_0_n3 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_0n4 w0_0_n3 rstb_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw0_0p1 x0_0 b0_ys w0_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_0p2 w0_0_p1 b5_ys w0_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
-xmw0_0p3 w0_0_p2 d0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_0p3 w0_0_p2 d0 w0_0_p3 VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_0p4 w0_0_p3 rst VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_0in x0_0b x0_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw0_0ip x0_0b x0_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw0_0kn x0_0 x0_0b VSS VSS sg13_lv_nmos w=0.15u l=1u  $ keeper
@@ -484,10 +489,12 @@ xmw11_0kn x11_0 x11_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw11_0kp x11_0 x11_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmw11_1n1 x11_1 b0_ym w11_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw11_1n2 w11_1_n1 b5_ym w11_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw11_1n3 w11_1_n2 d1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_1n3 w11_1_n2 d1 w11_1_n3 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_1n4 w11_1_n3 rstb_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw11_1p1 x11_1 b0_xm w11_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_1p2 w11_1_p1 b5_xm w11_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
-xmw11_1p3 w11_1_p2 d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_1p3 w11_1_p2 d1 w11_1_p3 VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_1p4 w11_1_p3 rst VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_1in x11_1b x11_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw11_1ip x11_1b x11_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw11_1kn x11_1 x11_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
