@@ -36,7 +36,8 @@ sweeps:
 # listed at the end and fails the target, after the rest have run.
 CROSS_CONFIG  := bench/crossings.toml
 CROSS_CORNERS := slow_cold fast_hot_low ss_bcs ff_wcs
-CROSS_BENCHES := bump_step bias_startup bias_sink vref_bounce amp_corners ladder_taps tapsel_settle
+# bump_step is left out, because it holds no kit device and its row is set at tt.
+CROSS_BENCHES := bias_startup bias_sink vref_bounce amp_corners ladder_taps tapsel_settle
 
 crossings: tools
 	@failed=""; \

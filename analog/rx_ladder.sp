@@ -6,11 +6,14 @@
 + VDD VSS
 
 * mirror 1:3
-xmdiode IB IB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  $ 20 uA in, long L for matching
-xmout TAP63 IB VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3  $ 60 uA, Vsd about 0.75 V at TAP63
+* The diode is rx_amp's, so the IB sink sits near 0.57 V as rx_amp's does and both
+* sinks give the same current. A 2u/0.5u diode left the sink below its knee at ss, 125 C.
+* L = 1u keeps the ratio within 2.5 % although the output sees about 0.15 V more VSD.
+xmdiode IB IB VDD VDD sg13_lv_pmos w=12u l=1u ng=2  $ 20 uA in
+xmout TAP63 IB VDD VDD sg13_lv_pmos w=36u l=1u ng=6  $ 60 uA
 
 * offset
-xroff TAP0 VSS VSS rppd w=2u l=20.7u b=0  $ 2.7 kohm, TAP0 at 0.16 V
+xroff TAP0 VSS VSS rppd w=2u l=19.2u b=0  $ 2.5 kohm, TAP0 at 0.15 V, centres the taps on CM
 
 * string
 xr1 TAP1 TAP0 VSS rppd w=20u l=5.65u b=0  $ 77 ohm, 4.5 mV a step. Wide and long so the contact heads, which track the sheet differently, stay under 5 %
