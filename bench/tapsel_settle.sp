@@ -45,7 +45,7 @@ rck cks ck 50
 xslicer inp th ck outp outn1 vdd 0 rx_slicer
 xlatch outp outn1 vdd q vdd 0 rx_srlatch
 
-.tran 10p 150n
+.tran 10p 250n
 
 .control
 setplot const
@@ -61,13 +61,16 @@ setplot const
 let value = dc1.psrc
 alterparam psrc = $&value
 reset
-tran 10p 150n
+tran 10p 250n
 * same value as the .param above
 let tstep = 20e-9
-meas tran final avg v(th) from=140n to=150n
-meas tran ripple pp v(th) from=140n to=150n
-meas tran tap63 avg v(t63) from=140n to=150n
-let target = final - 0.002
+
+* TH settles to the top tap, which the tree loads with no DC current. Settling is
+* judged against the tap, so a run too short for TH to settle prints no settle time.
+meas tran final avg v(th) from=240n to=250n
+meas tran ripple pp v(th) from=240n to=250n
+meas tran tap63 avg v(t63) from=240n to=250n
+let target = tap63 - 0.002
 meas tran tcross when v(th)=$&target rise=1 td=$&tstep
 let settle_ns = (tcross - tstep)*1e9
 let kick_pp_mv = ripple*1000
