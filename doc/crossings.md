@@ -9,9 +9,9 @@ The specification holds the lane from 1.14 to 1.26 V and from -40 to 125 °C ove
 | ss_bcs | ss | 1.14 V | 125 °C | bcs | 0.57 V, 3.0 ns |
 | ff_wcs | ff | 1.26 V | -40 °C | wcs | 0.63 V, 1.5 ns |
 
-bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. It takes about 15 minutes on one core. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
+bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. It takes about 28 minutes on one core, most of them in tapsel_settle. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
 
-Every figure here is from the schematic. The crossings were run with `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The device figures behind two of the causes and the long rx_tapsel runs come from copies of those decks run by hand, and their sections say so.
+Every figure here is from the schematic. The crossings were run with `make crossings`, which calls `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The rx_ladder and rx_tapsel tables are from the tree with the ladder mirror and the settling window described in their sections. bias_gen, vref_gen and rx_amp did not change, and the second run repeated their tables exactly. Its only misses were rx_amp's gain and saturation at fast_hot_low. The device figures behind the causes, and the rx_amp changes that were tried, come from copies of those decks run by hand, and their sections say so.
 
 ## Termination and channel
 
@@ -27,7 +27,7 @@ bump_step steps pin 0 through its channel into 200 fF and a 40 ohm termination, 
 | bump_step | slow (locked) | 76.5 | 6.78 | | |
 | bump_step | fast (locked) | 84.6 | 7.49 | | |
 
-`signoff sim` prints the ff_wcs figure, and the locked fast one, as a miss of bump_bounce. The row is set at tt, where the bump network is fitted, so this is no fault of the front end, but it makes `make crossings` fail at ff_wcs for as long as bump_step stays in its list.
+`signoff sim` prints the ff_wcs figure, and the locked fast one, as a miss of bump_bounce. The row is set at tt, where the bump network is fitted, so this is no fault of the front end. bump_step is therefore no longer in the crossings list, because it holds no kit device and a crossing can only repeat a figure that moves with vddq. The table above is from the first crossings run.
 
 ## bias_gen
 
@@ -53,7 +53,7 @@ bias_startup ramps VDD in 20 ns with a consumer diode on every sink, then steps 
 | bias_sink | slow (locked) | 17.78 | -2.06 | +4.01 | 0.503 | yes |
 | bias_sink | fast (locked) | 22.13 | -2.11 | +6.01 | 0.507 | yes |
 
-The knee of a sink (98 % of its current at 0.65 V) lies between 0.50 and 0.52 V at every corner. rx_amp holds its sink near 0.57 V, but rx_ladder's diode holds its sink lower, at 0.39 V at ss_bcs (see rx_ladder).
+The knee of a sink (98 % of its current at 0.65 V) lies between 0.50 and 0.52 V at every corner. rx_amp holds its sink near 0.57 V, and rx_ladder now holds its own at the same voltage with the same diode (see rx_ladder). The first run had the ladder's sink at 0.39 V at ss_bcs.
 
 ## vref_gen
 
@@ -87,44 +87,66 @@ amp_corners drives rx_amp from a 40 ohm source with rx_term, the bias_gen sink, 
 
 At fast_hot_low rx_amp misses two needs. The gain is 1.458 against 1.5, and the INN-side pair device is 44.6 mV into triode for a long 1. The common mode, 0.2858 V, is inside its band by 0.8 mV. All three have one cause. When fast and hot the PMOS VSG is at its smallest (the pair's threshold is 0.375 V, against 0.484 V at ss_bcs at the same temperature), and bias_gen's reference drop of 0.20 VDD plus 0.45 VSG falls to 0.510 V. The tail current falls with it (343 uA a side at balance, against 360 uA at ss_bcs), and the bcs loads are 8 % below their tt value. The pair's source also sits low (0.571 V at balance, 0.617 V for a long 1), while OUTP for a long 1 is set by the loads (0.454 V), so the pair has 0.16 V of VSD against a VDSAT of 0.21 V. At that VSD the pair's own output resistance (2.7 kohm against an 832 ohm load) costs about a quarter of the gain. These device figures come from the operating points of the amp_corners deck that `signoff sim` wrote, rerun by hand with the devices printed. Slow with cold is the easy crossing here, because ss and -40 °C both raise VSG.
 
+We then tried to mend it in rx_amp, on copies of the amp_corners decks that `signoff sim` wrote at fast_hot_low, tt, slow and fast, with the cell edited and the decks run by hand. None of these changes holds every need, so rx_amp is unchanged.
+
+| Change to rx_amp | gain at fast_hot_low | sat_margin_mv at fast_hot_low | bw_hz at slow (GHz) | Other |
+|---|---|---|---|---|
+| none | 1.458 | -44.6 | 1.296 | |
+| pair L 0.15 um | 1.465 | -31.5 | 1.197 | |
+| pair L 0.18 um | 1.446 | -19.3 | 1.117 | |
+| pair 176 um at L 0.18 um | 1.564 | -37.7 | 0.986 | |
+| pair 144 um | 1.486 | -49.7 | 1.252 | sat_margin_mv 17.9 at slow |
+| pair 176 um | 1.547 | -60.3 | 1.146 | |
+| tail 34 units instead of 33 | 1.473 | -53.2 | 1.303 | outp_cm 0.3118 V at fast |
+| pair 144 um and tail 34 units | 1.501 | -58.2 | 1.259 | sat_margin_mv 6.8 at slow, outp_cm 0.3119 V at fast |
+| NMOS diodes between OUTP and OUTN, 4 um | 1.458 | -39.6 | 1.1999 | |
+| PMOS from each output to VSS, gated by the input of the pair device that drives it, 12 um, bulk on the output | 1.441 | -32.0 | 1.232 | |
+| tail 198u/0.5u with a 6u/0.5u diode | 1.456 | -45.6 | 1.314 | |
+| loads 10 % lower, to see the trend | 1.365 | -8.1 | 1.392 | outp_cm 0.2573 V at fast_hot_low, below its band |
+
+Saturation is the harder need. The INN-side device leaves saturation once OUTP rises above VREF by about its threshold, and at fast_hot_low that threshold is least. A sweep of the pair device alone at that corner (545 uA, gate at VREF, drain at the long-1 OUTP of 0.454 V) reaches a positive margin only at 66 um with L of 0.18 um or more, where it keeps 0.55 to 0.69 of the present gm. A longer or wider pair costs bandwidth at slow, where amp_bandwidth has 8 % to spare, and the clamps only begin to conduct where the pair is already in triode. The gain is short for a related reason. The pair's VSD at balance is only 0.285 V at fast_hot_low (0.385 V at slow), and its output resistance then takes a quarter of the gain. Even a common mode 10 % lower, well outside its band, leaves the pair 8 mV into triode there. With OUTP CM held at 0.285 V or more and VREF at VDD/8, both needs at fast_hot_low ask for more pair headroom than this topology gives.
+
 ## rx_ladder
 
 ladder_taps biases rx_ladder from bias_gen's IB1 and reads the taps against the common mode of a real rx_amp on the same bias_gen. Its rows are ladder_lsb (at most 5 mV) and ladder_span_low and ladder_span_high (at least 125 mV), held at every corner.
 
+In the first run the span above CM was 121.9 mV at ss_bcs. The ladder's resistors scaled with the sheet as they should, and the loss was in the current. The mirror's diode was 2 um by 0.5 um and dropped 0.75 V at ss, 125 °C and the high bcs current, which put bias_gen's IB1 sink at 0.39 V, below its 0.52 V knee (read from the ladder_taps deck rerun by hand). The string current was then 7.5 % below what rx_amp's sink gives at the same corner, against 2 % at tt, and the taps fell with it while CM did not. Widening both mirror devices restored the current, but with L at 0.5 um the output's VSD of about 0.72 V no longer matched its diode and the ratio moved.
+
+The mirror now uses rx_amp's diode device (12 um by 1 um, two fingers) and a 36 um by 1 um output. The IB1 sink sits where rx_amp's does, and the two sinks give the same current at every corner (ib_ua below against rx_amp's in amp_corners). At L = 1 um the output's extra VSD moves the 1:3 ratio by less than 2.5 % over the seven corners. The full current lifts every tap, so the offset resistor went from 2.7 to 2.5 kohm to centre the taps on CM again. The string draws about 3 % more at tt.
+
 | Bench | Corner | cm_v (V) | tap0_v (V) | tap63_v (V) | lsb_max_mv | span_low_mv | span_high_mv | ib_ua | Met |
 |---|---|---|---|---|---|---|---|---|---|
-| ladder_taps | slow_cold | 0.2887 | 0.1561 | 0.4349 | 4.43 | 132.6 | 146.2 | 17.67 | yes |
-| ladder_taps | fast_hot_low | 0.2858 | 0.1507 | 0.4201 | 4.28 | 135.1 | 134.2 | 20.05 | yes |
-| ladder_taps | ss_bcs | 0.2995 | 0.1512 | 0.4215 | 4.29 | 148.3 | 121.9 | 20.31 | no (span above CM) |
-| ladder_taps | ff_wcs | 0.2962 | 0.1589 | 0.4426 | 4.50 | 137.4 | 146.4 | 17.64 | yes |
-| ladder_taps | tt (locked) | 0.3001 | 0.1603 | 0.4470 | 4.55 | 139.8 | 146.8 | 19.65 | yes |
-| ladder_taps | slow (locked) | 0.2942 | 0.1549 | 0.4301 | 4.37 | 139.3 | 135.9 | 17.02 | yes |
-| ladder_taps | fast (locked) | 0.3027 | 0.1615 | 0.4521 | 4.61 | 141.2 | 149.4 | 21.96 | yes |
+| ladder_taps | slow_cold | 0.2887 | 0.1499 | 0.4383 | 4.58 | 138.8 | 149.6 | 18.08 | yes |
+| ladder_taps | fast_hot_low | 0.2858 | 0.1448 | 0.4235 | 4.42 | 141.0 | 137.7 | 20.55 | yes |
+| ladder_taps | ss_bcs | 0.2995 | 0.1532 | 0.4480 | 4.68 | 146.4 | 148.4 | 21.95 | yes |
+| ladder_taps | ff_wcs | 0.2962 | 0.1513 | 0.4424 | 4.62 | 144.9 | 146.1 | 17.95 | yes |
+| ladder_taps | tt (locked) | 0.3001 | 0.1534 | 0.4489 | 4.69 | 146.7 | 148.7 | 20.06 | yes |
+| ladder_taps | slow (locked) | 0.2942 | 0.1506 | 0.4389 | 4.58 | 143.6 | 144.7 | 17.66 | yes |
+| ladder_taps | fast (locked) | 0.3027 | 0.1542 | 0.4529 | 4.74 | 148.5 | 150.2 | 22.37 | yes |
 
-At ss_bcs the span above CM is 121.9 mV against 125 mV, so the Vref+h1 slicer cannot be set to CM + 125 mV. The ladder's resistors scale with the sheet as they should (tap63 over the string current is 6.94 kohm at ss_bcs and 8.43 kohm at slow, the ratio of the two sheets). The loss is in the current. rx_ladder's 2 um by 0.5 um diode drops 0.75 V at ss, 125 °C and the high bcs current, which puts bias_gen's IB1 sink at 0.39 V, below its 0.52 V knee (read from the ladder_taps deck rerun by hand). The ladder then gets 20.31 uA, while rx_amp's sink gives 21.95 uA in amp_corners at the same corner. That shortfall is 7.5 % at ss_bcs, against 2 % at tt and 3.6 % at slow, and the taps fall with it while CM does not. In a hand run of the same deck at ss_bcs with both of rx_ladder's mirror devices four times wider, the sink rose to 0.60 V and gave 22.05 uA, as rx_amp's does. The span above CM then went to 165.1 mV, more than the current alone explains, because the mirror's output (about 0.72 V VSD) no longer matched its diode. A mend must therefore give the sink headroom and keep the two VSDs matched.
+The least span is 137.7 mV above CM at fast_hot_low, and the largest step is 4.74 mV at fast.
 
 ## rx_tapsel
 
-tapsel_settle steps a tap selector on the real ladder from code 0 to code 63 at 20 ns, with a clocked slicer on TH whose other input is the real rx_amp output 20 mV above the top tap. The bench takes TH's final value as its mean from 140 to 150 ns. No row holds it. It is read against the selector's sizing, which lets TH settle within 100 ns behind its 1.5 pF, and against the architecture's kickback of under 2 mV a decision.
+tapsel_settle steps a tap selector on the real ladder from code 0 to code 63 at 20 ns, with a clocked slicer on TH whose other input is the real rx_amp output 20 mV above the top tap. No row holds it. It is read against the selector's sizing, which aimed for TH within 2 mV of its tap 100 ns after the code step behind its 1.5 pF, and against the architecture's kickback of under 2 mV a decision.
 
-| Bench | Corner | settle_2mv_ns | Settling in the long run (ns) | th_kick_pp_mv | th_minus_tap63_mv | Met |
-|---|---|---|---|---|---|---|
-| tapsel_settle | slow_cold | 110.0 | 162.5 | 4.32 | 5.16 | no (settling) |
-| tapsel_settle | fast_hot_low | 81.2 | | 2.78 | 0.27 | yes |
-| tapsel_settle | ss_bcs | 93.7 | | 3.07 | 0.94 | yes |
-| tapsel_settle | ff_wcs | 93.7 | | 2.98 | 0.50 | yes |
-| tapsel_settle | tt (locked) | 93.7 | | 3.16 | 0.71 | yes |
-| tapsel_settle | slow (locked) | 108.7 | 143.7 | 3.49 | 2.97 | no (settling) |
-| tapsel_settle | fast (locked) | 73.7 | | 3.12 | 0.12 | yes |
+The first bench took TH's final value as its mean from 140 to 150 ns, before TH had settled at slow and slow_cold, so it could print an unsettled selector as settled. The bench now runs to 250 ns and measures settling against tap63, which is TH's DC value because the tree carries no DC current. A run too short for TH to come within 2 mV of the tap prints no settling time. The last 10 ns give th_minus_tap63_mv, which shows that TH has settled, and th_kick_pp_mv, TH's ripple with the slicer at 800 MHz.
 
-At slow_cold, and at the locked slow corner too, TH has not settled when the bench takes its final value. We copied the deck that `signoff sim` wrote for each of the two corners, moved the end of the transient to 400 ns, and ran it by hand with ngspice. At slow_cold TH reads 0.4268 V from 140 to 150 ns, 0.4323 V from 190 to 200 ns and 0.4349 V from 390 to 400 ns, where it equals tap63 and the ladder's DC value. Against that value TH is within 2 mV 162.5 ns after the code step, not the 110 ns that the bench prints, and is still 8 mV low at 150 ns. At slow it is within 2 mV after 143.7 ns and 5.5 mV low at 150 ns. The decay of about 43 ns at slow_cold means some 29 kohm behind the 1.5 pF, of which the tap gives about 7 kohm, because the six 2 um NMOS switches in series pass 0.43 V with only about 0.7 V of gate to source at ss and -40 °C. The bench's final window should move later, or be checked against the tap, since a window taken before TH has settled reads an unsettled selector as settled.
+| Bench | Corner | settle_2mv_ns | th_kick_pp_mv | th_minus_tap63_mv | Within 100 ns |
+|---|---|---|---|---|---|
+| tapsel_settle | slow_cold | 162.5 | 2.80 | 0.63 | no |
+| tapsel_settle | fast_hot_low | 86.2 | 2.53 | 0.02 | yes |
+| tapsel_settle | ss_bcs | 113.7 | 2.63 | 0.07 | no |
+| tapsel_settle | ff_wcs | 102.5 | 2.43 | 0.02 | no |
+| tapsel_settle | tt (locked) | 103.7 | 2.64 | 0.03 | no |
+| tapsel_settle | slow (locked) | 146.2 | 2.22 | 0.26 | no |
+| tapsel_settle | fast (locked) | 75.0 | 2.98 | 0.01 | yes |
 
-th_kick_pp_mv is the peak-to-peak ripple of TH from 140 to 150 ns with the slicer at 800 MHz. It reads 2.8 to 4.3 mV at the crossings and 3.2 mV at tt, but at the slow corners it still holds about 1 mV of settling, and from 390 to 400 ns it is 2.6 mV at slow_cold and 2.1 mV at slow. The bench does not split the ripple into single decisions, so it shows neither that one decision moves TH by more than 2 mV nor that it does not.
+The selector settles within 100 ns only at fast and fast_hot_low. At slow_cold the decay of about 43 ns means some 29 kohm behind the 1.5 pF, of which the tap gives about 7 kohm, because the six 2 um NMOS switches in series pass 0.43 V with only about 0.7 V of gate to source at ss and -40 °C (from 400 ns hand runs of the first crossings). We left the selector as it is. Wider switches would lower the tree's resistance at the same device count, but they add charge injection and capacitance on TH, which the trim bench and the lane would have to confirm. The bench does not split the ripple into single decisions, so it shows neither that one decision moves TH by more than 2 mV nor that it does not.
 
 ## Open items
 
-- rx_amp misses its gain (1.458 against 1.5) and its pair saturation (-44.6 mV against 0) at fast_hot_low. The PMOS VSG is least when fast and hot, which lowers both the V/R reference drop and the pair's source.
-- rx_ladder misses its span above CM (121.9 mV against 125 mV) at ss_bcs. The ladder's diode leaves bias_gen's sink at 0.39 V, below its knee, so the string current is 7.5 % low.
-- rx_tapsel settles in 162.5 ns at slow_cold and 143.7 ns at slow, against the 100 ns of its sizing. tapsel_settle prints 110.0 and 108.7 ns there, because its final window comes before TH has settled.
-- bump_step prints a miss of bump_bounce, a row held at tt only, at ff_wcs and at the locked fast corner, so `make crossings` fails at ff_wcs while bump_step is in its list.
+- rx_amp misses its gain (1.458 against 1.5) and its pair saturation (-44.6 mV against 0) at fast_hot_low. No change to rx_amp that was tried held every need (see rx_amp).
+- rx_tapsel settles within 2 mV in 103.7 ns at tt, 146.2 ns at slow and 162.5 ns at slow_cold, against the 100 ns it was sized for (102.5 ns at ff_wcs and 113.7 ns at ss_bcs).
+- With the new ladder mirror the taps moved by up to 27 mV (tap63 at ss_bcs) and by 7 mV at tt. The trim bench was rerun at tt, slow and fast with nominal devices only (`signoff sim signoff/lichen_dq.toml trim --corner C --samples 0`), and gave a worst threshold error of 2.35, 2.75 and 2.35 mV against 12 mV. The trim with 16 mismatch samples and the lane have not been rerun.
 - The slice, capture ring and strobe-path benches (slicer_resolve, slice_011, deser_reads, deskew_codes, restore_duty, gate_steps, first_edge, div_reset) have not been run at the crossings yet.
