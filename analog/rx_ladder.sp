@@ -6,9 +6,9 @@
 + VDD VSS
 
 * mirror 1:3
-* The diode is rx_amp's, so the IB sink sits near 0.57 V as rx_amp's does and both
-* sinks give the same current. A 2u/0.5u diode left the sink below its knee at ss, 125 C.
-* L = 1u keeps the ratio within 2.5 % although the output sees about 0.15 V more VSD.
+* The diode is rx_amp's, so the IB sink keeps rx_amp's headroom (about 0.57 V) and
+* both sinks give the same current. L = 1u holds the ratio within 2.5 % although the
+* output sees about 0.15 V more VSD than the diode.
 xmdiode IB IB VDD VDD sg13_lv_pmos w=12u l=1u ng=2  $ 20 uA in
 xmout TAP63 IB VDD VDD sg13_lv_pmos w=36u l=1u ng=6  $ 60 uA
 
