@@ -66,7 +66,8 @@ tran 10p 250n
 let tstep = 20e-9
 
 * TH settles to the top tap, which the tree loads with no DC current. Settling is
-* judged against the tap, so a run too short for TH to settle prints no settle time.
+* judged against the tap, and no settle time is printed unless TH has come within
+* 1 mV of it by the end, because a crossing taken while TH still moves means nothing.
 meas tran final avg v(th) from=240n to=250n
 meas tran ripple pp v(th) from=240n to=250n
 meas tran tap63 avg v(t63) from=240n to=250n
@@ -75,7 +76,11 @@ meas tran tcross when v(th)=$&target rise=1 td=$&tstep
 let settle_ns = (tcross - tstep)*1e9
 let kick_pp_mv = ripple*1000
 let error_mv = abs(final - tap63)*1000
-echo "settle_2mv_ns = $&settle_ns"
+if error_mv < 1
+  echo "settle_2mv_ns = $&settle_ns"
+else
+  echo "TH is $&error_mv mV from tap63 at the end of the run, so it has not settled"
+end
 echo "th_kick_pp_mv = $&kick_pp_mv"
 echo "th_minus_tap63_mv = $&error_mv"
 .endc

@@ -130,7 +130,7 @@ The least span is 137.7 mV above CM at fast_hot_low, and the largest step is 4.7
 
 tapsel_settle steps a tap selector on the real ladder from code 0 to code 63 at 20 ns, with a clocked slicer on TH whose other input is the real rx_amp output 20 mV above the top tap. No row holds it. It is read against the selector's sizing, which aimed for TH within 2 mV of its tap 100 ns after the code step behind its 1.5 pF, and against the architecture's kickback of under 2 mV a decision.
 
-The first bench took TH's final value as its mean from 140 to 150 ns, before TH had settled at slow and slow_cold, so it could print an unsettled selector as settled. The bench now runs to 250 ns and measures settling against tap63, which is TH's DC value because the tree carries no DC current. A run too short for TH to come within 2 mV of the tap prints no settling time. The last 10 ns give th_minus_tap63_mv, which shows that TH has settled, and th_kick_pp_mv, TH's ripple with the slicer at 800 MHz.
+The first bench took TH's final value as its mean from 140 to 150 ns, before TH had settled at slow and slow_cold, so it could print an unsettled selector as settled. The bench now runs to 250 ns and measures settling against tap63, which is TH's DC value because the tree carries no DC current. The settling time is the first time after the step that TH comes within 2 mV of the tap, and it is printed only if TH ends the run within 1 mV of the tap. A copy of the deck cut to 60 ns, run by hand at fast, therefore printed no settling time, where the crossing alone reads 39.9 ns. That check was added after `make crossings` had run, and tt and slow_cold rerun with it gave the same figures. The last 10 ns give th_minus_tap63_mv, which shows that TH has settled, and th_kick_pp_mv, TH's ripple with the slicer at 800 MHz.
 
 | Bench | Corner | settle_2mv_ns | th_kick_pp_mv | th_minus_tap63_mv | Within 100 ns |
 |---|---|---|---|---|---|
