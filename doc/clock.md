@@ -6,7 +6,7 @@ The strobe is placed in the data eye by st_delay, fanned out by st_clkbuf, and f
 |---|---|---|---|
 | st_delay | IN C0..C3 F0..F3 GATE OUT VDD VSS | two entry-point chains of cells of two equal NAND2 (four-cell steps on C2, C3, one-cell steps on C0, C1) with one-hot NAND entry gates, then a binary switched cap_cmim bank split over two RC nodes of opposite edge and an output inverter, all on a local supply (10 ohm rppd, 82 pF cap_cmim) with a bleeder leg for each part of the line, each held on after GATE rises until the first edge reaches its part | 245 |
 | rx_deskew | CKIN CODE0..CODE4 GATE CK0 CK1 VDD VSS | small input inverter, two delay stages (inverter, 2 kohm rppd, switched cap_cmim bank) on nodes of opposite edge, restoring inverters, complementary outputs aligned by a weak cross-coupled pair, local supply (55 ohm rppd, 16 pF cap_cmim) with a bleeder held on until the first CKIN edge, idle plate ties on the second node | 41 |
-| rx_deser | Y0 Y1 CK0 CK1 RSTB RCLK HSEL0 HSEL1 Q0..Q7 VDD VSS | two front flops on delayed clocks, a six-stage twisted-ring write pointer with a start flop, 24 keeper-held slots, a 3:1 group mux and eight output flops on RCLK | 658 |
+| rx_deser | Y0 Y1 CK0 CK1 RSTB RCLK HSEL0 HSEL1 Q0..Q7 VDD VSS | two front flops on delayed clocks, a six-stage twisted-ring write pointer with a start flop, 24 keeper-held slots, a 3:1 group mux and eight output flops on RCLK | 662 |
 
 ## Why the strobe path had to get shorter
 
@@ -72,7 +72,7 @@ Each mux output Y holds its bit for only about one UI, so Y0 is stored on CK1 an
 
 The write pointer is a six-stage twisted ring clocked by CK0. Its slave state changes on CK0 rising and names the pair whose Y0 slot is open, and its master state changes on CK0 falling and names the pair after the one whose Y1 slot is open. Every state is decoded from two adjacent stages, so a slot's write stack has three devices in series, and a slot closes after its front flop has settled. The slots are never cleared. Each holds its bit in an inverter and a weak keeper, which the write stack overrides at every corner.
 
-Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. Note that positions 0 and 23 stay open to the front flops while RSTB is low, so they keep their bits only until the next read starts.
+Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. Because the pointer rests at pair 0, the write stacks of positions 0 and 23 would be open to the front flops while RSTB is low. Those two stacks therefore take RSTB as a fourth device, so every position keeps its bit after the gate closes until the next read starts. In the lane a stream whose gate closed before its last lap had been read lost the bits of those two positions without it.
 
 RSTB reaches only one inverter in the cell, and an internal copy drives the nine NAND inputs. RCLK drives eight master-slave output flops. Each slave takes its input from the master's inverter rather than from the master's store node, because at slow the store node, held only by a clocked inverter, shared its charge with the slave and Q settled about 0.5 ns after the edge.
 
@@ -80,7 +80,7 @@ Note that RSTB must stay high until the last CK1 edge of a read has stored bit 1
 
 ## Benches
 
-Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. deser_codes was not rerun with it.
+Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. deser_codes and deser_reads were run with the first rx_deskew and st_clkbuf, and before positions 0 and 23 of the ring took RSTB, and were not rerun since.
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
@@ -98,9 +98,9 @@ Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and
 | | | reversals | 0 | 0 | 0 |
 | | | cross_skew_max_ps | 7.1 | 8.1 | 8.3 |
 | deser_codes | bench/deser_codes.sp | errors (code 0, code 31), 48 bits each | 0, 0 | | 0, 0 |
-| | | Q stable after RCLK rising (ps, code 0, code 31) | 1574, 1698 | | 1848, 2074 |
-| | | Q stable before RCLK rising (ps, code 0, code 31) | 3393, 3269 | | 3073, 2846 |
-| | | deser_supply_ua | 227.8 | | 195.5 |
+| | | Q change after RCLK rising (ps, codes 0 and 31) | 191.6 | | 385.2 |
+| | | Q stable before the next RCLK rising (ps, codes 0 and 31) | 4794 | | 4590 |
+| | | deser_supply_ua (code 0, code 31) | 265.5, 265.2 | | 227.4, 227.7 |
 
 delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp and st_restore biased from bias_gen as in the lane, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient, so the local supplies stay at their running level, and one DQS pulse carries each code. The code lines come from 1 kohm sources with 40 fF of wire, so a bit moves in about 100 ps like a register output.
 
@@ -112,7 +112,7 @@ Note that the duty error carries every block's own, and the entry PMOS of st_del
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 
-deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, the slice's CK to Y at 35 mV of overdrive (the slow value is the one at -40 C). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
+deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, close to the slice's CK to Y at 35 mV of overdrive (254, 362 and 538 ps, the slow value being the one at -40 C, slice_ck_to_y). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
 
 deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and rx_amp from a 40 ohm DQ source, the OUTN dummies of rx_pin, rx_slice with its thresholds on hold caps, rx_deskew at mid code behind st_clkbuf, and the ring, with st_div on CK800. Read 1 swings the pad to vddq, except three bits halfway between the thresholds, each a 1 after a 0 and before a 1, whose mux output is re-selected one UI later. That gives the earliest change of Y after a store. Read 2 sits 50 mV beyond the threshold in use at OUTP (source levels from a DC sweep), so its Y edges come late. Between the reads the gate closes with the strobe resting high, the strobe drops while the gate is closed, and the gate opens again with the strobe low. The logic steps HSEL through groups 0, 1 and 2 once per RCLK cycle, and every bit of both reads is compared on Q, so a bit that never reaches Q is an error. The deck also prints the setup and hold of the front flops, worst over the data bits, and the static supply of the slice and ring with the gate closed, between RCLK edges.
 

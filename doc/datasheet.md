@@ -1,6 +1,6 @@
 # lichen-dq datasheet
 
-lichen-dq receives the 16 DQ pins and the differential strobe of an LPDDR-style read at 1.6 Gb/s per pin on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). Every DQ pin has a termination, a PMOS-input amplifier against VREF, a one-tap loop-unrolled half-rate DFE of four StrongARM slicers with thresholds from one rppd ladder, a per-pin deskew cell and a 1:8 deserialiser to 200 MHz. The strobe uses the same termination and amplifier, is restored to CMOS, gated, delayed by a trained delay line and fanned out to the 16 deskew cells, and divided by four into RCLK.
+lichen-dq receives the 16 DQ pins and the differential strobe of an LPDDR-style read at 1.6 Gb/s per pin on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). Every DQ pin has a termination, a PMOS-input amplifier against VREF, a one-tap loop-unrolled half-rate DFE of four StrongARM slicers with thresholds from one rppd ladder, a per-pin deskew cell and a capture ring that stores the decisions by strobe count and is read eight bits at a time on a 200 MHz word clock (RCLK). The strobe uses the same termination and amplifier, is restored to CMOS, gated, delayed by a trained delay line and fanned out to the 16 deskew cells. RCLK is the 800 MHz controller clock (CK800) divided by four, so it runs whether or not a read is in flight.
 
 This revision is the first lane: every block is a schematic, and the figures below are from schematic simulations. Training logic, the link model and the drawn rx_slice are not part of it yet.
 
@@ -25,23 +25,36 @@ This revision is the first lane: every block is a schematic, and the figures bel
 | rx_pin | CKIN | in | strobe clock from st_clkbuf |
 | rx_pin | CODE[4:0] | in | deskew code |
 | rx_pin | Sn[5:0] | in | threshold code of slicer n (0, 1 phase 0 at Vref+h1 and Vref-h1; 2, 3 phase 1) |
-| rx_pin | RCLK | in | 200 MHz word clock from st_div |
-| rx_pin | RSTB | in | low while the gate is closed: clears latches and deserialiser |
+| rx_pin | RCLK | in | 200 MHz word clock from st_div, loads Q on its rising edge |
+| rx_pin | RSTB | in | the strobe's GATE. Low while the gate is closed, which clears the SR latches, stops the ring's store clocks, holds its write pointer at position 0 and holds the rx_deskew bleeder on |
+| rx_pin | HSEL[1:0] | in | group of the ring that the next RCLK rising edge loads into Q |
 | rx_pin | FORCE, FVAL | in | override of both DFE selects for threshold training |
-| rx_pin | Q[7:0] | out | word, Q0/Q1 oldest pair, even bits from phase 0 |
+| rx_pin | Q[7:0] | out | Q[b] is ring position 8 HSEL + b, even positions from phase 0 |
 | strobe | PADT, PADC | in | DQS_t and DQS_c pads |
-| strobe | CK800 | in | 800 MHz controller clock for gate placement |
+| strobe | IBA, IBR | in | 20 µA bias sinks from bias_gen (amplifier, st_restore) |
+| strobe | CK800 | in | 800 MHz controller clock for gate placement and RCLK |
+| strobe | RSTB | in | logic reset of st_div, low at start. The first RCLK rising edge comes on the first CK800 rising edge after it rises |
 | strobe | GPAT[7:0], LOAD | in | gate pattern, shifted out on both CK800 edges |
 | strobe | C[3:0], F[3:0] | in | coarse and fine strobe delay code |
 | strobe | CKOUT | out | clock trunk to 16 rx_deskew |
 | strobe | GATE | out | gate state, RSTB of the pins |
-| strobe | RCLK | out | 200 MHz word clock |
+| strobe | RCLK | out | 200 MHz word clock, CK800 divided by four |
 
-GATE follows GPATk from the CK800 edge at t0 + (k+2) × 625 ps, where t0 is the CK800 rising edge on which LOAD falls, and holds GPAT7 afterwards. GPAT0 of each pattern must equal the gate state it starts from, because the gate already shows it while LOAD is high. Q is stable from about 1.5 ns before to 2.8 ns after RCLK rising at every deskew code and corner (bench deser_codes).
+GATE follows GPATk from the CK800 edge at t0 + (k+2) × 625 ps, where t0 is the CK800 rising edge on which LOAD falls, and holds GPAT7 afterwards. GPAT0 of each pattern must equal the gate state it starts from, because the gate already shows it while LOAD is high.
+
+The decision of the k-th gated clock edge after RSTB rises is stored at ring position k mod 24. Here k = 0 is the first CK0 rising edge, k = 1 the first CK1 rising edge after it, and so on, so even positions come from phase 0. Q[b] is position 8 HSEL + b, loaded on the RCLK rising edge, and HSEL = 3 reads the same group as HSEL = 2.
+
+| HSEL | Q0..Q7 |
+|---|---|
+| 0 | positions 0 to 7 |
+| 1 | positions 8 to 15 |
+| 2, 3 | positions 16 to 23 |
+
+A group is complete about 1 ns after the gated edge that stores its last position (slow), and it stays intact for 17 UI less that time, until the next lap overwrites its first position. A read of 16 bits and its framing offset fills positions 0 to 17, which the logic loads with groups 0, 1 and 2 on three RCLK edges. Once the gate closes the ring keeps its contents until the next read starts. Q changes 0.19 ns (fast) to 0.39 ns (slow) after the RCLK edge that loads it (deser_codes). GATE must stay high until about 0.7 ns after the pin's last CK1 edge of a read at slow, so that bit 15 is stored.
 
 ## Performance
 
-Figures from `signoff run signoff/lichen_dq.toml` on the schematic, bench named in the last column.
+All figures are from the schematic, bench named in the last column. The lane, rx_amp and ladder rows are from `signoff run signoff/lichen_dq.toml`. The other rows are from `signoff sim signoff/lichen_dq.toml BENCH --corner C` (the trim rows with `--samples 16 -j 2`), and a slow figure at -40 °C is given in parentheses where it was run. The deser_reads rows were run with the first rx_deskew and st_clkbuf, before ring positions 0 and 23 took RSTB in their write stacks.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -50,15 +63,21 @@ Figures from `signoff run signoff/lichen_dq.toml` on the schematic, bench named 
 | Bits of an isolated BL16 read that reach Q | 10 of 16 | 10 of 16 | 10 of 16 | lane |
 | Inner eye at the sampler input | 181.9 mV | 166.3 mV | 204.0 mV | lane |
 | Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.40 pJ/bit | 1.17 pJ/bit | 1.68 pJ/bit | lane |
-| Worst threshold error after trim, nominal devices | 2.01 mV | 1.28 mV | 1.63 mV | trim |
-| Worst threshold error after trim, 16 mismatch samples | 2.64 mV | | | trim |
-| Strobe delay range, 256 codes | 1509 ps | 2206 ps | 1065 ps | delay |
-| Fine delay step | 18.1 ps | 29.3 ps | 13.0 ps | delay |
-| Strobe delay shift, 80 mVpp ground bounce, mid code | 43.5 ps | | | bounce |
-| rx_deskew range and largest step (5-bit code) | 169 ps, 7.1 ps | 223 ps, 9.1 ps | 124 ps, 5.3 ps | deskew_codes |
+| Worst threshold error after trim, nominal devices | 3.48 mV | 2.51 mV | 0.74 mV | trim |
+| Worst threshold error after trim, 16 mismatch samples | 3.63 mV | | | trim |
+| Strobe delay range, 256 codes | 1556 ps | 2253 ps | 1123 ps | delay |
+| Fine delay step | 20.5 ps | 22.1 ps | 21.6 ps | delay |
+| Strobe duty error, CK1 rising less CK0 rising less one UI, worst code | 5.7 ps | 5.8 ps | 6.0 ps | delay |
+| Strobe shift of the first four edges of a read against the stream, worst of codes 0, 128 and 255 | 2.7 ps | 5.7 ps (4.6 ps) | 7.4 ps | first_edge |
+| st_restore duty-cycle error | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
+| Strobe shift at CK0, 80 mVpp ground bounce, mid code | 41.2 ps | | | bounce |
+| rx_deskew range and largest step (5-bit code) | 165 ps, 7.1 ps | 218 ps, 9.2 ps | 121 ps, 5.4 ps | deskew_codes |
+| Front-flop setup and hold of the capture ring, worst data bit | 388 ps, 388 ps | 305 ps (264 ps), 542 ps | 461 ps, 275 ps | deser_reads |
+| Static supply of the slice and capture ring with the gate closed, between RCLK edges | 0.5 µA | 4.6 µA | 0.3 µA | deser_reads |
 | rx_amp gain and bandwidth with its load | 1.83, 1.42 GHz | 1.62, 1.21 GHz | 1.96, 1.64 GHz | amp_corners |
 | rx_amp output common mode | 0.299 V | 0.282 V | 0.319 V | amp_corners |
-| Slicer resolving 35 mV at the highest threshold | | 190 ps (248 ps at -40 °C) | | slicer_resolve |
+| Slicer resolving 35 mV at the highest threshold | | 192.4 ps (245.6 ps) | | slicer_resolve |
+| Slice CK to Y, 35 mV beyond the threshold in use | 362 ps | 503 ps (538 ps) | 254 ps | slice_ck_to_y |
 | Ladder span about CM and largest step | -140/+146 mV, 4.5 mV | -135/+130 mV, 4.2 mV | -145/+161 mV, 4.9 mV | ladder_taps |
 
 ## Bench network

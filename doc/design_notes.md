@@ -15,6 +15,10 @@ Each design failure met while building the first lane, with its cause and the fi
 | The lane at fast (ff, 1.26 V, -40 C) takes about 80 minutes of CPU, where tt takes 39 and slow 35 | not found yet; the log shows no error, so the transient takes smaller steps somewhere | open; the lane's time-out is 110 minutes |
 | The lane's own log vanished | ngspice's log of lane.sp had the same name | the lane's steps go to lane_steps.log |
 | rx_tapsel made up half of the lane's transistors | four full transmission-gate trees, 264 devices each, whose PMOS halves barely conduct at taps of 0.15 to 0.48 V | NMOS pass-gate tree, 138 devices each |
+| The lane's operating point failed in every segment at tt once the capture ring was in, in gmin and source stepping and then in the transient operating point, with node values diverging to 1e75 V (lane) | bisection showed the rest state of the clock trunk as the trigger, since the same deck converged with CKIN tied low | a nodeset of 0 V on the trunk, which rests low while the gate is closed |
+| The gate opened and closed three times in the first 4 ns of every segment (lane) | st_gate's register started from whatever state the operating point gave it | LOAD is held high from the start with a pattern of zeros until the first real load, as the logic does out of reset |
+| The stream lost bits at ring positions 0 and 23 when its gate closed before the last lap had been read (lane) | the write pointer rests at slot 0 while RSTB is low, which leaves those two positions open to the front flops | RSTB as a fourth device in the write stacks of those two positions |
+| A ring position that was read a second time a lap later counted as lost when the two reads disagreed (lane) | the lane's check took every read of a position, although the logic takes each group only once a lap | a decision counts at the first read after its store |
 
 ## Channel and bench
 
@@ -44,6 +48,28 @@ Each design failure met while building the first lane, with its cause and the fi
 | CK to Y above 600 ps at slow | skewed-threshold SR input gates and weak pull-ups | NOR latch and AOI22 mux with wider pull-ups |
 | rx_amp bandwidth at slow 1.10 GHz | 8 um slicer pairs plus dummies on its output | 6 um pairs, 4.8 um dummies |
 
+## Slicer
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| A slicer that met slicer_resolve_cold (196.4 ps) moved CK to Y to 703 ps at slow -40 C and gave no Y edge at fast (slice_ck_to_y) | the wider pair, tail and clock grew the other phase's reset kick on OUTP (24 to 42 mV up to 42 to 54 mV), which cut the overdrive of the Vref-h1 falling decision to a few mV | not kept |
+
+slicer_resolve_cold asks for 35 mV to be resolved in 200 ps at ss, 1.14 V and -40 C. The present cell gives 245.6 ps there and 192.4 ps at slow (slicer_resolve, schematic). At the highest threshold the input common mode is highest, and the NMOS latch pair conducts only late at ss -40 C, so the speed has to come from the pair current and a lighter load. Every change that strengthens the pair, the tail or the clock edge also grows the OUTP kick. Each attempt below was run with slicer_resolve at slow -40 C and with the slice benches at the corners named (schematic).
+
+| Attempt | Change | slicer_resolve at slow -40 C | CK to Y and other rows |
+|---|---|---|---|
+| 1 | NMOS latch pair from 1.5 to 1 um | 230.0 ps in the run of that attempt | kept in the cell, which the present benches measure at 245.6 ps |
+| 2 | pair 7 um (dummies 5.6 um), tail 24 um, clock inverter 16 um / 8 um, NMOS latch pair 0.3 um, resets 0.3 um / 0.4 um | 196.4 ps, met | slicer_resolve 171.7 ps at slow, rx_amp bandwidth 1.229 GHz at slow, slicer_offset -2.11 mV at tt, first_bit_ok at slow and fast, slice_011 without errors, but CK to Y 434 ps at tt, 575 ps at slow, 703 ps at slow -40 C and no Y edge measured at fast. Not kept |
+| 3a | attempt 2 with the NMOS latch pair at 1 um | 207.7 ps | CK to Y 611 ps at slow -40 C |
+| 3b | attempt 2 with a 1.5 um clock PMOS | 215.5 ps | no Y edge at slow -40 C, CK to Y 277 ps at fast |
+| 3c | clock-inverter PMOS from 4 to 1 um alone | 238.1 ps | CK to Y unchanged, slicer_resolve at slow from 192.4 to 197.3 ps. Not kept |
+| 3d | 3c with a 0.5 um NMOS latch pair and smaller resets | 230.6 ps | CK to Y 809.5 ps at slow -40 C |
+| 3e | 3c with a 24 um tail and a 12 um clock NMOS | 244.0 ps | no Y edge at slow -40 C |
+
+Single changes on the present cell gave 234.0 ps with 0.3 um / 0.4 um resets, 228.8 ps with 0.2 um resets, 251.0 ps and 235.5 ps with a 4.5 um and a 2 um latch PMOS, 224.6 ps with a 0.5 um NMOS latch pair and 225.5 ps with a 24 um tail. An 8 um pair reaches 196 to 201 ps but puts amp_bandwidth at slow at 1.174 GHz, below its 1.2 GHz row.
+
+The row stays unmet at 245.6 ps.
+
 ## Strobe path
 
 | Symptom | Cause | Fix |
@@ -64,8 +90,35 @@ Each design failure met while building the first lane, with its cause and the fi
 | gate opened one step late at fast in the second trial | the first keepers (0.3 um by 0.5 um) held a master at 0.42 V against GPAT through 1 kohm and two switches | keepers of 0.15 um by 2 um |
 | st_clkbuf 178 ps | four stages of fanout 2.6 against a wire-dominated load | two stages of fanout about 5 (106 ps rising, 113 ps falling) |
 | a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
-| strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help |
-| st_restore duty-cycle error 10.08 ps at slow in the sign-off run, against 10 ps | making st_restore faster (PAD to its output 281 to 198 ps at tt) traded against its slow-corner duty cycle, and the margin of 0.9 ps seen in its own bench was spent | not fixed; listed in signoff/pending |
+| strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help. With the present cells the figure is 41.2 ps at CK0 |
+| st_restore duty-cycle error 10.08 ps at slow in the sign-off run, against 10 ps | making st_restore faster (PAD to its output 281 to 198 ps at tt) traded against its slow-corner duty cycle, and the margin of 0.9 ps seen in its own bench was spent | not fixed in that version. The present cell gives 2.6 ps at slow and 8.3 ps at fast (restore_duty) |
+
+## Strobe path first edges
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| First edges 47 ps early at code 255 at tt (first_edge) | the bleeders stopped when GATE rose, but the cells draw nothing until the first edge arrives, so vl rose 14 mV in st_delay and 26 mV in rx_deskew | every bleeder is held on until the first edge reaches its part of the path |
+| st_delay first edges 22 ps early at slow and code 255 after that fix (first_edge) | the rppd bleeder was about 25 % weak at slow against the running current, and 33 ohm turned that into 7.6 mV | local supply of 10 ohm and 82 pF, legs 7 % stronger |
+| rx_deskew first edges 7.5 ps early at slow and 3.7 ps late at fast (first_edge) | the bleeder tracks the running current only to about 15 % | local supply of 55 ohm and 16 pF |
+| First CK0 edge 15 to 25 ps late (first_edge) | the idle plates of the dn2 bank rest at VSS and are clamped on the first fall | plates tied to vl while the gate is closed |
+| Deskew range at fast down to 119.8 ps and slow step up to 11.3 ps with those ties (deskew_codes) | junction capacitance of 0.3 um ties with the code device at the plate | 0.15 um ties with the GATE device at the plate |
+| st_restore first edge 4 to 5 ps late at every corner (first_edge) | the tail swings kick the IB diode node through the tail gate, which adds 23 mV over about six edges | 1 pF cap_cmim from IB to vl |
+| st_clkbuf vl 13 mV low at the first edge at fast (first_edge) | each rising edge takes about 160 fC of trunk charge from the 10 pF cap | 30 pF |
+| strobe_duty at -9.7 ps at fast after the changes above (delay) | the rise-fall balance of the path moved | st_delay entry PMOS on the IN side from 2.4 to 2.25 um |
+| Delay steps read 9.2 ps and then 1.0 ps around code 8 (delay) | a fine bit turned off between pulses leaves its plate at VSS, and the next edge clamps it | the pulse after a change to an even fine code is not measured |
+| strobe_bounce rose from 39.4 to 41.2 ps at CK0 at tt with the changes above, against 40 ps (bounce) | no single change carries it, since undoing each one alone gave 40.4 to 41.6 ps | not fixed. The first-edge changes are kept, because without them the first edges of a read move by up to 94.5 ps |
+
+## Capture ring
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Q read wrong at slow (deser_reads) | the slave of each output flop took its input from the master's store node, which is held only by a clocked inverter, and charge sharing made Q settle about 0.5 ns late | the slave takes the master's inverter output, and an extra driver after each front flop restores the polarity |
+| Bit 15 lost when the gate closed before the last CK1 edge of a read (deser_reads) | the ring stores bit 15 on that edge, and RSTB low stops the store clocks | the bench closes the gate 0.7 ns after that edge. GATE must reach the pin about 0.7 ns after its last CK1 edge at slow. The lane's gate windows close about 1.6 ns after the last DQS edge at st_gate, while the pin's last CK1 edge comes 0.9 ns (code 0 at tt) to about 2 ns (high codes) after it, so by estimate an isolated read may lose bit 15 at high codes |
+| Setup of the front flops only 124 ps at slow (deser_reads) | the store clock was two gates after the other phase's edge, and the flop itself samples about 90 ps before its clock | store clock six gates after the edge |
+| Groups not ready when read at slow (deser_reads) | a group is complete only about 1 ns after the edge that stores its last bit at slow | the bench's RCLK comes 0.6 ns later |
+| Idle current inflated (deser_reads) | the slicers settle over about 1 ns after the gate closes (500 uA decaying), and the read port switches at every RCLK edge | measured 1.3 ns after the gate closes, between RCLK edges |
+| deser_codes compared the previous word | Q at an RCLK edge still shows the word loaded one edge earlier | Q is read 1 ns after the edge |
+| An intermediate deser_reads failed its operating point at slow -40 C with KLU (deser_reads) | not found | the final deck converges without a node shunt |
 
 ## Clock cells
 
@@ -92,3 +145,6 @@ Each design failure met while building the first lane, with its cause and the fi
 | One slicer at tt, nominal devices, fell outside the +-30 mV coarse window at the reset codes | reset codes 40 and 22 chosen from the taps alone, ignoring the 24 mV shift above | reset codes 45 and 27, the codes trained at tt |
 | 3.4 s of CPU a ns of transient | a 10 ps step is also ngspice's maximum step | 25 ps output step, 100 ps maximum step, trtol 20 (the same flips as the default at tt) |
 | A run at the tt corner also ran the 16 mismatch samples | a row with samples runs whenever its corner is run | `--samples 0` for corner runs |
+| Mismatch sample 8 stopped with a time step too small on the bias_gen start-up node | trapezoidal ringing on a stiff high-impedance node at trtol 20 | xmu 0.4 |
+| Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
+| Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |

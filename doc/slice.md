@@ -39,22 +39,24 @@ Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in eva
 | ladder_taps | ladder_vdd_ua | 78.6 | 65.7 | 93.4 | |
 | tapsel_settle | settle_2mv_ns (code 0 to 63) | 93.7 | | | |
 | tapsel_settle | th_kick_pp_mv (slicer at 800 MHz) | 3.2 | | | |
-| slicer_resolve | resolve_ps, 35 mV at CM + 125 mV | 138 | 190 | 100 | 230 |
-| slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 102 | 95 | 111 | 91 |
+| slicer_resolve | resolve_ps, 35 mV at CM + 125 mV | 138 | 192.4 | 100 | 245.6 |
+| slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 102 | 94.5 | 111 | 90.1 |
 | slicer_offset | offset_mv at CM | 1.8 | | | |
-| slice_ck_to_y | ck_to_y_ps, 35 mV beyond the threshold in use | 362 | 501 | 254 | 532 |
-| slice_ck_to_y | shortest of the four edges (ps) | 310 | 425 | 229 | 462 |
-| slice_ck_to_y | outp_kick (mV, largest OUTP move in the first 150 ps) | 20 to 32 | 18 to 30 | 27 to 39 | 14 to 28 |
+| slice_ck_to_y | ck_to_y_ps, 35 mV beyond the threshold in use | 362 | 503 | 254 | 538 |
+| slice_ck_to_y | shortest of the four edges (ps) | 310 | 424 | 229 | 462 |
+| slice_ck_to_y | outp_kick (mV, largest OUTP move in the first 150 ps) | 20 to 32 | 17 to 29 | 27 to 39 | 14 to 28 |
 | slice_first_bit | first_bit_ok, bit 0 on the first and on the second gated edge | | 1 | 1 | 1 |
-| slice_011 | errors (20 bits, 0-1-1 with the middle bit between the thresholds) | | 0 | 0 | 0 |
-| slice_011 | ck_to_y_ps | | 479 | 241 | 504 |
-| slice_011 | slice_vdd_ua (4 slicers, 4 latches, 2 muxes) | | 479 | 567 | 464 |
+| slice_011 | errors (20 bits, 0-1-1 with the middle bit between the thresholds, read from the capture ring) | | 0 | 0 | 0 |
+| slice_011 | ck_to_y_ps | | 464.6 | 244.5 | 481.3 |
+| slice_011 | slice_vdd_ua (4 slicers, 4 latches, 2 muxes) | | 480.3 | 571.2 | 459.7 |
 
-The runs are `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. Every slicer bench drives rx_amp (with bias_gen, vref_gen and rx_term) from a PAD source through 40 ohm, and finds the PAD levels it needs from the amplifier's DC transfer in the deck. slice_ck_to_y and slicer_resolve then run twice and correct each level by the overdrive that the first run saw at the clock edge, because the amplifier's bias mirror and the hold caps settle over tens of ns after the operating point. The resolve threshold is the real CM + 125 mV (0.4075 V at slow), where the first bench used 0.425 V at every corner. slice_ck_to_y holds FORCE high so that every Y edge comes from data, and measures the Vref+h1 slicer with FVAL high and the Vref-h1 slicer with FVAL low. The Y outputs carry a 1.5 um PMOS and 0.5 um NMOS as the capture ring's input.
+The runs are `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The ladder and tapsel benches use the real bias_gen. Every slicer bench drives rx_amp (with bias_gen, vref_gen and rx_term) from a PAD source through 40 ohm, and finds the PAD levels it needs from the amplifier's DC transfer in the deck. slice_ck_to_y and slicer_resolve then run twice and correct each level by the overdrive that the first run saw at the clock edge, because the amplifier's bias mirror and the hold caps settle over tens of ns after the operating point. The resolve threshold is the real CM + 125 mV (0.4075 V at slow), where the first bench used 0.425 V at every corner. slice_ck_to_y holds FORCE high so that every Y edge comes from data, and measures the Vref+h1 slicer with FVAL high and the Vref-h1 slicer with FVAL low. The Y outputs carry a 1.5 um PMOS and 0.5 um NMOS as the capture ring's input, except in slice_011, which stores its 20 bits in the real capture ring and reads them from the slot stores at the end of the run.
+
+The slow and slow -40 C figures of slicer_resolve, ck_to_y_ps at every corner, the shortest edge and the kick at slow, and the slice_011 rows (run with the capture ring in the deck) are from runs on the present cells and benches. The remaining figures were measured on the same cells before the capture ring went in and were not rerun.
 
 ## Open items
 
-- resolve_ps at slow, -40 C is 230 ps against 200 ps (248 ps in the first bench at 0.425 V). The pair is held at 6 um by the rx_amp bandwidth (1.21 GHz at slow against 1.2 GHz). A tail of 24 um gained about 5 ps and was not kept. The latch inputs cannot grow without slowing the slicer, and a smaller NMOS latch pair (1 um) gained about 8 ps.
-- CK to Y at 35 mV of overdrive is 501 ps at slow and 532 ps at slow -40 C against 450 ps (612 and 640 ps with the AOI mux and the first latch). The rest of the time sits in the SR latch, whose set path is two gates driven by the slowly rising slicer output. Wider latch inputs reached 458 and 496 ps but put resolve_ps at slow to 205 ps, over its row.
-- The effective thresholds sit 12 to 24 mV below their taps with both phases clocked (see the trim notes). A stronger pull-up in the dummy clock inverter, so that the reset kick is cancelled sooner, stopped the slicers deciding 35 mV at tt, so the kick is left as it is.
+- resolve_ps at slow -40 C is 245.6 ps against 200 ps (slicer_resolve, schematic), and the row stays unmet. The pair is held at 6 um by the rx_amp bandwidth (1.21 GHz at slow against 1.2 GHz). The Slicer section of the design notes lists the three recorded attempts. The best of them, a wider pair, tail and clock, reached 196.4 ps but grew the other phase's reset kick on OUTP, so that CK to Y rose to 703 ps at slow -40 C and no Y edge was measured at fast. Each smaller step that kept CK to Y left 225 to 244 ps.
+- CK to Y at 35 mV of overdrive is 503 ps at slow and 538 ps at slow -40 C, above the 450 ps that a capture on the other phase's edge would allow. The capture ring therefore stores each Y six gates after that edge, and deser_reads checks the front flops' setup (305.0 ps at slow, 263.5 ps at slow -40 C) and hold (275.0 ps at fast) against the rows of 150 ps and 100 ps (schematic, see the rx_deser section of Clock cells). The rest of the time sits in the SR latch, whose set path is two gates driven by the slowly rising slicer output. Wider latch inputs reached 458 and 496 ps but put resolve_ps at slow to 205 ps, over its row.
+- The effective thresholds sit 10 to 26 mV below their taps with both phases clocked (see the Findings of the trim bench notes). A stronger pull-up in the dummy clock inverter, so that the reset kick is cancelled sooner, stopped the slicers deciding 35 mV at tt, so the kick is left as it is.
 - The slice draws about 480 uA at slow, most of it in the four slicers.

@@ -21,7 +21,7 @@ The cell draws 305 uA at tt against 266 uA for the first version. The local supp
 
 IB is decoupled to vl by 1 pF of cap_cmim. The tail swings by about 0.35 V at each edge and kicks the IB diode node through the gate of the 40 um tail device. On the bare diode node these kicks rectified into a 23 mV larger VSG that built up over about six edges (fast), so the tail current of a stream was larger than after idle and the first rising edge of a read was 4 to 5 ps late at every corner. With the capacitor the first edge is within about 1 ps of the stream.
 
-Note that the duty-cycle error at slow (9.1 ps) is close to the 10 ps limit, with the falling edge of OUT the late one. In the sweep a 6.5 um mirror centred slow but put the tt delay at 201 ps, and a 6.5 um mirror with a 1.2 um first-inverter NMOS gave 194.8 ps at tt but 11.9 ps of duty-cycle error at slow (restore_duty). The tt delay and the slow duty cycle trade against each other in this topology.
+The duty-cycle error of the present cell is 0.4, 2.6 and 8.3 ps at tt, slow and fast (restore_duty), so fast is now the corner closest to the 10 ps limit. An earlier version of the cell sat at 9.1 ps at slow, with the falling edge of OUT the late one. In the sweep a 6.5 um mirror centred slow but put the tt delay at 201 ps, and a 6.5 um mirror with a 1.2 um first-inverter NMOS gave 194.8 ps at tt but 11.9 ps of duty-cycle error at slow (restore_duty). The tt delay and the slow duty cycle trade against each other in this topology.
 
 ## st_gate
 
@@ -45,7 +45,7 @@ The cell has 160 transistors, against 270 in the first version, which had a doub
 
 Two inverters drive the trunk: a 2 um / 3.9 um input stage and a 10 um / 20 um output stage. The load is 16 rx_deskew inputs plus 100 fF of trunk wire, about 130 fF. The first version had four stages of fanout about 2.6 from a 1.5 um input, and took 178 ps at tt. With the wire load this large against the input, every extra stage adds more of its own drain capacitance than it saves in fanout, so two stages of fanout about 5 are used.
 
-The two stages have about equal fanout, so each edge sees one pull-up and one pull-down of about the same strength. The input PMOS then sets the balance. At 4.6 um the two edges were within 2.5 ps at every corner (clkbuf_delay), and at 3.9 um the falling edge at OUT comes later than the rising one. That is on purpose: it lengthens the high time by about 9 ps at slow and 4 ps at fast and offsets the short CK0 high time that st_restore and rx_deskew leave over the whole path (see the delay bench in doc/clock.md).
+The two stages have about equal fanout, so each edge sees one pull-up and one pull-down of about the same strength. The input PMOS then sets the balance. At 4.6 um the two edges were within 2.5 ps at every corner (clkbuf_delay), and at 3.9 um the falling edge at OUT comes later than the rising one. That is on purpose: it lengthens the high time by about 9 ps at slow and 4 ps at fast and offsets the short CK0 high time that st_restore and rx_deskew leave over the whole path (see the delay bench in the Benches section of Clock cells).
 
 The stages run from a local supply of a 34 ohm rppd from VDD and a 30 pF cap_cmim to VSS (1 ns, as the first version's 101 ohm and 10 pF), which drops about 7 mV at 800 MHz. Each rising edge takes the trunk charge (about 160 fC) from the cap, and vl recovers before the next edge, so in a stream vl before a rising edge sits above its average. With 10 pF the first edge of a read started 13 mV below that level at fast. A bleeder (an rppd and an NMOS switch) draws about the running current while the gate is closed, so the supply does not rise to VDD between reads. Its switch is held by a dynamic node that GATE low precharges and the first rising edge at OUT discharges, so the bleeder stays on from the opening of the gate until the buffer itself draws current.
 

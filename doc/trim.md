@@ -14,20 +14,22 @@ The trim bench runs the threshold path of one pin on transistors and trims each 
 | IB2, IB3 | parked on VDD through 1 kohm |
 | Y0, Y1 | the input devices of the capture ring (1.5 um PMOS, 0.5 um NMOS) |
 
-CM is OUTP with PAD at VREF, found by a DC sweep of the PAD source at the start of the run. The targets are CM + 42 mV for the Vref+h1 slicers (TH0 and TH2) and CM - 42 mV for the Vref-h1 slicers (TH1 and TH3). The reset codes are 43 for the Vref+h1 slicers and 26 for the Vref-h1 slicers, which are the codes trained at tt with nominal devices.
+CM is OUTP with PAD at VREF, found at the start of the run by a DC sweep of the PAD source from 0.1 to 0.5 V in 2 mV steps (201 points). The levels it gives agree with those of a 0.5 mV sweep to 0.01 mV at tt. The targets are CM + 42 mV for the Vref+h1 slicers (TH0 and TH2) and CM - 42 mV for the Vref-h1 slicers (TH1 and TH3). The reset codes are 43 for the Vref+h1 slicers and 26 for the Vref-h1 slicers, which are the codes trained at tt with nominal devices. The code sources are driven to VDD as read at the DC operating point.
 
 ## Search
 
-Each pass restarts the transient from the operating point with new codes (alterparam and reset), so a mismatch sample keeps its devices through the whole search. In a pass, the PAD source ramps slowly through a low window whose OUTP image lies around CM - 42 mV, jumps, waits one cycle, and then ramps through a high window around CM + 42 mV. The window edges are turned into PAD source levels through the DC transfer. Every slicer decides once per cycle. Its decision is read from its SR latch 800 ps after its clock edge, and its effective threshold is the midpoint of the PAD source voltage at its last 0 and its first 1, taken to OUTP through the same DC transfer.
+The deck is parsed once. Before each pass the code sources and the PWL of the PAD source are set in place with `alter`, and the pass runs a new transient from its operating point, so a mismatch sample keeps its devices through the whole search. In a pass, the PAD source ramps slowly through a low window whose OUTP image lies around CM - 42 mV, jumps, waits one cycle, and then ramps through a high window around CM + 42 mV. The window edges are turned into PAD source levels through the DC transfer. Every slicer decides once per cycle. Its decision is read from its SR latch 800 ps after its clock edge, and its effective threshold is the midpoint of the PAD source voltage at its last 0 and its first 1, taken to OUTP through the same DC transfer.
 
 We use the source voltage rather than the node because the other phase resets on the same edge that samples, and its kick is on OUTP at the sampling instant. Referred to the source, that kick is counted in the slicer's threshold error, as the lane would see it. Referring the source through the sample's own DC transfer leaves the amplifier's own offset out, since threshold training absorbs it like any other offset.
 
 | Pass | Window | Cycles a window | Step | Resolution |
 |---|---|---|---|---|
 | coarse | target +- 30 mV | 8 | 7.5 mV | +- 3.75 mV |
-| fine | target +- 6 mV | 8 | 1.5 mV | +- 0.75 mV |
+| fine | target +- 6 mV | 6 | 2 mV | +- 1 mV |
 
-The first pass is coarse, at the reset codes, and gives the untrimmed error. After every pass each slicer's offset is taken as its measured threshold less its tap voltage (read at the operating point), and the next code is the one whose tap plus that offset is nearest the target. In a fine pass a slicer is settled when that code is the one just measured. If it points back to the code measured in the pass before, the nearer of the two measured thresholds is kept, which is the training's choice between the two codes either side of the target. A threshold outside its window is taken just beyond the window edge that it passed, and passes stay coarse until every slicer has been found once. A window whose slicers have both settled shrinks to one cycle. There are at most six passes. If a slicer has not settled by then, no threshold_error_mv is printed and the row fails.
+The first pass is coarse, at the reset codes, and gives the untrimmed error. After every pass each slicer's offset is taken as its measured threshold less its tap voltage (read at the operating point), and the next code is the one whose tap plus that offset is nearest the target. A threshold outside its window is taken just beyond the window edge that it passed, and passes stay coarse until every slicer has been found once. In a fine pass a slicer is settled once the search points to a code that has already been measured in a fine pass, the code just measured included. It then keeps the measured code whose threshold lies nearest the target, which is the training's choice between the codes either side of the target. The same rule ends a search that moves back and forth between neighbouring codes on noisy decisions (see Findings). A window whose slicers have both settled shrinks to one cycle. There are at most eight passes, because one mismatch sample settled only on its sixth. If a slicer has not settled by then, no threshold_error_mv is printed and the row fails.
+
+The deck runs with `.option klu trtol=20 xmu=0.4`. KLU is the solver of the lane and the other large benches, and it was kept from the previous deck. Only decisions are read, not edge shapes, so trtol is raised to 20, and the thresholds then differ from those at the default setting by one fine step at most. xmu 0.4 damps the trapezoidal ringing on stiff high-impedance nodes that stopped some mismatch samples with a time step too small. At xmu 0.5 sample 8 stopped on the bias_gen start-up node, and at 0.45 samples 2 (on an ESD diode) and 7 (on the bias_gen gate) stopped and sample 12 did not settle. At 0.4 all 19 runs completed, twice. Gear integration also passed sample 8, but it took 40 % longer and moved the untrimmed figure by about 4 mV. reltol = 3e-3 moved codes and errors by about 1 mV and was not kept.
 
 | Figure | Meaning |
 |---|---|
@@ -43,29 +45,29 @@ The run is `signoff sim signoff/lichen_dq.toml trim --corner C --samples 0` for 
 
 ## Results
 
-Runs of the final deck, `signoff sim signoff/lichen_dq.toml trim --samples 16 -j 2` (tt, slow and fast with nominal devices, and 16 mismatch samples at tt).
+Runs of the present deck, `signoff sim signoff/lichen_dq.toml trim --samples 16 -j 2` (tt, slow and fast with nominal devices, and 16 mismatch samples at tt, schematic).
 
-| Run | threshold_error_mv | untrimmed_error_mv | Codes TH0..TH3 | Passes |
-|---|---|---|---|---|
-| tt | 1.12 | 9.46 | 43 26 43 26 | 3 |
-| slow | 1.88 | 9.26 | 44 26 45 26 | 3 |
-| fast | 0.56 | 6.71 | 43 27 43 27 | 2 |
-| 16 samples at tt | 1.30 to 2.75 (worst at samples 2 and 16) | 15.2 to 22.6 in 12 samples, beyond the coarse window (about 30 mV or more) in samples 3, 8, 9 and 15 | 35..45, 21..32, 42..48, 20..31 | 2 to 4 |
+| Run | threshold_error_mv | untrimmed_error_mv | Codes TH0..TH3 | Passes | CPU time |
+|---|---|---|---|---|---|
+| tt | 3.48 | 3.11 | 43 26 43 26 | 4 | 117 s |
+| slow | 2.51 | 5.51 | 44 27 44 27 | 4 | 91 s |
+| fast | 0.74 | 6.72 | 44 27 44 27 | 3 | 87 s |
+| 16 samples at tt | 0.74 to 3.63 (worst at samples 14 and 16) | 7.9 to 24.4 in 15 samples, beyond the coarse window in sample 10 | 39..47, 23..34, 41..51, 21..31 | 3 to 6 | 67 to 180 s |
 
-Both rows hold with a wide margin, against the specification's 12 mV. The trimmed errors lie on the fine window's 1.5 mV grid, so each is good to +-0.75 mV.
+Both rows hold with a wide margin, against the specification's 12 mV. The trimmed errors lie on the fine window's 2 mV grid, so each is good to +-1 mV, and the ladder step of up to 4.5 mV leaves up to half a step between the best code and the target. At tt the untrimmed figure is the smaller one, because the coarse pass reads it only to +-3.75 mV and the search kept the reset codes. The previous search measured on a 1.5 mV grid without damping and gave 1.12, 1.88 and 0.56 mV at tt, slow and fast and 1.30 to 2.75 mV over the samples.
 
 ## Findings
 
-With both phases clocked, the effective thresholds sit below their taps by the amount in the table (tap_offset, nominal devices). The shift comes from the other phase, whose reset edge coincides with the sampling edge and whose kick reaches OUTP through the amplifier's output resistance at the sampling instant. With CK1 held low and the slicers driven through 1.4 kohm, the phase-0 slicers read +5.6 mV at the tt codes instead of about -24 mV. The Vref-h1 slicers shift more than the Vref+h1 slicers, because their INN sits lower and their pair carries more of the tail step. Trim removes the shift (three to five codes), but it uses part of the +-125 mV trim range, and it depends on how CK0 and CK1 edges line up, which rx_deskew sets in the lane.
+With both phases clocked, the effective thresholds sit below their taps by the amount in the table (tap_offset, nominal devices, from the run in Results and good to +-1 mV). The shift comes from the other phase, whose reset edge coincides with the sampling edge and whose kick reaches OUTP through the amplifier's output resistance at the sampling instant. With CK1 held low and the slicers driven through 1.4 kohm, the phase-0 slicers read +5.6 mV at the tt codes instead of about -24 mV. The Vref-h1 slicers shift more than the Vref+h1 slicers, because their INN sits lower and their pair carries more of the tail step. Trim removes the shift (three to five codes), but it uses part of the +-125 mV trim range, and it depends on how CK0 and CK1 edges line up, which rx_deskew sets in the lane.
 
 | Corner | TH0 (Vref+h1) | TH1 (Vref-h1) | TH2 (Vref+h1) | TH3 (Vref-h1) |
 |---|---|---|---|---|
-| tt | -12.6 mV | -21.1 mV | -13.4 mV | -20.4 mV |
-| slow | -12.4 mV | -19.2 mV | -12.9 mV | -20.0 mV |
-| fast | -17.8 mV | -24.3 mV | -17.0 mV | -23.6 mV |
+| tt | -10.4 mV | -21.2 mV | -13.4 mV | -22.2 mV |
+| slow | -13.4 mV | -19.4 mV | -12.4 mV | -18.5 mV |
+| fast | -20.3 mV | -26.1 mV | -19.3 mV | -25.2 mV |
 
-Over the 16 mismatch samples at tt, tap_offset ranges from -47.6 to +13.7 mV, which includes each slicer's own offset.
+Over the 16 mismatch samples at tt, tap_offset ranges from -41.6 to +8.7 mV, which includes each slicer's own offset.
 
-A slicer's decisions are not always monotonic in a fine window (decision_reversals is 3 to 10 a run). A likely cause is that the other slicer on the same side changes its decision inside the same window, which changes its kick at this slicer's sampling instant, so a slicer's threshold depends on its neighbours' decisions by a few mV. The search takes the first change from 0 to 1.
+A slicer's decisions are not always monotonic in a fine window (decision_reversals is 1 to 6 a run). A likely cause is that the other slicer on the same side changes its decision inside the same window, which changes its kick at this slicer's sampling instant, so a slicer's threshold depends on its neighbours' decisions by a few mV. The search takes the first change from 0 to 1. Before the settling rule took any measured code, mismatch sample 12 moved between neighbouring codes for six passes without settling.
 
-One pass costs about 20 clock cycles and one operating point. A run with three passes took about 3 minutes of CPU at tt with the amplifier in the deck, and the 19 runs of the mismatch and corner run took about 50 minutes of CPU together. Four passes are needed when the coarse pass lands one code off and the first fine pass must step. A finer coarse pass would trade a few cycles for fewer such steps. Most of the cost is the four tap selector trees (552 of about 700 transistors), which are evaluated at every step although only their selected paths move.
+One pass costs about 20 clock cycles and one operating point. A run takes 1 to 3 minutes of CPU (table above), and the 19 runs of the mismatch and corner run took 29.2 minutes of CPU together at a load average of 11 to 14 on 8 cores (19.6 minutes in an earlier full run at lower load). The previous deck took about 50 minutes for the same runs. It parsed the deck again for every pass (2.5 to 4 s each), swept the DC transfer over 1201 points (14 to 16 s) and ran eight cycles a fine window. Four passes are needed when the coarse pass lands one code off and the first fine pass must step. A finer coarse pass would trade a few cycles for fewer such steps. Most of the cost is the four tap selector trees (552 of about 700 transistors), which are evaluated at every step although only their selected paths move.
