@@ -108,10 +108,10 @@ A second reading of the plan raised four more cases. Each was worked through on 
      - M
      - An isolated BL16 read brings at most 11 strobe cycles. The last beat is captured in cycle 9 and needs RCLK
        edges that never come once the gate closes, so the last bits of an isolated read never reach the FIFO.
-     - To be built with the logic: bits are stored by strobe count in a small capture ring per pin, read on CLK
-       after a trained latency, and reset only after that read.
-     - Open (``capture_ring`` in ``signoff/pending``). ``lane`` prints ``burst_bits_captured``, the bits of the
-       isolated read that reached Q (10 of 16 at tt).
+     - ``rx_deser`` became a capture ring of 12 pairs that stores each decision by strobe count, read on RCLK from
+       CK800 by group (see L1 and P1 below).
+     - ``lane`` rows ``isolated_bits`` (16 of 16, both reads) and ``read_errors``. ``deser_reads`` at slow and
+       fast (row ``deser_read_errors``).
    * - S2
      - M
      - RCLK branches off before ``rx_deskew`` while the shift registers run on the deskewed clocks, so at some legal
@@ -122,10 +122,10 @@ A second reading of the plan raised four more cases. Each was worked through on 
      - M
      - The slicer and amplifier headroom was budgeted hot, but it is least at slow process, 1.14 V and -40 °C.
      - ``rx_slicer`` and ``rx_amp`` were checked at ss, 1.14 V, -40 °C. The slicer pair is held at 6 um by the
-       amplifier's bandwidth at slow, so the slicer misses 200 ps there (248 ps).
+       amplifier's bandwidth at slow, so the slicer misses 200 ps there (245.6 ps after three recorded attempts,
+       see the slicer section of the design notes).
      - ``slicer_resolve`` and ``lane`` at the slow corner at -40 °C (rows ``slicer_resolve_cold`` and
-       ``prbs_errors_cold``). The slicer still takes 248 ps there against 200 ps, and the lane's operating point
-       there converges only with the Sparse solver (0 errors in 268 bits), so the case stays open.
+       ``prbs_errors_cold``). The slicer row stays open.
    * - S4
      - M
      - Timing is trained before thresholds, so a slicer whose untrimmed offset is still within the ladder's trim range
@@ -133,3 +133,129 @@ A second reading of the plan raised four more cases. Each was worked through on 
      - To be built with the logic: until thresholds are trimmed, timing steps take the code with the fewest errors,
        and errors are counted by expected bit so that the threshold search knows which way to move.
      - Open (``training_order`` in ``signoff/pending``).
+
+Review of the first lane
+------------------------
+
+The landed first lane was read again at a design review, netlists, benches and lane script, with one
+scratch run of 16 amplifiers on one VREF at tt. Findings L6 to L8 rest on reading and hand estimates, so their
+sizes were confirmed by the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 40 30 20
+
+   * - #
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - C
+     - The deserialiser's reset fought a flop whose clock rests high once the strobe stops, so a second read
+       loaded stale bits, lost bits 0 and 1, and the pins drew about 8 mA with the gate closed.
+     - Capture ring whose pointer and store clocks clear through gates in their own loops, with data slots that are
+       never cleared and, at the two positions the resting pointer leaves open, closed while RSTB is low.
+     - ``deser_reads`` (two reads with the strobe stopped high and then low) at slow and fast, rows
+       ``deser_read_errors`` and ``deser_idle_current``. ``lane`` with two isolated reads 4 tCK apart, rows
+       ``isolated_bits`` and ``read_errors``. Fault ``ring_early_start`` on ``deser_read_errors``.
+   * - L2
+     - C
+     - VREF fed 16 amplifier INN gates, and their gate charge moved it by 44 mV with 16 pads stepping.
+     - A 69 fF cap_cmim from each pin's OUTN to VREF returns the charge, and vref_gen has 15 pF a side.
+     - ``vref_bounce`` with 16 real ``rx_amp`` behind their channels and seeded PRBS pads (row ``vref_residual``).
+       ``lane`` with 15 neighbour ``rx_amp`` on VREF, each behind its own DRAM drive and channel.
+   * - L3
+     - C
+     - CK to Y of 566 ps at slow left Y0 60 ps ahead of the CK1 edge that stored it, and none at -40 °C.
+     - The ring's front flops store six gates after the other phase's edge, with hold checked at fast. CK to Y itself
+       still misses 450 ps at slow (503 ps) and at -40 °C (538 ps).
+     - ``deser_reads`` rows ``capture_setup`` (slow), ``capture_setup_cold`` (slow, -40 °C) and ``capture_hold``
+       (fast). ``slice_011`` at slow, fast and slow -40 °C (rows ``slice_011`` and ``slice_011_cold``).
+   * - L4
+     - M
+     - The falling edge was later than the rising edge in the strobe cells, so CK1 missed CK0 plus one UI by 41 ps
+       at slow code 0 and by 69 ps at code 255.
+     - Delay cells of two equal NAND2, both edges through the same devices, and the entry PMOS set for balance.
+     - ``delay`` over all 256 codes at slow and fast (row ``strobe_duty``).
+   * - L5
+     - M
+     - One phase's reset kicks OUTP during the other's decision, so effective thresholds sit about 24 mV below their
+       taps and the eye against the tap read optimistic.
+     - The lane measures each slicer's effective threshold on a slow ramp with both phases clocked and takes its
+       eye and codes against it.
+     - ``lane`` prints ``th_offset0_mv`` to ``th_offset3_mv``. CTest ``lane.lane_eye_against_effective_threshold``.
+   * - L6
+     - M
+     - The filtered supplies of the clock-path cells rested at VDD with the gate closed and drooped within the
+       first strobe cycles, so the first bits of a read were sampled 20 to 30 ps early.
+     - Bleeders that load each local supply while the gate is closed and stay on until the first edge reaches
+       their part, with stiffer local supplies.
+     - ``first_edge`` at codes 0, 128 and 255 at every corner (row ``strobe_first_edge``).
+   * - L7
+     - M
+     - A delay code change while the strobe runs cuts a runt pulse into the clock.
+     - Codes change only while the gate is closed.
+     - Open with the logic (the logic bench check that no code changes with the gate open).
+   * - L8
+     - M
+     - Several benches passed with their block broken or with the wrong neighbours, and the lane counted only bits
+       that reached Q.
+     - Each bench loads its block with its real neighbours (gate pulse count and 16-pin GATE load, strobe bounce
+       through rx_deskew, slicer benches through the real ``rx_amp``, first bit on the first and second gated
+       edges, OUTN dummies of the present slicer). The lane compares every bit sent, and a bit that never reaches Q
+       is an error.
+     - The benches named, with their rows (``gated_pulses``, ``bounce_shift``, ``first_bit``, ``trim``). CTest
+       ``lane.lane_group_never_read`` and ``lane.lane_read_lost_whole``.
+   * - L9
+     - M
+     - The lane cost 5 CPU s a bit at tt, so CI took about 85 minutes on 8 cores.
+     - The stream is cut into three segments run side by side with the isolated reads, one thread each, eight
+       settle bits each, the operating point by a short pseudo-transient, reltol 3e-3, and cheaper trim and delay
+       benches.
+     - ``lane`` prints ``cpu_s`` and ``timepoints``. The CI time and CPU sum are in the README.
+
+Review of the changed plan
+--------------------------
+
+The changed plan (read capture, one logic clock, training order, the trained lane, the CPU budget and the drawn
+slice) was read once more against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 40 30 20
+
+   * - #
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - M
+     - An 8-pair ring reset at each gate opening loses a read's last pair when the next read follows 4 tCK later.
+     - Ring of 12 pairs read in three groups of four (HSEL[1:0]).
+     - ``lane`` with its second isolated read 4 tCK after the first (rows ``isolated_bits``, ``read_errors``). The
+       logic bench case is open with the logic.
+   * - P2
+     - M
+     - A group of an 8-pair ring is stable for 9 UI only, too little for the read latency once centring moves CK0.
+     - 12 pairs give 17 UI. The lane reads each group on the RCLK edge nearest the middle of that window.
+     - CTest ``lane.ring_reads_of_a_stream`` and ``lane.ring_reads_of_close_reads``. The latency check after
+       re-centring is open with the logic.
+   * - P3
+     - M
+     - At slow the strobe range holds the eyes of j+1, j+2 and j+3, and j+3 needs an edge the preamble lacks.
+     - Coarse centring takes the lowest-code eye that does not touch code 0.
+     - The lane's code rule takes the lowest such code. The training step is open with the logic.
+   * - P4
+     - M
+     - Removing every tap-selector device still leaves about 3 CPU s a bit, so the lane cannot reach its budget by
+       device count alone.
+     - Segments simulated side by side, each with its own settle bits.
+     - ``lane`` ``cpu_s`` at each corner, and the CI time in the README.
+   * - P5
+     - m
+     - A deck that still includes the slice's schematic would keep it once the slice is drawn.
+     - Once drawn, the slice is listed with its layout and no deck includes its schematic.
+     - Open with the drawn slice (``rx_slice_layout`` in ``signoff/pending``).
+
