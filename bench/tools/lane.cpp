@@ -22,6 +22,14 @@ void require(bool condition, const std::string& message)
         throw std::runtime_error(message);
 }
 
+// a PWL time or level
+std::string format(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return std::string(text);
+}
+
 double number(const std::string& text, const std::string& where)
 {
     char* end = nullptr;
@@ -331,11 +339,6 @@ std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double 
 
 std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double vdd)
 {
-    auto format = [](double value) {
-        char text[32];
-        std::snprintf(text, sizeof text, "%.6g", value);
-        return std::string(text);
-    };
     // LOAD spans the CK800 falling edge before t0, GPAT settles 0.64 UI ahead of it. LOAD is held
     // from the start until the first pattern, so that the gate register holds zeros out of reset.
     std::string load = " 0 " + format(vdd), gpat[8];
@@ -409,11 +412,6 @@ std::vector<GroupRead> ring_reads(const std::vector<SentBit>& sent, double ui, d
 
 std::string hsel_sources(const std::vector<GroupRead>& reads, double rclk_period, double vdd)
 {
-    auto format = [](double value) {
-        char text[32];
-        std::snprintf(text, sizeof text, "%.6g", value);
-        return std::string(text);
-    };
     const double edge = 100e-12;
     std::string points[2] = {" 0 0", " 0 0"};
     int level = 0;
