@@ -37,7 +37,9 @@ sweeps:
 CROSS_CONFIG  := bench/crossings.toml
 CROSS_CORNERS := slow_cold fast_hot_low ss_bcs ff_wcs
 # bump_step is left out, because it holds no kit device and its row is set at tt.
-CROSS_BENCHES := bias_startup bias_sink vref_bounce amp_corners ladder_taps tapsel_settle
+CROSS_BENCHES := bias_startup bias_sink vref_bounce amp_corners ladder_taps tapsel_settle \
+                 slicer_resolve slice_011 deser_reads deskew_codes restore_duty gate_steps \
+                 first_edge div_reset
 
 crossings: tools
 	@failed=""; \

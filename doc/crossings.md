@@ -1,4 +1,4 @@
-# Crossed corners of the front end
+# Crossed corners
 
 The specification holds the lane from 1.14 to 1.26 V and from -40 to 125 °C over the kit's process corners, while sign-off runs three corners: tt, slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, -40 °C, bcs passives). Those two extremes pair slow devices with low supply and heat, and fast devices with high supply and cold. Several of our blocks are limited by a mix that they leave out. A PMOS has its smallest VSG when fast and hot, an NMOS pass gate is weakest when slow and cold, and the rppd and MOS corners are independent of each other. We therefore run each block's shortest bench once, outside sign-off, at four crossed corners.
 
@@ -9,9 +9,11 @@ The specification holds the lane from 1.14 to 1.26 V and from -40 to 125 °C ove
 | ss_bcs | ss | 1.14 V | 125 °C | bcs | 0.57 V, 3.0 ns |
 | ff_wcs | ff | 1.26 V | -40 °C | wcs | 0.63 V, 1.5 ns |
 
-bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. It takes about 22 CPU minutes on one core (28 minutes of wall time on a busy machine), most of them in tapsel_settle. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
+bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so every bench and row of the project can be run there. `make crossings` runs the benches listed in the Makefile at the four corners, one corner after another, and fails at the end if any bench failed, could not run or missed a row. The front-end benches take about 22 CPU minutes on one core (28 minutes of wall time on a busy machine), most of them in tapsel_settle, and the slice, capture ring and strobe benches about 65 CPU minutes more. Note that `signoff sim` judges every row of a bench at whatever corner it is given, including rows that the project holds at fewer corners (bump_bounce at tt, amp_bandwidth and amp_saturation at slow), so each reading below names the need it is held to.
 
-Every figure here is from the schematic. The crossings were run with `make crossings`, which calls `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The rx_ladder and rx_tapsel tables are from the tree with the ladder mirror and the settling window described in their sections. bias_gen, vref_gen and rx_amp did not change, and the second run repeated their tables exactly. Its only misses were rx_amp's gain and saturation at fast_hot_low. The device figures behind the causes, and the rx_amp changes that were tried, come from copies of those decks run by hand, and their sections say so.
+Every figure here is from the schematic. The front-end crossings were run with `make crossings`, which calls `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The rx_ladder and rx_tapsel tables are from the tree with the ladder mirror and the settling window described in their sections. bias_gen, vref_gen and rx_amp did not change, and the second run repeated their tables exactly. Its only misses were rx_amp's gain and saturation at fast_hot_low. The device figures behind the causes, and the rx_amp changes that were tried, come from copies of those decks run by hand, and their sections say so.
+
+The slice, capture ring and strobe tables were not made with `make crossings`. Each of those benches was run on its own, two at a time, with `signoff sim bench/crossings.toml BENCH --corner C`. slicer_resolve, slice_011 and deser_reads have rows held at slow with -40 °C, and `signoff sim` runs such a bench a second time at -40 °C at whatever corner it is given. These three were therefore run with `--at temp=T` set to the crossing's own temperature, which gives the crossing alone in one run. `make crossings` gives no `--at`, so there they also run at -40 °C, which at fast_hot_low and ss_bcs is a further crossing (1.14 V and bcs passives with ff or ss devices) that has not been run. The locked rows in the slicer_resolve and restore_duty tables were run on the same tree with `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold case. Other locked figures in those sections are quoted from the block notes, which are named where they are used.
 
 ## Termination and channel
 
@@ -144,9 +146,115 @@ The first bench took TH's final value as its mean from 140 to 150 ns, before TH 
 
 The selector settles within 100 ns only at fast and fast_hot_low. At slow_cold the decay of about 43 ns means some 29 kohm behind the 1.5 pF, of which the tap gives about 7 kohm, because the six 2 um NMOS switches in series pass 0.43 V with only about 0.7 V of gate to source at ss and -40 °C (from 400 ns hand runs of the first crossings). We left the selector as it is. Wider switches would lower the tree's resistance at the same device count, but they add charge injection and capacitance on TH, which the trim bench and the lane would have to confirm. The bench does not split the ripple into single decisions, so it shows neither that one decision moves TH by more than 2 mV nor that it does not.
 
+## Slice
+
+slicer_resolve drives one rx_slicer behind the real rx_amp, bias_gen, vref_gen and rx_term, and asks it to resolve 35 mV at the highest threshold (CM + 125 mV). Its rows, slicer_resolve and slicer_resolve_cold, both ask for at most 200 ps and are held at slow and at slow with -40 °C. slow_cold is exactly the second of these, so its figure is a held row. At the other crossings the 200 ps is read as the need that the rows state.
+
+| Bench | Corner | threshold_v (V) | resolve_pos_ps | resolve_neg_ps | resolve_ps | slicer_vdd_ua | Read against | Met |
+|---|---|---|---|---|---|---|---|---|
+| slicer_resolve | slow_cold | 0.4137 | 245.6 | 216.8 | 245.6 | 90.1 | slicer_resolve_cold, at most 200 ps | no |
+| slicer_resolve | fast_hot_low | 0.4108 | 105.2 | 114.4 | 114.4 | 105.2 | need of 200 ps | yes |
+| slicer_resolve | ss_bcs | 0.4245 | 195.2 | 193.3 | 195.2 | 94.3 | need of 200 ps | yes |
+| slicer_resolve | ff_wcs | 0.4212 | 89.2 | 98.8 | 98.8 | 112.1 | need of 200 ps | yes |
+| slicer_resolve | slow, -40 °C (locked) | 0.4137 | 245.6 | 216.8 | 245.6 | 90.1 | slicer_resolve_cold, at most 200 ps | no |
+| slicer_resolve | tt (locked) | 0.4251 | 133.2 | 138.2 | 138.2 | 101.8 | | |
+| slicer_resolve | slow (locked) | 0.4192 | 191.8 | 192.4 | 192.4 | 94.5 | slicer_resolve, at most 200 ps | yes |
+| slicer_resolve | fast (locked) | 0.4277 | 90.1 | 98.9 | 98.9 | 111.8 | | |
+
+At slow_cold the slicer takes 245.6 ps, 45.6 ps over. This is the open slicer_resolve_cold miss and not a new one. The locked corner at -40 °C gives the same figures on this tree. The Slice design notes list 230 ps for that case from a run on an earlier tree, so their figure no longer holds. ss_bcs is the tightest crossing that passes, with 4.8 ps to spare. It is 2.8 ps slower than slow, from which it differs only in its passives. The bcs loads raise rx_amp's CM from 0.2942 to 0.2995 V, so the highest threshold sits 5.3 mV higher and the PMOS input pair of the slicer has that much less VSG.
+
+slice_011 runs rx_slice and rx_deser on 20 bits in 0-1-1 patterns whose middle bits lie between the two thresholds, and reads them back from the capture ring. Its rows ask for no errors at slow and fast (slice_011) and at slow with -40 °C (slice_011_cold), so slow_cold is a held condition.
+
+| Bench | Corner | errors (of 20) | ck_to_y_ps | slice_vdd_ua | Read against | Met |
+|---|---|---|---|---|---|---|
+| slice_011 | slow_cold | 0 | 481.3 | 459.7 | slice_011_cold, no errors | yes |
+| slice_011 | fast_hot_low | 0 | 288.3 | 539.4 | need of no errors | yes |
+| slice_011 | ss_bcs | 0 | 458.6 | 479.9 | need of no errors | yes |
+| slice_011 | ff_wcs | 0 | 248.8 | 571.2 | need of no errors | yes |
+
+Every crossing decides all 20 bits right. CK to Y is longest at slow_cold, at 481.3 ps.
+
+## Capture ring and rx_deskew
+
+deser_reads runs two isolated BL16 reads through the whole pin (rx_term, rx_amp, rx_slice, rx_deskew behind st_clkbuf, and the capture ring with st_div on CK800) and compares all 32 bits on Q. Its rows are deser_read_errors (no errors) and deser_idle_current (at most 10 uA) at slow and fast, capture_setup (at least 150 ps) at slow and at slow with -40 °C, and capture_hold (at least 100 ps) at fast. idle_ua is the larger of the gap between the reads (idle_gap_ua) and the time after read 2 (idle_after_ua).
+
+| Bench | Corner | errors (of 32) | capture_setup_ps | capture_hold_ps | idle_ua (gap, after) | closed_rclk_cycle_ua | Read against | Met |
+|---|---|---|---|---|---|---|---|---|
+| deser_reads | slow_cold | 0 | 247.1 | 577.9 | 0.88 (0.88, 0.44) | 45.9 | capture_setup_cold, at least 150 ps, and the needs of the other rows | yes |
+| deser_reads | fast_hot_low | 0 | 434.3 | 332.6 | 3.52 (3.52, 2.93) | 43.3 | needs of all four rows | yes |
+| deser_reads | ss_bcs | 0 | 280.4 | 542.0 | 5.28 (5.28, 1.04) | 51.5 | needs of all four rows | yes |
+| deser_reads | ff_wcs | 0 | 459.5 | 271.2 | 0.31 (-4.21, 0.31) | 42.7 | needs of all four rows | yes |
+
+The setup is least at slow_cold (97 ps over its 150 ps) and the hold least at ff_wcs (171 ps over its 100 ps). The Clock cells notes list 263.5 ps of setup for slow at -40 °C from before the last capture ring change, so that figure no longer holds on this tree either. The idle current is largest at ss_bcs, where the hot ss leakage meets the low supply, and stays at half its allowance.
+
+Note that at ff_wcs the figure for the gap between the reads is -4.21 uA, so the slice and ring return charge to their supply over that 0.4 ns window and the figure there is not a static current. The deck takes the larger of the two signed figures, so a negative one drops out of idle_ua unseen. Its size is well inside 10 uA here, but the worst should be taken over magnitudes, and a longer gap window would show whether the current is still settling.
+
+deskew_codes drives rx_deskew from the real st_clkbuf and loads both outputs with their slicer and capture ring clock inputs, then steps through the 32 codes. Its rows are deskew_range (at least 120 ps) at fast, deskew_step (at most 10 ps) at slow and deskew_monotonic (no reversals) at every corner. No row holds cross_skew_max_ps, the largest distance between CK0 and CK1 crossings over the codes.
+
+| Bench | Corner | delay_code0_ps | range_ps | step_max_ps | reversals | cross_skew_max_ps | Read against | Met |
+|---|---|---|---|---|---|---|---|---|
+| deskew_codes | slow_cold | 652.9 | 234.5 | 9.61 | 0 | 12.6 | step need of 10 ps | yes |
+| deskew_codes | fast_hot_low | 433.5 | 127.2 | 5.51 | 0 | 6.2 | range need of 120 ps | yes |
+| deskew_codes | ss_bcs | 647.1 | 159.9 | 6.52 | 0 | 8.4 | range and step needs | yes |
+| deskew_codes | ff_wcs | 368.9 | 170.4 | 8.15 | 0 | 7.3 | range and step needs | yes |
+
+Every crossing holds the range, the step and monotonicity. The step is largest at slow_cold (9.61 ps, 0.39 ps inside the need), against 9.17 ps at slow in the Clock cells notes, and the range is least at fast_hot_low (127.2 ps), against 121.3 ps at fast there. The step follows the corner of the passives. slow and ss_bcs differ only in their passives and give 9.17 and 6.52 ps, while fast and ff_wcs give 5.40 and 8.15 ps. CK0 and CK1 cross up to 12.6 ps apart at slow_cold, against 8.3 ps at slow.
+
+## Strobe path
+
+restore_duty drives the DQS pads from 40 ohm sources through two rx_term and a real rx_amp into st_restore loaded by st_gate, and measures DQS at half VDD. The restore_duty row (at most 10 ps) names no corner, so it is held at every locked corner and its need applies at every crossing. The high time below is that of DQS in a 1250 ps period.
+
+| Bench | Corner | dcd_ps | high time (ps) | pad_to_dqs_ps | restore_vdd_ua | Read against | Met |
+|---|---|---|---|---|---|---|---|
+| restore_duty | slow_cold | 9.86 | 634.8 | 230.6 | 220.3 | restore_duty, at most 10 ps | yes |
+| restore_duty | fast_hot_low | 11.27 | 613.7 | 191.9 | 347.7 | restore_duty, at most 10 ps | no |
+| restore_duty | ss_bcs | 0.73 | 625.7 | 229.3 | 264.7 | restore_duty, at most 10 ps | yes |
+| restore_duty | ff_wcs | 3.69 | 621.3 | 178.3 | 339.8 | restore_duty, at most 10 ps | yes |
+| restore_duty | slow, -40 °C (locked) | 9.86 | 634.8 | 230.6 | 220.3 | restore_duty, at most 10 ps | yes |
+| restore_duty | tt (locked) | 0.36 | 624.6 | 197.9 | 303.8 | restore_duty, at most 10 ps | yes |
+| restore_duty | slow (locked) | 2.57 | 627.6 | 238.5 | 234.7 | restore_duty, at most 10 ps | yes |
+| restore_duty | fast (locked) | 8.25 | 616.7 | 175.0 | 372.7 | restore_duty, at most 10 ps | yes |
+
+At fast_hot_low the duty error is 11.27 ps against 10 ps, with DQS high for 613.7 ps. The error moves the same way over every corner. ff devices and bcs passives shorten the high time, and so do heat and low supply together at ff, while ss devices, wcs passives and cold lengthen it. fast_hot_low combines everything that shortens it, and slow_cold everything that lengthens it, where the error is 9.86 ps with only 0.14 ps to spare. Pairs of corners that differ in one thing show the size of each part. The passives alone move the high time by 4.6 ps at ff (fast against ff_wcs) and by 1.9 ps at ss (slow against ss_bcs), and cold alone by 7.3 ps at ss (slow against slow_cold). The likely cause is the mirror-loaded input stage of st_restore, whose rising and falling output edges are made by different devices, so its balance follows the ratio of NMOS to PMOS strength and the swing that rx_amp gives it. The bench measures DQS alone, so we have not split the error between rx_amp and st_restore. The Strobe path notes give 14.5 ps at slow with -40 °C from a run on an earlier tree, where this tree gives 9.86 ps.
+
+gate_steps loads three gate patterns and measures where GATE opens against both CK800 edges, with GATED driving a real st_delay and st_clkbuf and GATE loaded by the reset inputs of 16 pins. Its rows (gate_step, 615 to 635 ps, six GATED pulses and no glitch) are held at every corner. gate_step_ps is the mean of the two steps, and the table also gives each step.
+
+| Bench | Corner | gate_step_ps (min, max) | gated_pulses | gated_glitches | gate_port_tcq_ps | Met |
+|---|---|---|---|---|---|---|
+| gate_steps | slow_cold | 625.0 (602.2, 647.8) | 6 | 0 | 503 | yes |
+| gate_steps | fast_hot_low | 625.0 (609.7, 640.3) | 6 | 0 | 351 | yes |
+| gate_steps | ss_bcs | 625.0 (604.8, 645.2) | 6 | 0 | 524 | yes |
+| gate_steps | ff_wcs | 625.0 (613.6, 636.4) | 6 | 0 | 287 | yes |
+
+The two steps are furthest apart at slow_cold (45.6 ps), a little more than at slow (40.4 ps in the Strobe path notes), while their mean stays at 625 ps.
+
+first_edge runs the strobe path from the pads to CK0 and CK1 and compares the first four edges after a long idle with a settled stream at codes 0, 128 and 255. The strobe_first_edge row (at most 10 ps) is held at every corner.
+
+| Bench | Corner | first_edge_shift_ps (code 0, 128, 255) | gate_lead_ps | Met |
+|---|---|---|---|---|
+| first_edge | slow_cold | 4.59 (4.20, 4.35, 4.59) | 321 | yes |
+| first_edge | fast_hot_low | 2.84 (1.01, 1.90, 2.84) | 433 | yes |
+| first_edge | ss_bcs | 3.49 (1.82, 1.05, 3.49) | 294 | yes |
+| first_edge | ff_wcs | 2.06 (1.19, 0.85, 2.06) | 502 | yes |
+
+The largest shift is 4.59 ps at slow_cold, the same condition as slow at -40 °C, for which the Strobe path notes give 4.6 ps.
+
+div_reset runs st_div on CK800 through a clock driver and releases and applies the logic reset while the clock runs. Its row, div_first_edge, asks at every corner that the first RCLK rising edge after the release comes on the first CK800 rising edge.
+
+| Bench | Corner | first_edge_ok | first_edge_latency_ps | rclk_period_ns | rclk_high_ns | Met |
+|---|---|---|---|---|---|---|
+| div_reset | slow_cold | 1 | 542 | 5.000 | 2.490 | yes |
+| div_reset | fast_hot_low | 1 | 362 | 5.000 | 2.498 | yes |
+| div_reset | ss_bcs | 1 | 563 | 5.001 | 2.494 | yes |
+| div_reset | ff_wcs | 1 | 285 | 5.000 | 2.495 | yes |
+
 ## Open items
 
 - rx_amp misses its gain (1.458 against 1.5) and its pair saturation (-44.6 mV against 0) at fast_hot_low. No change to rx_amp that was tried held every need (see rx_amp).
 - rx_tapsel settles within 2 mV in 103.7 ns at tt, 146.2 ns at slow and 162.5 ns at slow_cold, against the 100 ns it was sized for (102.5 ns at ff_wcs and 113.7 ns at ss_bcs).
 - With the new ladder mirror the taps moved by up to 27 mV (tap63 at ss_bcs) and by 7 mV at tt. The trim bench was rerun at tt, slow and fast with nominal devices only (`signoff sim signoff/lichen_dq.toml trim --corner C --samples 0`), and gave a worst threshold error of 2.35, 2.75 and 2.35 mV against 12 mV. The trim with 16 mismatch samples and the lane have not been rerun.
-- The slice, capture ring and strobe-path benches (slicer_resolve, slice_011, deser_reads, deskew_codes, restore_duty, gate_steps, first_edge, div_reset) have not been run at the crossings yet.
+- slicer_resolve is 245.6 ps at slow_cold, which is slow at -40 °C, against 200 ps. This is the open slicer_resolve_cold miss, and the 230 ps that the Slice design notes give for it no longer holds on this tree.
+- The DQS duty error in restore_duty is 11.27 ps at fast_hot_low against 10 ps, and 9.86 ps at slow_cold. It has not been split between rx_amp and st_restore, and neither cell has been changed.
+- deser_reads takes the larger of two signed idle figures, and its gap figure reads -4.21 uA at ff_wcs, so a negative or unsettled reading would drop out of deser_idle_current unseen.
+- Margins under 5 % at a crossing: the rx_deskew step at slow_cold (9.61 ps against 10 ps) and slicer_resolve at ss_bcs (195.2 ps against 200 ps).
+- The second run at -40 °C that `make crossings` makes of slicer_resolve, slice_011 and deser_reads has not been run, and at fast_hot_low and ss_bcs it is a crossing of its own. From the runs above it adds roughly 50 CPU minutes to the target.
