@@ -156,12 +156,16 @@ slicer_resolve drives one rx_slicer behind the real rx_amp, bias_gen, vref_gen a
 | slicer_resolve | fast_hot_low | 0.4108 | 105.2 | 114.4 | 114.4 | 105.2 | need of 200 ps | yes |
 | slicer_resolve | ss_bcs | 0.4245 | 195.2 | 193.3 | 195.2 | 94.3 | need of 200 ps | yes |
 | slicer_resolve | ff_wcs | 0.4212 | 89.2 | 98.8 | 98.8 | 112.1 | need of 200 ps | yes |
+| slicer_resolve | fast_hot_low at -40 °C | 0.4067 | 117.5 | 123.1 | 123.1 | 98.5 | need of 200 ps | yes |
+| slicer_resolve | ss_bcs at -40 °C | 0.4195 | 253.1 | 221.1 | 253.1 | 89.9 | need of 200 ps | no |
 | slicer_resolve | slow, -40 °C (locked) | 0.4137 | 245.6 | 216.8 | 245.6 | 90.1 | slicer_resolve_cold, at most 200 ps | no |
 | slicer_resolve | tt (locked) | 0.4251 | 133.2 | 138.2 | 138.2 | 101.8 | | |
 | slicer_resolve | slow (locked) | 0.4192 | 191.8 | 192.4 | 192.4 | 94.5 | slicer_resolve, at most 200 ps | yes |
 | slicer_resolve | fast (locked) | 0.4277 | 90.1 | 98.9 | 98.9 | 111.8 | | |
 
 At slow_cold the slicer takes 245.6 ps, 45.6 ps over. This is the open slicer_resolve_cold miss and not a new one. The locked corner at -40 °C gives the same figures on this tree. The Slice design notes list 230 ps for that case from a run on an earlier tree, so their figure no longer holds. ss_bcs is the tightest crossing that passes, with 4.8 ps to spare. It is 2.8 ps slower than slow, from which it differs only in its passives. The bcs loads raise rx_amp's CM from 0.2942 to 0.2995 V, so the highest threshold sits 5.3 mV higher and the PMOS input pair of the slicer has that much less VSG.
+
+The same holds when cold. ss devices at 1.14 V and -40 °C with bcs passives, the point that `make crossings` adds at ss_bcs through the cold row, give 253.1 ps, 7.5 ps slower than slow_cold, with the threshold 5.7 mV higher (0.4195 against 0.4137 V). That point is the slicer's worst of those run. The rows at -40 °C in the table were run with `--at temp=-40` at fast_hot_low and ss_bcs.
 
 slice_011 runs rx_slice and rx_deser on 20 bits in 0-1-1 patterns whose middle bits lie between the two thresholds, and reads them back from the capture ring. Its rows ask for no errors at slow and fast (slice_011) and at slow with -40 °C (slice_011_cold), so slow_cold is a held condition.
 
@@ -253,7 +257,7 @@ div_reset runs st_div on CK800 through a clock driver and releases and applies t
 - rx_amp misses its gain (1.458 against 1.5) and its pair saturation (-44.6 mV against 0) at fast_hot_low. No change to rx_amp that was tried held every need (see rx_amp).
 - rx_tapsel settles within 2 mV in 103.7 ns at tt, 146.2 ns at slow and 162.5 ns at slow_cold, against the 100 ns it was sized for (102.5 ns at ff_wcs and 113.7 ns at ss_bcs).
 - With the new ladder mirror the taps moved by up to 27 mV (tap63 at ss_bcs) and by 7 mV at tt. The trim bench was rerun at tt, slow and fast with nominal devices only (`signoff sim signoff/lichen_dq.toml trim --corner C --samples 0`), and gave a worst threshold error of 2.35, 2.75 and 2.35 mV against 12 mV. The trim with 16 mismatch samples and the lane have not been rerun.
-- slicer_resolve is 245.6 ps at slow_cold, which is slow at -40 °C, against 200 ps. This is the open slicer_resolve_cold miss, and the 230 ps that the Slice design notes give for it no longer holds on this tree.
+- slicer_resolve is 245.6 ps at slow_cold, which is slow at -40 °C, against 200 ps. This is the open slicer_resolve_cold miss, and the 230 ps that the Slice design notes give for it no longer holds on this tree. ss devices at -40 °C with bcs passives give 253.1 ps.
 - The DQS duty error in restore_duty is 11.27 ps at fast_hot_low against 10 ps, and 9.86 ps at slow_cold. It has not been split between rx_amp and st_restore, and neither cell has been changed.
 - deser_reads takes the larger of two signed idle figures, and its gap figure reads -4.21 uA at ff_wcs, so a negative or unsettled reading would drop out of deser_idle_current unseen.
 - Margins under 5 % at a crossing: the rx_deskew step at slow_cold (9.61 ps against 10 ps) and slicer_resolve at ss_bcs (195.2 ps against 200 ps).
