@@ -13,7 +13,7 @@ bench/crossings.toml includes signoff/lichen_dq.toml and adds these corners, so 
 
 Every figure here is from the schematic. The front-end crossings were run with `make crossings`, which calls `signoff sim bench/crossings.toml BENCH --corner C`, and the locked corners, listed for comparison, with `signoff sim signoff/lichen_dq.toml BENCH --corner C` on the same tree. The rx_ladder and rx_tapsel tables are from the tree with the ladder mirror and the settling window described in their sections. bias_gen, vref_gen and rx_amp did not change, and the second run repeated their tables exactly. Its only misses were rx_amp's gain and saturation at fast_hot_low. The device figures behind the causes, and the rx_amp changes that were tried, come from copies of those decks run by hand, and their sections say so.
 
-The slice, capture ring and strobe tables were not made with `make crossings`. Each of those benches was run on its own, two at a time, with `signoff sim bench/crossings.toml BENCH --corner C`. slicer_resolve, slice_011 and deser_reads have rows held at slow with -40 °C, and `signoff sim` runs such a bench a second time at -40 °C at whatever corner it is given. These three were therefore run with `--at temp=T` set to the crossing's own temperature, which gives the crossing alone in one run. `make crossings` gives no `--at`, so there they also run at -40 °C, which at fast_hot_low and ss_bcs is a further crossing (1.14 V and bcs passives with ff or ss devices) that has not been run. The locked rows in the slicer_resolve and restore_duty tables were run on the same tree with `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold case. Other locked figures in those sections are quoted from the block notes, which are named where they are used.
+The slice, capture ring and strobe tables were not made with `make crossings`. Each of those benches was run on its own, two at a time, with `signoff sim bench/crossings.toml BENCH --corner C`. slicer_resolve, slice_011 and deser_reads have rows held at slow with -40 °C, and `signoff sim` runs such a bench a second time at -40 °C at whatever corner it is given. These three were therefore run with `--at temp=T` set to the crossing's own temperature, which gives the crossing alone in one run. `make crossings` gives no `--at`, so there they also run at -40 °C, which at fast_hot_low and ss_bcs is a further crossing (1.14 V and bcs passives with ff or ss devices). Those points were run separately with `--at temp=-40` for slicer_resolve at both and for slice_011 and deser_reads at ss_bcs, and their rows are marked "at -40 °C". The locked rows in the slicer_resolve and restore_duty tables were run on the same tree with `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold case. Other locked figures in those sections are quoted from the block notes, which are named where they are used.
 
 ## Termination and channel
 
@@ -175,6 +175,7 @@ slice_011 runs rx_slice and rx_deser on 20 bits in 0-1-1 patterns whose middle b
 | slice_011 | fast_hot_low | 0 | 288.3 | 539.4 | need of no errors | yes |
 | slice_011 | ss_bcs | 0 | 458.6 | 479.9 | need of no errors | yes |
 | slice_011 | ff_wcs | 0 | 248.8 | 571.2 | need of no errors | yes |
+| slice_011 | ss_bcs at -40 °C | 0 | 473.4 | 458.2 | need of no errors | yes |
 
 Every crossing decides all 20 bits right. CK to Y is longest at slow_cold, at 481.3 ps.
 
@@ -188,6 +189,7 @@ deser_reads runs two isolated BL16 reads through the whole pin (rx_term, rx_amp,
 | deser_reads | fast_hot_low | 0 | 434.3 | 332.6 | 3.52 (3.52, 2.93) | 43.3 | needs of all four rows | yes |
 | deser_reads | ss_bcs | 0 | 280.4 | 542.0 | 5.28 (5.28, 1.04) | 51.5 | needs of all four rows | yes |
 | deser_reads | ff_wcs | 0 | 459.5 | 271.2 | 0.31 (-4.21, 0.31) | 42.7 | needs of all four rows | yes |
+| deser_reads | ss_bcs at -40 °C | 0 | 250.2 | 577.6 | 0.43 (0.21, 0.43) | 45.9 | needs of all four rows | yes |
 
 The setup is least at slow_cold (97 ps over its 150 ps) and the hold least at ff_wcs (171 ps over its 100 ps). The Clock cells notes list 263.5 ps of setup for slow at -40 °C from before the last capture ring change, so that figure no longer holds on this tree either. The idle current is largest at ss_bcs, where the hot ss leakage meets the low supply, and stays at half its allowance.
 
@@ -261,4 +263,4 @@ div_reset runs st_div on CK800 through a clock driver and releases and applies t
 - The DQS duty error in restore_duty is 11.27 ps at fast_hot_low against 10 ps, and 9.86 ps at slow_cold. It has not been split between rx_amp and st_restore, and neither cell has been changed.
 - deser_reads takes the larger of two signed idle figures, and its gap figure reads -4.21 uA at ff_wcs, so a negative or unsettled reading would drop out of deser_idle_current unseen.
 - Margins under 5 % at a crossing: the rx_deskew step at slow_cold (9.61 ps against 10 ps) and slicer_resolve at ss_bcs (195.2 ps against 200 ps).
-- The second run at -40 °C that `make crossings` makes of slicer_resolve, slice_011 and deser_reads has not been run, and at fast_hot_low and ss_bcs it is a crossing of its own. From the runs above it adds roughly 50 CPU minutes to the target.
+- The -40 °C point that `make crossings` adds at fast_hot_low has not been run for slice_011 and deser_reads. The target itself has not been run with the new benches, and from the runs above the -40 °C points add roughly 50 CPU minutes to it.
