@@ -271,9 +271,10 @@ meas tran icycle avg i(vsl) from=29.8n to=34.8n
 let gap_ua = -igap*1e6
 let idle_ua = -iidle*1e6
 let cycle_ua = -icycle*1e6
-let worst_ua = idle_ua
-if gap_ua gt worst_ua
-  let worst_ua = gap_ua
+* worst by magnitude, since a window that is not yet static can average negative
+let worst_ua = abs(idle_ua)
+if abs(gap_ua) gt worst_ua
+  let worst_ua = abs(gap_ua)
 end
 let setup_ps = setup*1e12
 let hold_ps = hold*1e12

@@ -246,7 +246,8 @@ slice) was read once more against the specification.
      - M
      - At slow the strobe range holds the eyes of j+1, j+2 and j+3, and j+3 needs an edge the preamble lacks.
      - Coarse centring takes the lowest-code eye that does not touch code 0.
-     - The lane's code rule takes the lowest such code. The training step is open with the logic.
+     - The lane's code rule puts CK0 one or two UI after a DQS edge, within reach of the preamble. The training
+       step is open with the logic.
    * - P4
      - M
      - Removing every tap-selector device still leaves about 3 CPU s a bit, so the lane cannot reach its budget by

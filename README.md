@@ -69,6 +69,8 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 
 ## The lane bench
 
-`bench/lane` runs at one corner, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It characterises the pin first: the pulse response at PAD, rx_amp's DC transfer curve, the ladder taps, the strobe path's delay at code 0 and st_delay's delay at every coarse code. From these it derives first codes by one rule (bench/tools/lane_codes.cpp). The sampling instant is the one with the widest DFE eye in the PAD pulse response, moved to OUTP by the amplifier's delay. Each threshold is the centre of its conditional eye at PAD taken through the transfer curve, rounded to the nearest tap. The strobe code puts CK0 at that instant one or two UI after a DQS edge, so that the two edges of the toggling preamble sample bit 0. The training logic will replace this rule once it runs on the model.
+`bench/lane` runs at one corner, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It characterises the pin first: the pulse response at PAD, rx_amp's DC transfer curve, the ladder taps, the strobe path's delay at code 0 and st_delay's delay at every coarse code. From these it derives first codes by one rule (bench/tools/lane_codes.cpp). The sampling instant is the one with the widest DFE eye in the PAD pulse response, moved to OUTP by the amplifier's delay. The strobe code puts CK0 at that instant one or two UI after a DQS edge, so that the two edges of the toggling preamble sample bit 0. Two slow ramps through the thresholds with both phases clocked then give each slicer's effective threshold against its tap, since one phase's reset kicks OUTP while the other decides, and the threshold codes are chosen against those. The training logic will replace this rule once it runs on the model.
 
-It then runs the transistor lane: one isolated BL16 read with its toggling preamble, a gap, and a seamless stream of 64 settle bits and 266 compared bits, with the other 15 pins switching as seeded current sources on the VSS bump network. It prints `errors`, `bits` (compared bits that reached Q, bit 0 of the isolated read included), `inner_eye_mv` (per slicer, twice its smaller margin to the threshold in use at the clock's 50 % crossing, worst of four) and `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded). A failed simulation stops it with a non-zero exit.
+It then runs the transistor lane in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. rx_deser stores every decision by strobe count in its capture ring, and the lane reads it on RCLK from st_div on CK800, with HSEL set from the read schedule of its code rule (each group on the RCLK edge nearest the middle of its stable window). The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and `cpu_s` and `timepoints` from ngspice's own statistics. Each error is listed by read and bit in lane_steps.log. A failed simulation stops it with a non-zero exit.
+
+The segments take their operating point from a 600 ns pseudo-transient (ngspice optran), because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a shorter pseudo-transient stopped before bias_gen had started. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV.

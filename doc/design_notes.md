@@ -17,6 +17,9 @@ Each design failure met while building the first lane, with its cause and the fi
 | rx_tapsel made up half of the lane's transistors | four full transmission-gate trees, 264 devices each, whose PMOS halves barely conduct at taps of 0.15 to 0.48 V | NMOS pass-gate tree, 138 devices each |
 | The lane's operating point failed in every segment at tt once the capture ring was in, in gmin and source stepping and then in the transient operating point, with node values diverging to 1e75 V (lane) | bisection showed the rest state of the clock trunk as the trigger, since the same deck converged with CKIN tied low | a nodeset of 0 V on the trunk, which rests low while the gate is closed |
 | The gate opened and closed three times in the first 4 ns of every segment (lane) | st_gate's register started from whatever state the operating point gave it | LOAD is held high from the start with a pattern of zeros until the first real load, as the logic does out of reset |
+| After the first-edge bleeders went in, the segments failed their operating point again, in Newton iteration, gmin and source stepping, each taking 2 to 4 minutes to fail (lane) | more nodes are held only by latch-like bleeder triggers and the ring's keepers while the gate is closed | the segments take their operating point from a pseudo-transient alone (ngspice optran, no iteration first) |
+| With a 20 ns pseudo-transient every amplifier of the segment sat at zero current, so no strobe edge reached the pins and no bit reached Q (lane) | bias_gen's start-up takes up to 270 ns, and the pseudo-transient stopped at the self-biased zero state, which is also a DC solution | a 600 ns pseudo-transient in 200 ps steps, checked by a debug run in which DQS, the trunk and CK0 toggled from the first read |
+| The lane's characterisation deck finds no operating point at ss, 1.14 V, -40 C, under iteration or pseudo-transient (lane) | singular rows at the ladder, st_gate and st_delay when cold | open, the cold lane row stays in the open items |
 | The stream lost bits at ring positions 0 and 23 when its gate closed before the last lap had been read (lane) | the write pointer rests at slot 0 while RSTB is low, which leaves those two positions open to the front flops | RSTB as a fourth device in the write stacks of those two positions |
 | A ring position that was read a second time a lap later counted as lost when the two reads disagreed (lane) | the lane's check took every read of a position, although the logic takes each group only once a lap | a decision counts at the first read after its store |
 
