@@ -13,37 +13,40 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the `signoff` bench that made it. The transistor lane figures come from `signoff run signoff/lichen_dq.toml`, bench `lane`.
+Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit 24ae51c, which took 45 min of wall time on 8 cores and 307 min of processor time in all (so about 155 min on a 2-core machine, over CI's 120-minute limit). That run is not green: the lane missed its rows at all three corners, and the trim bench lost 5 of its 16 mismatch samples and its tt run to time-step failures.
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, neighbours switching | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (bit 0 of the isolated read included) | at least 254 | 268 | 268 | 268 | lane |
-| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 181.9 mV | 166.3 mV | 204.0 mV | lane |
-| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.40 pJ/bit | | | lane |
-| Worst slicer threshold error after trim, 16 mismatch samples | at most 12 mV | 2.64 mV | | | trim |
-| Worst slicer threshold error after trim, nominal devices | at most 12 mV | 2.01 mV | 1.28 mV | 1.63 mV | trim |
-| Strobe delay range | at least 700 ps at fast | 1509 ps | 2206 ps | 1065 ps | delay |
-| Strobe delay codes that fail to add delay | 0 | 0 | 0 | 0 | delay |
-| Fine delay step (stretch) | at most 10 ps at slow | 18.1 ps | 29.3 ps, not met | 13.0 ps | delay |
-| Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 43.5 ps, not met | | | bounce |
+| PRBS7 errors, neighbours switching | 0 | 42, not met | 112, not met | 6, not met | lane |
+| Bits compared (two isolated reads and the stream) | at least 254 | 256 | 256 | 256 | lane |
+| Bits of the poorer isolated read that reach Q | 16 | 16 | 16 | 16 | lane |
+| Errors over both isolated reads | 0 | 7, not met | 8, not met | 4, not met | lane |
+| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | -147.9 mV | -223.4 mV, not met | -68.0 mV | lane |
+| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.42 pJ/bit | 1.15 pJ/bit | 1.67 pJ/bit | lane |
+| Strobe delay range | at least 700 ps at fast | | | 1122.9 ps | delay |
+| CK1 minus CK0 minus one UI, worst of 256 codes | at most 10 ps at slow and fast | | 5.8 ps | 6.0 ps | delay |
+| First strobe edges after idle against a settled stream | at most 10 ps | 2.7 ps | 5.7 ps | 7.4 ps | first_edge |
+| Fine delay step (stretch) | at most 10 ps at slow | | 22.1 ps, not met | | delay |
+| Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
 
-At slow process and supply but -40 °C (row prbs_errors_cold) the lane's operating point does not converge with the KLU solver that it uses, so that row is open; the same lane run with the Sparse solver gave 0 errors in 268 bits and a 206 mV inner eye. Bit 0 of the isolated read is decided correctly at every corner, and 10 of its 16 bits reach Q (the rest wait for the capture ring of the logic stage). The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
+The lane runs of that CI are broken by their own operating point, not by the blocks' timing alone. Its segments took their operating point from a pseudo-transient started at rest, which stopped in bias_gen's zero-current state, so VREF and the amplifiers were still settling during the reads (VREF 0.253 V falling to 0.243 V over the first read at tt, against 0.149 V when settled). The lane now starts that pseudo-transient from the operating point of its characterisation deck, and the pin runs at deskew code 0, because at mid code the strobe path at st_delay code 0 ended about 150 ps past the eye's centre. Neither change has been through a whole CI run yet. At slow process and supply and -40 °C (row prbs_errors_cold) the characterisation deck finds no operating point, so that row is open. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| rx_amp gain, single-ended | at least 1.5 | 1.83 | 1.62 | 1.96 | amp_corners |
-| rx_amp bandwidth with its real load | at least 1.2 GHz at slow | 1.42 GHz | 1.21 GHz | 1.64 GHz | amp_corners |
-| rx_amp output common mode | 0.30 V ± 5 % | 0.2994 V | 0.2825 V, not met | 0.3193 V | amp_corners |
-| PAD - VREF with 80 mVpp bounce | at most 10 mVpp | 5.0 mVpp | | | vref_bounce |
-| Ladder LSB, span below and above CM | at most 5 mV, at least 125 mV | 4.54, 140, 146 | 4.22, 135, 130 | 4.85, 145, 161 | ladder_taps |
-| Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 190 ps (248 ps at -40 °C, not met) | | slicer_resolve |
-| st_restore duty-cycle error | at most 10 ps | 5.9 ps | 10.08 ps, not met | 2.2 ps | restore_duty |
-| rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | 169, 7.1 ps | 223, 9.1 ps | 124, 5.3 ps | deskew_codes |
-| First bit after a stale 1, 0-1-1 bits, deserialiser at end deskew codes | no error | | pass | pass | slice_first_bit, slice_011, deser_codes |
-| Channel loss at 800 MHz, bump bounce of 16 pins | -6.0 ± 0.3 dB, 80 mVpp | -6.00 dB, 80.5 mVpp | | | channel_s21, bump_step |
+| rx_amp gain, single-ended | at least 1.5 | 1.83 | 1.65 | 1.93 | amp_corners |
+| rx_amp bandwidth with its real load | at least 1.2 GHz at slow | | 1.30 GHz | | amp_corners |
+| rx_amp output common mode | 0.30 V ± 5 % | 0.300 V | 0.294 V | 0.303 V | amp_corners |
+| PAD - VREF, 16 real amplifiers on VREF, 15 pins switching | at most 10 mVpp | 3.4 mVpp | | | vref_bounce |
+| Ladder largest step, span below and above CM | at most 5 mV, at least 125 mV | 4.69, 146.7, 148.7 | 4.58, 143.6, 144.7 | 4.74, 148.5, 150.2 | ladder_taps |
+| Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 192.4 ps (245.6 ps at -40 °C, not met) | | slicer_resolve |
+| st_restore duty-cycle error | at most 10 ps | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
+| rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | | 9.2 ps | 121.3 ps | deskew_codes |
+| Two reads through slice and capture ring, strobe stopped between them | no error | | 0 | 0 | deser_reads |
+| Capture setup (slow, slow -40 °C) and hold (fast) | at least 150 ps, 100 ps | | 286.6 ps, 247.1 ps | 273.5 ps | deser_reads |
+| Pin supply with the gate closed | at most 10 uA | | 5.6 uA | 0.3 uA | deser_reads |
+| First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
-The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of the tt lane folded on CK0 (schematic, bench lane, drawn by `make plots`), and doc/channel_loss.png the channel's |S21|.
+The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, drawn by `make plots`), and doc/channel_loss.png the channel's |S21|.
 
 ## Getting started
 
