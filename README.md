@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit 24ae51c, which took 45 min of wall time on 8 cores and 307 min of processor time in all (so about 155 min on a 2-core machine, over CI's 120-minute limit). That run is not green: the lane missed its rows at all three corners, and the trim bench lost 5 of its 16 mismatch samples and its tt run to time-step failures.
+Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit 24ae51c, which took 45 min of wall time on 8 cores and 307 min of processor time in all (about 155 min on a 2-core machine at the same processor time, over CI's 120-minute limit; the lane runs were oversubscribed there, which inflates their processor time, and a 2-core run has not been made). That run is not green: the lane missed its rows at all three corners, and the trim bench lost 5 of its 16 mismatch samples and its tt run to time-step failures.
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
