@@ -4,9 +4,10 @@
 
 * Only decisions are read here, not edge shapes, so trtol is raised to 20. The
 * thresholds then differ from those at the default setting by one fine step at most.
-* xmu 0.4 damps the trapezoidal ringing that stopped some mismatch samples with a
-* time step too small (on the ESD diode and the bias_gen nodes) at 0.5 and at 0.45.
-.option klu trtol=20 xmu=0.4
+* Gear integration, because the trapezoidal rule stopped runs with a time step too
+* small on the ESD diode and the bias_gen nodes, at tt too once the capture ring and
+* the first-edge strobe cells were in, even with xmu damped to 0.4.
+.option klu method=gear trtol=20
 
 vdd vdd 0 {vdd}
 
