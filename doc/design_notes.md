@@ -149,5 +149,6 @@ The row stays unmet at 245.6 ps.
 | 3.4 s of CPU a ns of transient | a 10 ps step is also ngspice's maximum step | 25 ps output step, 100 ps maximum step, trtol 20 (the same flips as the default at tt) |
 | A run at the tt corner also ran the 16 mismatch samples | a row with samples runs whenever its corner is run | `--samples 0` for corner runs |
 | Mismatch sample 8 stopped with a time step too small on the bias_gen start-up node | trapezoidal ringing on a stiff high-impedance node at trtol 20 | xmu 0.4 |
+| The trim run at tt stopped with a time step too small on ib0 once the capture ring and the first-edge strobe cells were in (last CI run) | the same trapezoidal ringing, which xmu 0.4 no longer damped enough | Gear integration |
 | Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
 | Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |

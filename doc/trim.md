@@ -29,7 +29,7 @@ We use the source voltage rather than the node because the other phase resets on
 
 The first pass is coarse, at the reset codes, and gives the untrimmed error. After every pass each slicer's offset is taken as its measured threshold less its tap voltage (read at the operating point), and the next code is the one whose tap plus that offset is nearest the target. A threshold outside its window is taken just beyond the window edge that it passed, and passes stay coarse until every slicer has been found once. In a fine pass a slicer is settled once the search points to a code that has already been measured in a fine pass, the code just measured included. It then keeps the measured code whose threshold lies nearest the target, which is the training's choice between the codes either side of the target. The same rule ends a search that moves back and forth between neighbouring codes on noisy decisions (see Findings). A window whose slicers have both settled shrinks to one cycle. There are at most eight passes, because one mismatch sample settled only on its sixth. If a slicer has not settled by then, no threshold_error_mv is printed and the row fails.
 
-The deck runs with `.option klu trtol=20 xmu=0.4`. KLU is the solver of the lane and the other large benches, and it was kept from the previous deck. Only decisions are read, not edge shapes, so trtol is raised to 20, and the thresholds then differ from those at the default setting by one fine step at most. xmu 0.4 damps the trapezoidal ringing on stiff high-impedance nodes that stopped some mismatch samples with a time step too small. At xmu 0.5 sample 8 stopped on the bias_gen start-up node, and at 0.45 samples 2 (on an ESD diode) and 7 (on the bias_gen gate) stopped and sample 12 did not settle. At 0.4 all 19 runs completed, twice. Gear integration also passed sample 8, but it took 40 % longer and moved the untrimmed figure by about 4 mV. reltol = 3e-3 moved codes and errors by about 1 mV and was not kept.
+The deck runs with `.option klu method=gear trtol=20`. KLU is the solver of the lane and the other large benches, and it was kept from the previous deck. Only decisions are read, not edge shapes, so trtol is raised to 20, and the thresholds then differ from those at the default setting by one fine step at most. The trapezoidal rule first stopped some mismatch samples with a time step too small on stiff high-impedance nodes, and damping it to xmu 0.4 carried all 19 runs on the cells of that time. Once the capture ring and the first-edge strobe cells were in, the tt run itself stopped on the bias node ib0 under xmu 0.4 (last CI run), so the deck moved to Gear integration, which took about 40 % longer in the earlier comparison and moved the untrimmed figure by about 4 mV. Under Gear the nominal runs gave 1.51, 2.49 and 1.52 mV at tt, slow and fast (signoff sim, schematic). reltol = 3e-3 moved codes and errors by about 1 mV and was not kept.
 
 | Figure | Meaning |
 |---|---|
