@@ -29,7 +29,7 @@ Every figure below is from the schematic (no block is drawn yet). They come from
 | Fine delay step (stretch) | at most 10 ps at slow | | 22.1 ps, not met | | delay |
 | Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
 
-The lane runs of that CI are broken by their own operating point, not by the blocks' timing alone. Its segments took their operating point from a pseudo-transient started at rest, which stopped in bias_gen's zero-current state, so VREF and the amplifiers were still settling during the reads (VREF 0.253 V falling to 0.243 V over the first read at tt, against 0.149 V when settled). The lane now starts that pseudo-transient from the operating point of its characterisation deck, and the pin runs at deskew code 0, because at mid code the strobe path at st_delay code 0 ended about 150 ps past the eye's centre. Neither change has been through a whole CI run yet. At slow process and supply and -40 °C (row prbs_errors_cold) the characterisation deck finds no operating point, so that row is open. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
+The lane runs of that CI are broken by their own operating point, not by the blocks' timing alone. Its segments took their operating point from a pseudo-transient started at rest, which stopped in bias_gen's zero-current state, so VREF and the amplifiers were still settling during the reads (VREF 0.253 V falling to 0.243 V over the first read at tt, against 0.149 V when settled). The lane now starts that pseudo-transient from the operating point of its characterisation deck, and the pin runs at deskew code 0, because at mid code the strobe path at st_delay code 0 ended about 150 ps past the eye's centre. Neither change has been through a whole CI run yet. A tt lane with both (signoff sim, schematic) gave 1 error in 256 bits, an inner eye of 202.4 mV, 16 of 16 bits and no error on both isolated reads, and 1.42 pJ/bit. Its one error is stream bit 230, the second last compared bit, read from ring position 10 after the gate had closed, which points at the pointer's reset passing through other slots as it clears. That is open, and slow and fast have not been rerun. At slow process and supply and -40 °C (row prbs_errors_cold) the characterisation deck finds no operating point, so that row is open. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
