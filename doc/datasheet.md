@@ -54,7 +54,7 @@ A group is complete about 1 ns after the gated edge that stores its last positio
 
 ## Performance
 
-All figures are from the schematic, bench named in the last column. The lane, rx_amp and ladder rows are from `signoff run signoff/lichen_dq.toml`. The other rows are from `signoff sim signoff/lichen_dq.toml BENCH --corner C` (the trim rows with `--samples 16 -j 2`), and a slow figure at -40 °C is given in parentheses where it was run. The deser_reads rows were run with the first rx_deskew and st_clkbuf, before ring positions 0 and 23 took RSTB in their write stacks.
+All figures are from the schematic, bench named in the last column. The rx_amp and ladder rows are from `signoff run signoff/lichen_dq.toml`. The lane rows are from the first lane's landed `signoff run`, with the earlier deserialiser, and the last CI run with the capture ring missed them (errors at every corner, from its operating point, see the README's results), so they do not describe this revision. The other rows are from `signoff sim signoff/lichen_dq.toml BENCH --corner C` (the trim rows with `--samples 16 -j 2`), and a slow figure at -40 °C is given in parentheses where it was run. The deser_reads rows were run with the first rx_deskew and st_clkbuf, before ring positions 0 and 23 took RSTB in their write stacks.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
