@@ -271,247 +271,248 @@ xmb5skp1 b5sk_p b5_ys VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmb5skp2 b5_xs p0 b5sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * slots
-* Y0 of pair p is written while the pointer is at p and closes on the next CK0 rising edge. Y1 of
-* pair p is written while the master state is p + 1 and closes on the next CK0 falling edge, each
-* after its front flop has settled.
+* Y0 of pair p is written while the master state is p + 1, and Y1 of pair p while the slave state is
+* p + 1, half a CK0 cycle after each store: a front flop settles about 70 ps before the window of
+* the store's own state would close at slow, and the late window leaves some 500 ps at slow and
+* 250 ps before the next store at fast.
 * The keeper is weak so that the three-high write stack overrides it at every corner.
 * With RSTB low no stack conducts, so the last lap of a read survives the gate closing until the
 * logic has read it, wherever the pointer rests.
-xmw0_0n1 x0_0 b0_xs w0_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw0_0n2 w0_0_n1 b5_xs w0_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_0n1 x0_0 b0_xm w0_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_0n2 w0_0_n1 b1_ym w0_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw0_0n3 w0_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw0_0p1 x0_0 b0_ys w0_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw0_0p2 w0_0_p1 b5_ys w0_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_0p1 x0_0 b0_ym w0_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_0p2 w0_0_p1 b1_xm w0_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_0p3 w0_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_0in x0_0b x0_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw0_0ip x0_0b x0_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw0_0kn x0_0 x0_0b VSS VSS sg13_lv_nmos w=0.15u l=1u  $ keeper
 xmw0_0kp x0_0 x0_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw0_1n1 x0_1 b0_xm w0_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw0_1n2 w0_1_n1 b1_ym w0_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_1n1 x0_1 b0_ys w0_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw0_1n2 w0_1_n1 b1_xs w0_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw0_1n3 w0_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw0_1p1 x0_1 b0_ym w0_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw0_1p2 w0_1_p1 b1_xm w0_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_1p1 x0_1 b0_xs w0_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw0_1p2 w0_1_p1 b1_ys w0_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_1p3 w0_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw0_1in x0_1b x0_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw0_1ip x0_1b x0_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw0_1kn x0_1 x0_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw0_1kp x0_1 x0_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw1_0n1 x1_0 b0_ys w1_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw1_0n2 w1_0_n1 b1_xs w1_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw1_0n1 x1_0 b1_xm w1_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw1_0n2 w1_0_n1 b2_ym w1_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw1_0n3 w1_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw1_0p1 x1_0 b0_xs w1_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw1_0p2 w1_0_p1 b1_ys w1_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw1_0p1 x1_0 b1_ym w1_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw1_0p2 w1_0_p1 b2_xm w1_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw1_0p3 w1_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw1_0in x1_0b x1_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw1_0ip x1_0b x1_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw1_0kn x1_0 x1_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw1_0kp x1_0 x1_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw1_1n1 x1_1 b1_xm w1_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw1_1n2 w1_1_n1 b2_ym w1_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw1_1n1 x1_1 b1_ys w1_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw1_1n2 w1_1_n1 b2_xs w1_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw1_1n3 w1_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw1_1p1 x1_1 b1_ym w1_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw1_1p2 w1_1_p1 b2_xm w1_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw1_1p1 x1_1 b1_xs w1_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw1_1p2 w1_1_p1 b2_ys w1_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw1_1p3 w1_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw1_1in x1_1b x1_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw1_1ip x1_1b x1_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw1_1kn x1_1 x1_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw1_1kp x1_1 x1_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw2_0n1 x2_0 b1_ys w2_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw2_0n2 w2_0_n1 b2_xs w2_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw2_0n1 x2_0 b2_xm w2_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw2_0n2 w2_0_n1 b3_ym w2_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw2_0n3 w2_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw2_0p1 x2_0 b1_xs w2_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw2_0p2 w2_0_p1 b2_ys w2_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw2_0p1 x2_0 b2_ym w2_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw2_0p2 w2_0_p1 b3_xm w2_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw2_0p3 w2_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw2_0in x2_0b x2_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw2_0ip x2_0b x2_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw2_0kn x2_0 x2_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw2_0kp x2_0 x2_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw2_1n1 x2_1 b2_xm w2_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw2_1n2 w2_1_n1 b3_ym w2_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw2_1n1 x2_1 b2_ys w2_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw2_1n2 w2_1_n1 b3_xs w2_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw2_1n3 w2_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw2_1p1 x2_1 b2_ym w2_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw2_1p2 w2_1_p1 b3_xm w2_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw2_1p1 x2_1 b2_xs w2_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw2_1p2 w2_1_p1 b3_ys w2_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw2_1p3 w2_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw2_1in x2_1b x2_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw2_1ip x2_1b x2_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw2_1kn x2_1 x2_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw2_1kp x2_1 x2_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw3_0n1 x3_0 b2_ys w3_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw3_0n2 w3_0_n1 b3_xs w3_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw3_0n1 x3_0 b3_xm w3_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw3_0n2 w3_0_n1 b4_ym w3_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw3_0n3 w3_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw3_0p1 x3_0 b2_xs w3_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw3_0p2 w3_0_p1 b3_ys w3_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw3_0p1 x3_0 b3_ym w3_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw3_0p2 w3_0_p1 b4_xm w3_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw3_0p3 w3_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw3_0in x3_0b x3_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw3_0ip x3_0b x3_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw3_0kn x3_0 x3_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw3_0kp x3_0 x3_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw3_1n1 x3_1 b3_xm w3_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw3_1n2 w3_1_n1 b4_ym w3_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw3_1n1 x3_1 b3_ys w3_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw3_1n2 w3_1_n1 b4_xs w3_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw3_1n3 w3_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw3_1p1 x3_1 b3_ym w3_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw3_1p2 w3_1_p1 b4_xm w3_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw3_1p1 x3_1 b3_xs w3_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw3_1p2 w3_1_p1 b4_ys w3_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw3_1p3 w3_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw3_1in x3_1b x3_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw3_1ip x3_1b x3_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw3_1kn x3_1 x3_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw3_1kp x3_1 x3_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw4_0n1 x4_0 b3_ys w4_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw4_0n2 w4_0_n1 b4_xs w4_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw4_0n1 x4_0 b4_xm w4_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw4_0n2 w4_0_n1 b5_ym w4_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw4_0n3 w4_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw4_0p1 x4_0 b3_xs w4_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw4_0p2 w4_0_p1 b4_ys w4_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw4_0p1 x4_0 b4_ym w4_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw4_0p2 w4_0_p1 b5_xm w4_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw4_0p3 w4_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw4_0in x4_0b x4_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw4_0ip x4_0b x4_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw4_0kn x4_0 x4_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw4_0kp x4_0 x4_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw4_1n1 x4_1 b4_xm w4_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw4_1n2 w4_1_n1 b5_ym w4_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw4_1n1 x4_1 b4_ys w4_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw4_1n2 w4_1_n1 b5_xs w4_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw4_1n3 w4_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw4_1p1 x4_1 b4_ym w4_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw4_1p2 w4_1_p1 b5_xm w4_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw4_1p1 x4_1 b4_xs w4_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw4_1p2 w4_1_p1 b5_ys w4_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw4_1p3 w4_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw4_1in x4_1b x4_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw4_1ip x4_1b x4_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw4_1kn x4_1 x4_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw4_1kp x4_1 x4_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw5_0n1 x5_0 b4_ys w5_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw5_0n2 w5_0_n1 b5_xs w5_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw5_0n1 x5_0 b5_xm w5_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw5_0n2 w5_0_n1 b0_xm w5_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw5_0n3 w5_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw5_0p1 x5_0 b4_xs w5_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw5_0p2 w5_0_p1 b5_ys w5_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw5_0p1 x5_0 b5_ym w5_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw5_0p2 w5_0_p1 b0_ym w5_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw5_0p3 w5_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw5_0in x5_0b x5_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw5_0ip x5_0b x5_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw5_0kn x5_0 x5_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw5_0kp x5_0 x5_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw5_1n1 x5_1 b5_xm w5_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw5_1n2 w5_1_n1 b0_xm w5_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw5_1n1 x5_1 b5_ys w5_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw5_1n2 w5_1_n1 b0_ys w5_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw5_1n3 w5_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw5_1p1 x5_1 b5_ym w5_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw5_1p2 w5_1_p1 b0_ym w5_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw5_1p1 x5_1 b5_xs w5_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw5_1p2 w5_1_p1 b0_xs w5_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw5_1p3 w5_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw5_1in x5_1b x5_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw5_1ip x5_1b x5_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw5_1kn x5_1 x5_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw5_1kp x5_1 x5_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw6_0n1 x6_0 b5_ys w6_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw6_0n2 w6_0_n1 b0_ys w6_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw6_0n1 x6_0 b0_ym w6_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw6_0n2 w6_0_n1 b1_xm w6_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw6_0n3 w6_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw6_0p1 x6_0 b5_xs w6_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw6_0p2 w6_0_p1 b0_xs w6_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw6_0p1 x6_0 b0_xm w6_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw6_0p2 w6_0_p1 b1_ym w6_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw6_0p3 w6_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw6_0in x6_0b x6_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw6_0ip x6_0b x6_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw6_0kn x6_0 x6_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw6_0kp x6_0 x6_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw6_1n1 x6_1 b0_ym w6_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw6_1n2 w6_1_n1 b1_xm w6_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw6_1n1 x6_1 b0_xs w6_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw6_1n2 w6_1_n1 b1_ys w6_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw6_1n3 w6_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw6_1p1 x6_1 b0_xm w6_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw6_1p2 w6_1_p1 b1_ym w6_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw6_1p1 x6_1 b0_ys w6_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw6_1p2 w6_1_p1 b1_xs w6_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw6_1p3 w6_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw6_1in x6_1b x6_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw6_1ip x6_1b x6_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw6_1kn x6_1 x6_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw6_1kp x6_1 x6_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw7_0n1 x7_0 b0_xs w7_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw7_0n2 w7_0_n1 b1_ys w7_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw7_0n1 x7_0 b1_ym w7_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw7_0n2 w7_0_n1 b2_xm w7_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw7_0n3 w7_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw7_0p1 x7_0 b0_ys w7_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw7_0p2 w7_0_p1 b1_xs w7_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw7_0p1 x7_0 b1_xm w7_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw7_0p2 w7_0_p1 b2_ym w7_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw7_0p3 w7_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw7_0in x7_0b x7_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw7_0ip x7_0b x7_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw7_0kn x7_0 x7_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw7_0kp x7_0 x7_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw7_1n1 x7_1 b1_ym w7_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw7_1n2 w7_1_n1 b2_xm w7_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw7_1n1 x7_1 b1_xs w7_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw7_1n2 w7_1_n1 b2_ys w7_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw7_1n3 w7_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw7_1p1 x7_1 b1_xm w7_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw7_1p2 w7_1_p1 b2_ym w7_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw7_1p1 x7_1 b1_ys w7_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw7_1p2 w7_1_p1 b2_xs w7_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw7_1p3 w7_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw7_1in x7_1b x7_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw7_1ip x7_1b x7_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw7_1kn x7_1 x7_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw7_1kp x7_1 x7_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw8_0n1 x8_0 b1_xs w8_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw8_0n2 w8_0_n1 b2_ys w8_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw8_0n1 x8_0 b2_ym w8_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw8_0n2 w8_0_n1 b3_xm w8_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw8_0n3 w8_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw8_0p1 x8_0 b1_ys w8_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw8_0p2 w8_0_p1 b2_xs w8_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw8_0p1 x8_0 b2_xm w8_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw8_0p2 w8_0_p1 b3_ym w8_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw8_0p3 w8_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw8_0in x8_0b x8_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw8_0ip x8_0b x8_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw8_0kn x8_0 x8_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw8_0kp x8_0 x8_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw8_1n1 x8_1 b2_ym w8_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw8_1n2 w8_1_n1 b3_xm w8_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw8_1n1 x8_1 b2_xs w8_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw8_1n2 w8_1_n1 b3_ys w8_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw8_1n3 w8_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw8_1p1 x8_1 b2_xm w8_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw8_1p2 w8_1_p1 b3_ym w8_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw8_1p1 x8_1 b2_ys w8_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw8_1p2 w8_1_p1 b3_xs w8_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw8_1p3 w8_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw8_1in x8_1b x8_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw8_1ip x8_1b x8_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw8_1kn x8_1 x8_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw8_1kp x8_1 x8_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw9_0n1 x9_0 b2_xs w9_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw9_0n2 w9_0_n1 b3_ys w9_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw9_0n1 x9_0 b3_ym w9_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw9_0n2 w9_0_n1 b4_xm w9_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw9_0n3 w9_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw9_0p1 x9_0 b2_ys w9_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw9_0p2 w9_0_p1 b3_xs w9_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw9_0p1 x9_0 b3_xm w9_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw9_0p2 w9_0_p1 b4_ym w9_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw9_0p3 w9_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw9_0in x9_0b x9_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw9_0ip x9_0b x9_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw9_0kn x9_0 x9_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw9_0kp x9_0 x9_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw9_1n1 x9_1 b3_ym w9_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw9_1n2 w9_1_n1 b4_xm w9_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw9_1n1 x9_1 b3_xs w9_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw9_1n2 w9_1_n1 b4_ys w9_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw9_1n3 w9_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw9_1p1 x9_1 b3_xm w9_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw9_1p2 w9_1_p1 b4_ym w9_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw9_1p1 x9_1 b3_ys w9_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw9_1p2 w9_1_p1 b4_xs w9_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw9_1p3 w9_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw9_1in x9_1b x9_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw9_1ip x9_1b x9_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw9_1kn x9_1 x9_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw9_1kp x9_1 x9_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw10_0n1 x10_0 b3_xs w10_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw10_0n2 w10_0_n1 b4_ys w10_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw10_0n1 x10_0 b4_ym w10_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw10_0n2 w10_0_n1 b5_xm w10_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw10_0n3 w10_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw10_0p1 x10_0 b3_ys w10_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw10_0p2 w10_0_p1 b4_xs w10_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw10_0p1 x10_0 b4_xm w10_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw10_0p2 w10_0_p1 b5_ym w10_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw10_0p3 w10_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw10_0in x10_0b x10_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw10_0ip x10_0b x10_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw10_0kn x10_0 x10_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw10_0kp x10_0 x10_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw10_1n1 x10_1 b4_ym w10_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw10_1n2 w10_1_n1 b5_xm w10_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw10_1n1 x10_1 b4_xs w10_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw10_1n2 w10_1_n1 b5_ys w10_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw10_1n3 w10_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw10_1p1 x10_1 b4_xm w10_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw10_1p2 w10_1_p1 b5_ym w10_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw10_1p1 x10_1 b4_ys w10_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw10_1p2 w10_1_p1 b5_xs w10_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw10_1p3 w10_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw10_1in x10_1b x10_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw10_1ip x10_1b x10_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw10_1kn x10_1 x10_1b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw10_1kp x10_1 x10_1b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw11_0n1 x11_0 b4_xs w11_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw11_0n2 w11_0_n1 b5_ys w11_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_0n1 x11_0 b0_ym w11_0_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_0n2 w11_0_n1 b5_ym w11_0_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw11_0n3 w11_0_n2 d0n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw11_0p1 x11_0 b4_ys w11_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw11_0p2 w11_0_p1 b5_xs w11_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_0p1 x11_0 b0_xm w11_0_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_0p2 w11_0_p1 b5_xm w11_0_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_0p3 w11_0_p2 d0p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_0in x11_0b x11_0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw11_0ip x11_0b x11_0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmw11_0kn x11_0 x11_0b VSS VSS sg13_lv_nmos w=0.15u l=1u
 xmw11_0kp x11_0 x11_0b VDD VDD sg13_lv_pmos w=0.15u l=1u
-xmw11_1n1 x11_1 b0_ym w11_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw11_1n2 w11_1_n1 b5_ym w11_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_1n1 x11_1 b0_xs w11_1_n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+xmw11_1n2 w11_1_n1 b5_xs w11_1_n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 xmw11_1n3 w11_1_n2 d1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmw11_1p1 x11_1 b0_xm w11_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
-xmw11_1p2 w11_1_p1 b5_xm w11_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_1p1 x11_1 b0_ys w11_1_p1 VDD sg13_lv_pmos w=1u l=0.13u
+xmw11_1p2 w11_1_p1 b5_ys w11_1_p2 VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_1p3 w11_1_p2 d1p VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmw11_1in x11_1b x11_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmw11_1ip x11_1b x11_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
