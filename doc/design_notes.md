@@ -19,9 +19,12 @@ Each design failure met while building the first lane, with its cause and the fi
 | The gate opened and closed three times in the first 4 ns of every segment (lane) | st_gate's register started from whatever state the operating point gave it | LOAD is held high from the start with a pattern of zeros until the first real load, as the logic does out of reset |
 | After the first-edge bleeders went in, the segments failed their operating point again, in Newton iteration, gmin and source stepping, each taking 2 to 4 minutes to fail (lane) | more nodes are held only by latch-like bleeder triggers and the ring's keepers while the gate is closed | the segments take their operating point from a pseudo-transient alone (ngspice optran, no iteration first) |
 | With a 20 ns pseudo-transient every amplifier of the segment sat at zero current, so no strobe edge reached the pins and no bit reached Q (lane) | bias_gen's start-up takes up to 270 ns, and the pseudo-transient stopped at the self-biased zero state, which is also a DC solution | a 600 ns pseudo-transient in 200 ps steps, checked by a debug run in which DQS, the trunk and CK0 toggled from the first read |
-| The lane's characterisation deck finds no operating point at ss, 1.14 V, -40 C, under iteration or pseudo-transient (lane) | singular rows at the ladder, st_gate and st_delay when cold | open, the cold lane row stays in the open items |
+| The lane's characterisation deck finds no operating point at ss, 1.14 V, -40 C, under iteration or pseudo-transient (lane) | singular rows at the ladder, st_gate and st_delay when cold | below 0 C the deck first finds the same circuit's operating point at 27 C, and takes it as a nodeset; the cold point then converged in 3 s (by hand, at ss -40 C) |
 | The stream lost bits at ring positions 0 and 23 when its gate closed before the last lap had been read (lane) | the write pointer rests at slot 0 while RSTB is low, which leaves those two positions open to the front flops | RSTB as a fourth device in the write stacks of those two positions |
 | A ring position that was read a second time a lap later counted as lost when the two reads disagreed (lane) | the lane's check took every read of a position, although the logic takes each group only once a lap | a decision counts at the first read after its store |
+| The stream lost its bit 230 at tt, stored at ring position 10 and read after its gate had closed (lane) | RSTB clears the pointer's stages one after another, so the pointer passes through other pairs' states, and their write stacks stored the front flop's last bit over an unread one | RSTB turns off both halves of every write stack, two gates before the pointer starts to clear |
+| With RSTB as a fourth device in every write stack, deser_reads missed 1 bit at slow and 3 at slow -40 C | a Y1 slot closed on the CK0 falling edge only some 70 ps after its front flop's output had settled at slow, and the four-high stack wrote too slowly in that time | the front flops' data lines were split into an NMOS line (a NOR with RSTB's inverse) and a PMOS line (a NAND with RSTB), so the stacks stay three high |
+| With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
 
 ## Channel and bench
 
