@@ -155,7 +155,7 @@ sizes were confirmed by the benches named.
      - The deserialiser's reset fought a flop whose clock rests high once the strobe stops, so a second read
        loaded stale bits, lost bits 0 and 1, and the pins drew about 8 mA with the gate closed.
      - Capture ring whose pointer and store clocks clear through gates in their own loops, with data slots that are
-       never cleared and, at the two positions the resting pointer leaves open, closed while RSTB is low.
+       never cleared, and write stacks whose data lines RSTB turns off two gates before the pointer clears.
      - ``deser_reads`` (two reads with the strobe stopped high and then low) at slow and fast, rows
        ``deser_read_errors`` and ``deser_idle_current``. ``lane`` with two isolated reads 4 tCK apart, rows
        ``isolated_bits`` and ``read_errors``. Fault ``ring_early_start`` on ``deser_read_errors``.

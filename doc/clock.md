@@ -72,7 +72,7 @@ Each mux output Y holds its bit for only about one UI, so Y0 is stored on CK1 an
 
 The write pointer is a six-stage twisted ring clocked by CK0. Its slave state changes on CK0 rising and its master state on CK0 falling. Every state is decoded from two adjacent stages, so a slot's write stack has three devices in series. Y0 of pair p is written while the master state is p + 1 and Y1 of pair p while the slave state is p + 1, each half a CK0 cycle after its front flop's store. With the window of the store's own state, a front flop's output settled only about 70 ps before the window closed at slow and -40 C, and deser_reads lost bits there. The slots are never cleared. Each holds its bit in an inverter and a weak keeper, which the write stack overrides at every corner.
 
-Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. While RSTB is low no write stack conducts: each front flop drives the stacks' NMOS through a NOR with RSTB's inverse and their PMOS through a NAND with RSTB, so both halves are off. The pointer takes its reset two inverters later than the data lines, because a clearing pointer passes through other pairs' states, and a live stack then stores the last bit over an unread one (the lane lost stream bit 230 at tt that way). So every position keeps its bit after the gate closes until the next read starts, except positions 22 and 23: the pointer rests in their states, and they take the front flops' last bits again from when RSTB rises until the pointer leaves its rest.
+Every pointer latch has a NAND or NOR in its loop, so RSTB clears it whatever CK0 does, and no device fights a clocked node. With RSTB low the pointer rests at pair 0. A start flop, also cleared by RSTB, holds stage 0 until the first CK0 rising edge after RSTB rises, so the first stored decision lands in position 0 whether the strobe rested high or low. While RSTB is low no write stack conducts: each front flop drives the stacks' NMOS through a NOR with RSTB's inverse and their PMOS through a NAND with RSTB, so both halves are off. The pointer takes its reset two inverters later than the data lines, because a clearing pointer passes through other pairs' states, and a live stack then stores the last bit over an unread one (the lane lost stream bit 230 at tt that way). So every position keeps its bit after the gate closes until the next read starts, except positions 22 and 23: the pointer rests in their states, and they take the front flops' outputs again from when RSTB rises until the pointer leaves its rest.
 
 RSTB reaches only one inverter in the cell. An internal copy drives the store clocks and the data lines, and two more inverters the pointer's seven NAND and seven NOR inputs. RCLK drives eight master-slave output flops. Each slave takes its input from the master's inverter rather than from the master's store node, because at slow the store node, held only by a clocked inverter, shared its charge with the slave and Q settled about 0.5 ns after the edge.
 

@@ -50,7 +50,7 @@ The decision of the k-th gated clock edge after RSTB rises is stored at ring pos
 | 1 | positions 8 to 15 |
 | 2, 3 | positions 16 to 23 |
 
-A group is complete about 1 ns after the gated edge that stores its last position (slow), and it stays intact for 17 UI less that time, until the next lap overwrites its first position. A read of 16 bits and its framing offset fills positions 0 to 17, which the logic loads with groups 0, 1 and 2 on three RCLK edges. Once the gate closes the ring keeps its contents until the next read starts. Q changes 0.19 ns (fast) to 0.39 ns (slow) after the RCLK edge that loads it (deser_codes). GATE must stay high until about 0.7 ns after the pin's last CK1 edge of a read at slow, so that bit 15 is stored.
+A group is complete about 1 ns after the gated edge that stores its last position (slow), and it stays intact for 17 UI less that time, until the next lap overwrites its first position. A read of 16 bits and its framing offset fills positions 0 to 17, which the logic loads with groups 0, 1 and 2 on three RCLK edges. Once the gate closes the ring keeps its contents until the next read starts, except positions 22 and 23, which the start of the next read overwrites. Q changes 0.19 ns (fast) to 0.39 ns (slow) after the RCLK edge that loads it (deser_codes). GATE must stay high until about 0.7 ns after the pin's last CK1 edge of a read at slow, so that bit 15 is stored.
 
 ## Performance
 
