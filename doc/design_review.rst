@@ -211,8 +211,9 @@ sizes were confirmed by the benches named.
      - M
      - The lane cost 5 CPU s a bit at tt, so CI took about 85 minutes on 8 cores.
      - The stream is cut into three segments run side by side with the isolated reads, one thread each, eight
-       settle bits each, the operating point by a short pseudo-transient, reltol 3e-3, and cheaper trim and delay
-       benches.
+       settle bits each, the operating point by a pseudo-transient from the characterisation deck's, reltol 3e-3,
+       and cheaper trim and delay benches. Open: CI took 52 minutes on 8 cores and 383 minutes of processor
+       time, over both of its budgets (``ci_time`` in ``signoff/pending``).
      - ``lane`` prints ``cpu_s`` and ``timepoints``. The CI time and CPU sum are in the README.
 
 Review of the changed plan

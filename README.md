@@ -13,23 +13,25 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit 24ae51c, which took 45 min of wall time on 8 cores and 307 min of processor time in all (about 155 min on a 2-core machine at the same processor time, over CI's 120-minute limit; the lane runs were oversubscribed there, which inflates their processor time, and a 2-core run has not been made). That run is not green: the lane missed its rows at all three corners, and the trim bench lost 5 of its 16 mismatch samples and its tt run to time-step failures. The trim bench now runs under Gear integration, and its 16 samples gave 1.18 to 2.67 mV and its nominal runs 1.51, 2.49 and 1.52 mV at tt, slow and fast (signoff sim, schematic), against 12 mV.
+Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit cc6b358 with an empty HOME, which ended SIGNOFF OPEN in 52 min of wall time on 8 cores and took 383 min of processor time in all (user and system time of CI's processes). The four lanes took 62 to 68 min of it each (processor time of their ngspice runs, tt, slow, slow at -40 °C and fast), and the other benches about 125 min together. So CI misses both of its time budgets: the specification's aim of 30 minutes on 8 cores, and CI's 120-minute limit on a 2-core machine, where the same processor time needs about 190 minutes. No 2-core run has been made. That item is open in `signoff/pending` (ci_time).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, neighbours switching | 0 | 42, not met | 112, not met | 6, not met | lane |
-| Bits compared (two isolated reads and the stream) | at least 254 | 256 | 256 | 256 | lane |
-| Bits of the poorer isolated read that reach Q | 16 | 16 | 16 | 16 | lane |
-| Errors over both isolated reads | 0 | 7, not met | 8, not met | 4, not met | lane |
-| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | -147.9 mV | -223.4 mV, not met | -68.0 mV | lane |
-| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.42 pJ/bit | 1.15 pJ/bit | 1.67 pJ/bit | lane |
+| PRBS7 errors, neighbours switching | 0 | 0 | 0 (0 at -40 °C) | 0 | lane |
+| Bits compared (two isolated reads and the stream) | at least 254 | 256 | 256 (256 at -40 °C) | 256 | lane |
+| Bits of the poorer isolated read that reach Q | 16 | 16 | 16 (16 at -40 °C) | 16 | lane |
+| Errors over both isolated reads | 0 | 0 | 0 (0 at -40 °C) | 0 | lane |
+| Errors on bit 0 of the isolated reads | 0 | 0 | 0 | 0 | lane |
+| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 202.3 mV | 178.3 mV (229.0 mV at -40 °C) | 207.3 mV | lane |
+| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.42 pJ/bit | 1.21 pJ/bit | 1.65 pJ/bit | lane |
+| Threshold error after trim, 16 mismatch samples and nominal devices | at most 12 mV | 2.67 mV (samples), 1.51 mV | 2.49 mV | 1.52 mV | trim |
 | Strobe delay range | at least 700 ps at fast | | | 1122.9 ps | delay |
 | CK1 minus CK0 minus one UI, worst of 256 codes | at most 10 ps at slow and fast | | 5.8 ps | 6.0 ps | delay |
 | First strobe edges after idle against a settled stream | at most 10 ps | 2.7 ps | 5.7 ps | 7.4 ps | first_edge |
 | Fine delay step (stretch) | at most 10 ps at slow | | 22.1 ps, not met | | delay |
 | Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
 
-The lane runs of that CI are broken by their own operating point, not by the blocks' timing alone. Its segments took their operating point from a pseudo-transient started at rest, which stopped in bias_gen's zero-current state, so VREF and the amplifiers were still settling during the reads (VREF 0.253 V falling to 0.243 V over the first read at tt, against 0.149 V when settled). The lane now starts that pseudo-transient from the operating point of its characterisation deck, and the pin runs at deskew code 0, because at mid code the strobe path at st_delay code 0 ended about 150 ps past the eye's centre. Neither change has been through a whole CI run yet. A tt lane with both (signoff sim, schematic) gave 1 error in 256 bits, an inner eye of 202.4 mV, 16 of 16 bits and no error on both isolated reads, and 1.42 pJ/bit. Its one error is stream bit 230, the second last compared bit, read from ring position 10 after the gate had closed, which points at the pointer's reset passing through other slots as it clears. That is open, and slow and fast have not been rerun. At slow process and supply and -40 °C (row prbs_errors_cold) the characterisation deck finds no operating point, so that row is open. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open.
+The lane figures at tt and fast and the inner eye at tt and fast are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold, which the lane now meets: below 0 °C its characterisation deck starts from the same circuit's operating point at 27 °C. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -41,9 +43,9 @@ The lane runs of that CI are broken by their own operating point, not by the blo
 | Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 192.4 ps (245.6 ps at -40 °C, not met) | | slicer_resolve |
 | st_restore duty-cycle error | at most 10 ps | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
 | rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | | 9.2 ps | 121.3 ps | deskew_codes |
-| Two reads through slice and capture ring, strobe stopped between them | no error | | 0 | 0 | deser_reads |
-| Capture setup (slow, slow -40 °C) and hold (fast) | at least 150 ps, 100 ps | | 286.6 ps, 247.1 ps | 273.5 ps | deser_reads |
-| Pin supply with the gate closed | at most 10 uA | | 5.6 uA | 0.3 uA | deser_reads |
+| Two reads through slice and capture ring, strobe stopped between them | no error | | 0 (0 at -40 °C) | 0 | deser_reads |
+| Capture setup (slow, slow -40 °C) and hold (fast) | at least 150 ps, 100 ps | | 287.7 ps, 247.1 ps | 274.2 ps | deser_reads |
+| Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
 The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, drawn by `make plots`), and doc/channel_loss.png the channel's |S21|.
@@ -76,4 +78,4 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 
 It then runs the transistor lane in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. rx_deser stores every decision by strobe count in its capture ring, and the lane reads it on RCLK from st_div on CK800, with HSEL set from the read schedule of its code rule (each group on the RCLK edge nearest the middle of its stable window). The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and `cpu_s` and `timepoints` from ngspice's own statistics. Each error is listed by read and bit in lane_steps.log. A failed simulation stops it with a non-zero exit.
 
-The segments take their operating point from a 600 ns pseudo-transient (ngspice optran), because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a shorter pseudo-transient stopped before bias_gen had started. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV.
+The segments take their operating point from a 600 ns pseudo-transient (ngspice optran) in 100 ps steps, started from the characterisation deck's operating point, because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a pseudo-transient from rest stopped in bias_gen's zero-current state. The threshold decks also start from that operating point, and below 0 °C the characterisation deck itself starts from the same circuit's operating point at 27 °C. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV. Its cost in the CI run above was 3721 to 4066 s of processor time a corner, of which the characterisation decks took 5 to 7 %, the threshold decks 11 %, the isolated reads 16 to 17 % and the stream segments 66 to 68 %.

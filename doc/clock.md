@@ -80,7 +80,7 @@ Note that RSTB must stay high until the last CK1 edge of a read has stored bit 1
 
 ## Benches
 
-Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. deser_codes and deser_reads were run with the first rx_deskew and st_clkbuf, and before positions 0 and 23 of the ring took RSTB, and were not rerun since.
+Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. The deser_codes and deser_reads figures at slow, slow -40 C and fast are from the CI run of commit cc6b358 (`signoff run`), with the ring of this revision; the tt column of deser_reads is from the first capture ring and was not rerun.
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and
 | deser_codes | bench/deser_codes.sp | errors (code 0, code 31), 48 bits each | 0, 0 | | 0, 0 |
 | | | Q change after RCLK rising (ps, codes 0 and 31) | 191.6 | | 385.2 |
 | | | Q stable before the next RCLK rising (ps, codes 0 and 31) | 4794 | | 4590 |
-| | | deser_supply_ua (code 0, code 31) | 265.5, 265.2 | | 227.4, 227.7 |
+| | | deser_supply_ua (code 0, code 31) | 271.3, 271.2 | | 233.9, 234.3 |
 
 delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp and st_restore biased from bias_gen as in the lane, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient, so the local supplies stay at their running level, and one DQS pulse carries each code. The code lines come from 1 kohm sources with 40 fF of wire, so a bit moves in about 100 ps like a register output.
 
@@ -119,15 +119,15 @@ deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and
 | Figure (deser_reads) | fast | tt | slow | slow, -40 C |
 |---|---|---|---|---|
 | errors (32 bits) | 0 | 0 | 0 | 0 |
-| capture_setup_ps | 461.1 | 388.0 | 305.0 | 263.5 |
-| capture_hold_ps | 275.0 | 388.4 | 542.1 | 577.8 |
-| idle_ua | 0.32 | 0.51 | 4.62 | 0.44 |
-| closed_rclk_cycle_ua | 40.1 | 40.1 | 50.5 | 45.0 |
+| capture_setup_ps | 460.9 | 388.0 | 287.7 | 247.1 |
+| capture_hold_ps | 274.2 | 388.4 | 544.3 | 577.9 |
+| idle_ua | 4.75 | 0.51 | 8.22 | 1.95 |
+| closed_rclk_cycle_ua | 31.5 | 40.1 | 43.6 | 37.6 |
 
-The idle figure is leakage, the larger of the gap between the reads and the time after read 2. With the gate closed the read port still switches on RCLK, which closed_rclk_cycle_ua shows over one RCLK cycle. With 35 mV in read 2 the untrimmed slicers decided its first bit wrong at fast, and with a 0.9 kohm source in place of rx_amp, slicer kickback of about 75 mV on OUTP flipped some bits at slow and fast, so the deck keeps the real amplifier and 50 mV.
+The idle figure is the larger of the gap between the reads (15 to 15.4 ns, as the strobe drops behind the closed gate) and the time after read 2. With the gate closed the read port still switches on RCLK, which closed_rclk_cycle_ua shows over one RCLK cycle. With 35 mV in read 2 the untrimmed slicers decided its first bit wrong at fast, and with a 0.9 kohm source in place of rx_amp, slicer kickback of about 75 mV on OUTP flipped some bits at slow and fast, so the deck keeps the real amplifier and 50 mV.
 
 slice_011 stores its 20 bits in the ring and reads them from the slot stores at the end of the run. It gave 0 errors at slow (CK to Y 464.6 ps), slow -40 C (481.3 ps) and fast (244.5 ps).
 
 ## Supply current
 
-The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The capture ring takes 227.4 uA at slow and 265.3 uA at fast on a running strobe (deser_codes, codes 0 and 31 within 0.3 uA), against 195.5 and 227.8 uA for the previous rx_deser. With the gate closed it draws only leakage (at most 4.6 uA, at slow) plus about 45 uA of read-port switching on RCLK (deser_reads).
+The st_delay current at tt has not been remeasured. rx_deskew is unchanged (262 to 299 uA at tt with its loads, deskew_codes). The capture ring takes 233.9 uA at slow and 271.3 uA at fast on a running strobe (deser_codes, codes 0 and 31 within 0.5 uA), against 227.4 and 265.3 uA before its data lines were split and 195.5 and 227.8 uA for the first rx_deser. With the gate closed the slice and ring draw at most 8.2 uA (slow, in the gap between the reads) plus 31 to 44 uA of read-port switching on RCLK (deser_reads).

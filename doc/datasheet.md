@@ -54,17 +54,17 @@ A group is complete about 1 ns after the gated edge that stores its last positio
 
 ## Performance
 
-All figures are from the schematic, bench named in the last column. The rx_amp and ladder rows are from `signoff run signoff/lichen_dq.toml`. The lane rows are from the first lane's landed `signoff run`, with the earlier deserialiser, and the last CI run with the capture ring missed them (errors at every corner, from its operating point, see the README's results), so they do not describe this revision. The other rows are from `signoff sim signoff/lichen_dq.toml BENCH --corner C` (the trim rows with `--samples 16 -j 2`), and a slow figure at -40 °C is given in parentheses where it was run. The deser_reads rows were run with the first rx_deskew and st_clkbuf, before ring positions 0 and 23 took RSTB in their write stacks.
+All figures are from the schematic, bench named in the last column. The lane, trim, deser_reads, rx_amp and ladder rows are from one run of `.ci/run` on a clean clone of commit cc6b358 (`signoff run signoff/lichen_dq.toml`, the lane's figures at corners without a row from its own output). The other rows' figures at the corners of their specification rows are from that run too, and at the remaining corners from earlier `signoff sim signoff/lichen_dq.toml BENCH --corner C` runs of the same cells. A slow figure at -40 °C is given in parentheses where it was run.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| PRBS7 errors, 15 neighbours switching | 0 | 0 | 0 | lane |
-| Bits compared (isolated BL16 read and stream) | 268 | 268 | 268 | lane |
-| Bits of an isolated BL16 read that reach Q | 10 of 16 | 10 of 16 | 10 of 16 | lane |
-| Inner eye at the sampler input | 181.9 mV | 166.3 mV | 204.0 mV | lane |
-| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.40 pJ/bit | 1.17 pJ/bit | 1.68 pJ/bit | lane |
-| Worst threshold error after trim, nominal devices | 3.48 mV | 2.51 mV | 0.74 mV | trim |
-| Worst threshold error after trim, 16 mismatch samples | 3.63 mV | | | trim |
+| PRBS7 errors, 15 neighbours switching | 0 | 0 (0) | 0 | lane |
+| Bits compared (two isolated BL16 reads 4 tCK apart and stream) | 256 | 256 (256) | 256 | lane |
+| Bits of the poorer isolated BL16 read that reach Q, errors over both | 16 of 16, 0 | 16 of 16, 0 (16, 0) | 16 of 16, 0 | lane |
+| Inner eye at the sampler input | 202.3 mV | 178.3 mV (229.0 mV) | 207.3 mV | lane |
+| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.42 pJ/bit | 1.21 pJ/bit (1.20 pJ/bit) | 1.65 pJ/bit | lane |
+| Worst threshold error after trim, nominal devices | 1.51 mV | 2.49 mV | 1.52 mV | trim |
+| Worst threshold error after trim, 16 mismatch samples | 2.67 mV | | | trim |
 | Strobe delay range, 256 codes | 1556 ps | 2253 ps | 1123 ps | delay |
 | Fine delay step | 20.5 ps | 22.1 ps | 21.6 ps | delay |
 | Strobe duty error, CK1 rising less CK0 rising less one UI, worst code | 5.7 ps | 5.8 ps | 6.0 ps | delay |
@@ -72,13 +72,13 @@ All figures are from the schematic, bench named in the last column. The rx_amp a
 | st_restore duty-cycle error | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
 | Strobe shift at CK0, 80 mVpp ground bounce, mid code | 41.2 ps | | | bounce |
 | rx_deskew range and largest step (5-bit code) | 165 ps, 7.1 ps | 218 ps, 9.2 ps | 121 ps, 5.4 ps | deskew_codes |
-| Front-flop setup and hold of the capture ring, worst data bit | 388 ps, 388 ps | 305 ps (264 ps), 542 ps | 461 ps, 275 ps | deser_reads |
-| Static supply of the slice and capture ring with the gate closed, between RCLK edges | 0.5 µA | 4.6 µA | 0.3 µA | deser_reads |
-| rx_amp gain and bandwidth with its load | 1.83, 1.42 GHz | 1.62, 1.21 GHz | 1.96, 1.64 GHz | amp_corners |
-| rx_amp output common mode | 0.299 V | 0.282 V | 0.319 V | amp_corners |
+| Front-flop setup and hold of the capture ring, worst data bit | | 287.7 ps (247.1 ps), 544.3 ps | 460.9 ps, 274.2 ps | deser_reads |
+| Supply of the slice and capture ring with the gate closed, worst of the gap and after the read | | 8.2 µA (1.9 µA) | 4.8 µA | deser_reads |
+| rx_amp gain and bandwidth with its load | 1.83, 1.51 GHz | 1.65, 1.30 GHz | 1.93, 1.74 GHz | amp_corners |
+| rx_amp output common mode | 0.300 V | 0.294 V | 0.303 V | amp_corners |
 | Slicer resolving 35 mV at the highest threshold | | 192.4 ps (245.6 ps) | | slicer_resolve |
 | Slice CK to Y, 35 mV beyond the threshold in use | 362 ps | 503 ps (538 ps) | 254 ps | slice_ck_to_y |
-| Ladder span about CM and largest step | -140/+146 mV, 4.5 mV | -135/+130 mV, 4.2 mV | -145/+161 mV, 4.9 mV | ladder_taps |
+| Ladder span about CM and largest step | -146.7/+148.7 mV, 4.69 mV | -143.6/+144.7 mV, 4.58 mV | -148.5/+150.2 mV, 4.74 mV | ladder_taps |
 
 ## Bench network
 

@@ -25,7 +25,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | The stream lost its bit 230 at tt, stored at ring position 10 and read after its gate had closed (lane) | RSTB clears the pointer's stages one after another, so the pointer passes through other pairs' states, and their write stacks stored the front flop's last bit over an unread one | RSTB turns off both halves of every write stack, two gates before the pointer starts to clear |
 | With RSTB as a fourth device in every write stack, deser_reads missed 1 bit at slow and 3 at slow -40 C | a Y1 slot closed on the CK0 falling edge only some 70 ps after its front flop's output had settled at slow, and the four-high stack wrote too slowly in that time | the front flops' data lines were split into an NMOS line (a NOR with RSTB's inverse) and a PMOS line (a NAND with RSTB), so the stacks stay three high |
 | With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
-| After the write windows moved, every segment of the fast lane stopped in its pseudo-transient operating point, node voltages NaN within the first steps (lane) | not found; the characterisation deck's operating point that the segments start from was the same as before but for one output flop's state | the pseudo-transient takes 100 ps steps in place of 200 ps, which converged in stream1 at fast (by hand) |
+| After the write windows moved, every segment of the fast lane stopped in its pseudo-transient operating point, node voltages NaN within the first steps (lane) | not found; the characterisation deck's operating point that the segments start from was the same as before but for one output flop's state | the pseudo-transient takes 100 ps steps in place of 200 ps, which converged in stream1 at fast (by hand) and in all 16 segments of the four lanes of the next CI run |
 
 ## Channel and bench
 
