@@ -171,13 +171,13 @@ slice_011 runs rx_slice and rx_deser on 20 bits in 0-1-1 patterns whose middle b
 
 | Bench | Corner | errors (of 20) | ck_to_y_ps | slice_vdd_ua | Read against | Met |
 |---|---|---|---|---|---|---|
-| slice_011 | slow_cold | 0 | 481.3 | 459.7 | slice_011_cold, no errors | yes |
+| slice_011 | slow_cold | 0 | 481.3 | 462.2 | slice_011_cold, no errors | yes |
 | slice_011 | fast_hot_low | 0 | 288.3 | 539.4 | need of no errors | yes |
-| slice_011 | ss_bcs | 0 | 458.6 | 479.9 | need of no errors | yes |
+| slice_011 | ss_bcs | 0 | 458.6 | 480.0 | need of no errors | yes |
 | slice_011 | ff_wcs | 0 | 248.8 | 571.2 | need of no errors | yes |
-| slice_011 | ss_bcs at -40 °C | 0 | 473.4 | 458.2 | need of no errors | yes |
+| slice_011 | ss_bcs at -40 °C | 0 | 473.4 | 460.7 | need of no errors | yes |
 
-Every crossing decides all 20 bits right. CK to Y is longest at slow_cold, at 481.3 ps.
+Every crossing decides all 20 bits right. CK to Y is longest at slow_cold, at 481.3 ps. This table is from runs with the capture ring of commit cc6b358 (see the next section).
 
 ## Capture ring and rx_deskew
 
@@ -185,15 +185,15 @@ deser_reads runs two isolated BL16 reads through the whole pin (rx_term, rx_amp,
 
 | Bench | Corner | errors (of 32) | capture_setup_ps | capture_hold_ps | idle_ua (gap, after) | closed_rclk_cycle_ua | Read against | Met |
 |---|---|---|---|---|---|---|---|---|
-| deser_reads | slow_cold | 0 | 247.1 | 577.9 | 0.88 (0.88, 0.44) | 45.9 | capture_setup_cold, at least 150 ps, and the needs of the other rows | yes |
-| deser_reads | fast_hot_low | 0 | 434.3 | 332.6 | 3.52 (3.52, 2.93) | 43.3 | needs of all four rows | yes |
-| deser_reads | ss_bcs | 0 | 280.4 | 542.0 | 5.28 (5.28, 1.04) | 51.5 | needs of all four rows | yes |
-| deser_reads | ff_wcs | 0 | 459.5 | 271.2 | 0.31 (-4.21, 0.31) | 42.7 | needs of all four rows | yes |
-| deser_reads | ss_bcs at -40 °C | 0 | 250.2 | 577.6 | 0.43 (0.21, 0.43) | 45.9 | needs of all four rows | yes |
+| deser_reads | slow_cold | 0 | 247.1 | 577.9 | 1.95 (1.95, 0.41) | 37.6 | capture_setup_cold, at least 150 ps, and the needs of the other rows | yes |
+| deser_reads | fast_hot_low | 0 | 434.9 | 333.6 | 3.46 (3.46, 2.98) | 33.3 | needs of all four rows | yes |
+| deser_reads | ss_bcs | 0 | 281.5 | 542.5 | 8.00 (8.00, 0.95) | 43.6 | needs of all four rows | yes |
+| deser_reads | ff_wcs | 0 | 459.7 | 271.2 | 4.58 (-4.58, 0.36) | 31.5 | needs of all four rows | yes |
+| deser_reads | ss_bcs at -40 °C | 0 | 250.3 | 578.1 | 1.44 (1.44, 0.40) | 37.5 | needs of all four rows | yes |
 
-The setup is least at slow_cold (97 ps over its 150 ps) and the hold least at ff_wcs (171 ps over its 100 ps). The Clock cells notes list 263.5 ps of setup for slow at -40 °C from before the last capture ring change, so that figure no longer holds on this tree either. The idle current is largest at ss_bcs, where the hot ss leakage meets the low supply, and stays at half its allowance.
+The capture ring rows were run again with the ring of commit cc6b358, whose write stacks RSTB turns off through split data lines and whose slots are written half a CK0 cycle after their store, each with `signoff sim bench/crossings.toml BENCH --corner C --at temp=T` in its own clone, and the slice_011 table and this one are from those runs. The setup is least at slow_cold (97 ps over its 150 ps) and the hold least at ff_wcs (171 ps over its 100 ps). The idle current is largest at ss_bcs, 8.0 uA in the gap between the reads as the strobe drops behind the closed gate, against 10 uA.
 
-Note that at ff_wcs the figure for the gap between the reads is -4.21 uA, so the slice and ring return charge to their supply over that 0.4 ns window and the figure there is not a static current. The deck takes the larger of the two signed figures, so a negative one drops out of idle_ua unseen. Its size is well inside 10 uA here, but the worst should be taken over magnitudes, and a longer gap window would show whether the current is still settling.
+Note that at ff_wcs the figure for the gap between the reads is -4.58 uA, so the slice and ring return charge to their supply over that 0.4 ns window and the figure there is not a static current. The deck takes the worst over magnitudes. A longer gap window would show whether the current is still settling.
 
 deskew_codes drives rx_deskew from the real st_clkbuf and loads both outputs with their slicer and capture ring clock inputs, then steps through the 32 codes. Its rows are deskew_range (at least 120 ps) at fast, deskew_step (at most 10 ps) at slow and deskew_monotonic (no reversals) at every corner. No row holds cross_skew_max_ps, the largest distance between CK0 and CK1 crossings over the codes.
 
