@@ -22,6 +22,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | The lane's characterisation deck finds no operating point at ss, 1.14 V, -40 C, under iteration or pseudo-transient (lane) | singular rows at the ladder, st_gate and st_delay when cold | below 0 C the deck first finds the same circuit's operating point at 27 C, and takes it as a nodeset; the cold point then converged in 3 s (by hand, at ss -40 C) |
 | The stream lost bits at ring positions 0 and 23 when its gate closed before the last lap had been read (lane) | the write pointer rests at slot 0 while RSTB is low, which leaves those two positions open to the front flops | RSTB as a fourth device in the write stacks of those two positions |
 | A ring position that was read a second time a lap later counted as lost when the two reads disagreed (lane) | the lane's check took every read of a position, although the logic takes each group only once a lap | a decision counts at the first read after its store |
+| The tt lane printed no cpu_s or timepoints (lane) | the characterisation deck's operating point, added before its DC sweep, had no rusage line after it, and the cost reader rejects an analysis without one | the deck prints rusage after its operating point too |
 | The stream lost its bit 230 at tt, stored at ring position 10 and read after its gate had closed (lane) | RSTB clears the pointer's stages one after another, so the pointer passes through other pairs' states, and their write stacks stored the front flop's last bit over an unread one | RSTB turns off both halves of every write stack, two gates before the pointer starts to clear |
 | With RSTB as a fourth device in every write stack, deser_reads missed 1 bit at slow and 3 at slow -40 C | a Y1 slot closed on the CK0 falling edge only some 70 ps after its front flop's output had settled at slow, and the four-high stack wrote too slowly in that time | the front flops' data lines were split into an NMOS line (a NOR with RSTB's inverse) and a PMOS line (a NAND with RSTB), so the stacks stay three high |
 | With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
