@@ -125,41 +125,53 @@ Amplifier::Amplifier(const Params& params)
         return std::sqrt(sum / static_cast<double>(pad.size()));
     };
 
-    // Coarse grid from -100 to 400 ps and 0.1 GHz to 1 THz. The delay may come out below zero,
-    // because on a slow amplifier the pole carries most of the lag.
-    const double delay_step = 5e-12, delay_min = -100e-12, delay_max = 400e-12;
+    // For each delay the best pole, scanned from 0.1 GHz to 1 THz and then refined. The delay and
+    // the pole trade against each other, so the pole is found afresh for every delay.
     const double log_low = 8, log_high = 12, log_step = 0.1;
-    double best_delay = delay_min, best_log = log_low, best = INFINITY;
-    for (double delay = delay_min; delay <= delay_max + 1e-15; delay += delay_step)
-        for (double log_pole = log_low; log_pole <= log_high + 1e-9; log_pole += log_step) {
-            double miss = rms(delay, log_pole);
-            if (miss < best) {
-                best = miss;
-                best_delay = delay;
+    auto pole_for = [&](double delay, double& cost) {
+        double best_log = log_low;
+        cost = INFINITY;
+        for (int n = 0; n <= 40; ++n) {
+            double log_pole = log_low + n * log_step, miss = rms(delay, log_pole);
+            if (miss < cost) {
+                cost = miss;
                 best_log = log_pole;
             }
         }
-
-    // Refine within one grid cell each way, the pole nested inside the delay, because the two
-    // trade against each other.
-    double delay_low = std::max(delay_min, best_delay - delay_step), delay_high = std::min(delay_max, best_delay + delay_step);
-    double log_from = std::max(log_low, best_log - log_step), log_to = std::min(log_high, best_log + log_step);
-    auto pole_for = [&](double delay, double& cost) {
-        return golden_minimum(log_from, log_to, 40, [&](double log_pole) { return rms(delay, log_pole); }, cost);
+        double refined = 0;
+        double log_pole = golden_minimum(std::max(log_low, best_log - log_step), std::min(log_high, best_log + log_step),
+                                         40, [&](double at) { return rms(delay, at); }, refined);
+        if (refined < cost) {
+            cost = refined;
+            best_log = log_pole;
+        }
+        return best_log;
     };
+
+    // Delay from -100 to 400 ps in 5 ps steps, then refined within a step each way. It may come out
+    // below zero, because on a slow amplifier the pole carries most of the lag.
+    const double delay_step = 5e-12, delay_min = -100e-12, delay_max = 400e-12;
+    double best_delay = delay_min, best = INFINITY;
+    for (int n = 0; n <= 100; ++n) {
+        double delay = delay_min + n * delay_step, cost = 0;
+        pole_for(delay, cost);
+        if (cost < best) {
+            best = cost;
+            best_delay = delay;
+        }
+    }
     double refined_cost = 0;
-    double delay = golden_minimum(delay_low, delay_high, 40,
+    double delay = golden_minimum(std::max(delay_min, best_delay - delay_step), std::min(delay_max, best_delay + delay_step),
+                                  40,
                                   [&](double at) {
                                       double cost = 0;
                                       pole_for(at, cost);
                                       return cost;
                                   },
                                   refined_cost);
-    double log_pole = pole_for(delay, refined_cost);
-    if (refined_cost > best) {
+    if (refined_cost > best)
         delay = best_delay;
-        log_pole = best_log;
-    }
+    double log_pole = pole_for(delay, refined_cost);
 
     delay_ = delay;
     pole_hz_ = std::pow(10.0, log_pole);

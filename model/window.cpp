@@ -164,9 +164,9 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
         throw std::runtime_error("the sampling instant must be finite");
 
     Estimate estimate(pin, sample_after_launch, phase, codes, noise_rms);
-    const double h = offset_step, ui = pin.params().ui;
-    const long scan = std::lround(ui / h);
-    const long reach = static_cast<long>(std::ceil((dj_pp / 2 + gauss_reach * rj_rms) / h)) + 2;
+    const double step = offset_step, ui = pin.params().ui;
+    const long scan = std::lround(ui / step);
+    const long reach = static_cast<long>(std::ceil((dj_pp / 2 + gauss_reach * rj_rms) / step)) + 3;
     const long extent = scan + reach;
 
     // error ratios before jitter on the offset grid, worked out as the scan needs them
@@ -175,7 +175,7 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
     auto at = [&](long i) -> const std::array<double, 2>& {
         auto n = static_cast<std::size_t>(i + extent);
         if (!known[n]) {
-            voltage[n] = estimate.errors(static_cast<double>(i) * h);
+            voltage[n] = estimate.errors(static_cast<double>(i) * step);
             known[n] = true;
         }
         return voltage[n];
@@ -183,17 +183,17 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
 
     // Random jitter weights for each Dirac, by grid distance. Each grid value stands for its own
     // bin, so a weight is the Gaussian mass over that bin.
-    long spread = static_cast<long>(std::ceil(gauss_reach * rj_rms / h)) + 1;
+    long spread = static_cast<long>(std::ceil(gauss_reach * rj_rms / step)) + 1;
     std::array<std::vector<double>, 2> weight;
     std::array<long, 2> whole{};
     for (int d = 0; d < 2; ++d) {
         double centre = (d == 0 ? -1 : 1) * dj_pp / 2;
-        whole[d] = std::lround(centre / h);
-        double rest = centre - static_cast<double>(whole[d]) * h;
+        whole[d] = std::lround(centre / step);
+        double rest = centre - static_cast<double>(whole[d]) * step;
         if (rj_rms > 0)
             for (long j = -spread; j <= spread; ++j) {
-                double low = (static_cast<double>(j) * h - h / 2 - rest) / rj_rms;
-                weight[d].push_back(gauss_mass(low, low + h / rj_rms));
+                double low = (static_cast<double>(j) * step - step / 2 - rest) / rj_rms;
+                weight[d].push_back(gauss_mass(low, low + step / rj_rms));
             }
     }
 
@@ -207,7 +207,7 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
                     for (long j = -spread; j <= spread; ++j)
                         sum += 0.5 * weight[d][static_cast<std::size_t>(j + spread)] * at(i + whole[d] + j)[s];
                 } else {
-                    double position = static_cast<double>(i) + centre / h;
+                    double position = static_cast<double>(i) + centre / step;
                     long below = static_cast<long>(std::floor(position));
                     double fraction = position - static_cast<double>(below);
                     sum += 0.5 * ((1 - fraction) * at(below)[s] + (fraction > 0 ? fraction * at(below + 1)[s] : 0.0));
@@ -232,12 +232,12 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
             if (next > ber) {
                 double a = std::log(std::max(inside, 1e-300)), b = std::log(next);
                 double fraction = (std::log(ber) - a) / (b - a);
-                return (static_cast<double>(i) + direction * fraction) * h;
+                return (static_cast<double>(i) + direction * fraction) * step;
             }
             inside = next;
             i += direction;
         }
-        return static_cast<double>(i) * h;
+        return static_cast<double>(i) * step;
     };
     figures.left_s = edge(-1);
     figures.right_s = edge(1);
