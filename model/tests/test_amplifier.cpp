@@ -15,11 +15,11 @@ const double step = 10e-12;
 const double mv = 1e-3;
 const double pi = 3.14159265358979323846;
 
-// A square-law stage, compressing by a factor of five over the PAD swing, behind 45 ps and a
-// 3 GHz pole
+// A square-law stage whose gain halves over the PAD swing, behind 43 ps and a
+// 1.1 GHz pole like rx_amp's, both off the fit's coarse grid
 double square_law(double v) { return 0.08 + 1.8 * v - 1.5 * v * v; }
-const double true_delay = 45e-12;
-const double true_pole = 3e9;
+const double true_delay = 43e-12;
+const double true_pole = 1.1e9;
 const double tau = 1 / (2 * pi * true_pole);
 
 // PAD pulse: one UI with 40 ps Gaussian edges, and a slow tail that peaks at 30 mV
@@ -83,8 +83,8 @@ std::vector<Launch> prbs_stream(int count)
 TEST_CASE(fit_finds_delay_and_pole)
 {
     Amplifier amplifier(square_law_corner());
-    CHECK_NEAR(amplifier.delay(), true_delay, 2e-12);
-    CHECK_NEAR(amplifier.pole_hz(), true_pole, 0.05 * true_pole);
+    CHECK_NEAR(amplifier.delay(), true_delay, 1e-12);
+    CHECK_NEAR(amplifier.pole_hz(), true_pole, 0.03 * true_pole);
     CHECK(amplifier.fit_error() < 0.5 * mv);
 }
 
