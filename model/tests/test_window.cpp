@@ -112,6 +112,18 @@ TEST_CASE(ideal_channel_off_centre)
     CHECK_NEAR(window.left_s, -192.25 * ps, 0.6 * ps);
 }
 
+TEST_CASE(data_skew_moves_the_window)
+{
+    // a pin launched 100 ps late, sampled 100.25 ps late, sees the run of the unskewed pin
+    Channel channel(0, 0);
+    PinSkew late;
+    late.data = 100 * ps;
+    Pin pin(channel.params, channel.amplifier, late);
+    WindowFigures window = sampling_window(pin, channel.centre + 100.25 * ps, 0, centred, 0, 0, 40 * ps, ber);
+    CHECK_NEAR(window.right_s, 292.25 * ps, 0.6 * ps);
+    CHECK_NEAR(window.left_s, -292.75 * ps, 0.6 * ps);
+}
+
 TEST_CASE(noise_closes_the_window)
 {
     // 150 mV from the threshold to each level at OUTP: 15 mV rms is 10 sigma and leaves the
