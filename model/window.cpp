@@ -11,7 +11,7 @@ namespace lichen::model {
 namespace {
 
 constexpr double sqrt_half = 0.70710678118654752440;
-constexpr double gauss_reach = 8; // standard deviations; the mass beyond is below 1e-15
+constexpr double gauss_reach = 8; // standard deviations, leaving under 1e-15 beyond
 constexpr double offset_step = 0.5e-12;
 
 // Probability that a unit Gaussian falls in [a, b], accurate in either tail
@@ -223,7 +223,7 @@ WindowFigures sampling_window(const Pin& pin, double sample_after_launch, int ph
     if (centre_ratio > ber)
         return figures;
 
-    // walk out each way; the end lies where the log of the ratio crosses the target
+    // walk out each way, ends interpolated on the log ratio
     auto edge = [&](int direction) {
         long i = 0;
         double inside = centre_ratio;

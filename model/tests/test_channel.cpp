@@ -192,7 +192,8 @@ TEST_CASE(inner_eye_needs_ones_and_zeros)
 
 TEST_CASE(clock_at_sums_the_path)
 {
-    // code 0x53 is coarse 5 (500 ps) and fine 3 (18 ps); deskew 7 is 28 ps; 20 mV of bounce 20 ps
+    // Code 0x53 is coarse 5 (500 ps) and fine 3 (18 ps), deskew 7 adds 28 ps and 20 mV of bounce
+    // 20 ps.
     Params p = staircase();
     Amplifier amplifier(p);
     Pin pin(p, amplifier, PinSkew{});
