@@ -148,15 +148,16 @@ int run(int argc, char** argv)
     for (std::size_t k = 0; k < set_a.size(); ++k)
         params.offset[k] = {set_a[k].first, set_a[k].second, set_b[k].first, set_b[k].second};
 
-    // strobe path at code 0, and again on a lowered supply
+    // strobe path at code 0, and again with VSS_die lifted
     std::string path_nominal = folder + "/char_strobe/strobe_path.txt";
     std::string path_low = folder + "/char_strobe/strobe_path_low.txt";
     Waveform strobe = read(path_nominal, {"ck0", "xstrobe.dqs"});
     Waveform strobe_low = read(path_low, {"ck0", "xstrobe.dqs"});
     params.strobe_path = first_rise_after(strobe, "ck0", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
     params.dqs_gate = first_rise_after(strobe, "xstrobe.dqs", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
-    double low_level = (params.vdd - supply_step) / 2;
-    double path_at_low = first_rise_after(strobe_low, "ck0", low_level, strobe_launch, path_low) - strobe_launch;
+    // The lowered run lifts VSS_die by the step, so CK0's mid-rail is half a step higher there.
+    double lifted_level = (params.vdd + supply_step) / 2;
+    double path_at_low = first_rise_after(strobe_low, "ck0", lifted_level, strobe_launch, path_low) - strobe_launch;
     params.supply_delay_per_v = (path_at_low - params.strobe_path) / supply_step;
 
     // delay tables, each against its code 0

@@ -20,9 +20,9 @@ const double pulse_launch = 2e-9;
 const double strobe_launch = 2.75e-9;
 
 // A 20 ps rail-to-rail ramp centred on `at`
-double edge(double t, double at, double high = vdd)
+double edge(double t, double at, double low = 0)
 {
-    return high * std::clamp((t - at) / 20e-12 + 0.5, 0.0, 1.0);
+    return low + (vdd - low) * std::clamp((t - at) / 20e-12 + 0.5, 0.0, 1.0);
 }
 
 // 200 mV triangle from 1.0 to 1.8 ns after the launch, peaking at 1.3 ns
@@ -53,7 +53,7 @@ void write(const fs::path& path, const std::vector<std::string>& names, double f
 }
 
 // A characterisation folder with known figures: amplifier delay 50 ps and gain 1.5, strobe path
-// 2.4 ns (2.45 ns on a supply 50 mV low), DQS at st_gate 1.4 ns, coarse steps 95 ps, fine steps
+// 2.4 ns (2.45 ns with VSS_die 50 mV up), DQS at st_gate 1.4 ns, coarse steps 95 ps, fine steps
 // 5 ps, deskew steps 4 ps.
 fs::path make_folder(const std::string& name, bool with_vss = true)
 {
@@ -93,8 +93,7 @@ fs::path make_folder(const std::string& name, bool with_vss = true)
     });
     write(folder / "char_strobe/strobe_path_low.txt", {"time", "v(ck0)", "v(xstrobe.dqs)"}, 0, 7e-9, 5e-12,
           [](double t) {
-              return std::vector<double>{edge(t, strobe_launch + 2.45e-9, vdd - 0.05),
-                                         edge(t, strobe_launch + 1.42e-9, vdd - 0.05)};
+              return std::vector<double>{edge(t, strobe_launch + 2.45e-9, 0.05), edge(t, strobe_launch + 1.42e-9, 0.05)};
           });
 
     auto delay_file = [&](const std::string& file, const std::string& output, double delay) {

@@ -55,7 +55,7 @@ One corner a file, plain text, one item a line, with `#` starting a comment. The
 
 ```
 build/cmake/bin/model_params --folder build/signoff/lichen_dq/spec/lane/tt --corner tt --vdd 1.2 \
-    --tdqsck 2e-9 --pulse-launch 2e-9 --strobe-launch 2.75e-9 --supply-step 0.05 --out tt.params
+    --tdqsck 2e-9 --pulse-launch 2e-9 --strobe-launch 2.75e-9 --supply-step 0.04 --out tt.params
 ```
 
-It reads the pulse pair (PAD, OUTP and VSS_die), the DC transfer and the taps from char_front, the slicer offsets from threshold_a and threshold_b, the strobe path at the nominal and at the lowered supply from char_strobe, and the delay tables from char_delay and char_deskew. Every delay is taken between rising crossings at half the supply (half the lowered supply for the lowered run). The supply sensitivity is the change of the strobe path over the supply step, because a rise of VSS_die lowers the supply of the clock path by the same amount. A missing file or column fails the tool, and it writes nothing then. It prints the amplifier's fitted delay, pole and rms error.
+It reads the pulse pair (PAD, OUTP and VSS_die), the DC transfer and the taps from char_front, the slicer offsets from threshold_a and threshold_b, the strobe path with VSS_die at rest and lifted from char_strobe, and the delay tables from char_delay and char_deskew. Every delay is taken between rising crossings at half the supply. The second strobe run lifts VSS_die by the supply step, so its crossings are taken midway between the lifted VSS_die and VDD, and the supply sensitivity is the change of the strobe path over the step. A missing file or column fails the tool, and it writes nothing then. It prints the amplifier's fitted delay, pole and rms error.
