@@ -13,9 +13,9 @@ constexpr int slicer_count = 4;   // 0, 1 phase 0 (CK0) Vref+h1, Vref-h1; 2, 3 p
 constexpr int threshold_codes = 64;
 constexpr int deskew_codes = 32;
 
-// One corner's parameter file. read() throws std::runtime_error naming
-// the file and the item for a missing file, a missing, repeated or unknown item, a count
-// mismatch, a non-number or a non-finite value.
+// One corner's parameter file. read() throws std::runtime_error naming the file and the item for
+// a missing file, a missing, repeated or unknown item, a count mismatch, a non-number or a
+// non-finite value.
 struct Params {
     struct Offset {
         double tap_a = 0, offset_a = 0, tap_b = 0, offset_b = 0;
