@@ -112,6 +112,14 @@ TEST_CASE(missing_file)
     refuses("model_no_such_file.params", "cannot open");
 }
 
+TEST_CASE(garbled_file)
+{
+    // the small file cut off inside the taps, then text that is no parameter file
+    refuses(edited("garbled_file",
+                   [](std::string t) { return t.substr(0, t.find("taps_v") + 30) + "\n<html><body>404</body></html>\n"; }),
+            "taps_v");
+}
+
 TEST_CASE(garbled_number)
 {
     refuses(edited("garbled", [](std::string t) { return replace(t, "vdd_v 1.2", "vdd_v 1.2x"); }), "vdd_v");
