@@ -101,6 +101,48 @@ std::vector<double> delay_steps(const std::string& folder, const std::string& pr
     return steps;
 }
 
+// Rising crossings of a pin clock against VSS_die, at half the supply
+std::vector<double> clock_rises(const Waveform& wave, const std::string& clock, double vdd, double after)
+{
+    const auto& time = wave.time();
+    const auto& ck = wave.column(clock);
+    const auto& vss = wave.column("vssd");
+    std::vector<double> rises;
+    for (std::size_t n = 1; n < time.size(); ++n) {
+        double a = ck[n - 1] - vss[n - 1] - vdd / 2, b = ck[n] - vss[n] - vdd / 2;
+        if (a < 0 && b >= 0 && time[n] > after)
+            rises.push_back(time[n - 1] + (time[n] - time[n - 1]) * a / (a - b));
+    }
+    return rises;
+}
+
+// Strobe path delay against VSS_die bounce. The second run steps a current into VSS_die, which
+// rings on the bump network, and each CK0 and CK1 edge after the step is compared with the clean
+// run. The sensitivity is the least-squares ratio of those shifts to the bounce at the edges, so it
+// holds the clock cells' filtered supplies as a fast bounce sees them rather than a DC shift.
+double bounce_sensitivity(const std::string& nominal_path, const std::string& bounced_path, double vdd, double after,
+                          int& edges)
+{
+    Waveform nominal = read(nominal_path, {"ck0", "ck1", "vssd"});
+    Waveform bounced = read(bounced_path, {"ck0", "ck1", "vssd"});
+    double sum_xy = 0, sum_xx = 0;
+    edges = 0;
+    for (const char* clock : {"ck0", "ck1"}) {
+        auto clean = clock_rises(nominal, clock, vdd, after);
+        auto moved = clock_rises(bounced, clock, vdd, after);
+        require(clean.size() == moved.size() && !clean.empty(),
+                bounced_path + ": the bounced run's " + clock + " edges do not pair with the clean run's");
+        for (std::size_t n = 0; n < clean.size(); ++n) {
+            double bounce = bounced.at("vssd", clean[n]) - nominal.at("vssd", clean[n]);
+            sum_xy += (moved[n] - clean[n]) * bounce;
+            sum_xx += bounce * bounce;
+            ++edges;
+        }
+    }
+    require(edges >= 4 && sum_xx > 0, bounced_path + ": too few clock edges after the bounce step");
+    return sum_xy / sum_xx;
+}
+
 int run(int argc, char** argv)
 {
     Options options(argc, argv);
@@ -112,9 +154,9 @@ int run(int argc, char** argv)
     params.tdqsck = options.number("tdqsck");
     double pulse_launch = options.number("pulse-launch");
     double strobe_launch = options.number("strobe-launch");
-    double supply_step = options.number("supply-step");
+    double bounce_from = options.number("bounce-from");
     options.finish();
-    require(params.vdd > 0 && supply_step > 0, "--vdd and --supply-step must be positive");
+    require(params.vdd > 0, "--vdd must be positive");
     params.ui = 625e-12;
     params.pulse_step = 10e-12;
     params.ring_store = 1.0e-9;
@@ -148,17 +190,14 @@ int run(int argc, char** argv)
     for (std::size_t k = 0; k < set_a.size(); ++k)
         params.offset[k] = {set_a[k].first, set_a[k].second, set_b[k].first, set_b[k].second};
 
-    // strobe path at code 0, and again with VSS_die lifted
+    // strobe path at code 0, and again with a bounce on VSS_die
     std::string path_nominal = folder + "/char_strobe/strobe_path.txt";
-    std::string path_low = folder + "/char_strobe/strobe_path_low.txt";
     Waveform strobe = read(path_nominal, {"ck0", "xstrobe.dqs"});
-    Waveform strobe_low = read(path_low, {"ck0", "xstrobe.dqs"});
     params.strobe_path = first_rise_after(strobe, "ck0", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
     params.dqs_gate = first_rise_after(strobe, "xstrobe.dqs", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
-    // The lowered run lifts VSS_die by the step, so CK0's mid-rail is half a step higher there.
-    double lifted_level = (params.vdd + supply_step) / 2;
-    double path_at_low = first_rise_after(strobe_low, "ck0", lifted_level, strobe_launch, path_low) - strobe_launch;
-    params.supply_delay_per_v = (path_at_low - params.strobe_path) / supply_step;
+    int bounce_edges = 0;
+    params.supply_delay_per_v = bounce_sensitivity(path_nominal, folder + "/char_strobe/strobe_path_bounce.txt",
+                                                   params.vdd, bounce_from, bounce_edges);
 
     // delay tables, each against its code 0
     std::string delay_folder = folder + "/char_delay/table";
@@ -187,8 +226,8 @@ int run(int argc, char** argv)
 
     std::fprintf(stderr, "amplifier: delay %.2f ps, pole %.3f GHz, fit error %.3f mV rms\n", amplifier.delay() * 1e12,
                  amplifier.pole_hz() * 1e-9, amplifier.fit_error() * 1e3);
-    std::fprintf(stderr, "strobe path %.1f ps, DQS at st_gate %.1f ps, supply %.1f ps/V\n", params.strobe_path * 1e12,
-                 params.dqs_gate * 1e12, params.supply_delay_per_v * 1e12);
+    std::fprintf(stderr, "strobe path %.1f ps, DQS at st_gate %.1f ps, bounce %.1f ps/V over %d edges\n",
+                 params.strobe_path * 1e12, params.dqs_gate * 1e12, params.supply_delay_per_v * 1e12, bounce_edges);
     return 0;
 }
 

@@ -410,6 +410,63 @@ std::vector<GroupRead> ring_reads(const std::vector<SentBit>& sent, double ui, d
     return reads;
 }
 
+double command_time(double first_bit, double ui, double tdqsck)
+{
+    return first_bit - 4 * ui - tdqsck - dram_read_latency;
+}
+
+std::vector<GateWindow> trained_gate_windows(const std::vector<SentBit>& sent, double ui, double tdqsck,
+                                             int gate_position)
+{
+    require(!sent.empty(), "no bits to open the gate for");
+    require(gate_position >= 0 && gate_position < 64, "gate position out of range");
+    std::vector<GateWindow> windows;
+    for (const auto& span : read_spans(sent)) {
+        long bits = std::lround((span.last - span.first) / ui) + 1;
+        long open = step_of(command_time(span.first, ui, tdqsck), ui) + gate_position;
+        long close = open + bits + gate_extra_steps;
+        GateWindow window{static_cast<double>(open) * ui, static_cast<double>(close) * ui};
+        if (!windows.empty() && window.open <= windows.back().close)
+            windows.back().close = std::max(windows.back().close, window.close);
+        else
+            windows.push_back(window);
+    }
+    return windows;
+}
+
+std::vector<GroupRead> trained_ring_reads(const std::vector<SentBit>& sent, double ui, double tdqsck, int latency,
+                                          int bit_offset, double rclk_first, double rclk_period)
+{
+    require(!sent.empty(), "no bits to read");
+    require(latency >= 0 && latency < 16 && bit_offset >= 0 && bit_offset < 4, "read latency or bit offset out of range");
+    const double rclk_delay = 0.3e-9; // st_div, CK800 edge to RCLK
+    std::vector<GroupRead> reads;
+    double previous_command = 0, opening_command = 0, opening_first = 0;
+    long previous_bits = -1, byte = 0;
+    for (const auto& span : read_spans(sent)) {
+        double command = command_time(span.first, ui, tdqsck);
+        double edges = (command - (rclk_first - rclk_delay)) / rclk_period;
+        require(std::fabs(edges - std::round(edges)) < 1e-3, "a read's command does not fall on an RCLK edge");
+        long bits = std::lround((span.last - span.first) / ui) + 1;
+
+        // the gate joins a read to the one before when its window opens before that one's closes
+        if (previous_bits < 0 || command - previous_command > static_cast<double>(previous_bits + gate_extra_steps) * ui) {
+            opening_command = command;
+            opening_first = span.first;
+            byte = 0;
+        }
+        previous_command = command;
+        previous_bits = bits;
+
+        // bit p of the opening is on edge p + 1 - o, and byte n holds edges 8n .. 8n + 7
+        long last_edge = std::lround((span.last - opening_first) / ui) + 1 - bit_offset;
+        for (; byte <= last_edge / 8; ++byte)
+            reads.push_back({opening_command + static_cast<double>(latency + byte) * rclk_period + rclk_delay,
+                             static_cast<int>(byte % 3)});
+    }
+    return reads;
+}
+
 std::string hsel_sources(const std::vector<GroupRead>& reads, double rclk_period, double vdd)
 {
     const double edge = 100e-12;

@@ -162,6 +162,19 @@ std::vector<GroupRead> ring_reads(const std::vector<SentBit>& sent, double ui, d
 // HSEL0 and HSEL1 sources, each through 1 kohm, changing half an RCLK period ahead of each read
 std::string hsel_sources(const std::vector<GroupRead>& reads, double rclk_period, double vdd);
 
+// The logic's gate and ring reads for the lane's reads, from its trained gate position G, read
+// latency L and bit offset o. Each read's command is taken on the RCLK edge RL (8 tCK) plus tDQSCK
+// ahead of its static preamble. The gate opens G steps after that edge and stays open for the read's
+// bits plus 5 steps, and byte n of an opening is loaded on the RCLK edge L + n after its command.
+constexpr double dram_read_latency = 10e-9;
+constexpr int gate_extra_steps = 5;
+
+double command_time(double first_bit, double ui, double tdqsck);
+std::vector<GateWindow> trained_gate_windows(const std::vector<SentBit>& sent, double ui, double tdqsck,
+                                             int gate_position);
+std::vector<GroupRead> trained_ring_reads(const std::vector<SentBit>& sent, double ui, double tdqsck, int latency,
+                                          int bit_offset, double rclk_first, double rclk_period);
+
 void write_ring_reads(const std::string& path, const std::vector<GroupRead>& reads, double stop);
 std::vector<GroupRead> read_ring_reads(const std::string& path);
 

@@ -96,10 +96,20 @@ int run(int argc, char** argv)
         for (std::size_t k = 0; k < 4; ++k)
             lines.push_back({a[k].first, a[k].second, b[k].first, b[k].second});
     }
+    // given codes (the trained ones) take the rule's place, and only their offsets are worked out
+    std::vector<double> given;
+    if (options.text("codes", "") != "") {
+        given = options.numbers("codes");
+        if (!measured || given.size() != 4)
+            throw std::runtime_error("--codes takes four threshold codes, with --thresholds");
+    }
     for (int k = 0; k < 4; ++k) {
         double target = k % 2 == 0 ? upper : lower;
         if (measured) {
-            sel[k] = code_for_target(taps, lines[static_cast<std::size_t>(k)], target);
+            sel[k] = given.empty() ? code_for_target(taps, lines[static_cast<std::size_t>(k)], target)
+                                   : static_cast<int>(given[static_cast<std::size_t>(k)]);
+            if (sel[k] < 0 || sel[k] > 63)
+                throw std::runtime_error("threshold code out of range");
             offset[k] = lines[static_cast<std::size_t>(k)].at(taps[static_cast<std::size_t>(sel[k])]);
         } else {
             sel[k] = nearest_tap(taps, target);

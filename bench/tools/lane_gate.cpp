@@ -15,11 +15,24 @@ int run(int argc, char** argv)
     auto sent = read_schedule(options.text("schedule"));
     double ui = options.number("ui");
     double vdd = options.number("vdd");
-    auto windows = gate_windows(sent, ui, options.number("dqs-delay"));
-    auto loads = gate_loads(windows, ui);
     double period = options.number("rclk-period");
-    auto reads = ring_reads(sent, ui, options.number("latency"), static_cast<int>(options.number("framing")),
-                            options.number("rclk-first"), period);
+    double rclk_first = options.number("rclk-first");
+
+    // the trained gate position, read latency and bit offset, or else the lane's own rule from the
+    // strobe's delay to st_gate and the sampling latency
+    std::vector<GateWindow> windows;
+    std::vector<GroupRead> reads;
+    if (options.text("gate-position", "") != "") {
+        double tdqsck = options.number("tdqsck");
+        windows = trained_gate_windows(sent, ui, tdqsck, static_cast<int>(options.number("gate-position")));
+        reads = trained_ring_reads(sent, ui, tdqsck, static_cast<int>(options.number("read-latency")),
+                                   static_cast<int>(options.number("bit-offset")), rclk_first, period);
+    } else {
+        windows = gate_windows(sent, ui, options.number("dqs-delay"));
+        reads = ring_reads(sent, ui, options.number("latency"), static_cast<int>(options.number("framing")), rclk_first,
+                           period);
+    }
+    auto loads = gate_loads(windows, ui);
     std::string reads_out = options.text("reads");
     options.finish();
 

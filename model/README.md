@@ -47,7 +47,7 @@ One corner a file, plain text, one item a line, with `#` starting a comment. The
 | coarse_s | 16 | st_delay delay at C, F = 0, less C = 0 |
 | fine_s | 16 | st_delay at C = 0, F, less F = 0 |
 | deskew_s | 32 | rx_deskew delay at code D less code 0 |
-| supply_delay_s_per_v | 1 | strobe path delay change per volt of VSS_die rise |
+| supply_delay_s_per_v | 1 | strobe path delay change per volt of VSS_die bounce, fitted over the pin clock edges after a current step into VSS_die |
 | ring_store_s | 1 | 1.0e-9 |
 | gate_hold_s | 1 | 0.7e-9 |
 
@@ -55,7 +55,7 @@ One corner a file, plain text, one item a line, with `#` starting a comment. The
 
 ```
 build/cmake/bin/model_params --folder build/signoff/lichen_dq/spec/lane/tt --corner tt --vdd 1.2 \
-    --tdqsck 2e-9 --pulse-launch 2e-9 --strobe-launch 2.75e-9 --supply-step 0.04 --out tt.params
+    --tdqsck 2e-9 --pulse-launch 2e-9 --strobe-launch 2.75e-9 --bounce-from 4.25e-9 --out tt.params
 ```
 
 It reads the pulse pair (PAD, OUTP and VSS_die), the DC transfer and the taps from char_front, the slicer offsets from threshold_a and threshold_b, the strobe path with VSS_die at rest and lifted from char_strobe, and the delay tables from char_delay and char_deskew. Every delay is taken between rising crossings at half the supply. The second strobe run lifts VSS_die by the supply step, so its crossings are taken midway between the lifted VSS_die and VDD, and the supply sensitivity is the change of the strobe path over the step. A missing file or column fails the tool, and it writes nothing then. It prints the amplifier's fitted delay, pole and rms error.
