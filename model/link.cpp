@@ -13,7 +13,9 @@ namespace lichen::model {
 namespace {
 
 constexpr double tck = 1.25e-9;
-constexpr double bit_window = 40e-9; // bits older than this no longer reach PAD or VSS_die
+// Bits older than this are dropped. The pulse lasts 14 ns, but the eye of a stream is taken after
+// it, so a whole stream of 15 reads must stay.
+constexpr double bit_window = 400e-9;
 
 Params scaled(const Params& params, double scale)
 {
@@ -101,7 +103,7 @@ void Link::take_command(long edge)
             int bit = generator.next();
             word = static_cast<std::uint16_t>(word | (bit << b));
             if (bit)
-                bits_[index].push_back({first + b * params_.ui + skews_[index].data, 1});
+                bits_[index].push_back({first + b * params_.ui, 1}); // Pin adds its own skew
             stream_bits_[index].push_back(bit);
             if (p == 0)
                 pin0_sent_.push_back({first + b * params_.ui, bit});

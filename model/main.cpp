@@ -72,7 +72,6 @@ int run(int argc, char** argv)
 
     // training from reset, with room past the watchdog so that its flag is seen
     TrainResult trained = train(link, 12000);
-    std::printf("training_us = %.3f\n", trained.microseconds());
     std::fprintf(stderr, "training: %s after %ld cycles%s\n",
                  trained.done ? "done" : (trained.timeout ? "timed out" : "still running"), trained.cycles,
                  trained.framing_error ? ", framing error flagged" : "");
@@ -93,11 +92,14 @@ int run(int argc, char** argv)
     if (!trace)
         throw std::runtime_error("cannot write " + trace_path);
 
+    // Training that ends in its time-out gives neither a time nor codes, so no figure is printed
+    // and the rows that read them fail as not measured.
     if (!trained.done) {
-        std::fprintf(stderr, "link_model: training did not finish (step %d)\n", trained.failed_step);
-        std::printf("window_ui = 0\n");
+        std::fprintf(stderr, "link_model: training ended in its time-out flag (step %d) after %.3f us\n",
+                     trained.failed_step, trained.microseconds());
         return 2;
     }
+    std::printf("training_us = %.3f\n", trained.microseconds());
     Codes codes = read_codes(link);
 
 
