@@ -4,7 +4,7 @@ CONFIG   := signoff/lichen_dq.toml
 JOBS     ?= $(shell nproc)
 SIM      := build/signoff/lichen_dq.sim
 
-.PHONY: all setup tools test lane signoff sweeps crossings plots clean
+.PHONY: all setup tools test lint synth-check lane signoff sweeps crossings plots clean
 
 all: tools
 
@@ -19,6 +19,13 @@ tools: setup
 
 test: tools
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+# Verilator lint and Yosys synthesis of the logic, the same checks that CTest runs
+lint:
+	bench/logic/lint.sh
+
+synth-check:
+	bench/logic/synth_check.sh rtl build/logic/synth
 
 # transistor lane at the typical corner
 lane: tools
