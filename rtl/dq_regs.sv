@@ -67,12 +67,14 @@ module dq_regs (
 
     // pin block decode
     logic       pin_space;
+    logic [7:0] pin_address;
     logic [3:0] pin;
     logic [1:0] field;
 
-    assign pin_space = reg_addr[7:6] == 2'b01;
-    assign pin       = reg_addr[5:2];
-    assign field     = reg_addr[1:0];
+    assign pin_space   = reg_addr >= 8'h10 && reg_addr < 8'h50;
+    assign pin_address = reg_addr - 8'h10;
+    assign pin         = pin_address[5:2];
+    assign field       = pin_address[1:0];
 
     // fields written by software since reset
     logic        strobe_written;
