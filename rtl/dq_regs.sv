@@ -67,12 +67,12 @@ module dq_regs (
 
     // pin block decode
     logic       pin_space;
-    logic [7:0] pin_address;
+    logic [5:0] pin_address;
     logic [3:0] pin;
     logic [1:0] field;
 
     assign pin_space   = reg_addr >= 8'h10 && reg_addr < 8'h50;
-    assign pin_address = reg_addr - 8'h10;
+    assign pin_address = 6'(reg_addr - 8'h10);
     assign pin         = pin_address[5:2];
     assign field       = pin_address[1:0];
 
