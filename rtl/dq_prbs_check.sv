@@ -65,34 +65,47 @@ module dq_prbs_check #(
     // registered compare results
     logic        compared;
     logic [15:0] offset_mismatch [4];
-    logic [15:0] class_mismatch [8];
+    logic [15:0] current_mismatch;
+    logic [15:0] compared_expected;
+    logic [15:0] compared_previous;
+    logic [15:0] odd_phase;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reference_state <= Seed;
-            reference_last  <= 1'b0;
-            compared        <= 1'b0;
+            reference_state   <= Seed;
+            reference_last    <= 1'b0;
+            compared          <= 1'b0;
+            current_mismatch  <= '0;
+            compared_expected <= '0;
+            compared_previous <= '0;
+            odd_phase         <= '0;
             for (int o = 0; o < 4; o++)
                 offset_mismatch[o] <= '0;
-            for (int c = 0; c < 8; c++)
-                class_mismatch[c] <= '0;
         end else begin
             compared <= window_ready && !clear;
             if (window_ready) begin
-                reference_state <= state_after;
-                reference_last  <= expected[15];
+                reference_state   <= state_after;
+                reference_last    <= expected[15];
+                current_mismatch  <= mismatch[bit_offset];
+                compared_expected <= expected;
+                compared_previous <= previous;
+                // bit p is on edge p + 1 - o
+                odd_phase         <= bit_offset[0] ? 16'haaaa : 16'h5555;
                 for (int o = 0; o < 4; o++)
                     offset_mismatch[o] <= mismatch[o];
-                // class index is phase * 4 + expected * 2 + previous
-                for (int c = 0; c < 8; c++)
-                    for (int p = 0; p < 16; p++)
-                        class_mismatch[c][p] <= mismatch[bit_offset][p]
-                            && (((p + 1 - int'(bit_offset)) & 1) == ((c >> 2) & 1))
-                            && (int'(expected[p]) == ((c >> 1) & 1))
-                            && (int'(previous[p]) == (c & 1));
             end
         end
     end
+
+    // class index is phase * 4 + expected * 2 + previous
+    logic [15:0] class_mismatch [8];
+
+    always_comb
+        for (int c = 0; c < 8; c++)
+            class_mismatch[c] = current_mismatch
+                                & ((c & 4) != 0 ? odd_phase : ~odd_phase)
+                                & ((c & 2) != 0 ? compared_expected : ~compared_expected)
+                                & ((c & 1) != 0 ? compared_previous : ~compared_previous);
 
     // saturating counters
     function automatic logic [11:0] accumulate(input logic [11:0] count, input logic [15:0] errors);
