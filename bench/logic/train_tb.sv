@@ -51,6 +51,10 @@ module train_tb;
 
     always #(Rclk / 2) clk = ~clk;
 
+    // With +unreachable every pin reads 0, and training must end by its time-out flag.
+    bit unreachable;
+    initial unreachable = $test$plusargs("unreachable");
+
     // per pin data skew and slicer offsets, fixed
     int skew [Pins];
     int slicer_offset [Pins][4];
@@ -250,7 +254,7 @@ module train_tb;
                 store_head[p]++;
             end
             for (int b = 0; b < 8; b++)
-                q[8*p + b] = ring[p][8 * int'(hsel_before[2*p +: 2]) + b];
+                q[8*p + b] = unreachable ? 1'b0 : ring[p][8 * int'(hsel_before[2*p +: 2]) + b];
         end
         hsel_before = hsel;
 
@@ -338,6 +342,17 @@ module train_tb;
         read_register(8'h01, value);
         $display("status done %0d timeout %0d framing_error %0d check_fail %0d step %0d",
                  value[1], value[2], value[3], value[4], value[11:8]);
+        if (unreachable) begin
+            expect_range("done", int'(value[1]), 0, 0);
+            expect_range("timeout", int'(value[2]), 1, 1);
+            expect_range("busy", int'(value[0]), 0, 0);
+            expect_range("step that timed out", int'(value[11:8]), 1, 9);
+            read_register(8'h04, value);
+            $display("train_cycles %0d", value[15:0]);
+            expect_range("train_cycles", int'(value[15:0]), 1, 8000);
+            $display("train_failures %0d", failures);
+            $finish(0);
+        end
         expect_range("done", int'(value[1]), 1, 1);
         expect_range("status flags other than done", int'(value[4:2]), 0, 0);
         read_register(8'h04, value);
@@ -369,6 +384,29 @@ module train_tb;
 
         $display("code_changes_open %0d", code_changes_open);
         expect_range("code changes with the gate open", code_changes_open, 0, 0);
+
+        // a check at the trained codes finds no error
+        write_register(8'h00, 32'h2);
+        repeat (3) @(negedge clk);
+        while (train_busy)
+            @(negedge clk);
+        read_register(8'h01, value);
+        expect_range("check_fail after a check", int'(value[4]), 0, 0);
+        for (int p = 0; p < Pins; p++) begin
+            read_register(8'h12 + 8'(4 * p), value);
+            expect_range($sformatf("pin %0d errors of the check", p), int'(value[11:0]), 0, 0);
+        end
+
+        // With hold_codes a written strobe code survives training. The gate position, never
+        // written here, is moved back to 16 when training starts.
+        write_register(8'h02, 32'h55);
+        write_register(8'h00, 32'h4);
+        write_register(8'h00, 32'h5);
+        repeat (200) @(negedge clk);
+        expect_range("held strobe code during training", int'(strobe_code), 8'h55, 8'h55);
+        expect_range("training under hold_codes", int'(train_busy), 1, 1);
+        read_register(8'h03, value);
+        expect_range("unheld gate position during training", int'(value[5:0]), 16, 16);
         $display("train_failures %0d", failures);
         $finish(0);
     end
