@@ -20,6 +20,8 @@ module train_tb;
     localparam int StoreDelay = 1000;
     localparam int GateHold = 700;
     localparam int Tdqsck = 2000;
+    localparam int ReadLatency = 10000;
+    localparam int Preamble = 2500;
     localparam int EyeEdge = 100;
     localparam int Level = 10;
     localparam int Isi = 4;
@@ -121,7 +123,7 @@ module train_tb;
 
     // time of DQS edge m of a burst at st_gate, m = -2 and -1 for the toggling preamble
     function automatic int dqs_edge_time(input int start, input int m);
-        return (start + 1) * Rclk + 8 * Ui / 2 * 4 + Tdqsck + 2 * 1250 + m * Ui + GateDelay;
+        return (start + 1) * Rclk + ReadLatency + Tdqsck + Preamble + m * Ui + GateDelay;
     endfunction
 
     // the decision of one pin for a gated edge at st_gate time t
