@@ -77,9 +77,10 @@ module dq_train (
     localparam logic [23:0] ThrReset = {6'd28, 6'd36, 6'd28, 6'd36};
 
     // The counts of a read are complete 15 cycles after its command leaves rd_cmd, and the pin
-    // sums take 3 more.
+    // sums take 3 more. Drain and sum together run from the cycle after the last issue cycle to
+    // the cycle before the sums are valid.
     localparam logic [5:0] DrainCycles = 6'd16;
-    localparam logic [5:0] SumCycles   = 6'd3;
+    localparam logic [5:0] SumCycles   = 6'd2;
 
     // isolated points are 4 reads of 64 bits a pin
     localparam logic [15:0] GatePassMax    = 16'd256;
@@ -569,10 +570,11 @@ module dq_train (
                     end
 
                     StageSettle: begin
-                        // thresholds need 160 ns to settle, delay codes only a cycle
+                        // Thresholds need 160 ns to settle. Delay codes are in place two cycles
+                        // after the setup, long before the first read's gate opens.
                         if (timer >= ((step == StepStart || step == StepThreshold
                                        || (step == StepRecentreFine && point == 6'd0))
-                                      ? 6'd31 : 6'd1)) begin
+                                      ? 6'd31 : 6'd0)) begin
                             if (step == StepStart) begin
                                 step       <= StepCoarse;
                                 stage      <= StageSetup;

@@ -297,6 +297,20 @@ module train_tb;
         end
     end
 
+    // The sequencer must decide on sums of the finished counts of its point, so at every
+    // decision its total equals the sum of the pins' error counts.
+    int sum_mismatches = 0;
+
+    always @(posedge clk)
+        if (dut.train.stage == 3'd5) begin
+            int sum;
+            sum = 0;
+            for (int p = 0; p < Pins; p++)
+                sum += int'(dut.pin_errors[12*p +: 12]);
+            if (sum != int'(dut.train.total_current))
+                sum_mismatches++;
+        end
+
     task automatic write_register(input logic [7:0] address, input logic [31:0] value);
         @(negedge clk);
         reg_addr = address;
@@ -386,6 +400,7 @@ module train_tb;
 
         $display("code_changes_open %0d", code_changes_open);
         expect_range("code changes with the gate open", code_changes_open, 0, 0);
+        expect_range("decisions on unfinished sums", sum_mismatches, 0, 0);
 
         // a check at the trained codes finds no error
         write_register(8'h00, 32'h2);
