@@ -115,7 +115,7 @@ module dq_train (
         endcase
     endfunction
 
-    // generous, about twice the step's longest run
+    // generous, at least twice the step's longest run
     function automatic logic [12:0] step_limit(input step_t step);
         case (step)
             StepStart:           return 13'd256;
