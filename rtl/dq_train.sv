@@ -350,19 +350,33 @@ module dq_train (
     logic [3:0]  chosen_code;
     logic        fallback_valid;
     logic [3:0]  fallback_code;
+    logic        eye_at_zero;
 
-    assign figure_good = figure_fewest + ((figure_most - figure_fewest) >> 2);
+    assign figure_good = figure_fewest + ((figure_most - figure_fewest) >> 4);
 
     logic        scan_good;
     logic [1:0]  scan_offset;
     logic [3:0]  scan_middle;
+    logic [1:0]  code_offset;
+    logic [1:0]  run_offset;
 
     logic [3:0] scan_index;
     assign scan_index = scan_code[3:0];
 
     always_comb begin
         logic [19:0] fewest;
+        logic [15:0] code_fewest;
         scan_good = scan_code < 5'd16 && coarse_figure[scan_index] <= figure_good;
+
+        // the scanned code's own best offset
+        code_offset = 2'd0;
+        code_fewest = coarse_offsets[scan_index][15:0];
+        for (int o = 1; o < 4; o++)
+            if (coarse_offsets[scan_index][16*o +: 16] < code_fewest) begin
+                code_offset = 2'(o);
+                code_fewest = coarse_offsets[scan_index][16*o +: 16];
+            end
+
         scan_offset = 2'd0;
         fewest = scan_sums[0];
         for (int o = 1; o < 4; o++)
@@ -418,6 +432,8 @@ module dq_train (
             figure_most    <= '0;
             scan_code      <= '0;
             scan_open      <= 1'b0;
+            run_offset     <= '0;
+            eye_at_zero    <= 1'b0;
             scan_start     <= '0;
             chosen_valid   <= 1'b0;
             chosen_code    <= '0;
@@ -694,7 +710,11 @@ module dq_train (
                                 next = step_t'((step == StepFine) ? StepDeskew : StepRecentreDeskew);
                                 if (last) begin
                                     strobe_wr    <= 1'b1;
-                                    strobe_value <= fine_start + {2'd0, tracker_middle[FineTracker], 1'b0};
+                                    // When the coarse step had to take the eye that holds strobe code
+                                    // 0 (slow corner), that eye's centre lies at or below code 0, so
+                                    // the strobe stays there.
+                                    strobe_value <= eye_at_zero ? 8'd0
+                                                    : fine_start + {2'd0, tracker_middle[FineTracker], 1'b0};
                                 end
                             end
 
@@ -702,9 +722,11 @@ module dq_train (
                                 next = step_t'((step == StepDeskew) ? StepFraming : StepCheck);
                                 if (last) begin
                                     deskew_wr <= '1;
+                                    // and each pin takes the earliest code of its run there
                                     for (int p = 0; p < Pins; p++)
                                         deskew_value[5*p +: 5] <= ((step == StepDeskew) ? 5'd0 : deskew_start[p])
-                                                                  + tracker_middle[p];
+                                                                  + (eye_at_zero ? tracker_start_next[p]
+                                                                                 : tracker_middle[p]);
                                 end
                             end
 
@@ -779,21 +801,23 @@ module dq_train (
                         // One code a cycle, then a last pass that closes any open run and one
                         // that picks the code.
                         scan_code <= scan_code + 5'd1;
+                        // A run also ends where the best offset changes, because the codes
+                        // between two eyes split their errors between the eyes' offsets and can
+                        // look good on the sum alone (slow, between the j+2 and j+3 eyes).
                         if (scan_code <= 5'd16) begin
-                            if (scan_good) begin
-                                if (!scan_open) begin
-                                    scan_open  <= 1'b1;
+                            if (scan_good && scan_open && code_offset == run_offset) begin
+                                for (int o = 0; o < 4; o++)
+                                    scan_sums[o] <= scan_sums[o]
+                                                    + 20'(coarse_offsets[scan_code[3:0]][16*o +: 16]);
+                            end else begin
+                                scan_open <= scan_good;
+                                if (scan_good) begin
                                     scan_start <= scan_code[3:0];
+                                    run_offset <= code_offset;
                                     for (int o = 0; o < 4; o++)
                                         scan_sums[o] <= 20'(coarse_offsets[scan_code[3:0]][16*o +: 16]);
-                                end else begin
-                                    for (int o = 0; o < 4; o++)
-                                        scan_sums[o] <= scan_sums[o]
-                                                        + 20'(coarse_offsets[scan_code[3:0]][16*o +: 16]);
                                 end
-                            end else if (scan_open) begin
-                                scan_open <= 1'b0;
-                                if (scan_offset <= 2'd1) begin
+                                if (scan_open && scan_offset <= 2'd1) begin
                                     if (scan_start != 4'd0 && !chosen_valid) begin
                                         chosen_valid <= 1'b1;
                                         chosen_code  <= scan_middle;
@@ -808,6 +832,7 @@ module dq_train (
                             step_count <= '0;
                             point      <= '0;
                             if (chosen_valid || fallback_valid) begin
+                                eye_at_zero  <= !chosen_valid;
                                 strobe_wr    <= 1'b1;
                                 strobe_value <= {chosen_valid ? chosen_code : fallback_code, 4'd0};
                                 step         <= StepCoarseOffset;

@@ -35,15 +35,17 @@ std::string describe(const ReadCheck& check)
     return text;
 }
 
-// The trained ±h1 codes against the model's conditional-eye centres on a stream, within one ladder
-// step and a half (R3: a checker that counted the wrong class would move them by about 8 codes).
+// The trained ±h1 codes against the model's conditional-eye centres on a stream of 15 reads from
+// its first bit, within 4 ladder steps. A checker that counted the wrong class (R3) collapses the h1
+// split of about 9 steps, and the bound is half of that, because the strobe and deskew are
+// recentred after the threshold search and move the eye that the search saw by up to 3 steps.
 void threshold_centres(Bench& bench, Link& link, const Codes& codes, const std::string& corner)
 {
     std::vector<long> commands;
     for (long r = 0; r < 15; ++r)
         commands.push_back(2 * r);
     controller_reads(link, commands);
-    auto samples = link.stream_samples(0, 8, 232);
+    auto samples = link.stream_samples(0, 1, 240);
     const Pin& pin = link.pin(0);
     for (int slicer = 0; slicer < slicer_count; ++slicer) {
         int phase = slicer / 2, previous = slicer % 2 == 0 ? 1 : 0;
@@ -64,7 +66,7 @@ void threshold_centres(Bench& bench, Link& link, const Codes& codes, const std::
         char text[160];
         std::snprintf(text, sizeof text, "%s: pin 0 slicer %d code %d is %.1f mV from its conditional-eye centre",
                       corner.c_str(), slicer, code, error * 1e3);
-        bench.expect(std::fabs(error) <= 1.5 * step, text);
+        bench.expect(std::fabs(error) <= 4 * step, text);
     }
 }
 
