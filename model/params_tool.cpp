@@ -123,11 +123,11 @@ std::vector<double> clock_rises(const Waveform& wave, const std::string& clock, 
 double bounce_sensitivity(const std::string& nominal_path, const std::string& bounced_path, double vdd, double after,
                           int& edges)
 {
-    Waveform nominal = read(nominal_path, {"ck0", "ck1", "vssd"});
-    Waveform bounced = read(bounced_path, {"ck0", "ck1", "vssd"});
+    Waveform nominal = read(nominal_path, {"xpin.ck0", "xpin.ck1", "vssd"});
+    Waveform bounced = read(bounced_path, {"xpin.ck0", "xpin.ck1", "vssd"});
     double sum_xy = 0, sum_xx = 0;
     edges = 0;
-    for (const char* clock : {"ck0", "ck1"}) {
+    for (const char* clock : {"xpin.ck0", "xpin.ck1"}) {
         auto clean = clock_rises(nominal, clock, vdd, after);
         auto moved = clock_rises(bounced, clock, vdd, after);
         require(clean.size() == moved.size() && !clean.empty(),
@@ -192,8 +192,19 @@ int run(int argc, char** argv)
 
     // strobe path at code 0, and again with a bounce on VSS_die
     std::string path_nominal = folder + "/char_strobe/strobe_path.txt";
-    Waveform strobe = read(path_nominal, {"ck0", "xstrobe.dqs"});
-    params.strobe_path = first_rise_after(strobe, "ck0", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
+    Waveform strobe = read(path_nominal, {"xpin.ck0", "xstrobe.dqs"});
+
+    // The settled delay of DQS edges 3 to 7 (a DQS rising edge every 1.25 ns from the launch), as a
+    // training stream sees it; the first edges after idle come a little earlier.
+    double settled = 0, after = strobe_launch;
+    const double period = 2 * params.ui;
+    for (int k = 0; k < 8; ++k) {
+        double rise = first_rise_after(strobe, "xpin.ck0", params.vdd / 2, after, path_nominal);
+        if (k >= 3)
+            settled += rise - (strobe_launch + k * period);
+        after = rise;
+    }
+    params.strobe_path = settled / 5;
     params.dqs_gate = first_rise_after(strobe, "xstrobe.dqs", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
     int bounce_edges = 0;
     params.supply_delay_per_v = bounce_sensitivity(path_nominal, folder + "/char_strobe/strobe_path_bounce.txt",

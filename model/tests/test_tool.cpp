@@ -98,7 +98,7 @@ fs::path make_folder(const std::string& name, bool with_vss = true)
     auto clocks = [&](double t, double shift_per_volt, bool bounced) {
         double vss = bounced ? bounce(t) : 0.0;
         double ck0 = edge(t, 1e-9) - edge(t, 1.5e-9), ck1 = 0;
-        for (int k = 0; k < 6; ++k) {
+        for (int k = 0; k < 8; ++k) {
             double rise0 = strobe_launch + 2.4e-9 + 1.25e-9 * k, rise1 = rise0 + 0.625e-9;
             double shift0 = bounced ? shift_per_volt * bounce(rise0) : 0.0;
             double shift1 = bounced ? shift_per_volt * bounce(rise1) : 0.0;
@@ -107,7 +107,7 @@ fs::path make_folder(const std::string& name, bool with_vss = true)
         }
         return std::vector<double>{vss + ck0, vss + ck1, edge(t, strobe_launch + 1.4e-9), vss};
     };
-    std::vector<std::string> strobe_names = {"time", "v(ck0)", "v(ck1)", "v(xstrobe.dqs)", "v(vssd)"};
+    std::vector<std::string> strobe_names = {"time", "v(xpin.ck0)", "v(xpin.ck1)", "v(xstrobe.dqs)", "v(vssd)"};
     write(folder / "char_strobe/strobe_path.txt", strobe_names, 0, 14e-9, 5e-12,
           [&](double t) { return clocks(t, 1e-9, false); });
     write(folder / "char_strobe/strobe_path_bounce.txt", strobe_names, 0, 14e-9, 5e-12,
