@@ -2,6 +2,7 @@
 
 #include "session.hpp"
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -143,6 +144,23 @@ int main(int argc, char** argv)
             bench.expect(trained.done, "tt: training with pin 5's Vref+h1 slicer 70 mV off ends done");
             auto stream = controller_reads(link, {0, 2, 4, 6});
             bench.expect(stream.misses.empty(), "tt: reads after training with a slicer 70 mV off, " + describe(stream));
+        }
+
+        // pin 0's codes must not depend on the other pins' seeds (R8)
+        {
+            std::array<Codes, 2> codes;
+            for (unsigned seed = 1; seed <= 2; ++seed) {
+                Scenario seeded;
+                seeded.skew_seed = seed;
+                Link link(corners[0], seeded, make_verilated_logic());
+                train(link, train_limit);
+                codes[seed - 1] = read_codes(link);
+            }
+            const auto& a = codes[0].pin[0];
+            const auto& b = codes[1].pin[0];
+            bench.expect(codes[0].strobe == codes[1].strobe && codes[0].gate == codes[1].gate && a.deskew == b.deskew
+                             && a.threshold == b.threshold && a.latency == b.latency && a.bit_offset == b.bit_offset,
+                         "tt: pin 0's codes are the same with other seeds for pins 1 to 15");
         }
 
         // a channel beyond reach must end in the time-out flag

@@ -157,3 +157,14 @@ The row stays unmet at 245.6 ps.
 | The trim run at tt stopped with a time step too small on ib0 once the capture ring and the first-edge strobe cells were in (last CI run) | the same trapezoidal ringing, which xmu 0.4 no longer damped enough | Gear integration |
 | Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
 | Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |
+
+## Link model and training logic
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The rx_deskew characterisation took about a minute a code, 32 minutes in all (lane characterisation) | each code was set with alterparam and reset, which parses the deck again and finds the operating point from scratch | the codes are set in place with alter (about 3 s a code) |
+| The model's bounce jitter came out at 168 ps at tt, 0.27 UI of the window (link_model) | the supply sensitivity was taken from a DC lift of VSS_die, 1.86 ns/V at tt, while the clock cells' supplies are filtered to VSS_die, so a fast bounce is mostly common to both of their rails | a current step into VSS_die, which rings on the bump network, and a least-squares ratio over the 15 pin clock edges after it: 0.57 ns/V at tt (51 ps of bounce jitter), against 41 ps for 80 mVpp in the bounce bench |
+| The amplifier fit put its delay on a grid point, -5 ps at slow instead of -1.1 ps (model_params) | a coarse pole grid, with the delay refined only near the grid's best point | the best pole is found again for every delay |
+| The link saw no gate opening during the coarse sweep, so no strobe edge was stored (link_model) | a gate change at exactly the end of an RCLK cycle was left for the next cycle, which then started its search after it | a change at the cycle's end is taken in that cycle |
+| The model's inner eye of pin 0 read -490 mV while every word was right (link_model) | bits older than 40 ns were dropped as each read was sent, so the eye, taken after a stream of 15 reads, saw OUTP at its all-zero level | bits are kept for 400 ns, a whole stream |
+| Pins 1 to 15 carried twice their seeded skew (link_model) | the link added each pin's skew to its launches and the pin model added it again | the pin model alone adds it |
