@@ -127,7 +127,7 @@ int run(int argc, char** argv)
     // strobe code: the path at code 0, moved by st_delay's own change with code
     double strobe_launch = options.number("strobe-launch");
     Waveform path = Waveform::read_wrdata(options.text("path"));
-    double path_delay = first_rise_after(path, "ck0", vdd / 2, strobe_launch) - strobe_launch;
+    double path_delay = first_rise_after(path, "xpin.ck0", vdd / 2, strobe_launch) - strobe_launch;
     double dqs_delay = first_rise_after(path, "xstrobe.dqs", vdd / 2, strobe_launch) - strobe_launch;
     std::string folder = options.text("table");
     auto table_delay = [&](const std::string& name) {
