@@ -194,17 +194,18 @@ int run(int argc, char** argv)
     std::string path_nominal = folder + "/char_strobe/strobe_path.txt";
     Waveform strobe = read(path_nominal, {"xpin.ck0", "xstrobe.dqs"});
 
-    // The settled delay of DQS edges 3 to 7 (a DQS rising edge every 1.25 ns from the launch), as a
-    // training stream sees it; the first edges after idle come a little earlier.
+    // The settled delay of DQS edges 3 to 6 (a DQS rising edge every 1.25 ns from the launch), as a
+    // training stream sees it; the first edges after idle come a little earlier. Edge 7 falls past
+    // the run's end at slow.
     double settled = 0, after = strobe_launch;
     const double period = 2 * params.ui;
-    for (int k = 0; k < 8; ++k) {
+    for (int k = 0; k < 7; ++k) {
         double rise = first_rise_after(strobe, "xpin.ck0", params.vdd / 2, after, path_nominal);
         if (k >= 3)
             settled += rise - (strobe_launch + k * period);
         after = rise;
     }
-    params.strobe_path = settled / 5;
+    params.strobe_path = settled / 4;
     params.dqs_gate = first_rise_after(strobe, "xstrobe.dqs", params.vdd / 2, strobe_launch, path_nominal) - strobe_launch;
     int bounce_edges = 0;
     params.supply_delay_per_v = bounce_sensitivity(path_nominal, folder + "/char_strobe/strobe_path_bounce.txt",
