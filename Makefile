@@ -63,6 +63,7 @@ crossings: tools
 # segmented lane run at tt, which is made first when there is none.
 PLOT_PYTHON := /usr/bin/python3
 LANE_TT := $(SIM).lane/spec/lane/tt
+MODEL := $(SIM).model/spec/model
 
 plots: tools
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
@@ -71,6 +72,10 @@ plots: tools
 	$(PLOT_PYTHON) bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
 	test -f $(LANE_TT)/stream1/lane.txt || signoff sim $(CONFIG) lane --corner tt
 	$(PLOT_PYTHON) bench/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
+	test -f $(MODEL)/tt/model/trace.txt || signoff sim $(CONFIG) model --corner tt
+	$(PLOT_PYTHON) bench/trace_plot.py $(MODEL)/tt/model/trace.txt "Pin 0 through training at tt (link model)" doc/training_trace.png
+	test -f $(MODEL)/slow/model/bathtub.txt || signoff sim $(CONFIG) model --corner slow
+	$(PLOT_PYTHON) bench/bathtub_plot.py $(MODEL)/slow/model/bathtub.txt "Sampling window at slow, worst pin and phase (link model, estimate)" doc/bathtub.png
 
 clean:
 	rm -rf build

@@ -25,20 +25,25 @@ First review
      - Toggling read preamble (1 tCK static low, 1 tCK toggling). The gate is placed in 625 ps steps on both CK800
        edges so that it opens in the static part. A framing step stores a bit offset per pin.
      - ``lane`` starts with one isolated BL16 read and counts its bit 0 (row ``burst_bit0``). ``gate_steps`` shows
-       the gate moving in 625 ps steps (rows ``gate_step`` and ``gate_glitches``). The logic bench part (isolated reads at all three corners' delay tables) is
-       open with the logic.
+       the gate moving in 625 ps steps (rows ``gate_step`` and ``gate_glitches``). ``logic`` trains at all three
+       corners' tables and compares isolated reads word by word (row ``logic_bench``).
    * - R2
      - C
      - Gate training ran first on the reset strobe code, so at fast and slow some pins fail at every gate position.
      - Coarse strobe centring first with the gate held open, then the gate sweep against each pin's known PRBS start.
-     - Open with the logic (``dq_train``).
+     - ``logic`` at the three corners' tables: training from reset ends done, and a gate three steps past the trained
+       one, which misses the preamble's toggling cycle, is rejected by the read check (row ``logic_bench``). A gate
+       two steps late opens while the preamble is high and its runt edge still samples bit 0; the bench prints that
+       case and does not judge it.
    * - R3
      - C
      - With FORCE on the Vref+h1 slicers, a checker that predicts from received bits counts errors on the wrong
        class, and the h1 split collapses.
      - ``dq_prbs_check`` runs from the pin's seed and counts a forced point only where the reference's previous bit
        selects the forced slicer.
-     - Open with the logic and the model.
+     - CTest ``logic.prbs_check`` (errors after 0s only, and after 1s only). ``logic`` at slow: each trained code
+       within 4 ladder steps of the model's conditional-eye centre. The planted fault ``checker_class`` moves two of
+       them by 47 and 58 mV and is caught there.
    * - R4
      - C
      - PAD moves by half of a VSS bounce while a VREF decoupled to VSS moves by all of it. The planned eye measure
@@ -72,13 +77,14 @@ First review
      - M
      - The lane took codes from a model pin with seeded offsets and skew that the transistor pin lacks.
      - Model pin 0 is the transistor pin's twin with no seeds.
-     - Open with the model.
+     - ``logic`` at tt: pin 0's codes are the same with seeds 1 and 2 for pins 1 to 15. ``link_model`` with seeds 1,
+       2 and 3 at all three corner tables gave the same codes and eye for pin 0.
    * - R9
      - M
      - A pulse response taken through ``rx_amp`` from the all-zero level sees 0.81 of the balanced gain.
      - The model takes the pulse response at PAD and applies the amplifier's measured DC transfer curve.
-     - Open with the model. The lane's first codes already follow this rule (pulse at PAD, transfer curve of
-       ``rx_amp``).
+     - CTest ``model.amplifier``: a square-law stage on a known channel, 0.53 mV from direct evaluation against
+       79.8 mV for superposed OUTP pulses. ``lane`` prints ``model_eye_error_pct`` (row ``model_agreement``).
    * - R10
      - m
      - A 4-bit deskew cannot give 120 ps at fast with steps of 10 ps or less at slow.
@@ -130,9 +136,9 @@ A second reading of the plan raised four more cases. Each was worked through on 
      - M
      - Timing is trained before thresholds, so a slicer whose untrimmed offset is still within the ladder's trim range
        makes errors at every delay code and training times out.
-     - To be built with the logic: until thresholds are trimmed, timing steps take the code with the fewest errors,
-       and errors are counted by expected bit so that the threshold search knows which way to move.
-     - Open (``training_order`` in ``signoff/pending``).
+     - Until thresholds are trimmed, timing steps take the code with the fewest errors, and errors are counted by
+       expected bit so that the threshold search knows which way to move (``dq_train``, ``dq_prbs_check``).
+     - ``logic`` at tt with one slicer 70 mV off: training ends done and reads are right (row ``logic_bench``).
 
 Review of the first lane
 ------------------------
@@ -196,7 +202,8 @@ sizes were confirmed by the benches named.
      - M
      - A delay code change while the strobe runs cuts a runt pulse into the clock.
      - Codes change only while the gate is closed.
-     - Open with the logic (the logic bench check that no code changes with the gate open).
+     - ``logic`` at the three corners' tables: no code changes with the gate open, counted by the link model over all
+       of training and the reads (row ``logic_bench``).
    * - L8
      - M
      - Several benches passed with their block broken or with the wrong neighbours, and the lane counted only bits
@@ -235,20 +242,22 @@ slice) was read once more against the specification.
      - M
      - An 8-pair ring reset at each gate opening loses a read's last pair when the next read follows 4 tCK later.
      - Ring of 12 pairs read in three groups of four (HSEL[1:0]).
-     - ``lane`` with its second isolated read 4 tCK after the first (rows ``isolated_bits``, ``read_errors``). The
-       logic bench case is open with the logic.
+     - ``lane`` with its second isolated read 4 tCK after the first (rows ``isolated_bits``, ``read_errors``).
+       ``logic``: reads after the shortest gap at the three corners' tables (row ``logic_bench``).
    * - P2
      - M
      - A group of an 8-pair ring is stable for 9 UI only, too little for the read latency once centring moves CK0.
      - 12 pairs give 17 UI. The lane reads each group on the RCLK edge nearest the middle of that window.
-     - CTest ``lane.ring_reads_of_a_stream`` and ``lane.ring_reads_of_close_reads``. The latency check after
-       re-centring is open with the logic.
+     - CTest ``lane.ring_reads_of_a_stream`` and ``lane.ring_reads_of_close_reads``. ``dq_train`` checks the read
+       latency again after re-centring, and ``logic`` passes through that check at the three corners' tables.
    * - P3
      - M
      - At slow the strobe range holds the eyes of j+1, j+2 and j+3, and j+3 needs an edge the preamble lacks.
-     - Coarse centring takes the lowest-code eye that does not touch code 0.
-     - The lane's code rule puts CK0 one or two UI after a DQS edge, within reach of the preamble. The training
-       step is open with the logic.
+     - Coarse centring takes the lowest-code eye that does not touch code 0. At slow, where the eye of j + 2 holds
+       code 0 and the next is j + 3, it takes the lowest eye of offset 0 or 1 even though it touches code 0 (the
+       coarse runs also end where the best offset changes, see the logic notes).
+     - ``logic`` at the slow table: the strobe trains to code 0 with offset 1 (edge j samples bit j + 2) and every
+       word is right. Framing flags any other offset.
    * - P4
      - M
      - Removing every tap-selector device still leaves about 3 CPU s a bit, so the lane cannot reach its budget by

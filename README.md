@@ -1,6 +1,6 @@
 # lichen-dq
 
-lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This first lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice. The training logic, the link model and the drawn rx_slice come next.
+lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice, on codes that its own training logic found. The logic (SystemVerilog, rtl/) trains all 16 pins from reset on a bit-by-bit link model (C++17, model/), which takes its parameters from the same corner's block simulations. The drawn rx_slice and the logic's OpenROAD flow come next.
 
 ```
 DRAM bench - pkg - 15 cm stripline - pkg - PAD - rx_term - rx_amp(PAD, VREF) - OUTP - rx_slice - Y0,Y1 - rx_deser - Q[7:0]
@@ -52,12 +52,12 @@ The crossed corners of the specification's ranges (slow and cold, fast and hot a
 
 ## Getting started
 
-The project needs the machine's `signoff` command (the project's sign-off: only a last line of SIGNOFF PASS is signed off), ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, cmake and a C++17 compiler. Two commands do all set-up on a fresh machine:
+The project needs the machine's `signoff` command (the project's sign-off: only a last line of SIGNOFF PASS is signed off), ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, cmake, a C++17 compiler, Verilator 5 (the link model builds the logic with it), Icarus Verilog (the reset test) and Yosys with read_slang (the synthesis check). Two commands do all set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs cmake and g++ from Debian where missing, builds the stimulus and measurement tools, and runs the transistor lane at tt (`signoff sim signoff/lichen_dq.toml lane --corner tt`) |
-| `make test` | the same set-up, then the CTest suite: measurements, stimulus, channel against its S21, lane tools |
+| `make test` | the same set-up, then the CTest suite: measurements, stimulus, channel against its S21, lane tools, the model, and the logic's lint, synthesis, reset and training tests |
 
 `make signoff` runs the whole sign-off (`signoff run signoff/lichen_dq.toml`), as CI does through `.ci/run`. `make sweeps` regenerates the gm/ID, inverter delay and rppd tables used for sizing, and `make plots` redraws the plots in doc/ (matplotlib).
 
@@ -66,16 +66,26 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and the parents rx_slice, rx_pin and strobe that decks include |
-| bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, sizing sweeps |
+| rtl/ | the training logic, one SystemVerilog module a file (doc/logic.md) |
+| model/ | the link model: parameter file, amplifier, pin, window and the link around the Verilated logic (model/README.md) |
+| bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, the logic bench, sizing sweeps |
 | meas/ | eye, error-count and delay measurements in C++17, with their CTest cases |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | doc/ | design review, design notes, datasheet and plots |
-| tests/ | test inputs written for this project (cases) |
+| tests/ | test inputs written for this project (cases, among them the model's corner tables) and the planted faults |
 
-## The lane bench
+## The lane and model benches
 
-`bench/lane` runs at one corner, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It characterises the pin first: the pulse response at PAD, rx_amp's DC transfer curve, the ladder taps, the strobe path's delay at code 0 and st_delay's delay at every coarse code. From these it derives first codes by one rule (bench/tools/lane_codes.cpp). The sampling instant is the one with the widest DFE eye in the PAD pulse response, moved to OUTP by the amplifier's delay. The strobe code puts CK0 at that instant one or two UI after a DQS edge, so that the two edges of the toggling preamble sample bit 0. Two slow ramps through the thresholds with both phases clocked then give each slicer's effective threshold against its tap, since one phase's reset kicks OUTP while the other decides, and the threshold codes are chosen against those. The training logic will replace this rule once it runs on the model.
+`bench/lane` runs at one corner, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in three stages.
 
-It then runs the transistor lane in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. rx_deser stores every decision by strobe count in its capture ring, and the lane reads it on RCLK from st_div on CK800, with HSEL set from the read schedule of its code rule (each group on the RCLK edge nearest the middle of its stable window). The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and `cpu_s` and `timepoints` from ngspice's own statistics. Each error is listed by read and bit in lane_steps.log. A failed simulation stops it with a non-zero exit.
+It first characterises the blocks in decks of its own: the pulse response of one isolated bit at PAD, at OUTP and at VSS_die, rx_amp's DC transfer curve and the ladder taps (char_front), the strobe path from a DQS launch to the pin's CK0 and CK1 at code 0 with the pin's own rx_pin as the load, once clean and once with a current step into VSS_die that rings on the bump network (char_strobe), st_delay at every coarse and every fine code (char_delay), rx_deskew at all 32 codes with its slicers and the ring's clock inputs as load (char_deskew), and each slicer's effective threshold at two code sets with both phases clocked (threshold_a and threshold_b). `model_params` condenses these into one parameter file of the corner (model/README.md lists its items).
 
-The segments take their operating point from a 600 ns pseudo-transient (ngspice optran) in 100 ps steps, started from the characterisation deck's operating point, because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a pseudo-transient from rest stopped in bias_gen's zero-current state. The threshold decks also start from that operating point, and below 0 °C the characterisation deck itself starts from the same circuit's operating point at 27 °C. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV. Its cost in the CI run above was 3721 to 4066 s of processor time a corner, of which the characterisation decks took 5 to 7 %, the threshold decks 11 %, the isolated reads 16 to 17 % and the stream segments 66 to 68 %.
+It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane model` stops here, and is the `model` bench of the rows training_time and sampling_window.
+
+Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and `cpu_s` and `timepoints` from ngspice's own statistics. The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
+
+The segments take their operating point from a 600 ns pseudo-transient (ngspice optran) in 100 ps steps, started from the characterisation deck's operating point, because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a pseudo-transient from rest stopped in bias_gen's zero-current state. The threshold decks also start from that operating point, and below 0 °C the characterisation deck itself starts from the same circuit's operating point at 27 °C. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV.
+
+## The logic bench
+
+`bench/logic/run` takes the Verilated logic around the link model on the parameter tables of the three corners committed in tests/cases/ (model_tt.txt, model_slow.txt and model_fast.txt, written by `model_params` from the `model` bench's characterisation folders, as their first lines say). At each corner it trains from reset and then checks isolated reads, reads after the shortest gap and a seamless stream word by word, that no code changed while the gate was open, that a gate which misses the preamble's toggling cycle is rejected by the logic's own read check, and at slow that each trained threshold lies within 4 ladder steps of the model's conditional-eye centre. At tt it also trains with one slicer 70 mV off, checks that pin 0's codes do not move with other seeds for pins 1 to 15, and ends training on a channel at 2 % of its pulse in the time-out flag. It prints `failures` and `unreachable_timeout`, lists every missed check, and runs the Icarus reset test of bench/logic/reset_tb.sv, which prints `unknown_outputs`. Lint (Verilator -Wall), a Yosys synthesis with no latch, the reset test with a planted unassigned output, a checker test on errors of one class and a training testbench on a behavioural link run as CTest cases (`make lint` and `make synth-check` run the first two alone). doc/logic.md describes the logic.

@@ -168,3 +168,15 @@ The row stays unmet at 245.6 ps.
 | The link saw no gate opening during the coarse sweep, so no strobe edge was stored (link_model) | a gate change at exactly the end of an RCLK cycle was left for the next cycle, which then started its search after it | a change at the cycle's end is taken in that cycle |
 | The model's inner eye of pin 0 read -490 mV while every word was right (link_model) | bits older than 40 ns were dropped as each read was sent, so the eye, taken after a stream of 15 reads, saw OUTP at its all-zero level | bits are kept for 400 ns, a whole stream |
 | Pins 1 to 15 carried twice their seeded skew (link_model) | the link added each pin's skew to its launches and the pin model added it again | the pin model alone adds it |
+| Training timed out in its coarse step at slow (link_model, slow table) | the codes between the eyes of j + 2 and j + 3 split their errors between two offsets, so their sum looked good, and the run of good codes joined both eyes under the offset of j + 3, which the preamble cannot serve | a run also ends where the best offset changes, and good codes lie within a sixteenth of the way from the fewest to the most errors rather than a quarter |
+| At tt the strobe trained about 100 ps before the middle of the model's eye (link_model, tt table) | code 0 sat on the edge of the eye with a few errors, so with a quarter as the good bound the run reached down to code 0 and its middle was a step early | the sixteenth bound above leaves code 0 out at tt, and the run's middle moved to coarse code 3 |
+| At slow the window came out at 0 UI, and pin 0's eye at 129 mV (link_model, slow table) | the eye of j + 2 is cut off below strobe code 0, so the middle of each fine and deskew run lay late in the eye, and one pin's trained instant fell outside its own window | where the coarse step had to take the eye that holds code 0, the strobe stays at code 0 and each pin's deskew takes the first code of its run (0.55 UI, 197 mV) |
+| The model's inner eye of pin 0 at tt read 200 mV where the transistors read 117 mV at the same codes (lane at tt, an earlier logic version) | the strobe path had been characterised with 40 fF standing in for the pin's clock loads, on the first edge after idle, and came out about 75 ps longer than the lane's settled edges, so the model sampled later in the eye than the transistors did | char_strobe drives the pin's own rx_pin and the model takes the settled edges 3 to 6 (2328.6 ps at tt, against about 2320 ps in the lane) |
+| model_params found no CK0 edge after 13 ns at slow (model bench, slow) | the eighth DQS edge's CK0 falls past the end of the 14 ns run at slow | edges 3 to 6 are averaged |
+| The Verilated model failed to compile after an RTL change, with members missing from its generated classes | an incremental build kept generated files of the earlier RTL next to the new ones | the planted logic fault rebuilds the Verilated folder from nothing; after an RTL change in a working tree do the same (rm -rf build/cmake/model/CMakeFiles/lichen_logic.dir/Vdq_read_top.dir) |
+| The logic bench's check of the trained thresholds against the model's conditional-eye centre missed slicer 0 at slow by 23 mV (logic bench) | the check took the eye over bits 8 to 231 of a stream, while the search also sees the first bits after the idle preamble, and the strobe and deskew are recentred after the search | the eye is taken from the stream's first bit, and the bound is 4 ladder steps, half the h1 split that the checker slip of R3 takes away (that slip moves the codes by 47 and 58 mV) |
+| Synthesis of dq_train alone took 254 s and 8.1 GB (Yosys) | part-selects with a variable index into the 384-bit threshold vector and the wide count buses, inside per-pin loops, became full-width shifters | loops over a constant index with a condition, and each pin's slice taken first (18 s and 0.29 GB; the whole top 65 s) |
+| The pin registers read back 0 (training testbench) | the pin blocks were decoded from address bits 7:6, which put pin 0 at 0x40 | decoded from 0x10 + 4p |
+| An incomplete always_comb passed the latch check (synth-check) | read_slang turns it into a loop through a multiplexer rather than a latch cell | the check also runs Yosys's check -assert, which fails on the loop |
+| The checker's self-check passed a checker that classed bits by the received previous bit (prbs_check) | errors placed on every third bit never changed a received previous bit | errors on two bits in three, so that runs of errors occur |
+| Icarus rejected the RTL (reset test) | enum ternaries without a cast, and a for loop with a non-constant start inside always_ff | casts added and the loops made constant |

@@ -72,7 +72,7 @@ Training starts from the reset codes (strobe 0, deskew 16, thresholds 36 and 28,
 |---|---|---|
 | coarse | 16 | the strobe's coarse code, and each pin's bit offset there |
 | gate | up to 16 | the gate position, on isolated reads |
-| latency | 4 | each pin's read latency, on isolated reads |
+| latency | 4 | each pin's read latency (4 to 7), on isolated reads |
 | fine | 8 | the strobe's fine code |
 | deskew | 32 | each pin's deskew code |
 | framing | 1 | each pin's bit offset, on isolated reads, flagging any offset other than 0 or 1 |
@@ -80,9 +80,9 @@ Training starts from the reset codes (strobe 0, deskew 16, thresholds 36 and 28,
 | recentre | 24 | fine code and deskew again, now on error-free runs |
 | latency check | 1 | the read latency again, on isolated reads |
 
-The coarse step counts each pin's errors for the four bit offsets at once and takes the fewest, so that it sees the eyes whatever the framing is. It then takes the middle of the lowest run of good codes whose offset is 0 or 1 and that does not touch code 0. At slow the eye of j + 2 holds code 0, and the next eye up is j + 3, which the one-cycle preamble cannot serve, so there the lowest run with offset 0 or 1 is taken even though it touches code 0.
+The coarse step counts each pin's errors for the four bit offsets at once and takes the fewest, so that it sees the eyes whatever the framing is. Codes whose sum over the pins lies within a sixteenth of the way from the sweep's fewest to its most errors are good, and a run of good codes also ends where the best offset changes, because a code between two eyes splits its errors between the two eyes' offsets and can look good on the sum alone. The strobe then takes the middle of the lowest run whose offset is 0 or 1 and that does not touch code 0. At slow the eye of j + 2 holds code 0, and the next eye up is j + 3, which the one-cycle preamble cannot serve. There the lowest run with offset 0 or 1 is taken even though it touches code 0. That eye is cut off below code 0, so the middle of a run would land late in it, and the fine step keeps the strobe at code 0 and each pin's deskew takes the first code of its run instead (at slow, code 0 puts CK0 about 36 ps before the widest DFE eye of the characterised pulse, model bench at slow).
 
-The gate step opens the gate later one step at a time on isolated reads. The read still passes while the gate opens between the toggling preamble's rising and falling edges, because the runt edge that makes is not used, so the first failing position opens after the falling edge. The gate is then placed three steps earlier, in the first half of the static preamble. A gate one cycle later loses the preamble's first edge pair and bit 0 with it.
+The gate step opens the gate later one step at a time on isolated reads (4 reads a point), and a point passes with at most a quarter of its bits in error. The read still passes while the gate opens between the toggling preamble's rising and falling edges, because the runt edge that makes still samples bit 0 close to its centre, so the first failing position opens after the falling edge. The gate is then placed three steps earlier, in the first half of the static preamble. A gate three steps later than that opens after the falling edge, loses the preamble's edge pair and bit 0 with it, and the read check rejects it.
 
 Until the thresholds are trimmed, every timing step takes the code with the fewest errors and never asks for an error-free one, because a slicer inside its trim range but far off can make errors at every delay code. The threshold step forces the Vref+h1 slicers of both phases (FVAL = 1) and then the Vref-h1 slicers, and counts only bits whose reference previous bit selects the forced slicer. Errors are counted by expected bit, so each binary search knows which way to move: an error on an expected 1 means the threshold is above the eye, and one on an expected 0 that it is below. Each code is the middle of the eye's top and bottom edges.
 

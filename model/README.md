@@ -59,3 +59,14 @@ build/cmake/bin/model_params --folder build/signoff/lichen_dq/spec/lane/tt --cor
 ```
 
 It reads the pulse pair (PAD, OUTP and VSS_die), the DC transfer and the taps from char_front, the slicer offsets from threshold_a and threshold_b, the strobe path with VSS_die at rest and lifted from char_strobe, and the delay tables from char_delay and char_deskew. Every delay is taken between rising crossings at half the supply. The second strobe run lifts VSS_die by the supply step, so its crossings are taken midway between the lifted VSS_die and VDD, and the supply sensitivity is the change of the strobe path over the step. A missing file or column fails the tool, and it writes nothing then. It prints the amplifier's fitted delay, pole and rms error.
+
+## Link around the logic
+
+`link_model` runs the Verilated training logic of rtl/ against 16 such pins, one RCLK cycle at a time (model/link.cpp). Each cycle it takes the logic's outputs and plays the parts that the transistors play in the lane:
+
+- the DRAM takes a read command on the next RCLK edge and drives its static preamble RL (10 ns) plus tDQSCK later, then the toggling preamble, 16 bits of each pin's PRBS7 and the postamble, and a read two cycles after the last one continues the stream seamlessly;
+- st_gate opens and closes in 625 ps steps as the logic's gate pattern says, 0.3 ns after each step, and a gate that opens while DQS is high makes a runt first edge;
+- each gated DQS edge reaches each pin's slicers through the strobe path at the codes in use and the bounce at that moment, the phase's slicer is chosen by the other phase's last decision (or by FORCE and FVAL), and the decision is stored at ring position k mod 24 a nanosecond later, provided the gate stays open 0.7 ns past the edge;
+- on each RCLK edge the ring loads Q from the group that HSEL named, as it stood 0.3 ns after the edge, and positions 22 and 23 take the last decisions again when the gate next opens.
+
+It counts every code that changes while the gate is open, so that the logic bench can hold the logic to L7. After training it reads the codes over the register port, sends a stream of 15 reads and prints `training_us`, `window_ui`, pin 0's inner eye over the bits the lane compares (`model_inner_eye_mv`) and `stream_word_errors`, and writes pin 0's codes (trained.env), its errors through training (trace.txt) and the bathtub of the worst pin and phase (bathtub.txt). A training that ends in its time-out prints neither time nor window, so the rows that read them fail.
