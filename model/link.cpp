@@ -160,6 +160,7 @@ void Link::decide(const GatedEdge& edge)
         y_previous_[index] = y;
         last_y_[index][static_cast<std::size_t>(phase)] = y;
         if (p == 0) {
+            pin0_edges_.push_back({t, phase});
             double launch = t - main_cursor_;
             auto it = std::lower_bound(pin0_sent_.begin(), pin0_sent_.end(), launch - params_.ui / 2,
                                        [](const Launch& l, double v) { return l.time < v; });
@@ -316,6 +317,24 @@ std::vector<Sample> Link::stream_samples(int p, long first, long last) const
             continue;
         samples.push_back({t, clock_edge_k_[e] & 1, bits[static_cast<std::size_t>(n - 1)],
                            bits[static_cast<std::size_t>(n)]});
+    }
+    return samples;
+}
+
+std::vector<Sample> Link::pin0_samples(double from, double to) const
+{
+    auto find = [&](double launch) -> const Launch* {
+        auto it = std::lower_bound(pin0_sent_.begin(), pin0_sent_.end(), launch - params_.ui / 2,
+                                   [](const Launch& l, double v) { return l.time < v; });
+        return it != pin0_sent_.end() && it->time < launch + params_.ui / 2 ? &*it : nullptr;
+    };
+    std::vector<Sample> samples;
+    for (const auto& [t, phase] : pin0_edges_) {
+        const Launch* bit = find(t - main_cursor_);
+        if (bit == nullptr || bit->time < from - 1e-12 || bit->time > to + 1e-12)
+            continue;
+        const Launch* previous = find(bit->time - params_.ui);
+        samples.push_back({t, phase, previous != nullptr ? previous->value : 0, bit->value});
     }
     return samples;
 }

@@ -115,6 +115,10 @@ public:
     std::vector<Sample> stream_samples(int p, long first, long last) const;
     double bounce_delay_pp() const; // peak-to-peak of the bounce term at the clock edges so far
 
+    // Samples of pin 0's bits launched in [from, to], each at the clock edge whose OUTP peak lies
+    // nearest it, over every gate opening so far. A bit after idle has a previous bit of 0.
+    std::vector<Sample> pin0_samples(double from, double to) const;
+
 private:
     struct DqsEdge {
         double launch;
@@ -181,6 +185,7 @@ private:
 
     // pin 0's bits as sent, zeros too, for the trace
     std::vector<Launch> pin0_sent_;
+    std::vector<std::pair<double, int>> pin0_edges_; // clock edge at pin 0 and its phase
     TracePoint point_{};
     std::vector<TracePoint> trace_;
 };

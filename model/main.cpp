@@ -103,19 +103,35 @@ int run(int argc, char** argv)
     Codes codes = read_codes(link);
 
 
-    // a seamless stream of 15 reads from the seeds, for pin 0's eye and the bounce term
+    // Pin 0's eye over the bits that the transistor lane compares: two isolated reads, the second
+    // after the shortest gap, and bits FIRST to FIRST + COUNT - 1 of a seamless stream of 15 reads
+    // from the seeds, which also gives the bounce term.
+    std::size_t before = link.sent().size();
+    ReadCheck isolated = controller_reads(link, {0, 3});
     std::vector<long> commands;
     for (long r = 0; r < 15; ++r)
         commands.push_back(2 * r);
     ReadCheck stream = controller_reads(link, commands);
-    std::printf("stream_word_errors = %zu\n", stream.misses.size());
+    std::printf("stream_word_errors = %zu\n", isolated.misses.size() + stream.misses.size());
+
+    const auto& sent = link.sent();
+    const double ui = params.ui;
+    std::vector<Sample> samples;
+    for (std::size_t r = before; r < before + 2; ++r) {
+        auto read = link.pin0_samples(sent[r].first_bit, sent[r].first_bit + 15 * ui);
+        samples.insert(samples.end(), read.begin(), read.end());
+    }
+    double stream_first = sent[before + 2].first_bit;
+    auto streamed = link.pin0_samples(stream_first + static_cast<double>(options.eye_first) * ui,
+                                      stream_first + static_cast<double>(options.eye_first + options.eye_count - 1) * ui);
+    samples.insert(samples.end(), streamed.begin(), streamed.end());
 
     std::array<int, slicer_count> pin0_codes = codes.pin[0].threshold;
-    auto samples = link.stream_samples(0, options.eye_first, options.eye_first + options.eye_count);
     EyeFigures eye = inner_eye(link.pin(0), samples, pin0_codes);
     std::printf("model_inner_eye_mv = %.2f\n", eye.inner_eye * 1e3);
-    std::fprintf(stderr, "pin 0 eye per slicer (mV): %.1f %.1f %.1f %.1f over %zu samples\n", eye.slicer_eye[0] * 1e3,
-                 eye.slicer_eye[1] * 1e3, eye.slicer_eye[2] * 1e3, eye.slicer_eye[3] * 1e3, samples.size());
+    std::fprintf(stderr, "pin 0 eye per slicer (mV): %.1f %.1f %.1f %.1f over %zu samples (%zu of the isolated reads)\n",
+                 eye.slicer_eye[0] * 1e3, eye.slicer_eye[1] * 1e3, eye.slicer_eye[2] * 1e3, eye.slicer_eye[3] * 1e3,
+                 samples.size(), samples.size() - streamed.size());
 
     // window, worst over pins and phases
     double dj = link.bounce_delay_pp();
@@ -174,6 +190,8 @@ int run(int argc, char** argv)
     std::fprintf(stderr, "pin 0: strobe %d/%d, deskew %d, thresholds %d %d %d %d, gate %d, latency %d, offset %d\n",
                  codes.strobe >> 4, codes.strobe & 15, pin0.deskew, pin0.threshold[0], pin0.threshold[1],
                  pin0.threshold[2], pin0.threshold[3], codes.gate, pin0.latency, pin0.bit_offset);
+    for (const auto& miss : isolated.misses)
+        std::fprintf(stderr, "isolated read miss: %s\n", miss.c_str());
     for (const auto& miss : stream.misses)
         std::fprintf(stderr, "stream miss: %s\n", miss.c_str());
     return 0;

@@ -180,3 +180,4 @@ The row stays unmet at 245.6 ps.
 | An incomplete always_comb passed the latch check (synth-check) | read_slang turns it into a loop through a multiplexer rather than a latch cell | the check also runs Yosys's check -assert, which fails on the loop |
 | The checker's self-check passed a checker that classed bits by the received previous bit (prbs_check) | errors placed on every third bit never changed a received previous bit | errors on two bits in three, so that runs of errors occur |
 | Icarus rejected the RTL (reset test) | enum ternaries without a cast, and a for loop with a non-constant start inside always_ff | casts added and the loops made constant |
+| The model's inner eye at fast read 242.1 mV against the transistors' 198.9 mV, 21.7 % apart (CI run of commit c5ff608) | the transistor lane takes its eye over the two isolated reads as well as the stream, and the first bits after the idle preamble set its worst margins, while the model took the stream alone | the model takes the same bits: both isolated reads, the second after the shortest gap, and stream bits 8 to 231 (234.6 mV, 17.9 %, link_model on that run's fast parameters) |
