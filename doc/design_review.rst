@@ -42,8 +42,8 @@ First review
      - ``dq_prbs_check`` runs from the pin's seed and counts a forced point only where the reference's previous bit
        selects the forced slicer.
      - CTest ``logic.prbs_check`` (errors after 0s only, and after 1s only). ``logic`` at slow: each trained code
-       within 4 ladder steps of the model's conditional-eye centre. The planted fault ``checker_class`` moves two of
-       them by 47 and 58 mV and is caught there.
+       within 4 ladder steps of the model's conditional-eye centre. The planted fault ``checker_class`` moves three of
+       them by 54, 64 and 18 mV and is caught there.
    * - R4
      - C
      - PAD moves by half of a VSS bounce while a VREF decoupled to VSS moves by all of it. The planned eye measure
@@ -219,8 +219,9 @@ sizes were confirmed by the benches named.
      - The lane cost 5 CPU s a bit at tt, so CI took about 85 minutes on 8 cores.
      - The stream is cut into three segments run side by side with the isolated reads, one thread each, eight
        settle bits each, the operating point by a pseudo-transient from the characterisation deck's, reltol 3e-3,
-       and cheaper trim and delay benches. Open: CI took 52 minutes on 8 cores and 383 minutes of processor
-       time, over both of its budgets (``ci_time`` in ``signoff/pending``).
+       and cheaper trim and delay benches. Open: CI took 80 minutes on 8 cores and 522 minutes of processor
+       time once the lane ran on trained codes with the model bench and two more faults beside it, over both of its
+       budgets (``ci_time`` in ``signoff/pending``).
      - ``lane`` prints ``cpu_s`` and ``timepoints``. The CI time and CPU sum are in the README.
 
 Review of the changed plan

@@ -13,25 +13,28 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). They come from one run of `.ci/run` on a clean clone of commit cc6b358 with an empty HOME, which ended SIGNOFF OPEN in 52 min of wall time on 8 cores and took 383 min of processor time in all (user and system time of CI's processes). The four lanes took 62 to 68 min of it each (processor time of their ngspice runs, tt, slow, slow at -40 °C and fast), and the other benches about 125 min together. So CI misses both of its time budgets: the specification's aim of 30 minutes on 8 cores, and CI's 120-minute limit on a 2-core machine, where the same processor time needs about 190 minutes. No 2-core run has been made. That item is open in `signoff/pending` (ci_time).
+Every figure below is from the schematic (no block is drawn yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit c5ff608 with an empty HOME, which took 80 min of wall time on 8 cores and 522 min of processor time in all (user and system time of CI's processes). Its spec check ended OPEN; its fault check failed on the planted logic fault alone, whose build could not reuse the copied build folder and now configures a fresh one. In that run the model's eye of pin 0 at fast was taken over the stream alone, while the lane takes its eye over the isolated reads as well, and model agreement missed at fast (21.7 %). The model now takes the same bits, and its figures in the table (model eye, agreement) are from `link_model` of commit 178d185 on that run's parameter files of the three corners; the transistor figures are unchanged by it. CI misses both of its time budgets: the specification's aim of 30 minutes on 8 cores, and CI's 120-minute limit on a 2-core machine. No 2-core run has been made. That item is open in `signoff/pending` (ci_time).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, neighbours switching | 0 | 0 | 0 (0 at -40 °C) | 0 | lane |
+| PRBS7 errors, neighbours switching, lane on trained codes | 0 | 0 | 0 (0 at -40 °C) | 0 | lane |
 | Bits compared (two isolated reads and the stream) | at least 254 | 256 | 256 (256 at -40 °C) | 256 | lane |
 | Bits of the poorer isolated read that reach Q | 16 | 16 | 16 (16 at -40 °C) | 16 | lane |
-| Errors over both isolated reads | 0 | 0 | 0 (0 at -40 °C) | 0 | lane |
-| Errors on bit 0 of the isolated reads | 0 | 0 | 0 | 0 | lane |
-| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 202.3 mV | 178.3 mV (229.0 mV at -40 °C) | 207.3 mV | lane |
-| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.42 pJ/bit | 1.21 pJ/bit | 1.65 pJ/bit | lane |
+| Errors over both isolated reads, and on their bit 0 | 0 | 0, 0 | 0, 0 (0 at -40 °C) | 0, 0 | lane |
+| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 190.5 mV | 187.1 mV (208.9 mV at -40 °C) | 198.9 mV | lane |
+| Model against transistors on pin 0's inner eye | at most 20 % | 8.6 % (206.9 mV) | 5.3 % (197.0 mV) | 17.9 % (234.6 mV) | lane |
+| Training from reset on 16 pins | at most 40 us | 34.76 us | 35.11 us | 34.76 us | model |
+| Estimated sampling window at 1e-12, 2 mV rms noise, 8 ps rms jitter, worst pin and phase | at least 0.4 UI | 0.558 UI | 0.546 UI | 0.626 UI | model |
+| Energy per bit per pin, termination excluded | at most 6 pJ/bit at tt (4 stretch) | 1.43 pJ/bit | 1.21 pJ/bit | 1.68 pJ/bit | lane |
 | Threshold error after trim, 16 mismatch samples and nominal devices | at most 12 mV | 2.67 mV (samples), 1.51 mV | 2.49 mV | 1.52 mV | trim |
 | Strobe delay range | at least 700 ps at fast | | | 1122.9 ps | delay |
 | CK1 minus CK0 minus one UI, worst of 256 codes | at most 10 ps at slow and fast | | 5.8 ps | 6.0 ps | delay |
 | First strobe edges after idle against a settled stream | at most 10 ps | 2.7 ps | 5.7 ps | 7.4 ps | first_edge |
 | Fine delay step (stretch) | at most 10 ps at slow | | 22.1 ps, not met | | delay |
 | Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
+| Logic bench failures, unreachable channel's time-out flag, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-The lane figures at tt and fast and the inner eye at tt and fast are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold, which the lane now meets: below 0 °C its characterisation deck starts from the same circuit's operating point at 27 °C. The link model, the logic and the drawn rx_slice are not built yet, so the rows for training time, sampling window, model agreement, the logic bench and its flow are open, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
+The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 41, 27, 41, 25 at tt, strobe 0/0, deskew 0 and 40, 32, 42, 30 at slow, and strobe 8/12, deskew 14 and 38, 25, 38, 26 at fast, each with bit offset 1 (DQS edge j samples bit j + 2) and read latency 5. The logic's OpenROAD flow and the drawn rx_slice are not built yet, so their rows are open, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -48,7 +51,7 @@ The lane figures at tt and fast and the inner eye at tt and fast are from the la
 | Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
-The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, drawn by `make plots`), and doc/channel_loss.png the channel's |S21|.
+The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, and doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), all drawn by `make plots`.
 
 ## Getting started
 

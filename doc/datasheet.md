@@ -2,7 +2,7 @@
 
 lichen-dq receives the 16 DQ pins and the differential strobe of an LPDDR-style read at 1.6 Gb/s per pin on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). Every DQ pin has a termination, a PMOS-input amplifier against VREF, a one-tap loop-unrolled half-rate DFE of four StrongARM slicers with thresholds from one rppd ladder, a per-pin deskew cell and a capture ring that stores the decisions by strobe count and is read eight bits at a time on a 200 MHz word clock (RCLK). The strobe uses the same termination and amplifier, is restored to CMOS, gated, delayed by a trained delay line and fanned out to the 16 deskew cells. RCLK is the 800 MHz controller clock (CK800) divided by four, so it runs whether or not a read is in flight.
 
-This revision is the first lane: every block is a schematic, and the figures below are from schematic simulations. Training logic, the link model and the drawn rx_slice are not part of it yet.
+In this revision every block is a schematic, and the figures below are from schematic simulations, except the training time and the sampling window, which come from the link model. The training logic (doc/logic.md) sets every code of the lane from reset, and the transistor lane runs on the codes that it found on the model. The drawn rx_slice is not part of it yet.
 
 ## Operating conditions
 
@@ -52,17 +52,24 @@ The decision of the k-th gated clock edge after RSTB rises is stored at ring pos
 
 A group is complete about 1 ns after the gated edge that stores its last position (slow), and it stays intact for 17 UI less that time, until the next lap overwrites its first position. A read of 16 bits and its framing offset fills positions 0 to 17, which the logic loads with groups 0, 1 and 2 on three RCLK edges. Once the gate closes the ring keeps its contents until the next read starts, except positions 22 and 23, which the start of the next read overwrites. Q changes 0.19 ns (fast) to 0.39 ns (slow) after the RCLK edge that loads it (deser_codes). GATE must stay high until about 0.7 ns after the pin's last CK1 edge of a read at slow, so that bit 15 is stored.
 
+## Training
+
+The logic (rtl/, described with its ports and registers in doc/logic.md) runs on RCLK and trains all 16 pins from reset: coarse strobe centring with the gate held open, gate position, read latency, fine centring, per-pin deskew, framing, the four threshold codes of each pin with FORCE, re-centring and a last check of the read latency. Training takes 6952 to 7022 RCLK cycles (34.8 to 35.1 us) on the model at the three corners, against a watchdog of 8000 cycles (40 us) that ends it with the time-out flag. The gate opens G steps of 625 ps after the RCLK edge that takes a read's command (RL of 8 tCK plus tDQSCK before its static preamble) and stays open for 21 steps a BL16 read, and byte n of a gate opening is loaded into Q on the RCLK edge L + n after that edge.
+
 ## Performance
 
-All figures are from the schematic, bench named in the last column. The lane, trim, deser_reads, rx_amp and ladder rows are from one run of `.ci/run` on a clean clone of commit cc6b358 (`signoff run signoff/lichen_dq.toml`, the lane's figures at corners without a row from its own output). The other rows' figures at the corners of their specification rows are from that run too, and at the remaining corners from earlier `signoff sim signoff/lichen_dq.toml BENCH --corner C` runs of the same cells. A slow figure at -40 °C is given in parentheses where it was run.
+All figures are from the schematic, bench named in the last column, except the model rows. The lane, model, logic, trim, deser_reads, rx_amp and ladder rows are from one run of `.ci/run` on a clean clone of commit c5ff608 (`signoff run signoff/lichen_dq.toml`, the lane's figures at corners without a row from its own output), the model's eye of pin 0 from `link_model` of commit 178d185 on that run's parameter files. The other rows' figures at the corners of their specification rows are from that run too, and at the remaining corners from earlier `signoff sim signoff/lichen_dq.toml BENCH --corner C` runs of the same cells. A slow figure at -40 °C is given in parentheses where it was run.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| PRBS7 errors, 15 neighbours switching | 0 | 0 (0) | 0 | lane |
+| PRBS7 errors, 15 neighbours switching, trained codes | 0 | 0 (0) | 0 | lane |
 | Bits compared (two isolated BL16 reads 4 tCK apart and stream) | 256 | 256 (256) | 256 | lane |
 | Bits of the poorer isolated BL16 read that reach Q, errors over both | 16 of 16, 0 | 16 of 16, 0 (16, 0) | 16 of 16, 0 | lane |
-| Inner eye at the sampler input | 202.3 mV | 178.3 mV (229.0 mV) | 207.3 mV | lane |
-| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.42 pJ/bit | 1.21 pJ/bit (1.20 pJ/bit) | 1.65 pJ/bit | lane |
+| Inner eye at the sampler input | 190.5 mV | 187.1 mV (208.9 mV) | 198.9 mV | lane |
+| Model's inner eye of pin 0 on the same bits, and its difference | 206.9 mV, 8.6 % | 197.0 mV, 5.3 % | 234.6 mV, 17.9 % | lane |
+| Training from reset, 16 pins (model) | 34.76 us | 35.11 us | 34.76 us | model |
+| Sampling window at 1e-12, 2 mV rms noise, 8 ps rms jitter, worst pin and phase (model, estimate) | 0.558 UI | 0.546 UI | 0.626 UI | model |
+| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.43 pJ/bit | 1.21 pJ/bit (1.20 pJ/bit) | 1.68 pJ/bit | lane |
 | Worst threshold error after trim, nominal devices | 1.51 mV | 2.49 mV | 1.52 mV | trim |
 | Worst threshold error after trim, 16 mismatch samples | 2.67 mV | | | trim |
 | Strobe delay range, 256 codes | 1556 ps | 2253 ps | 1123 ps | delay |

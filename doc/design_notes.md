@@ -173,11 +173,12 @@ The row stays unmet at 245.6 ps.
 | At slow the window came out at 0 UI, and pin 0's eye at 129 mV (link_model, slow table) | the eye of j + 2 is cut off below strobe code 0, so the middle of each fine and deskew run lay late in the eye, and one pin's trained instant fell outside its own window | where the coarse step had to take the eye that holds code 0, the strobe stays at code 0 and each pin's deskew takes the first code of its run (0.55 UI, 197 mV) |
 | The model's inner eye of pin 0 at tt read 200 mV where the transistors read 117 mV at the same codes (lane at tt, an earlier logic version) | the strobe path had been characterised with 40 fF standing in for the pin's clock loads, on the first edge after idle, and came out about 75 ps longer than the lane's settled edges, so the model sampled later in the eye than the transistors did | char_strobe drives the pin's own rx_pin and the model takes the settled edges 3 to 6 (2328.6 ps at tt, against about 2320 ps in the lane) |
 | model_params found no CK0 edge after 13 ns at slow (model bench, slow) | the eighth DQS edge's CK0 falls past the end of the 14 ns run at slow | edges 3 to 6 are averaged |
-| The Verilated model failed to compile after an RTL change, with members missing from its generated classes | an incremental build kept generated files of the earlier RTL next to the new ones | the planted logic fault rebuilds the Verilated folder from nothing; after an RTL change in a working tree do the same (rm -rf build/cmake/model/CMakeFiles/lichen_logic.dir/Vdq_read_top.dir) |
-| The logic bench's check of the trained thresholds against the model's conditional-eye centre missed slicer 0 at slow by 23 mV (logic bench) | the check took the eye over bits 8 to 231 of a stream, while the search also sees the first bits after the idle preamble, and the strobe and deskew are recentred after the search | the eye is taken from the stream's first bit, and the bound is 4 ladder steps, half the h1 split that the checker slip of R3 takes away (that slip moves the codes by 47 and 58 mV) |
+| The Verilated model failed to compile after an RTL change, with members missing from its generated classes | an incremental build kept generated files of the earlier RTL next to the new ones | after an RTL change in a working tree, the Verilated folder is rebuilt from nothing (rm -rf build/cmake/model/CMakeFiles/lichen_logic.dir/Vdq_read_top.dir) |
+| The logic bench's check of the trained thresholds against the model's conditional-eye centre missed slicer 0 at slow by 23 mV (logic bench) | the check took the eye over bits 8 to 231 of a stream, while the search also sees the first bits after the idle preamble, and the strobe and deskew are recentred after the search | the eye is taken from the stream's first bit, and the bound is 4 ladder steps, half the h1 split that the checker slip of R3 takes away (that slip moves the upper codes by 54 and 64 mV at slow) |
 | Synthesis of dq_train alone took 254 s and 8.1 GB (Yosys) | part-selects with a variable index into the 384-bit threshold vector and the wide count buses, inside per-pin loops, became full-width shifters | loops over a constant index with a condition, and each pin's slice taken first (18 s and 0.29 GB; the whole top 65 s) |
 | The pin registers read back 0 (training testbench) | the pin blocks were decoded from address bits 7:6, which put pin 0 at 0x40 | decoded from 0x10 + 4p |
 | An incomplete always_comb passed the latch check (synth-check) | read_slang turns it into a loop through a multiplexer rather than a latch cell | the check also runs Yosys's check -assert, which fails on the loop |
 | The checker's self-check passed a checker that classed bits by the received previous bit (prbs_check) | errors placed on every third bit never changed a received previous bit | errors on two bits in three, so that runs of errors occur |
 | Icarus rejected the RTL (reset test) | enum ternaries without a cast, and a for loop with a non-constant start inside always_ff | casts added and the loops made constant |
 | The model's inner eye at fast read 242.1 mV against the transistors' 198.9 mV, 21.7 % apart (CI run of commit c5ff608) | the transistor lane takes its eye over the two isolated reads as well as the stream, and the first bits after the idle preamble set its worst margins, while the model took the stream alone | the model takes the same bits: both isolated reads, the second after the shortest gap, and stream bits 8 to 231 (234.6 mV, 17.9 %, link_model on that run's fast parameters) |
+| The planted logic fault did not build in signoff's copy of the project (CI run of commit c5ff608) | the copied build folder's CMake cache names the original's paths, so cmake refused it | the fault's build configures a fresh build folder in the copy and builds the logic bench alone |
