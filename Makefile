@@ -4,7 +4,7 @@ CONFIG   := signoff/lichen_dq.toml
 JOBS     ?= $(shell nproc)
 SIM      := build/signoff/lichen_dq.sim
 
-.PHONY: all setup tools test lint synth-check lane signoff sweeps crossings plots clean
+.PHONY: all setup tools test lint synth-check lane layout signoff sweeps crossings plots clean
 
 all: tools
 
@@ -26,6 +26,11 @@ lint:
 
 synth-check:
 	bench/logic/synth_check.sh rtl build/logic/synth
+
+# rx_slice drawn by its script
+layout:
+	@python3 -c "import gdstk" 2>/dev/null || python3 -m pip install -q gdstk==1.0.2
+	python3 layout/rx_slice.py
 
 # transistor lane at the typical corner
 lane: tools
@@ -62,6 +67,7 @@ crossings: tools
 # because a python3 earlier on the PATH does not see Debian's packages. The eye comes from a
 # segmented lane run at tt, which is made first when there is none.
 PLOT_PYTHON := /usr/bin/python3
+PYTHON_EXE ?= python3
 LANE_TT := $(SIM).lane/spec/lane/tt
 MODEL := $(SIM).model/spec/model
 
@@ -76,6 +82,8 @@ plots: tools
 	$(PLOT_PYTHON) bench/trace_plot.py $(MODEL)/tt/model/trace.txt "Pin 0 through training at tt (link model)" doc/training_trace.png
 	test -f $(MODEL)/slow/model/bathtub.txt || signoff sim $(CONFIG) model --corner slow
 	$(PLOT_PYTHON) bench/bathtub_plot.py $(MODEL)/slow/model/bathtub.txt "Sampling window at slow, worst pin and phase (link model, estimate)" doc/bathtub.png
+	$(MAKE) layout
+	$(PYTHON_EXE) layout/plot.py build/gds/rx_slice.gds doc/layout_rx_slice.png
 
 clean:
 	rm -rf build
