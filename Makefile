@@ -27,10 +27,17 @@ lint:
 synth-check:
 	bench/logic/synth_check.sh rtl build/logic/synth
 
-# rx_slice drawn by its script
-layout:
+# rx_slice drawn by its script, and the drawn view of its schematic for LVS: the block files
+# less their wire estimates, which the lane keeps until it simulates the extracted slice
+DRAWN := rx_slice rx_slicer rx_srlatch rx_dfemux
+
+layout: $(DRAWN:%=build/drawn/%.sp)
 	@python3 -c "import gdstk" 2>/dev/null || python3 -m pip install -q gdstk==1.0.2
 	python3 layout/rx_slice.py
+
+build/drawn/%.sp: analog/%.sp
+	@mkdir -p build/drawn
+	sed '/^cwire_/d' $< > $@
 
 # transistor lane at the typical corner
 lane: tools

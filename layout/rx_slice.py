@@ -238,6 +238,10 @@ def columns_in(x_left, extent, pmos):
     return [k * 2 * COLUMN + offset for k in range(first, last + 1)]
 
 
+# The slice input loads rx_amp, so it keeps the levels on either side of its track free.
+SPACED = {"IN"}
+
+
 def tracks_for(nets, levels):
     """Each net on the free Metal4 level nearest its terminals, longest nets first.
 
@@ -245,13 +249,18 @@ def tracks_for(nets, levels):
     """
     taken = [[] for _ in levels]
     chosen = {}
-    for net in sorted(nets, key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n]))):
+    first = sorted(nets, key=lambda n: (n not in SPACED, -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n]))))
+    for net in first:
         xs = [x for x, _ in nets[net]]
         left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.60)
         order = sorted(range(len(levels)), key=lambda i: sum(abs(levels[i] - y) for _, y in nets[net]))
         for index in order:
             if all(left >= end + 0.25 or right <= start - 0.25 for start, end in taken[index]):
                 taken[index].append((left, right))
+                if net in SPACED:
+                    for side in (index - 1, index + 1):
+                        if 0 <= side < len(levels):
+                            taken[side].append((left, right))
                 chosen[net] = index
                 break
         else:
@@ -289,15 +298,16 @@ def lay_out_tier(groups, tier, x_start):
     return placed, x_end
 
 
-# Device order in each row, left to right for the groups left of the mux. The slicer keeps
-# its input pair around the tail with each dummy outside its gate and the cross-coupled pairs
-# beside the nodes they share. The latch puts its S and R gates and its Q stage at the end
-# that faces the slicer and the mux.
+# Device order in each row, left to right for the groups left of the mux. Each slicer puts
+# its cross-coupled pairs and output resets at the end that faces its latch, and each latch
+# puts its S and R gates and its Q stage at the end that faces the slicer, because every fF
+# on the slicer outputs slows the regeneration. The input pair sits around the cross-coupled
+# PMOS with each kickback dummy outside its gate.
 ORDERS = [
-    {False: ["xmckn", "xmdckn", "xmrxp", "xmlnp", "xmrop", "xmron", "xmlnn", "xmrxn"],
-     True: ["xmckp", "xmdckp", "xmdn", "xmlpp", "xminn", "xmtail", "xminp", "xmlpn", "xmdp"]},
-    {False: ["xmgn2", "xmgn1", "xmgn3", "xman", "xmen", "xmqn", "xmsn", "xmin", "xmrdn", "xmrn", "xmbn"],
-     True: ["xmgp2", "xmgp1", "xmgp3", "xmap", "xmep", "xmqp", "xmsp", "xmip", "xmrdp", "xmrp", "xmbp"]},
+    {False: ["xmrxp", "xmrop", "xmlnp", "xmlnn", "xmron", "xmrxn", "xmdckn", "xmckn"],
+     True: ["xmdn", "xminn", "xmlpp", "xmlpn", "xminp", "xmdp", "xmdckp", "xmckp", "xmtail"]},
+    {False: ["xmgn2", "xmgn1", "xmgn3", "xman", "xmen", "xmqn", "xmbn", "xmrn", "xmsn", "xmin", "xmrdn"],
+     True: ["xmgp2", "xmgp1", "xmgp3", "xmap", "xmep", "xmqp", "xmbp", "xmrp", "xmsp", "xmip", "xmrdp"]},
 ]
 
 

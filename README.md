@@ -1,6 +1,6 @@
 # lichen-dq
 
-lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice, on codes that its own training logic found. The logic (SystemVerilog, rtl/) trains all 16 pins from reset on a bit-by-bit link model (C++17, model/), which takes its parameters from the same corner's block simulations. The drawn rx_slice and the logic's OpenROAD flow come next.
+lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice, on codes that its own training logic found. The logic (SystemVerilog, rtl/) trains all 16 pins from reset on a bit-by-bit link model (C++17, model/), which takes its parameters from the same corner's block simulations. rx_slice is drawn by a script and checked with its own configuration (doc/layout.md), but the lane does not run on the extracted slice yet. The logic's OpenROAD flow comes next.
 
 ```
 DRAM bench - pkg - 15 cm stripline - pkg - PAD - rx_term - rx_amp(PAD, VREF) - OUTP - rx_slice - Y0,Y1 - rx_deser - Q[7:0]
@@ -34,7 +34,15 @@ Every figure below is from the schematic (no block is drawn yet), and the traini
 | Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
 | Logic bench failures, unreachable channel's time-out flag, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 41, 27, 41, 25 at tt, strobe 0/0, deskew 0 and 40, 32, 42, 30 at slow, and strobe 8/12, deskew 14 and 38, 25, 38, 26 at fast, each with bit offset 1 (DQS edge j samples bit j + 2) and read latency 5. The logic's OpenROAD flow and the drawn rx_slice are not built yet, so their rows are open, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
+The drawn rx_slice is judged by signoff/rx_slice.toml, on the extracted layout. Its figures are from RUN_NAME.
+
+| Drawn rx_slice | Specification | tt | slow | fast | Check |
+|---|---|---|---|---|---|
+| DRC errors (kit deck), LVS | 0, match | 0, match | | | drc, lvs |
+| Wrong decisions on PRBS7, 35 mV beyond the threshold in use, thresholds at CM ± 125 mV, extracted | 0 of 127 | SLICE_TT, not met | SLICE_SLOW, not met | SLICE_FAST, not met | slice |
+| Area, extracted wiring | | AREA um2, WIRING fF | | | lvs, pex |
+
+The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 41, 27, 41, 25 at tt, strobe 0/0, deskew 0 and 40, 32, 42, 30 at slow, and strobe 8/12, deskew 14 and 38, 25, 38, 26 at fast, each with bit offset 1 (DQS edge j samples bit j + 2) and read latency 5. The logic's OpenROAD flow is not built yet, so its rows are open. The lane still simulates the schematic slice with its wire estimates, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -51,7 +59,7 @@ The lane figures at tt and fast, and the inner eye at tt and fast, are from the 
 | Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
-The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, and doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), all drawn by `make plots`.
+The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots`.
 
 ## Getting started
 
@@ -62,13 +70,14 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 | `make lane` | installs cmake and g++ from Debian where missing, builds the stimulus and measurement tools, and runs the transistor lane at tt (`signoff sim signoff/lichen_dq.toml lane --corner tt`) |
 | `make test` | the same set-up, then the CTest suite: measurements, stimulus, channel against its S21, lane tools, the model, and the logic's lint, synthesis, reset and training tests |
 
-`make signoff` runs the whole sign-off (`signoff run signoff/lichen_dq.toml`), as CI does through `.ci/run`. `make sweeps` regenerates the gm/ID, inverter delay and rppd tables used for sizing, and `make plots` redraws the plots in doc/ (matplotlib).
+`make signoff` runs the whole sign-off of the lane (`signoff run signoff/lichen_dq.toml`), and `signoff run signoff/rx_slice.toml` that of the drawn slice after `make layout` (gdstk from PyPI), as CI does through `.ci/run`. `make sweeps` regenerates the gm/ID, inverter delay and rppd tables used for sizing, and `make plots` redraws the plots in doc/ (matplotlib).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and the parents rx_slice, rx_pin and strobe that decks include |
+| layout/ | the script that draws rx_slice (`make layout`), the plot of a GDS, and the wiring sum of an extracted netlist (doc/layout.md) |
 | rtl/ | the training logic, one SystemVerilog module a file (doc/logic.md) |
 | model/ | the link model: parameter file, amplifier, pin, window and the link around the Verilated logic (model/README.md) |
 | bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, the logic bench, sizing sweeps |

@@ -182,3 +182,17 @@ The row stays unmet at 245.6 ps.
 | Icarus rejected the RTL (reset test) | enum ternaries without a cast, and a for loop with a non-constant start inside always_ff | casts added and the loops made constant |
 | The model's inner eye at fast read 242.1 mV against the transistors' 198.9 mV, 21.7 % apart (CI run of commit c5ff608) | the transistor lane takes its eye over the two isolated reads as well as the stream, and the first bits after the idle preamble set its worst margins, while the model took the stream alone | the model takes the same bits: both isolated reads, the second after the shortest gap, and stream bits 8 to 231 (234.6 mV, 17.9 %, link_model on that run's fast parameters) |
 | The planted logic fault did not build in signoff's copy of the project (CI run of commit c5ff608) | the copied build folder's CMake cache names the original's paths, so cmake refused it | the fault's build configures a fresh build folder in the copy and builds the logic bench alone |
+
+## Drawn slice
+
+Figures in this section come from `signoff run signoff/rx_slice.toml --only drc,lvs,pex` on each drawing, summed per net with layout/net_wiring.py, and from hand runs of the named benches on those extracted netlists. Only the last drawing is committed.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| In the first drawing (one NMOS and one PMOS row 166 um long, with an 11-track routing channel between them at 0.42 um pitch) the slicer outputs carried 35 fF of wiring, IN 72 fF and the latch outputs up to 29 fF, and the first bit at slow was decided wrong (bench slice_first_bit): phase 0's Vref-h1 slicer had not resolved 600 ps after its edge | every terminal rose on its own strap into the channel, nets of one phase ran past the other phase, and neighbouring tracks coupled over tens of microns (IN to RSTB 18 fF); with every extracted capacitor scaled by 0.25 the case still failed on its second edge, and with none it passed | two tiers, one for each phase, with a free track between nets and a free column between straps: slicer outputs 19 fF, IN 37 fF |
+| With tracks laid over the rows instead of a channel, so that straps are short, the slicer outputs still carried 14 fF and IN 29 fF, and the first bit at slow was still late (bench slice_first_bit): the Vref-h1 slicer took about 450 ps to resolve where the schematic takes about 190 ps, and Y0 reached half swing 60 ps after its capture point | the latches and the mux of a phase sat at one end of the tier, so the latch outputs crossed a slicer and IN ran the tier's length; with every extracted capacitor scaled by 0.5 the case passed | each mux in the middle of its tier between two slicer and latch pairs: IN 17 fF, latch outputs 16 fF; slice_first_bit then passed at slow and fast |
+| slice_011 at fast gave 3 wrong bits on the next drawing (extracted): a 90 mV input to the Vref+h1 slicer hung near 0.55 V on both outputs for about 300 ps | the slicer's own output terminals were spread over 15 um of its row, and its latch's S and R gates sat in the middle of the latch; a run with the slicer outputs' wiring removed gave 0 errors, and with the wiring of ckd or of the StrongARM's inner nodes removed it still failed | each slicer's cross-coupled pairs and output resets at the end that faces its latch, and the latch's S, R and Q devices at the end that faces the slicer: slicer outputs 11 fF, and slice_011 at fast gave 0 errors with ck_to_y 281 ps |
+| IN carried 20 fF, 6.6 fF of it to RSTB | RSTB and IN were assigned neighbouring track levels over most of their length | IN keeps the levels on either side of its track free: 15.3 fF, the estimate that the schematic carries, for 18 % more area |
+| rx_amp's bandwidth at slow fell to 1.178 GHz against its 1.2 GHz row (schematic, bench amp_corners with the slice's 15 fF input wire as a deck capacitor, on a branch without the slice's wire estimates) | amp_corners loads OUTP with four slicers alone, while the 15 fF estimate of the slice's input wire sat inside rx_slice, so the amplifier row never counted it | open: the lane keeps the estimate inside rx_slice until rx_amp gains the bandwidth or the bench loads OUTP with the extracted slice |
+| The lane's strobe characterisation at slow stopped in its operating point with the extracted slice ("timestep too small" on a strobe ESD diode, singular rows on the latches' inner nodes) | the KLU solver; the same deck found its operating point under the default solver, and under KLU with the schematic slice | open, with the lane still on the schematic slice |
+| The slice bench gave 49 wrong decisions of 127 at tt on the extracted slice, and 10, 14 and 38 at tt, slow and fast on the schematic (bench slice) | at the ends of the threshold span with 35 mV of overdrive, nearly every error is a bit after a 0 decided by a Vref-h1 slicer; we think the kickback dummies no longer cancel the tail step's charge on rx_amp's resistive output at the low end of the span, which is not proven | open; the slice is error-free with 50 mV of overdrive at tt and fast (schematic) |
