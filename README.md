@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit c5ff608 with an empty HOME, which took 80 min of wall time on 8 cores and 522 min of processor time in all (user and system time of CI's processes). Its spec check ended OPEN; its fault check failed on the planted logic fault alone, whose build could not reuse the copied build folder and now configures a fresh one. In that run the model's eye of pin 0 at fast was taken over the stream alone, while the lane takes its eye over the isolated reads as well, and model agreement missed at fast (21.7 %). The model now takes the same bits, and its figures in the table (model eye, agreement) are from `link_model` of commit 178d185 on that run's parameter files of the three corners; the transistor figures are unchanged by it. CI misses both of its time budgets: the specification's aim of 30 minutes on 8 cores, and CI's 120-minute limit on a 2-core machine. No 2-core run has been made. That item is open in `signoff/pending` (ci_time).
+Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit c5ff608 with an empty HOME, which took 80 min of wall time on 8 cores and 522 min of processor time in all (user and system time of CI's processes). Its spec check ended OPEN; its fault check failed on the planted logic fault alone, whose build could not reuse the copied build folder and now configures a fresh one. In that run the model's eye of pin 0 at fast was taken over the stream alone, while the lane takes its eye over the isolated reads as well, and model agreement missed at fast (21.7 %). The model now takes the same bits, and its figures in the table (model eye, agreement) are from `link_model` of commit 178d185 on that run's parameter files of the three corners; the transistor figures are unchanged by it. CI misses both of its time budgets: the specification's aim of 30 minutes on 8 cores, and CI's 120-minute limit on a 2-core machine. No 2-core run has been made. That item is open in `signoff/pending` (ci_time).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -34,20 +34,20 @@ Every figure below is from the schematic (no block is drawn yet), and the traini
 | Strobe delay shift with 80 mVpp ground bounce | at most 40 ps at tt | 41.2 ps, not met | | | bounce |
 | Logic bench failures, unreachable channel's time-out flag, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-The drawn rx_slice is judged by signoff/rx_slice.toml, on the extracted layout. Its figures are from RUN_NAME.
+The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 41, 27, 41, 25 at tt, strobe 0/0, deskew 0 and 40, 32, 42, 30 at slow, and strobe 8/12, deskew 14 and 38, 25, 38, 26 at fast, each with bit offset 1 (DQS edge j samples bit j + 2) and read latency 5. The logic's OpenROAD flow is not built yet, so its rows are open. The lane still simulates the schematic slice with its wire estimates, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
+
+The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from `signoff run signoff/rx_slice.toml` on commit efa16a2, on the extracted layout.
 
 | Drawn rx_slice | Specification | tt | slow | fast | Check |
 |---|---|---|---|---|---|
 | DRC errors (kit deck), LVS | 0, match | 0, match | | | drc, lvs |
-| Wrong decisions on PRBS7, 35 mV beyond the threshold in use, thresholds at CM ± 125 mV, extracted | 0 of 127 | SLICE_TT, not met | SLICE_SLOW, not met | SLICE_FAST, not met | slice |
-| Area, extracted wiring | | AREA um2, WIRING fF | | | lvs, pex |
-
-The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 41, 27, 41, 25 at tt, strobe 0/0, deskew 0 and 40, 32, 42, 30 at slow, and strobe 8/12, deskew 14 and 38, 25, 38, 26 at fast, each with bit offset 1 (DQS edge j samples bit j + 2) and read latency 5. The logic's OpenROAD flow is not built yet, so its rows are open. The lane still simulates the schematic slice with its wire estimates, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
+| Wrong decisions on PRBS7, 35 mV beyond the threshold in use, thresholds at CM ± 125 mV, extracted | 0 of 127 | 49, not met | 66, not met | 49, not met | slice |
+| Area, extracted wiring | | 2425.9 um2, 437.9 fF | | | lvs, pex |
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | rx_amp gain, single-ended | at least 1.5 | 1.83 | 1.65 | 1.93 | amp_corners |
-| rx_amp bandwidth with its real load | at least 1.2 GHz at slow | | 1.30 GHz | | amp_corners |
+| rx_amp bandwidth with four slicers as its load | at least 1.2 GHz at slow | | 1.30 GHz, without the slice's 15 fF input wire (1.178 GHz with it, doc/layout.md) | | amp_corners |
 | rx_amp output common mode | 0.30 V ± 5 % | 0.300 V | 0.294 V | 0.303 V | amp_corners |
 | PAD - VREF, 16 real amplifiers on VREF, 15 pins switching | at most 10 mVpp | 3.4 mVpp | | | vref_bounce |
 | Ladder largest step, span below and above CM | at most 5 mV, at least 125 mV | 4.69, 146.7, 148.7 | 4.58, 143.6, 144.7 | 4.74, 148.5, 150.2 | ladder_taps |

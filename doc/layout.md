@@ -18,22 +18,34 @@ Ports are labelled on their Metal4 track in the lower tier (in the upper one for
 
 ## Checks
 
-| Check | Result | Run |
-|---|---|---|
-| KLayout DRC, kit deck (density and antenna rules not run) | 0 errors | signoff run signoff/rx_slice.toml |
-| LVS, Magic and netgen | 188 devices and 14 ports match | same |
-| Size | AREA_UM2 um2 (WIDTH by HEIGHT um) | same |
-| Extracted wiring, all nets | WIRING_FF fF | same |
+All from `signoff run signoff/rx_slice.toml` on commit efa16a2.
+
+| Check | Result |
+|---|---|
+| KLayout DRC, kit deck (density and antenna rules not run) | 0 errors |
+| LVS, Magic and netgen | 188 devices and 14 ports match |
+| Size | 2425.9 um2 (110.6 by 21.9 um) |
+| Extracted wiring, all nets | 437.9 fF |
+| Planted slip, a drain via left out in the script | caught by LVS |
 
 The schematic that LVS compares with is the drawn view of the block files, which `make layout` writes to build/drawn/ by deleting their wire estimates. The lane and the block benches still simulate the schematic with those estimates, because the lane does not run on the extracted slice yet (see below).
 
 ## Wiring capacitance
 
-The table compares the extracted wiring of the main nets with the estimates that the schematic carries. The figures are sums over the extracted netlist of the run above (`python3 layout/net_wiring.py build/signoff/rx_slice/netlists/rx_slice.spice rx_slice NET`), at the typical extraction.
+The table compares the extracted wiring of the main nets with the estimates that the schematic carries. The figures are sums over the extracted netlist of the run above (`python3 layout/net_wiring.py build/signoff/rx_slice/netlists/rx_slice.spice rx_slice NET`).
 
-NET_TABLE
+| Net | Extracted | Estimate in the schematic |
+|---|---|---|
+| IN (four slicer inputs) | 15.3 fF | 15 fF |
+| CK0, CK1 (two slicers each) | 12.3 fF, 12.3 fF | 10 fF |
+| TH0, TH1 | 2.1 fF, 2.0 fF | none |
+| Slicer outputs of xs0 (OUTP, OUTN) | 11.5 fF, 12.3 fF | 2 fF |
+| Latch outputs q0, q1 | 15.8 fF, 14.2 fF | 3 fF |
+| Y0, Y1 (inside the slice only) | 15.0 fF, 15.2 fF | 8 fF, with the route to rx_deser |
+| Slicer ckb and tail of xs0 | 10.5 fF, 9.1 fF | 3 fF, 2 fF |
+| Latch qb of xl0 | 8.6 fF | 1 fF |
 
-The input, the clocks and the thresholds are close to their estimates. The slicer outputs, the latch outputs and Y carry four to six times their estimates, because every terminal of those nets rises on its own strap to a shared track.
+The input and the clocks are close to their estimates, and Y is about twice its own. The slicer outputs, the latch outputs and the inner nets of the slicer and latch carry three to eight times theirs, because every terminal of those nets rises on its own strap to a shared track, where a hand layout would join neighbouring devices on Metal1.
 
 ## The lane on the extracted slice
 
@@ -47,6 +59,12 @@ The lane does not simulate the extracted slice yet, so every lane figure in the 
 
 The `slice` bench sends PRBS7 at 1.6 Gb/s through rx_amp into the extracted slice and rx_deser's front flops, with every sample 35 mV beyond the threshold in use and the thresholds at CM ± 125 mV, the ends of the span that the ladder must cover. The levels are pre-distorted over five passes so that each sample lands within 3 mV short and 2 mV over of its target, and a sample outside that band counts as an error.
 
-SLICE_TABLE
+| Corner | Wrong decisions of 127 | Samples outside the overdrive band or stored late | Overdrive, lowest to highest |
+|---|---|---|---|
+| tt | 49 | 0 | 34.4 to 35.5 mV |
+| slow | 66 (62 wrong and 4 stored late) | 4 | 34.4 to 35.4 mV |
+| fast | 49 | 0 | 34.5 to 35.4 mV |
 
-The slice misses the row at every corner, and on the schematic as well (10, 14 and 38 errors at tt, slow and fast, schematic, hand runs of the same bench). It is error-free with 50 mV of overdrive at tt and fast (schematic). Almost every error falls on a bit after a 0, decided by a Vref-h1 slicer at the low end of the span, where the input sits on rx_amp's resistive output and the kickback dummies no longer cancel the tail step's charge.
+All from the run above, on the extracted slice.
+
+The slice misses the row at every corner, and on the schematic as well (10, 14 and 38 errors at tt, slow and fast, schematic, hand runs of the same bench). It is error-free with 50 mV of overdrive at tt and fast (schematic). On the schematic almost every error falls on a bit after a 0, decided by a Vref-h1 slicer at the low end of the span. We think the kickback dummies no longer cancel the tail step's charge there, where the input sits on rx_amp's resistive output, but that is not proven.
