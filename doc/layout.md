@@ -6,13 +6,13 @@ rx_slice is drawn by one short script, layout/rx_slice.py, which reads the four 
 
 ## Floorplan
 
-The slice has two tiers, one for each phase. Phase 0 (slicers xs0 and xs1, latches xl0 and xl1, mux xm0) sits in the lower tier and phase 1 in the upper one, mirrored about a shared VDD rail, with the VSS rails at the top and bottom edges joined by Metal2 at both ends. Each tier is a row of NMOS and a row of PMOS with their gates facing each other. Both tiers hold their groups in the same order from left to right: latch, slicer, mux, slicer, latch, with the right half mirrored. So the two muxes sit one above the other in the middle, Y0 and Y1 cross between them in a few microns, and every slicer sees the same clock, threshold and input wiring as its twin in the other phase.
+The slice has two tiers, one for each phase. Phase 0 (slicers xs0 and xs1, latches xl0 and xl1, mux xm0) sits in the lower tier and phase 1 in the upper one, mirrored about a shared VDD rail, with the VSS rails at the top and bottom edges joined by Metal2 at both ends. Each tier is a row of NMOS and a row of PMOS with their gates facing each other. Both tiers hold their groups in the same order from left to right: latch, slicer, mux, slicer, latch, with the right half mirrored. So the two muxes sit one above the other in the middle, Y0 and Y1 cross between them on Metal5 columns about 11 um long, and every slicer sees the same clock, threshold and input wiring as its twin in the other phase.
 
 Inside a group the devices follow a fixed order. Each slicer puts its cross-coupled pairs and output resets at the end that faces its latch, and each latch puts its S and R gates and its Q stage at the end that faces its slicer, because the slicer outputs are the nets that the regeneration is most sensitive to. The input pair sits on either side of the cross-coupled PMOS, each kickback dummy just outside its own input device.
 
 ## Wiring
 
-Every device has its own diffusion, with the source bar on Metal1 towards the rail, the drain columns joined by a Metal2 bar over the active area and the gate fingers joined by a poly bar towards the middle of the tier. A source on the rail joins it directly. Each other terminal rises on a Metal3 strap to a horizontal Metal4 track of its net, and each net has one track in each tier that it reaches. NMOS straps take the even columns of a 0.42 um grid and PMOS straps the odd ones, so no two straps can touch, and Metal4 holds only tracks, so a net can only join another where a via says so. A track sits on the level nearest the terminals it serves, one free level lies between tracks, and the slice input keeps the levels on either side of its own track free. The nets that reach both tiers (IN, RSTB, Y0, Y1, FORCE and FVAL) join on a Metal5 column near the middle of their terminals.
+Every device has its own diffusion, with the source bar on Metal1 towards the rail, the drain columns joined by a Metal2 bar over the active area and the gate fingers joined by a poly bar towards the middle of the tier. A source on the rail joins it directly. Each other terminal rises on a Metal3 strap to a horizontal Metal4 track of its net, and each net has one track in each tier that it reaches. NMOS straps take the even columns of a 0.42 um grid and PMOS straps the odd ones, so no two straps can touch, and Metal4 holds only tracks, so a net can only join another where a via says so. A track sits on the free level nearest the terminals it serves. Levels are 0.84 um apart, twice the minimum pitch, against coupling, and the slice input keeps the levels on either side of its own track free. The nets that reach both tiers (IN, RSTB, Y0, Y1, FORCE and FVAL) join on a Metal5 column near the middle of their terminals.
 
 Ports are labelled on their Metal4 track in the lower tier (in the upper one for TH2, TH3 and CK1), and VDD and VSS on their Metal1 rails.
 
