@@ -1,0 +1,32 @@
+* Bench fixtures shared by the lane and the block benches
+
+* Clock loads of one pin on CK0 and CK1: two rx_slicer a phase, their inputs at the output common
+* mode and a mid threshold, and the capture ring's clock input gates
+.subckt pin_clock_load CK0 CK1 VDD VSS
+vinp inp VSS 0.30
+vinn inn VSS 0.32
+xs0 inp inn CK0 s0p s0n VDD VSS rx_slicer m=2
+xs1 inp inn CK1 s1p s1n VDD VSS rx_slicer m=2
+xr0n r0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ pointer clock inverter
+xr0p r0 CK0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xc0n c0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ capture clock NAND input
+xc0p c0 CK0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xc1n c1 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc1p c1 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends pin_clock_load
+
+* GATE loads of one pin: RSTB of four rx_srlatch and the capture ring's reset inverter
+.subckt pin_gate_load GATE VDD VSS
+xln a GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=4
+xlp a GATE VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=4
+xrn r GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xrp r GATE VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends pin_gate_load
+
+* The other 15 pins on the clock trunk and GATE, at deskew mid code. One instance of each cell
+* stands for all 15 (m=15), since every copy sees the same nodes.
+.subckt other_pins CKIN GATE VDD VSS
+xdeskew CKIN VSS VSS VSS VSS VDD GATE ck0 ck1 VDD VSS rx_deskew m=15
+xclocks ck0 ck1 VDD VSS pin_clock_load m=15
+xgate GATE VDD VSS pin_gate_load m=15
+.ends other_pins
