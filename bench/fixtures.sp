@@ -1,18 +1,30 @@
 * Bench fixtures shared by the lane and the block benches
 
+* Gates of the capture ring on its inputs: the front flops' input inverters on Y0 and Y1, the
+* pointer clock inverter and a capture clock input on CK0, the other capture clock input on CK1
+.subckt ring_inputs Y0 Y1 CK0 CK1 VDD VSS
+xy0n y0b Y0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xy0p y0b Y0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xy1n y1b Y1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xy1p y1b Y1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xr0n r0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xr0p r0 CK0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xc0n c0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc0p c0 CK0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xc1n c1 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc1p c1 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends ring_inputs
+
 * Clock loads of one pin on CK0 and CK1: two rx_slicer a phase, their inputs at the output common
-* mode and a mid threshold, and the capture ring's clock input gates
+* mode and a mid threshold, the slice's clock wires and the capture ring's clock inputs
 .subckt pin_clock_load CK0 CK1 VDD VSS
 vinp inp VSS 0.30
 vinn inn VSS 0.32
 xs0 inp inn CK0 s0p s0n VDD VSS rx_slicer m=2
 xs1 inp inn CK1 s1p s1n VDD VSS rx_slicer m=2
-xr0n r0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ pointer clock inverter
-xr0p r0 CK0 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xc0n c0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ capture clock NAND input
-xc0p c0 CK0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xc1n c1 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xc1p c1 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+cwire_ck0 CK0 VSS 10f
+cwire_ck1 CK1 VSS 10f
+xring VSS VSS CK0 CK1 VDD VSS ring_inputs
 .ends pin_clock_load
 
 * GATE loads of one pin: RSTB of four rx_srlatch and the capture ring's reset inverter
