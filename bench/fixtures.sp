@@ -1,5 +1,8 @@
 * Bench fixtures shared by the lane and the block benches
 
+* An m on a subcircuit instance replaces every m below it in ngspice, so m stands only on device
+* lines here, and no fixture is instantiated with m.
+
 * Gates of the capture ring on its inputs: the front flops' input inverters on Y0 and Y1, the
 * pointer clock inverter and a capture clock input on CK0, the other capture clock input on CK1
 .subckt ring_inputs Y0 Y1 CK0 CK1 VDD VSS
@@ -20,8 +23,10 @@ xc1p c1 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 .subckt pin_clock_load CK0 CK1 VDD VSS
 vinp inp VSS 0.30
 vinn inn VSS 0.32
-xs0 inp inn CK0 s0p s0n VDD VSS rx_slicer m=2
-xs1 inp inn CK1 s1p s1n VDD VSS rx_slicer m=2
+xs0 inp inn CK0 s0p s0n VDD VSS rx_slicer
+xs1 inp inn CK0 s1p s1n VDD VSS rx_slicer
+xs2 inp inn CK1 s2p s2n VDD VSS rx_slicer
+xs3 inp inn CK1 s3p s3n VDD VSS rx_slicer
 cwire_ck0 CK0 VSS 10f
 cwire_ck1 CK1 VSS 10f
 xring VSS VSS CK0 CK1 VDD VSS ring_inputs
@@ -35,10 +40,18 @@ xrn r GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xrp r GATE VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends pin_gate_load
 
-* The other 15 pins on the clock trunk and GATE, at deskew mid code. One instance of each cell
-* stands for all 15 (m=15), since every copy sees the same nodes.
+* The other 15 pins on the clock trunk and GATE: rx_deskew's input inverter with the first delay
+* stage it drives, its bleeder's gates, and each pin's GATE loads, every device 15 times (60 for
+* the four latches a pin)
 .subckt other_pins CKIN GATE VDD VSS
-xdeskew CKIN VSS VSS VSS VSS VDD GATE ck0 ck1 VDD VSS rx_deskew m=15
-xclocks ck0 ck1 VDD VSS pin_clock_load m=15
-xgate GATE VDD VSS pin_gate_load m=15
+xinp ckb CKIN VDD VDD sg13_lv_pmos w=1u l=0.13u m=15
+xinn ckb CKIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=15
+xd1p dr1 ckb VDD VDD sg13_lv_pmos w=6u l=0.13u m=15
+xd1n dr1 ckb VSS VSS sg13_lv_nmos w=2u l=0.13u m=15
+xbt bon CKIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15
+xbp bon GATE VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=15
+xln a GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=60
+xlp a GATE VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=60
+xrn r GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=15
+xrp r GATE VDD VDD sg13_lv_pmos w=1u l=0.13u m=15
 .ends other_pins
