@@ -1,49 +1,7 @@
 * rx_pin: one DQ receiver, termination to word
 .subckt rx_pin PAD VREF IBA IBL CKIN CODE0 CODE1 CODE2 CODE3 CODE4 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14
 + S15 S20 S21 S22 S23 S24 S25 S30 S31 S32 S33 S34 S35 RCLK RSTB HSEL0 HSEL1 FORCE FVAL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
-
-* front end
-xterm PAD VDD VSS rx_term
-xamp PAD VREF outp outn IBA VDD VSS rx_amp
-
-* INN neutralisation
-* OUTN returns the charge that a PAD step pushes through the INN device onto VREF
-* (about 32 fC a pin, with 16 pins on VREF). The cap sits here, not in rx_amp,
-* because the strobe's amplifier has PADC on INN, where it adds about 5 ps of duty error.
-xcneut outn VREF cap_cmim w=6.8u l=6.8u  $ 69 fF
-
-* OUTN sees the four slicer inputs that OUTP drives, so both outputs settle alike
-xdummy0 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3  $ input device of a slicer
-xdummy1 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy2 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy3 VDD outn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy4 VDD outn VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=8  $ kickback dummies of the four slicers
-
-* thresholds
-xladder IBL tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
-+ tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35
-+ tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53
-+ tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 VDD VSS rx_ladder
-xsel0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
-+ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36
-+ tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
-+ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 S00 S01 S02 S03 S04 S05 th0 VDD VSS rx_tapsel
-xsel1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
-+ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36
-+ tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
-+ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 S10 S11 S12 S13 S14 S15 th1 VDD VSS rx_tapsel
-xsel2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
-+ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36
-+ tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
-+ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 S20 S21 S22 S23 S24 S25 th2 VDD VSS rx_tapsel
-xsel3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18
-+ tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36
-+ tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54
-+ tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 S30 S31 S32 S33 S34 S35 th3 VDD VSS rx_tapsel
-cwire_taps tap32 VSS 20f  $ ladder bus to four selectors
-
-* sampling, DFE and capture ring
-xslice outp th0 th1 th2 th3 ck0 ck1 RSTB FORCE FVAL y0 y1 VDD VSS rx_slice
-xdeskew CKIN CODE0 CODE1 CODE2 CODE3 CODE4 RSTB ck0 ck1 VDD VSS rx_deskew
+xfront PAD VREF IBA IBL CKIN CODE0 CODE1 CODE2 CODE3 CODE4 S00 S01 S02 S03 S04 S05 S10 S11 S12 S13 S14
++ S15 S20 S21 S22 S23 S24 S25 S30 S31 S32 S33 S34 S35 RSTB FORCE FVAL y0 y1 ck0 ck1 VDD VSS rx_front
 xdeser y0 y1 ck0 ck1 RSTB RCLK HSEL0 HSEL1 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS rx_deser
 .ends rx_pin

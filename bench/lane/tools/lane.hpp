@@ -109,6 +109,26 @@ struct RampPoint {
 std::vector<RampPoint> threshold_ramp(const Transfer& transfer, std::vector<double> targets, double below,
                                       double above, double step, double tck, double start);
 
+// Include lines that hold a code's bits: bit k of NAME<k> through 1 kohm, as a register output, to
+// `high` or `low`
+std::string code_ties(const std::string& name, int code, int bits, const std::string& high, const std::string& low);
+
+// The threshold ramp as the DRAM drive's PWL source, with its stop time as a control-section vector
+void write_ramp_source(const std::string& path, const std::vector<RampPoint>& ramp, double stop);
+
+// Span of the stream's compared bits where they reach the sampler, `latency` after their launch,
+// widened by one UI for the last bit
+struct EnergyWindow {
+    double from;
+    double to;
+    double length;
+};
+EnergyWindow energy_window(const std::vector<SentBit>& sent, double latency, double ui);
+
+// Length of a segment's stimulus in tCK after its last bit, so that CK800 and the drives run until
+// the last ring read has reached Q: at least 1.5, in half tCK
+double stimulus_end(double stimulus_stop, double reads_stop, double ui);
+
 // Energy per bit per pin: the pin's own power plus the shared power over 16 pins
 double energy_per_bit(double pin_watts, double shared_watts, double pins, double bit_rate);
 

@@ -148,6 +148,51 @@ TEST_CASE(energy_shares_the_strobe_path)
     CHECK_THROWS(energy_per_bit(1e-3, 1e-3, 0, 1.6e9));
 }
 
+TEST_CASE(code_ties_lsb_first)
+{
+    std::string text = code_ties("s1", 41, 6, "vdd_pin", "vssd");
+    CHECK(text.find("rs10 s10 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rs11 s11 vssd 1k\n") != std::string::npos);
+    CHECK(text.find("rs13 s13 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rs15 s15 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rs14 s14 vssd 1k\n") != std::string::npos);
+    CHECK_THROWS(code_ties("dsk", 32, 5, "vdd_pin", "vssd"));
+    CHECK_THROWS(code_ties("dsk", -1, 5, "vdd_pin", "vssd"));
+}
+
+TEST_CASE(ramp_source_and_stop)
+{
+    write_ramp_source("ramp_good.inc", {{1e-9, 0.1}, {2e-9, 0.2}}, 4.5e-9);
+    std::ifstream file("ramp_good.inc");
+    std::string first, second;
+    std::getline(file, first);
+    std::getline(file, second);
+    CHECK(first == "vdrv drive_dq 0 pwl(1e-09 0.1 2e-09 0.2)");
+    CHECK(second == ".param ramp_stop=4.5e-09");
+    CHECK_THROWS(write_ramp_source("ramp_bad.inc", {{1e-9, 0.1}, {5e-9, 0.2}}, 4.5e-9));
+    CHECK_THROWS(write_ramp_source("ramp_empty.inc", {}, 4.5e-9));
+}
+
+TEST_CASE(energy_window_over_compared_stream_bits)
+{
+    std::vector<SentBit> sent = {{0, 0, 1e-9, 1, true},       {stream_read, 0, 10e-9, 1, false},
+                                 {stream_read, 1, 11e-9, 0, true}, {stream_read, 2, 12e-9, 1, true},
+                                 {stream_read, 3, 13e-9, 1, false}};
+    EnergyWindow window = energy_window(sent, 0.5e-9, ui);
+    CHECK_NEAR(window.from, 11.5e-9, 1e-15);
+    CHECK_NEAR(window.to, 12.5e-9, 1e-15);
+    CHECK_NEAR(window.length, 1e-9 + ui, 1e-15);
+    sent.erase(sent.begin() + 1, sent.end());
+    CHECK_THROWS(energy_window(sent, 0.5e-9, ui));
+}
+
+TEST_CASE(stimulus_end_in_half_tck)
+{
+    CHECK_NEAR(stimulus_end(100e-9, 90e-9, ui), 1.5, 1e-12);
+    CHECK_NEAR(stimulus_end(100e-9, 101e-9, ui), 2.5, 1e-12);
+    CHECK_NEAR(stimulus_end(100e-9, 104e-9, ui), 5.0, 1e-12);
+}
+
 TEST_CASE(schedule_reading)
 {
     {

@@ -14,8 +14,9 @@ int run(int argc, char** argv)
     Options options(argc, argv);
     LaneNames names;
     std::string prefix = options.text("prefix", "xpin.");
-    names.ck0 = prefix + "ck0";
-    names.ck1 = prefix + "ck1";
+    std::string clocks = options.text("clocks", prefix);
+    names.ck0 = clocks + "ck0";
+    names.ck1 = clocks + "ck1";
     names.in = prefix + "outp";
     std::vector<std::string> latches;
     for (int n = 0; n < 4; ++n) {

@@ -146,7 +146,10 @@ int run(int argc, char** argv)
     for (int n = 1; n <= 2; ++n)
         targets.push_back(t_outp + n * ui);
     StrobeCode strobe = choose_strobe_code(coarse, fine_fullscale, targets);
+    std::string ramp_out = options.text("ramp-out", "");
     options.finish();
+    if (!ramp_out.empty())
+        write_ramp_source(ramp_out, ramp, ramp.back().time + 2 * tck);
 
     if (measured) {
         std::printf("sel0=%d\nsel1=%d\nsel2=%d\nsel3=%d\n", sel[0], sel[1], sel[2], sel[3]);
@@ -155,10 +158,6 @@ int run(int argc, char** argv)
     } else {
         std::printf("sel_a0=%d\nsel_a1=%d\nsel_a2=%d\nsel_a3=%d\n", sel[0], sel[1], sel[2], sel[3]);
         std::printf("sel_b0=%d\nsel_b1=%d\nsel_b2=%d\nsel_b3=%d\n", sel_b[0], sel_b[1], sel_b[2], sel_b[3]);
-        std::printf("ramp=\"");
-        for (std::size_t n = 0; n < ramp.size(); ++n)
-            std::printf("%s%.6g %.6g", n ? " " : "", ramp[n].time, ramp[n].input);
-        std::printf("\"\nramp_stop=%.6g\n", ramp.back().time + 2 * tck);
     }
     std::printf("coarse=%d\nfine=%d\n", strobe.coarse, strobe.fine);
     std::printf("latency=%.6g\ndqs_delay=%.6g\nstrobe_delay=%.6g\n", t_outp, dqs_delay, strobe.delay);

@@ -337,6 +337,52 @@ std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double 
     return loads;
 }
 
+std::string code_ties(const std::string& name, int code, int bits, const std::string& high, const std::string& low)
+{
+    require(bits > 0 && bits < 31 && code >= 0 && code < (1 << bits),
+            "code " + std::to_string(code) + " does not fit " + std::to_string(bits) + " bits of " + name);
+    std::string text;
+    for (int k = 0; k < bits; ++k) {
+        std::string node = name + std::to_string(k);
+        text += "r" + node + " " + node + " " + ((code >> k) & 1 ? high : low) + " 1k\n";
+    }
+    return text;
+}
+
+void write_ramp_source(const std::string& path, const std::vector<RampPoint>& ramp, double stop)
+{
+    require(!ramp.empty() && stop > ramp.back().time, "a threshold ramp needs points before its stop time");
+    std::ofstream file(path);
+    require(file.good(), "cannot write " + path);
+    file << "vdrv drive_dq 0 pwl(";
+    for (std::size_t n = 0; n < ramp.size(); ++n)
+        file << (n ? " " : "") << format(ramp[n].time) << ' ' << format(ramp[n].input);
+    file << ")\n.param ramp_stop=" << format(stop) << "\n.csparam ramp_stop={ramp_stop}\n";
+    require(file.good(), "cannot write " + path);
+}
+
+EnergyWindow energy_window(const std::vector<SentBit>& sent, double latency, double ui)
+{
+    double first = 0, last = 0;
+    bool found = false;
+    for (const auto& bit : sent) {
+        if (bit.read != stream_read || !bit.compared)
+            continue;
+        if (!found)
+            first = bit.launch;
+        last = bit.launch;
+        found = true;
+    }
+    require(found, "no compared stream bits to take the energy over");
+    return {first + latency, last + latency, last - first + ui};
+}
+
+double stimulus_end(double stimulus_stop, double reads_stop, double ui)
+{
+    double end = 1.5 + (reads_stop - stimulus_stop) / (2 * ui);
+    return end < 1.5 ? 1.5 : std::floor(2 * end + 1) / 2;
+}
+
 std::string gate_sources(const std::vector<GateLoad>& loads, double ui, double vdd)
 {
     // LOAD spans the CK800 falling edge before t0, GPAT settles 0.64 UI ahead of it. LOAD is held
