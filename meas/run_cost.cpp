@@ -3,7 +3,9 @@
 #include "text.hpp"
 
 #include <fstream>
+#include <regex>
 #include <stdexcept>
+#include <vector>
 
 namespace lichen {
 
@@ -19,6 +21,20 @@ std::string value_of(const std::string& line, const std::string& where)
     if (fields.size() != 1)
         throw std::runtime_error(where + ": expected one value after '=': '" + line + "'");
     return fields[0];
+}
+
+// "MmS.SSSs" of the shell's `times`, where the minutes may exceed 59
+double times_field_seconds(const std::string& field, const std::string& where)
+{
+    static const std::regex form(R"(([0-9]+)m([0-9]+(\.[0-9]+)?)s)");
+    std::smatch match;
+    if (!std::regex_match(field, match, form))
+        throw std::runtime_error(where + ": not a time of the form 1m2.345s: '" + field + "'");
+    double minutes = parse_integer(match[1].str(), where);
+    double seconds = parse_number(match[2].str(), where);
+    if (seconds >= 60)
+        throw std::runtime_error(where + ": seconds past 59 in '" + field + "'");
+    return 60 * minutes + seconds;
 }
 
 } // namespace
@@ -111,6 +127,44 @@ RunCost read_run_cost(const std::string& path)
     if (!file)
         throw std::runtime_error("cannot read " + path);
     return read_run_cost(file, path);
+}
+
+double read_child_seconds(std::istream& in, const std::string& source)
+{
+    std::vector<double> sums;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::string where = source + ":" + std::to_string(sums.size() + 1);
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (sums.size() == 2)
+            throw std::runtime_error(where + ": more than two lines");
+
+        auto fields = split_fields(line);
+        if (fields.size() != 2)
+            throw std::runtime_error(where + ": expected user and system time: '" + line + "'");
+        sums.push_back(times_field_seconds(fields[0], where) + times_field_seconds(fields[1], where));
+    }
+    if (sums.size() != 2)
+        throw std::runtime_error(source + ": expected two lines (shell, then children), found " +
+                                 std::to_string(sums.size()));
+    return sums[1];
+}
+
+double read_child_seconds(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    return read_child_seconds(file, path);
+}
+
+std::string times_path_of(const std::string& log_path)
+{
+    const std::string suffix = ".log";
+    if (log_path.size() <= suffix.size() || log_path.compare(log_path.size() - suffix.size(), suffix.size(), suffix) != 0)
+        throw std::runtime_error(log_path + ": a run's log must end in .log, so that its .times file can be found");
+    return log_path.substr(0, log_path.size() - suffix.size()) + ".times";
 }
 
 } // namespace lichen

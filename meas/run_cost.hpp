@@ -1,4 +1,4 @@
-// Analysis time and accepted time points of ngspice runs, from the rusage lines of their logs
+// Processor time, analysis time and accepted time points of ngspice runs
 #pragma once
 
 #include <istream>
@@ -18,5 +18,15 @@ struct RunCost {
 // must be followed by its own `rusage time accept` lines, and a log with none is refused.
 RunCost read_run_cost(std::istream& in, const std::string& source);
 RunCost read_run_cost(const std::string& path);
+
+// ngspice's analysis time is elapsed time, so the processor time comes from the shell's `times`,
+// written in the subshell that ran ngspice. Its second line holds the children's user and system
+// time ("1m2.500s 0m0.750s"), and their sum is returned. Anything but two lines of two such
+// fields is refused.
+double read_child_seconds(std::istream& in, const std::string& source);
+double read_child_seconds(const std::string& path);
+
+// NAME.log to NAME.times in the same folder; a path that does not end in ".log" is refused
+std::string times_path_of(const std::string& log_path);
 
 } // namespace lichen

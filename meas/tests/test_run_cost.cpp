@@ -101,6 +101,45 @@ TEST_CASE(totals_running_backwards_fail)
                          "Total analysis time (seconds) = 1\nAccepted timepoints = 100\n"));
 }
 
+namespace {
+
+double child_seconds_of(const std::string& text)
+{
+    std::istringstream in(text);
+    return read_child_seconds(in, "times");
+}
+
+} // namespace
+
+TEST_CASE(child_times_known_sum)
+{
+    // the shell's own line is left out, minutes count 60 s, and user and system both count
+    CHECK_NEAR(child_seconds_of("0m9.000s 0m9.000s\n2m3.250s 0m0.500s\n"), 123.75, 1e-9);
+    CHECK_NEAR(child_seconds_of("0m0.000s 0m0.000s\n0m0.500s 2m3.250s\n"), 123.75, 1e-9);
+    CHECK_NEAR(child_seconds_of("0m0.010s 0m0.000s\r\n75m0.125s 0m4s\r\n"), 4504.125, 1e-9);
+}
+
+TEST_CASE(child_times_bad_fail)
+{
+    CHECK_THROWS(child_seconds_of(""));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n0m1.000s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n0m1,000s 0m0.100s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n1.000 0m0.100s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n0m61.000s 0m0.100s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n0m1.000s 0m0.100s 0m0.100s\n"));
+    CHECK_THROWS(child_seconds_of("0m0.010s 0m0.000s\n0m1.000s 0m0.100s\n0m1.000s 0m0.100s\n"));
+    CHECK_THROWS(read_child_seconds("no_such_run.times"));
+}
+
+TEST_CASE(times_path_of_log)
+{
+    CHECK(times_path_of("lane/seg1/seg1.log") == "lane/seg1/seg1.times");
+    CHECK(times_path_of("a.b.log") == "a.b.times");
+    CHECK_THROWS(times_path_of("seg1.txt"));
+    CHECK_THROWS(times_path_of(".log"));
+}
+
 // ngspice's own log: accepted time points equal the rows of the transient plots it wrote
 TEST_CASE(ngspice_log)
 {

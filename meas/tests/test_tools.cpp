@@ -154,26 +154,65 @@ TEST_CASE(run_cost_sums_logs)
 {
     write("tool_run_a.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1.25\n"
                             "Accepted timepoints = 400\n");
+    write("tool_run_a.times", "0m0.001s 0m0.002s\n0m3.000s 0m0.250s\n");
     write("tool_run_b.log", "Circuit: * b\nNo. of Data Rows : 10\nAccepted timepoints = 600\n"
                             "Total analysis time (seconds) = 2.5\n");
+    write("tool_run_b.times", "0m0.001s 0m0.002s\n0m0.500s 0m1.020s\n");
     Run both = run("tool_run_cost", std::string(RUN_COST_TOOL) + " tool_run_a.log tool_run_b.log");
     CHECK(both.status == 0);
     auto values = figures(both.out);
-    CHECK_NEAR(values["cpu_s"], 3.75, 0.051);
+    CHECK(values.size() == 3);
+    CHECK_NEAR(values["cpu_s"], 4.8, 1e-6);
     CHECK_NEAR(values["timepoints"], 1000, 1e-9);
+    CHECK_NEAR(values["analysis_s"], 3.75, 0.051);
+}
+
+// Committed runs: minutes count 60 s, user and system differ in each, and the shell's own line is
+// not counted. Processor 62.52 + 0.75 + 0.31 + 130 s, analysis 40.5 + 60.2 s.
+TEST_CASE(run_cost_committed_runs)
+{
+    const std::string cases = std::string(LICHEN_ROOT) + "/tests/cases/";
+    for (const std::string& order : {cases + "run_cost_seg1.log " + cases + "run_cost_seg2.log",
+                                     cases + "run_cost_seg2.log " + cases + "run_cost_seg1.log"}) {
+        Run result = run("tool_run_cost_cases", std::string(RUN_COST_TOOL) + " " + order);
+        CHECK(result.status == 0);
+        auto values = figures(result.out);
+        CHECK(values.size() == 3);
+        CHECK_NEAR(values["cpu_s"], 193.6, 1e-6);
+        CHECK_NEAR(values["timepoints"], 2000, 1e-9);
+        CHECK_NEAR(values["analysis_s"], 100.7, 1e-6);
+    }
 }
 
 TEST_CASE(run_cost_failures)
 {
     write("tool_run_good.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1\n"
                                "Accepted timepoints = 400\n");
+    write("tool_run_good.times", "0m0.001s 0m0.002s\n0m1.000s 0m0.100s\n");
     write("tool_run_short.log", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1\n");
+    write("tool_run_short.times", "0m0.001s 0m0.002s\n0m1.000s 0m0.100s\n");
+    write("tool_run_good.txt", "Circuit: * a\nNo. of Data Rows : 10\nTotal analysis time (seconds) = 1\n"
+                               "Accepted timepoints = 400\n");
     const std::string tool = RUN_COST_TOOL;
     for (const std::string& arguments : {std::string(""), std::string(" tool_run_good.log no_such_run.log"),
-                                         std::string(" tool_run_short.log tool_run_good.log")}) {
+                                         std::string(" tool_run_short.log tool_run_good.log"),
+                                         std::string(" tool_run_good.txt")}) {
         Run result = run("tool_run_cost_fail", tool + arguments);
         CHECK(result.status != 0);
         CHECK(result.out.empty());
+    }
+}
+
+// a times file with one line, a garbled field, none at all, or nothing in it
+TEST_CASE(run_cost_bad_times)
+{
+    const std::string cases = std::string(LICHEN_ROOT) + "/tests/cases/";
+    const std::string good = " " + cases + "run_cost_seg1.log";
+    for (std::string name : {"run_cost_one_line", "run_cost_garbled", "run_cost_untimed", "run_cost_empty"}) {
+        Run result = run("tool_run_cost_times", std::string(RUN_COST_TOOL) + good + " " + cases + name + ".log");
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+        CHECK(result.err.find(name + ".times") != std::string::npos);
     }
 }
 

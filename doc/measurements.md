@@ -1,6 +1,6 @@
 # Measurement library notes
 
-The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table` and `crossings` in build/cmake/bin). Every reader refuses what it can't read: a missing file, a missing column, a non-numeric or non-finite field, a ragged row, time that does not increase, or an empty file all throw, and the tools then exit non-zero with nothing on stdout.
+The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table`, `crossings` and `run_cost` in build/cmake/bin). Every reader refuses what it can't read: a missing file, a missing column, a non-numeric or non-finite field, a ragged row, time that does not increase, or an empty file all throw, and the tools then exit non-zero with nothing on stdout.
 
 ## Definitions
 
@@ -10,7 +10,7 @@ The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table` 
 | Delay | From the first edge of one column at or after a given time to the next edge of another |
 | Inner eye | Per slicer, 2 × min(min over ones of v_in − threshold, min over zeros of threshold − v_in), with v_in at the clock's 50 % crossing and the threshold in use at that instant. The lane takes the threshold in use as the tap plus the slicer's offset (below). Worst slicer reported with its id. |
 | Effective threshold | The input level that splits a slicer's 0 decisions from its 1 decisions on a slow ramp, with the fewest decisions on the wrong side. It is the midpoint of the two inputs either side of the split, and equal splits are averaged. Its offset is the threshold less the mean tap over the decisions. |
-| Run cost | ngspice's `Total analysis time` and `Accepted timepoints` from `rusage time accept` after every analysis, summed over the runs. Both are running totals of a circuit until it is loaded again, so the last figures before each load are summed. |
+| Run cost | `cpu_s` is the children's user plus system time from the second line of each run's NAME.times, written by the shell's `times` in the subshell that ran ngspice. `timepoints` and `analysis_s` are ngspice's `Accepted timepoints` and `Total analysis time` from `rusage time accept` after every analysis. Both are running totals of a circuit until it is loaded again, so the last figures before each load are summed. Each is summed over the runs. |
 | Errors | Framing offset chosen in a given window by the fewest mismatches over the bits that every offset can reach, then errors counted over the whole overlap at that offset |
 | range_ps | Delay of the highest code minus that of the lowest, so a falling table gives a negative range |
 | reversals | Codes whose delay is not above the previous code's |
@@ -25,5 +25,5 @@ Delay tables are sorted by code on reading, so the order of lines in a file does
 
 - ngspice's wrdata without `wr_singlescale` repeats the scale before every vector (`time v(a) time v(b)`). Each name still maps to a distinct column, so the reader rejects a header that repeats its scale name and asks for `wr_singlescale`.
 - The reader checks on ngspice's own output: tests/cases/meas_rc_step.sp (a 1 V step into 1 kΩ and 1 pF) is run by CTest, and the 50 % delay reads 693.1 ps against τ ln 2 = 693.1 ps (10 to 90 % rise 2197.2 ps against τ ln 9). The test fails when ngspice is missing, and its output is removed after each run so that a stale file never stands in for a failed run.
-- ngspice 45 reports `Total analysis time` as elapsed time, so on a loaded machine cpu_s exceeds the processor time of the runs. The lane's steps log keeps the wall time of every run beside it.
+- ngspice 45 reports `Total analysis time` as elapsed time, so on a loaded machine it exceeds the processor time of the run. run_cost therefore takes `cpu_s` from the `times` file beside each log and prints ngspice's own figure as `analysis_s`. A log without a readable times file of two lines fails the tool.
 - An all-wrong stream is compared in a window given by the caller. A PRBS7 and its complement disagree on about half the bits at every other shift, so a wide window still reports the errors, but the window should be as narrow as the framing allows.
