@@ -271,3 +271,214 @@ slice) was read once more against the specification.
      - Once drawn, the slice is listed with its layout and no deck includes its schematic.
      - Open with the drawn slice (``rx_slice_layout`` in ``signoff/pending``).
 
+
+Review of the trained lane and the drawn slice
+----------------------------------------------
+
+The landed lane, logic, link model and drawn slice were checked once more, part by part, with runs at one corner for
+each part. The runs were held-input decks and the slice bench on the extracted slice at tt, link model and logic
+bench cases added on the committed corner tables, a gate-closed operating point of the clock path, the Icarus training
+bench with a check forced to fail, and the logic taken through the stock OpenROAD flow as far as detailed placement.
+The CI figures come from a clean run of the landed commit. Every limit stands as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 40 30 20
+
+   * - #
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - C
+     - When three seamless reads are followed by a read at the shortest gap, the third loses bits 14 and 15 on 14
+       pins of 16 at every corner (link model, committed tables, RL 5 and 6, with RL 4 and 7 failing other
+       cases). RSTB rises with the next gate and lets pair 11 (positions 22 and 23) take stale front-flop outputs
+       some 1.9 ns ahead of the RCLK load of group 2. Neither the gap case of the logic bench nor the isolated
+       reads of the lane put two reads into one gate opening, so neither sees it.
+     - Slot writes of each phase are held off after RSTB rises until the pointer leaves rest, by one latch per
+       phase that RSTB clears.
+     - Open: the capture ring's rest guard and its logic bench cases (commands 0, 2, 4, 7, and six seamless reads
+       with a gap read after them, all words checked on every corner's tables) come with the next revision of the
+       read path, along with a transistor deck at slow and fast of three seamless reads and one 4 tCK later.
+   * - T2
+     - C
+     - The Vref−h1 slicers, with their tap at CM − 125 mV, return 1 for bits 35 mV under the tap every time
+       (extracted slice, tt, 32 wrong of 32, and 49 wrong of 127 once errors propagate). The schematic slicer has
+       not resolved 39 mV of held underdrive 450 ps after its clock. A +51 mV kick lands on OUTP some 95 ps after
+       CK0. Roughly 33 mV of it comes from the sampling phase's tail, because ``ckd`` for the dummies (1 µm
+       driver) reaches 0.6 V only at 130 ps where the tail reaches 0.9 V at 65 ps, and roughly 19 mV from the
+       reset of the other phase. The block benches never put a slicer at the bottom of the span.
+     - Release the dummies together with the tail (``ckd`` driver of 1 to 3 µm), take the other phase's reset
+       away from the sampling edge, and size the slicer for 35 mV at either end of the span while both phases
+       run.
+     - Open: ``slicer_resolve`` and ``slicer_offset`` at both ends of the span (CM ± 125 mV), both phases
+       clocked, fed by the real ``rx_amp`` and printing the effective threshold against the tap, and
+       ``slice_decisions``, come with the next revision of the slicer and the drawn slice.
+   * - T3
+     - M
+     - The drawn slicers differ from one another. Reversing the device order mirrors the right-hand groups, and
+       all nets share tracks, so the coupling of ``xs1`` and ``xs3`` differs from that of ``xs0`` and ``xs2``
+       (``xn`` to ``ckb`` is 0.945 fF in one pair and 0.256 fF in the other, extracted slice). Slicer outputs see
+       11.5 to 12.3 fF against a 2 fF estimate, and latch outputs 14 to 16 fF through 25 to 45 µm to the central
+       mux. The halves of the input pair are 7.6 µm apart with the cross-coupled PMOS in the middle, and IN sees
+       2.88 fF to RSTB.
+     - A single slicer cell and a single latch cell, each instanced four times with mirror transforms.
+       Regeneration nodes are routed locally in Metal1 and Metal2, the input pair is interdigitated between end
+       dummies, latches sit next to their mux, and RSTB and the clocks stay clear of IN.
+     - Open: the extracted wiring sums checked against the layout budgets (``layout/net_wiring.py``) and
+       ``slice_decisions`` on the extracted slice come with the next revision of the slicer and the drawn slice.
+   * - T4
+     - M
+     - The bleeders added for the first edges pull the clock path's operating current the whole time the gate is
+       shut. At tt that is 290 µA a ``rx_deskew``, 224 µA in ``st_clkbuf`` and 182 to 824 µA in ``st_delay``, so
+       16 pins draw 5.1 to 5.7 mA between reads (schematic, operating point with the gate closed). Neither the
+       energy figure, taken over stream bits, nor ``deser_idle_current``, which covers the slice and ring supply
+       alone, shows it.
+     - BLEED from the logic turns the bleeders on only between a read's command and the opening of its gate.
+     - Open: rows on the gate-closed current of one pin including ``rx_deskew`` and of the strobe path, and
+       ``first_edge`` with BLEED as the logic drives it, come with the next revision of the read path.
+   * - T5
+     - M
+     - In the lane the 15 neighbours are plain ``rx_amp``, but the 69 fF INN neutralisation lives in ``rx_pin``.
+       The lane therefore puts roughly four times the real gate charge on VREF (hand estimate, up to 16 mV),
+       while ``vref_bounce`` neutralises every amplifier. The lane's eye and the model agreement are measured
+       under a kick that the silicon would not see.
+     - Move the neutralisation into ``rx_amp`` and give the neighbours the pin's output loads.
+     - Open: ``vref_bounce`` and the lane on one and the same ``rx_amp`` come with the next revision of the read
+       path.
+   * - T6
+     - M
+     - Each pin's data skew is subtracted twice in the model's window, in ``Link::sample_after_launch`` and again
+       in model/window.cpp. In the link model at tt with h1 doubled, training completes without word errors and
+       pin 0 has a 139 mV eye, but ``window_ui`` is 0 (pin 11, +39.5 ps skew) against 0.412 UI for the worst pin
+       once corrected.
+     - Subtract the skew once.
+     - Open: a link-level test of the model on a skewed pin of known window comes with the next revision of the
+       model.
+   * - T7
+     - M
+     - Characterised pulses are cut 12 ns after launch at about 1 mV, so the PAD cursors total 0.279 V where the
+       DC level of the same run is 0.293 V. This makes the model's eye 18 to 26 mV too wide at all corners and
+       accounts for most of the 17.9 % agreement figure at fast. The 16-pin bounce on OUTP is missing from the
+       model as well.
+     - Simulate each pulse to its settled level and reject a parameter file whose cursors miss the DC step by
+       over 1 %. Fit the coupling of the bounce onto the slicer margin from the bounce run and apply it.
+     - Open: a ``model_params`` test with a cut-off pulse and ``model_agreement`` at all corners come with the
+       next revision of the model.
+   * - T8
+     - M
+     - With the channel scaled to 60 %, training times out at tt and fast (link model and logic bench) though 15
+       pins of 16 have 0.50 to 0.64 UI windows. The timing steps all run on the reset threshold codes, which put
+       the Vref−h1 slicer at 0.246 V while a lone 1 reaches only about 0.255 V. After a failed latency check,
+       training goes back to the gate step with some 1,050 watchdog cycles of 8,000 remaining and cannot
+       complete. Forcing that case gives a time-out in deskew, with each pin's deskew stuck at its trial code and
+       24 to 64 errors a pin.
+     - Add a coarse threshold search under FORCE ahead of coarse centring, finish training in 16 µs so that a
+       full redo fits inside the watchdog, and restore the last complete codes on a time-out.
+     - Open: logic bench cases that must train on 60 % and 70 % of the channel and must time out on 2 % of it, a
+       forced failed check that must end done, and ``training_time`` come with the next revision of the logic and
+       its flow.
+   * - T9
+     - C
+     - Synthesis gives 11,148 flops and 195,202 cells (1.72 mm² after resizing), and 200 MHz fails by 3.83 ns at
+       the slow Liberty corner with a 5 % derate. The decode, class select, 13-bit sum and compare of a search
+       point all fall in one cycle ending at ``search_fewest_at``, and the checker's 12-bit counters have −1.34
+       ns of slack. Reaching detailed placement took the stock flow 46 minutes on two threads of a loaded
+       machine, already beyond the CI aim. ``coarse_offsets`` duplicates ``scan_sums`` (1,104 flops), a pin keeps
+       12 class counters where 4 are enough (1,536), ``dq_word`` holds unused delays for latencies 0 to 3 (512),
+       and the checkers run on during mission reads until they saturate at about 512 reads.
+     - Slim the logic to 3,000 flops or fewer, register the search decode, pipeline the sums and count only
+       during training.
+     - Open: the flow rows (slack and violations at slow and fast) and the flow bench's printed flop count come
+       with the next revision of the logic and its flow.
+   * - T10
+     - M
+     - The last landing's CI took 98 minutes of the 120 allowed, and 153 on a loaded machine where the delay
+       bench timed out (30 minutes) at each corner. One lane costs some 107 processor minutes, 6,444 s at tt. Of
+       that, characterisation takes 1,012 s, the threshold decks 702 s, four 600 ns pseudo-transients that all
+       reach one operating point 1,650 s, and the segment transients 3,093 s, at 157 ms a time point over 2,084
+       PSP devices of which 1,228 are in ``rx_deser`` and the tap selectors. A CI characterises ten times, once
+       for each of four lanes and once a corner for the model bench and for its fault. ``cpu_s`` was the sum of
+       elapsed analysis time rather than processor time.
+     - A single operating point per lane, characterisation decks limited to the measured blocks and their real
+       neighbours, a smaller ring and tap selector, a split delay bench, the ``rx_slice`` configuration run
+       alongside the lane's, and ``cpu_s`` read from each run's processor time.
+     - The lane's and the characterisation's processor time and the CI time, recorded in the README for each
+       landing on an idle machine (section Results).
+   * - T11
+     - M
+     - Model and transistors agree only on the channel the model was fitted to. On a channel with roughly 2 dB
+       more loss at 800 MHz, the tt lane (schematic) trained as usual on the model (no errors in 256 bits, 34.9
+       µs of training), and pin 0's inner eye was 167.8 mV in the model and 119.4 mV in the transistors, 40.5 %
+       apart. Its effective thresholds were 28 to 35 mV under the taps.
+     - The T7 model repairs, and agreement checked over several channel losses from the project's own channel
+       fits.
+     - Open: ``model_agreement`` at every corner on the nominal channel, and a make target running the tt lane on
+       two further channel losses with its figures kept, come with the next revision of the model.
+
+Review of the plan changed after the trained lane
+-------------------------------------------------
+
+The plan's answers to T1 to T10 were checked against the specification with link model runs on the committed corner
+tables and the Verilated logic. One set of runs modelled the ring's rest guard, and another shortened the strobe path
+by one UI so that training framed edge j on bit j+1. Every limit stands as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 5 40 30 20
+
+   * - #
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - C
+     - Take the rest guard alone with edge j on bit j+1. The third read of a seamless run then puts its bit 15 in
+       ring position 0, stored 30.6 ns after the first edge of the opening, and a read 4 tCK later overwrites
+       that position at 35.6 ns, whereas the group's read window opens at 35.0 ns. Command pattern 0, 2, 4, 7 got
+       read 2 wrong on 13 pins of 16 at tt and fast, in bit 15 alone, and six seamless reads with a gap read
+       after them lost bit 15 on 7 pins. At the j+2 framing of the committed tables the guard passes all
+       patterns, so T1's cases by themselves would miss this.
+     - At a j+1 framing the first gated edge stores nothing, which places bit 0 in position 0 under either
+       framing. On the model six patterns then passed at every corner.
+     - Open: T1's logic bench cases run at both framings come with the next revision of the read path.
+   * - Q2
+     - M
+     - A BLEED that runs from command to gate opening overlaps the gate of the read before. Commands follow each
+       other by 15 ns at the shortest gap and by 10 ns when seamless, and a gate opens roughly 13 ns after its
+       command for 13 ns. The bleeders thus load supplies that are already carrying the running clock, with some
+       16 mV more droop in ``rx_deskew``, 2 to 7 mV in ``st_delay`` and 8 mV in ``st_clkbuf``. At roughly 3 ps/mV
+       at slow these reads come 30 to 70 ps late (hand estimate), and seamless streams are centred under this
+       load.
+     - BLEED is high only while a read waits and the gate is shut.
+     - Open: ``first_edge`` driven the way the logic drives it for commands 0, 3 and 0, 2, 4, 7, each edge
+       printed against the settled stream, comes with the next revision of the read path.
+   * - Q3
+     - M
+     - Reaching a 55-minute lane means cutting the operating point and segments to 0.74 of their cost, that is
+       550 to 640 of the 2,084 devices. ``rx_tapsel`` is already a minimal binary tree (126 pass devices, 6
+       inverters), which leaves the ring to give up most of its 676 devices. Under load the one operating point
+       also needs some 412 s, beyond a 5-minute cap.
+     - Budgets based on a measured trial. The lane may use 60 processor minutes and CI 65 minutes, and apart from
+       the segments and the operating point no run may exceed 8 minutes. The next selector to try uses two levels
+       of one-hot selection (72 pass devices).
+     - The lane's and the characterisation's processor time and the CI time, recorded in the README for each
+       landing on an idle machine (section Results).
+   * - Q4
+     - m
+     - At slow, 16 µs of training is out of reach. The coarse and fine threshold searches hold 36 or more points
+       that depend on each other and whose drain time cannot be overlapped, and 90 sweep points come to 16.6 to
+       18.4 µs.
+     - Train in 20 µs at most (15 µs as a goal) with the two FORCE groups searched interleaved, which still lets
+       a redo from the gate step finish within 40 µs.
+     - Open: ``training_time`` on each corner's tables comes with the next revision of the logic and its flow.
+   * - Q5
+     - m
+     - A slicer's effective threshold can be up to 15 mV off its tap, so covering a 4σ slicer takes taps to
+       roughly CM ± 137 mV, beyond the CM ± 125 mV the ladder is held to.
+     - Hold the ladder span to CM ± 140 mV or more at every corner.
+     - Met by the landed ladder. ``ladder_taps`` gives 143.6 to 150.2 mV either side of CM over the three corners
+       (schematic, the run of ``.ci/run`` on commit c5ff608 in the README's table).
