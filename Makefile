@@ -82,15 +82,15 @@ plots: tools
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  (apt-get update -q && apt-get install -y -q --no-install-recommends python3-matplotlib)
 	signoff sim $(CONFIG) channel_s21 --corner tt
-	$(PLOT_PYTHON) bench/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
+	$(PLOT_PYTHON) plots/channel_plot.py $(SIM).channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png
 	test -f $(LANE_TT)/stream1/lane.txt || signoff sim $(CONFIG) lane --corner tt
-	$(PLOT_PYTHON) bench/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
+	$(PLOT_PYTHON) plots/eye_plot.py $(LANE_TT) 1.2 doc/eye_tt.png
 	test -f $(MODEL)/tt/model/trace.txt || signoff sim $(CONFIG) model --corner tt
-	$(PLOT_PYTHON) bench/trace_plot.py $(MODEL)/tt/model/trace.txt "Pin 0 through training at tt (link model)" doc/training_trace.png
+	$(PLOT_PYTHON) plots/trace_plot.py $(MODEL)/tt/model/trace.txt "Pin 0 through training at tt (link model)" doc/training_trace.png
 	test -f $(MODEL)/slow/model/bathtub.txt || signoff sim $(CONFIG) model --corner slow
-	$(PLOT_PYTHON) bench/bathtub_plot.py $(MODEL)/slow/model/bathtub.txt "Sampling window at slow, worst pin and phase (link model, estimate)" doc/bathtub.png
+	$(PLOT_PYTHON) plots/bathtub_plot.py $(MODEL)/slow/model/bathtub.txt "Sampling window at slow, worst pin and phase (link model, estimate)" doc/bathtub.png
 	$(MAKE) layout
-	$(PYTHON_EXE) layout/plot.py build/gds/rx_slice.gds doc/layout_rx_slice.png
+	$(PYTHON_EXE) plots/layout_plot.py build/gds/rx_slice.gds doc/layout_rx_slice.png
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ def main():
 
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if not pathlib.Path(args.gds).is_file() or not kit.is_file():
-        print(f"plot.py: missing {args.gds if not pathlib.Path(args.gds).is_file() else kit}", file=sys.stderr)
+        print(f"layout_plot.py: missing {args.gds if not pathlib.Path(args.gds).is_file() else kit}", file=sys.stderr)
         return 1
 
     view = lay.LayoutView()

@@ -59,7 +59,7 @@ The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from `sig
 | Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
-The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots`.
+The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots` with the scripts in plots/.
 
 ## Getting started
 
@@ -77,10 +77,11 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and the parents rx_slice, rx_pin and strobe that decks include |
-| layout/ | the script that draws rx_slice (`make layout`), the plot of a GDS, and the wiring sum of an extracted netlist (doc/layout.md) |
+| layout/ | the script that draws rx_slice (`make layout`) and the wiring sum of an extracted netlist (doc/layout.md) |
 | rtl/ | the training logic, one SystemVerilog module a file (doc/logic.md) |
 | model/ | the link model: parameter file, amplifier, pin, window and the link around the Verilated logic (model/README.md) |
 | bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, the logic bench, sizing sweeps |
+| plots/ | the scripts that draw the plots in doc/ from bench and model output and from a GDS (`make plots`) |
 | meas/ | eye, error-count and delay measurements in C++17, with their CTest cases |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | doc/ | design review, design notes, datasheet and plots |

@@ -27,7 +27,7 @@ The channel is passive, so its figures hold at every corner. Between 40 ohm port
 | Pulse peak for a 1 V, 625 ps pulse | 0.340 V |
 | Cursors h-1, h1, h2, h3 (share of peak) | 0.004, 0.138, 0.056, 0.032 |
 
-The CTest case channel.pulse_matches_s21 runs this deck in plain ngspice and compares the transient pulse with the inverse DFT of the AC S21 (10 MHz grid from DC to 20 GHz, the same 40 ohm ports and trapezoid). The peak and cursors -2 to +6 agree to better than 0.01 % of the peak against a 3 % limit. The DC point matters because the low-frequency skin branch moves S21 from 0.976 at DC to 0.93 at 10 MHz, so the linear sweep starts at 0 Hz. doc/channel_loss.png is drawn from the logarithmic sweep of the same deck by bench/channel_plot.py.
+The CTest case channel.pulse_matches_s21 runs this deck in plain ngspice and compares the transient pulse with the inverse DFT of the AC S21 (10 MHz grid from DC to 20 GHz, the same 40 ohm ports and trapezoid). The peak and cursors -2 to +6 agree to better than 0.01 % of the peak against a 3 % limit. The DC point matters because the low-frequency skin branch moves S21 from 0.976 at DC to 0.93 at 10 MHz, so the linear sweep starts at 0 Hz. doc/channel_loss.png is drawn from the logarithmic sweep of the same deck by plots/channel_plot.py.
 
 Note that the √f skin term gives a long tail rather than a large h1. At PAD, about 15 % of a step arrives more than 2 ns after the edge (bench/channel_step.sp). This is the "other ISI" of the link budget.
 
@@ -144,4 +144,4 @@ pad_high_v hardly moves over the corners because rx_term's resistance falls as v
 | Purpose | Command |
 |---|---|
 | Refit the channel | `python3 bench/channel_fit.py` (numpy) |
-| Loss plot | `signoff sim signoff/lichen_dq.toml channel_s21 --corner tt`, then `python3 bench/channel_plot.py build/signoff/lichen_dq.sim.channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png` (matplotlib) |
+| Loss plot | `signoff sim signoff/lichen_dq.toml channel_s21 --corner tt`, then `python3 plots/channel_plot.py build/signoff/lichen_dq.sim.channel_s21/spec/channel_s21/tt/channel_s21_dec.txt doc/channel_loss.png` (matplotlib) |
