@@ -272,8 +272,8 @@ xmb5skp2 b5_xs p0 b5sk_p VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * slots
 * Y0 of pair p is written while the master state is p + 1, and Y1 of pair p while the slave state is
-* p + 1, half a CK0 cycle after each store: at slow -40 C a front flop settled only about 70 ps
-* before the store's own state ended.
+* p + 1, half a CK0 cycle after each store, because at slow and -40 C a front flop settles only
+* about 70 ps before the store's own state ends.
 * The keeper is weak so that the three-high write stack overrides it at every corner.
 * With RSTB low no stack conducts, so the last lap of a read survives the gate closing until the
 * logic has read it, wherever the pointer rests.

@@ -12,9 +12,9 @@ xcsup vl VSS cap_cmim w=142u l=142u  $ 30 pF, 1 ns with the rppd
 * bias
 xmb IB IB vl vl sg13_lv_pmos w=2u l=0.5u ng=1  $ diode for the 20 uA sink
 xmt tail IB vl vl sg13_lv_pmos w=40u l=0.5u ng=20  $ 400 uA tail, 1:20
-* The tail swings about 0.35 V each edge and kicks IB through the tail gate. On the bare diode
-* node the kicks rectify into a 23 mV shift that builds over several edges, so the first edges
-* of a read ran 4 ps slow. IB is decoupled to vl.
+* IB is decoupled to vl because the tail swings about 0.35 V each edge and kicks IB through the
+* tail gate. On a bare diode node the kicks rectify into a shift that builds over several edges and
+* makes the first edges of a read slow against the stream.
 xcib IB vl cap_cmim w=26u l=26u  $ 1 pF, 5 ns with the diode
 
 * input pair

@@ -35,7 +35,7 @@ PAD = 0.29                    # via with 0.05 end caps
 STRAP = 0.20
 COLUMN = 0.42                 # Metal3 strap grid; NMOS straps take the even columns, PMOS the odd
 TRACK = 0.84                  # Metal4 track pitch, a free track between nets against coupling
-ROW_GAP = 0.60                # between the gate bars of the two rows of a tier, grown until the tracks fit
+ROW_GAP = 0.60                # between the gate bars of the two rows of a tier, wide enough for its tracks
 DEVICE_GAP = 0.30
 
 # local heights above the source side of a row, u = 0 at the Activ edge

@@ -46,9 +46,9 @@ std::vector<Launch> stream(double start)
     return launches;
 }
 
-// PAD at each bit's instant, summed by hand from the cursors:
+// PAD at each bit's instant, summed from the cursors:
 // bit 3, for example, is h0 + h1 (bit 2) + h3 (bit 0) = 200 + 60 + 8 = 268 mV.
-const double pad_by_hand[] = {0.200, 0.070, 0.190, 0.268, 0.040, -0.002, 0.208, 0.060,
+const double pad_from_cursors[] = {0.200, 0.070, 0.190, 0.268, 0.040, -0.002, 0.208, 0.060,
                               -0.010, 0.218, 0.270, 0.240, 0.058, 0.188, 0.068, -0.020};
 
 std::vector<Sample> samples(double start)
@@ -90,8 +90,8 @@ TEST_CASE(outp_at_cursor_sums)
     pin.set_bits(stream(start));
     for (int n = 0; n < bit_count; ++n) {
         double t = start + n * ui;
-        CHECK_NEAR(pin.pad_at(t + pad_instant), pad_by_hand[n], 1e-9);
-        CHECK_NEAR(pin.outp_at(t + outp_instant), gain(pad_by_hand[n]), 0.05 * mv);
+        CHECK_NEAR(pin.pad_at(t + pad_instant), pad_from_cursors[n], 1e-9);
+        CHECK_NEAR(pin.outp_at(t + outp_instant), gain(pad_from_cursors[n]), 0.05 * mv);
     }
     CHECK_NEAR(pin.outp_at(start - 1e-9), gain(0), 1e-9);
 }
@@ -138,7 +138,7 @@ TEST_CASE(thresholds_take_offsets)
     CHECK_THROWS(pin.threshold(0, 64));
 }
 
-TEST_CASE(inner_eye_by_hand)
+TEST_CASE(inner_eye_known_answer)
 {
     // Thresholds 290, 230, 302.5 and 235 mV. Slicer 0 (after a 1, phase 0) sees ones at 485 mV
     // and zeros up to 182 mV, so its margins are 195 and 108 mV and its eye 216 mV.

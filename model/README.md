@@ -12,7 +12,7 @@ The delay and the pole are fitted so that T(base + filtered PAD pulse) − T(bas
 
 A pin's effective threshold is its ladder tap plus the slicer's measured offset, taken on the line through the two code sets at which the offset was measured (their mean where both sets use the same tap). The clock edge at the slicers is the DQS launch plus the strobe path at code 0, the coarse, fine and deskew steps, and the supply sensitivity times the VSS_die bounce at that edge. VSS_die is itself a superposition, of the one-pin VSS pulse over the 1s of all 16 pins.
 
-Pins 1 to 15 carry seeded differences (data skew within ±50 ps, slicer offsets within ±20 mV) drawn from `std::mt19937`. The draws are scaled by hand from the generator's words, because the standard distributions differ between libraries. Pin 0 has none, so that it matches the transistor pin.
+Pins 1 to 15 carry seeded differences (data skew within ±50 ps, slicer offsets within ±20 mV) drawn from `std::mt19937`. The draws are scaled directly from the generator's words, because the standard distributions differ between libraries. Pin 0 has none, so that it matches the transistor pin.
 
 ## Inner eye and sampling window
 
