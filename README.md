@@ -59,7 +59,7 @@ The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from `sig
 | Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
-The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots`.
+The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots` with the scripts in plots/.
 
 ## Getting started
 
@@ -77,10 +77,11 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and the parents rx_slice, rx_pin and strobe that decks include |
-| layout/ | the script that draws rx_slice (`make layout`), the plot of a GDS, and the wiring sum of an extracted netlist (doc/layout.md) |
+| layout/ | the script that draws rx_slice (`make layout`) and the wiring sum of an extracted netlist (doc/layout.md) |
 | rtl/ | the training logic, one SystemVerilog module a file (doc/logic.md) |
 | model/ | the link model: parameter file, amplifier, pin, window and the link around the Verilated logic (model/README.md) |
 | bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, the logic bench, sizing sweeps |
+| plots/ | the scripts that draw the plots in doc/ from bench and model output and from a GDS (`make plots`) |
 | meas/ | eye, error-count and delay measurements in C++17, with their CTest cases |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | doc/ | design review, design notes, datasheet and plots |
@@ -94,7 +95,7 @@ It first characterises the blocks in decks of its own: the pulse response of one
 
 It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane model` stops here, and is the `model` bench of the rows training_time and sampling_window.
 
-Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and `cpu_s` and `timepoints` from ngspice's own statistics. The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
+Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), `cpu_s` (the processor time of its ngspice runs, from the shell's `times`), and `timepoints` and `analysis_s` (accepted time points and elapsed analysis time from ngspice's own statistics). The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
 
 The segments take their operating point from a 600 ns pseudo-transient (ngspice optran) in 100 ps steps, started from the characterisation deck's operating point, because Newton iteration did not converge with the capture ring and the first-edge bleeders in the deck, and a pseudo-transient from rest stopped in bias_gen's zero-current state. The threshold decks also start from that operating point, and below 0 °C the characterisation deck itself starts from the same circuit's operating point at 27 °C. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV.
 
