@@ -26,7 +26,7 @@ def read_segment(folder):
         names = table.readline().split()
     data = np.loadtxt(f"{folder}/lane.txt", skiprows=1)
     column = {name: n for n, name in enumerate(names)}
-    for name in ("v(xpin.ck0)", "v(xpin.outp)", "v(xpin.th0)", "v(xpin.th1)"):
+    for name in ("v(xpin.ck0)", "v(xpin.xfront.outp)", "v(xpin.xfront.th0)", "v(xpin.xfront.th1)"):
         if name not in column:
             sys.exit(f"{folder}/lane.txt has no column {name}")
     schedule = [line.split() for line in open(f"{folder}/stim/schedule.txt") if not line.startswith("#")]
@@ -63,14 +63,14 @@ def main():
     for path in segments:
         data, column, first, last = read_segment(os.path.dirname(path))
         time = data[:, 0]
-        outp = data[:, column["v(xpin.outp)"]]
+        outp = data[:, column["v(xpin.xfront.outp)"]]
         edges = rising(time, data[:, column["v(xpin.ck0)"]], vdd / 2)
         edges = edges[(edges > first + 1e-9) & (edges < last + 1e-9)]
         for edge in edges:
             window = (time > edge - UI) & (time < edge + UI)
             axes.plot((time[window] - edge) * 1e12, outp[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.7)
         for slicer in taps:
-            taps[slicer].append(np.median(data[:, column[f"v(xpin.th{slicer})"]]))
+            taps[slicer].append(np.median(data[:, column[f"v(xpin.xfront.th{slicer})"]]))
 
     # effective thresholds of the phase-0 slicers, their taps dashed
     for slicer, colour in ((0, "tab:red"), (1, "tab:green")):
