@@ -21,12 +21,13 @@ vf3 f3 0 dc {fb3*vdd}
 xdelay in c0 c1 c2 c3 f0 f1 f2 f3 vdd_strobe out vdd_strobe 0 st_delay
 xtrunk out vdd_strobe trunk vdd_strobe 0 st_clkbuf
 
-* Every coarse code at fine 0, then every fine code at coarse 0. alterparam takes effect only
-* after a reset, and takes one assignment a line.
+* Every coarse code at fine 0, then every fine code at coarse 0, each run stopped once OUT has
+* risen. alterparam takes effect only after a reset, and takes one assignment a line.
 .control
 set wr_singlescale
 set wr_vecnames
 setplot const
+let settled = 0.9 * vdd
 let code = 0
 while code < 31
   let coarse = code
@@ -53,8 +54,10 @@ while code < 31
   alterparam fb3 = $&b3
   reset
   save v(in) v(out)
+  stop when v(out) > $&const.settled
   tran 5p 3.5n
   rusage time accept
+  delete all
   linearize v(in) v(out)
   if const.code < 16
     wrdata table/coarse{$&const.coarse}.txt v(in) v(out)

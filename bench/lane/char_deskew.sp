@@ -25,8 +25,9 @@ xdeskew in d0 d1 d2 d3 d4 gate ck0 ck1 vdd_clk 0 rx_deskew
 xload ck0 ck1 vdd_clk 0 pin_clock_load
 xothers in gate vdd_clk 0 other_pins
 
-* The codes are altered in place, because a reset re-parses the deck, and the operating point
-* that follows took about a minute a code.
+* The codes are altered in place, since a reset would re-parse the deck and repeat its operating
+* point for every code. Steps of up to 10 ps move a code's delay by about 2 ps against 5 ps steps,
+* and the table's steps by less than 1 ps.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -44,7 +45,7 @@ while code < 32
   alter vd3 dc = $&v3
   alter vd4 dc = $&v4
   save v(in) v(ck0)
-  tran 5p 3.6n
+  tran 10p 3.6n
   rusage time accept
   linearize v(in) v(ck0)
   wrdata table/code{$&const.code}.txt v(in) v(ck0)

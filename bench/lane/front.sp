@@ -12,6 +12,7 @@ xpin pad vref ib0 ib1 vssd vssd vssd vssd vssd vssd
 + vssd vssd vssd y0 y1 ck0 ck1 vdd_pin vssd rx_front
 xring y0 y1 ck0 ck1 vdd_pin vssd ring_inputs
 
-* the strobe path idle, for its bias and supply currents
+* The strobe path idle, for its bias currents and its load on VSS_die (local supply filters and
+* device capacitance), which moves the pulses by about 1 mV.
 xstrobe padt padc ib2 ib3 vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd
 + vssd vssd vssd vssd vssd vssd vssd vssd ckout gate rclk vdd_strobe vssd strobe

@@ -2,7 +2,7 @@
 
 .include corner.inc
 .include lane_circuit.sp
-.include ../char_front/op.nodeset
+.include start.nodeset
 
 * A pseudo-transient alone, from char_front's operating point. Newton iteration and gmin and source
 * stepping do not converge here with the capture ring and the first-edge bleeders, and from rest the
