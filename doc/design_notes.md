@@ -28,6 +28,18 @@ Each design failure met while building the first lane, with its cause and the fi
 | With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
 | After the write windows moved, every segment of the fast lane stopped in its pseudo-transient operating point, node voltages NaN within the first steps (lane) | not found; the characterisation deck's operating point that the segments start from was the same as before but for one output flop's state | the pseudo-transient takes 100 ps steps in place of 200 ps, which converged in stream1 at fast (by hand) and in all 16 segments of the four lanes of the next CI run |
 
+## Lane cost
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The lane's `cpu_s` read close to its wall time on a loaded machine, and the CI budgets could not be checked against it (lane) | it summed ngspice's "Total analysis time", which is elapsed time | `run_cost` takes each run's processor time from the shell's `times` beside its log, and prints the analysis time as `analysis_s` |
+| Four segments each spent 391 to 419 s of processor time at tt on a 600 ns pseudo-transient, and all four reached the same operating point (lane, CI of e2f0e66) | every segment starts from idle with the same codes, so their sources agree at time zero | one op deck finds the point once by a 200 ns pseudo-transient, and each segment starts from it with a Newton solve; at tt the solve converged in every segment, and the op deck took 174 s |
+| The characterisation decks carried the whole pin with its capture ring (2,009 MOS in char_strobe, 1,538 in each threshold deck) and took 1,714 s of processor time at tt (lane, CI of e2f0e66) | the decks instantiated rx_pin wherever a pin was needed | rx_front (the pin up to its slice) split out of rx_pin; char_front and the threshold decks hold rx_front with the ring's input gates on Y and the clocks, and char_strobe holds the pin's rx_deskew with its slice's and ring's clock inputs and the other 15 pins' input devices |
+| With a first fixture for the other 15 pins (m=15 on instances of rx_deskew and of a clock load that held rx_slicer with m=2), char_strobe and char_deskew stopped at parse with "Mismatch: 0 formal but 1 actual params" (lane, tt) | besides that error, an m on a subcircuit instance replaces every m below it in ngspice: on resistor decks x(m=2) holding x(m=15) gave 2 copies, and x(m=3) holding a device with m=4 gave 3 | m stands only on device lines in bench/fixtures.sp, and no fixture is instantiated with m |
+| char_front without the idle strobe path moved the pulse at VSS_die by 1.2 mV of its 4.5 mV, at OUTP by 1.1 mV, and the tt window by 0.016 UI (lane, tt); the strobe pads alone did not restore it | the strobe path's local supply filters and device capacitance load VSS_die | the idle strobe path stays in char_front (65 s of processor time at tt) |
+| st_delay's table in steps of up to 10 ps grew by 0.65 ps a coarse stage, 11.5 ps at code 15 (char_delay, tt) | the truncation error of 32 inverters adds up | st_delay stays at 5 ps steps, and each code's run stops once OUT has risen (245 s to 136 s at tt, same table); rx_deskew takes 10 ps steps, which move each code by about 2 ps and its steps by less than 1 ps (115 s to 69 s) |
+| The op deck started its pseudo-transient with none of the pin's nodes set (lane, tt) | char_front names the pin's nodes under rx_front, the lane under rx_pin's xfront | the script renames them when it writes the op deck's start point |
+
 ## Channel and bench
 
 | Symptom | Cause | Fix |
