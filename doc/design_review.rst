@@ -3,8 +3,9 @@ Design review
 
 The plan of the read lane was reviewed before design by readers who had only the requirements and the plan, and who
 worked concrete cases through it. Each finding below was recomputed on the plan and the plan was fixed before any
-circuit was drawn. Severity is C (critical), M (major) or m (minor). A finding marked open belongs to a part that is
-not built yet, and it stands in ``signoff/pending`` until that part lands.
+circuit was drawn. Severity is C (critical), M (major) or m (minor). A finding marked open is fixed in a later
+revision of the part it names, and where it fails a row of the specification, that row stands in ``signoff/pending``
+until the fix lands.
 
 First review
 ------------
