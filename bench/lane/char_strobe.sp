@@ -19,6 +19,14 @@ xdrv_c drive_dqs_c near_c dram_drv
 xch_c near_c padc channel
 cpad_c padc vssd 143f
 
+* The DQ pin's pad path, its drive idle low. Its termination damps VSS_die's ringing, which
+* halves the bounce sensitivity at slow when it is left out.
+vdrv drive_dq 0 dc 0
+xdrv_dq drive_dq near_dq dram_drv
+xch_dq near_dq pad channel
+cpad_dq pad vssd 143f
+xterm_dq pad vdd_pin vssd rx_term
+
 * gate held open, CK800 running
 vck800 drive_ck800 0 pulse(0 {vdd} 0.6n 83p 83p 542p 1.25n)
 rck800 drive_ck800 ck800 50

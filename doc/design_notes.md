@@ -37,6 +37,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | The characterisation decks carried the whole pin with its capture ring (2,009 MOS in char_strobe, 1,538 in each threshold deck) and took 1,714 s of processor time at tt (lane, CI of e2f0e66) | the decks instantiated rx_pin wherever a pin was needed | rx_front (the pin up to its slice) split out of rx_pin; char_front and the threshold decks hold rx_front with the ring's input gates on Y and the clocks, and char_strobe holds the pin's rx_deskew with its slice's and ring's clock inputs and the other 15 pins' input devices |
 | With a first fixture for the other 15 pins (m=15 on instances of rx_deskew and of a clock load that held rx_slicer with m=2), char_strobe and char_deskew stopped at parse with "Mismatch: 0 formal but 1 actual params" (lane, tt) | besides that error, an m on a subcircuit instance replaces every m below it in ngspice: on resistor decks x(m=2) holding x(m=15) gave 2 copies, and x(m=3) holding a device with m=4 gave 3 | m stands only on device lines in bench/fixtures.sp, and no fixture is instantiated with m |
 | char_front without the idle strobe path moved the pulse at VSS_die by 1.2 mV of its 4.5 mV, at OUTP by 1.1 mV, and the tt window by 0.016 UI (lane, tt); the strobe pads alone did not restore it | the strobe path's local supply filters and device capacitance load VSS_die | the idle strobe path stays in char_front (65 s of processor time at tt) |
+| char_strobe without the DQ pin gave the strobe path's bounce sensitivity as 118 ps/V at slow against 227 ps/V before, and 569 against 599 ps/V at tt (model bench) | the DQ pin's 40 ohm termination and its channel damp VSS_die's ringing after the current step, and the sensitivity is fitted to that ringing | char_strobe keeps the DQ pin's pad path with its drive idle (222 ps/V at slow, 20 s more processor time) |
 | st_delay's table in steps of up to 10 ps grew by 0.65 ps a coarse stage, 11.5 ps at code 15 (char_delay, tt) | the truncation error of 32 inverters adds up | st_delay stays at 5 ps steps, and each code's run stops once OUT has risen (245 s to 136 s at tt, same table); rx_deskew takes 10 ps steps, which move each code by about 2 ps and its steps by less than 1 ps (115 s to 69 s) |
 | The op deck started its pseudo-transient with none of the pin's nodes set (lane, tt) | char_front names the pin's nodes under rx_front, the lane under rx_pin's xfront | the script renames them when it writes the op deck's start point |
 
