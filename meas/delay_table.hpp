@@ -43,4 +43,39 @@ private:
     std::vector<DelayPoint> points_;
 };
 
+// One code of the whole strobe path: st_delay's rising and falling delays, and CK1 rising minus
+// CK0 rising minus one UI, all in seconds
+struct StrobeCode {
+    long code;
+    double rise;
+    double fall;
+    double duty;
+};
+
+struct StrobeFigures {
+    long last_code;
+    double first_rise;
+    double last_rise;
+    double range;               // rising delay, last code less the first
+    double range_fall;
+    std::size_t reversals;      // codes where either delay is not above the previous code's
+    double step_max;            // largest step between neighbouring codes on either edge, signed
+    double fine_ratio_min;      // (d(C, Fmax) - d(C, 0)) / (d(C + 1, 0) - d(C, 0)), rising edge
+    double fine_ratio_max;
+    double rise_fall_difference_max;
+    double duty_max;            // largest |duty|
+    double duty_highest;
+    double duty_lowest;
+    double duty_first;
+    double duty_last;
+};
+
+// Rows of "code rise fall duty" under that header line, as ngspice's wrdata writes them
+std::vector<StrobeCode> read_strobe_codes(std::istream& in, const std::string& source);
+std::vector<StrobeCode> read_strobe_codes(const std::string& path);
+
+// The codes may come from several tables in any order, but together they must hold every code from
+// 0 to count - 1 once, in whole coarse groups of 2^fine_bits and at least two of them.
+StrobeFigures strobe_figures(std::vector<StrobeCode> codes, long count, int fine_bits);
+
 } // namespace lichen

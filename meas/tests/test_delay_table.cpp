@@ -170,4 +170,157 @@ TEST_CASE(garbled_table_fails)
     CHECK_THROWS(DelayTable::read("no_such_delay_table.txt"));
 }
 
+namespace {
+
+// d(C, F) = 200 ps + 60 ps C + 3.5 ps F on the rising edge, 2 ps more on the falling edge, and a duty
+// error that climbs 0.05 ps a code from -5 ps at code 0
+std::vector<StrobeCode> strobe_line()
+{
+    std::vector<StrobeCode> codes;
+    for (long code = 0; code < 256; ++code) {
+        double rise = (200 + 60 * static_cast<double>(code / 16) + 3.5 * static_cast<double>(code % 16)) * ps;
+        codes.push_back({code, rise, rise + 2 * ps, (-5 + 0.05 * static_cast<double>(code)) * ps});
+    }
+    return codes;
+}
+
+std::vector<StrobeCode> read_codes(const std::string& text)
+{
+    std::istringstream in(text);
+    return read_strobe_codes(in, "inline");
+}
+
+} // namespace
+
+TEST_CASE(strobe_known_answer)
+{
+    StrobeFigures figures = strobe_figures(strobe_line(), 256, 4);
+    CHECK(figures.last_code == 255);
+    CHECK_NEAR(figures.first_rise, 200 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.last_rise, 1152.5 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.range, 952.5 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.range_fall, 952.5 * ps, 1e-6 * ps);
+    CHECK(figures.reversals == 0);
+    CHECK_NEAR(figures.step_max, 7.5 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.fine_ratio_min, 52.5 / 60, 1e-9);
+    CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
+    CHECK_NEAR(figures.rise_fall_difference_max, 2 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_first, -5 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_last, 7.75 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_lowest, -5 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_highest, 7.75 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_max, 7.75 * ps, 1e-6 * ps);
+}
+
+TEST_CASE(strobe_reversal_on_either_edge)
+{
+    std::vector<StrobeCode> codes = strobe_line();
+    codes[100].rise = codes[99].rise - 1 * ps;
+    codes[200].fall = codes[199].fall;
+    CHECK(strobe_figures(codes, 256, 4).reversals == 2);
+
+    // both edges back at one code count once, and the tables may arrive in any order
+    codes = strobe_line();
+    codes[40].rise = codes[39].rise - 1 * ps;
+    codes[40].fall = codes[39].fall - 1 * ps;
+    std::reverse(codes.begin(), codes.end());
+    StrobeFigures figures = strobe_figures(codes, 256, 4);
+    CHECK(figures.reversals == 1);
+    CHECK_NEAR(figures.range, 952.5 * ps, 1e-6 * ps);
+}
+
+TEST_CASE(strobe_worst_in_both_orders)
+{
+    // the largest step on the falling edge, then on the rising edge
+    std::vector<StrobeCode> codes = strobe_line();
+    codes[70].fall += 9 * ps;
+    CHECK_NEAR(strobe_figures(codes, 256, 4).step_max, 12.5 * ps, 1e-6 * ps);
+    codes = strobe_line();
+    codes[250].rise += 9 * ps;
+    CHECK_NEAR(strobe_figures(codes, 256, 4).step_max, 12.5 * ps, 1e-6 * ps);
+
+    // the worst duty error negative, then positive
+    codes = strobe_line();
+    codes[30].duty = -9 * ps;
+    StrobeFigures figures = strobe_figures(codes, 256, 4);
+    CHECK_NEAR(figures.duty_max, 9 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_lowest, -9 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_highest, 7.75 * ps, 1e-6 * ps);
+    codes[30].duty = 8 * ps;
+    figures = strobe_figures(codes, 256, 4);
+    CHECK_NEAR(figures.duty_max, 8 * ps, 1e-6 * ps);
+    CHECK_NEAR(figures.duty_lowest, -5 * ps, 1e-6 * ps);
+
+    // the rise-fall difference of either sign
+    codes = strobe_line();
+    codes[5].fall = codes[5].rise - 3 * ps;
+    CHECK_NEAR(strobe_figures(codes, 256, 4).rise_fall_difference_max, 3 * ps, 1e-6 * ps);
+
+    // the smallest fine ratio at the first coarse step, then at the last
+    codes = strobe_line();
+    for (long code = 16; code < 256; ++code)
+        codes[static_cast<std::size_t>(code)].rise += 15 * ps;
+    figures = strobe_figures(codes, 256, 4);
+    CHECK_NEAR(figures.fine_ratio_min, 52.5 / 75, 1e-9);
+    CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
+    codes = strobe_line();
+    for (long code = 240; code < 256; ++code)
+        codes[static_cast<std::size_t>(code)].rise += 15 * ps;
+    figures = strobe_figures(codes, 256, 4);
+    CHECK_NEAR(figures.fine_ratio_min, 52.5 / 75, 1e-9);
+    CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
+}
+
+TEST_CASE(strobe_needs_every_code_once)
+{
+    std::vector<StrobeCode> codes = strobe_line();
+    CHECK_THROWS(strobe_figures(std::vector<StrobeCode>(codes.begin(), codes.end() - 16), 256, 4));
+    CHECK_THROWS(strobe_figures(std::vector<StrobeCode>(codes.begin() + 1, codes.end()), 256, 4));
+
+    std::vector<StrobeCode> gap = codes;
+    gap.erase(gap.begin() + 130);
+    CHECK_THROWS(strobe_figures(gap, 256, 4));
+
+    std::vector<StrobeCode> twice = codes;
+    twice.push_back(codes[77]);
+    CHECK_THROWS(strobe_figures(twice, 256, 4));
+
+    std::vector<StrobeCode> beyond = codes;
+    beyond.push_back({256, 1e-9, 1e-9, 0});
+    CHECK_THROWS(strobe_figures(beyond, 256, 4));
+
+    CHECK_THROWS(strobe_figures(codes, 250, 4));
+    CHECK_THROWS(strobe_figures(std::vector<StrobeCode>(codes.begin(), codes.begin() + 16), 16, 4));
+    CHECK_THROWS(strobe_figures(codes, 256, 0));
+}
+
+TEST_CASE(strobe_reads_wrdata_table)
+{
+    std::vector<StrobeCode> codes = read_codes(
+        " code              rise              fall              duty             \n"
+        " 1.6000000000e+01  3.3000000000e-10  3.3100000000e-10 -2.5000000000e-12 \n"
+        " 1.7000000000e+01  3.3350000000e-10  3.3450000000e-10  1.0000000000e-12 \n");
+    CHECK(codes.size() == 2);
+    CHECK(codes[1].code == 17);
+    CHECK_NEAR(codes[1].rise, 333.5 * ps, 1e-6 * ps);
+    CHECK_NEAR(codes[1].fall, 334.5 * ps, 1e-6 * ps);
+    CHECK_NEAR(codes[0].duty, -2.5 * ps, 1e-6 * ps);
+}
+
+TEST_CASE(strobe_garbled_table_fails)
+{
+    const std::string header = "code rise fall duty\n";
+    CHECK_THROWS(read_codes(""));
+    CHECK_THROWS(read_codes(header));
+    CHECK_THROWS(read_codes("0 1e-10 1e-10 0\n"));
+    CHECK_THROWS(read_codes("code rise fall\n0 1e-10 1e-10\n"));
+    CHECK_THROWS(read_codes(header + "0 1e-10 1e-10\n"));
+    CHECK_THROWS(read_codes(header + "0 1e-10 1e-10 0 5\n"));
+    CHECK_THROWS(read_codes(header + "0 1e-10 abc 0\n"));
+    CHECK_THROWS(read_codes(header + "0.5 1e-10 1e-10 0\n"));
+    CHECK_THROWS(read_codes(header + "-1 1e-10 1e-10 0\n"));
+    CHECK_THROWS(read_codes(header + "0 1e-10 nan 0\n"));
+    CHECK_THROWS(read_strobe_codes("no_such_strobe_table.txt"));
+}
+
 int main(int argc, char** argv) { return check::run(argc, argv); }

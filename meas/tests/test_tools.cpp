@@ -40,7 +40,7 @@ Run run(const std::string& name, const std::string& command)
 // every stdout line must read "name = number"
 std::map<std::string, double> figures(const std::string& out)
 {
-    static const std::regex line_form(R"(([a-z_]+) = (-?[0-9.]+(e[-+][0-9]+)?))");
+    static const std::regex line_form(R"(([a-z_][a-z0-9_]*) = (-?[0-9.]+(e[-+][0-9]+)?))");
     std::map<std::string, double> values;
     std::istringstream lines(out);
     std::string line;
@@ -61,6 +61,20 @@ std::string coarse_fine_table()
     text << "# code delay_seconds\n";
     for (int code = 0; code < 32; ++code)
         text << code << " " << (100 + 60 * (code / 16) + 3.5 * (code % 16)) * 1e-12 << "\n";
+    return text.str();
+}
+
+// codes first to last of the line d(C, F) = 200 ps + 60 ps C + 3.5 ps F, falling edge 2 ps later, and
+// a duty error of 0.05 ps a code from -5 ps at code 0, as the delay decks write them
+std::string strobe_table(int first, int last)
+{
+    std::ostringstream text;
+    text << " code rise fall duty\n";
+    text.precision(11);
+    for (int code = first; code <= last; ++code) {
+        double rise = (200 + 60 * (code / 16) + 3.5 * (code % 16)) * 1e-12;
+        text << " " << code << " " << rise << " " << rise + 2e-12 << " " << (-5 + 0.05 * code) * 1e-12 << "\n";
+    }
     return text.str();
 }
 
@@ -113,6 +127,52 @@ TEST_CASE(delay_table_failures)
           std::string(" tool_delay_partial.txt --fine-bits 4"), std::string(" tool_delay_partial.txt --fine-bits x"),
           std::string(""), std::string(" tool_delay_partial.txt --bogus")}) {
         Run result = run("tool_delay_fail", tool + arguments);
+        CHECK(result.status != 0);
+        CHECK(result.out.empty());
+        CHECK(!result.err.empty());
+    }
+}
+
+TEST_CASE(strobe_codes_figures)
+{
+    write("tool_strobe_high.txt", strobe_table(128, 255));
+    write("tool_strobe_low.txt", strobe_table(0, 127));
+    Run result = run("tool_strobe", std::string(STROBE_CODES_TOOL)
+                                        + " --codes 256 --fine-bits 4 tool_strobe_high.txt tool_strobe_low.txt");
+    CHECK(result.status == 0);
+
+    std::map<std::string, double> values = figures(result.out);
+    CHECK(values.size() == 14);
+    CHECK_NEAR(values["delay_code0_ps"], 200, 1e-3);
+    CHECK_NEAR(values["delay_code255_ps"], 1152.5, 1e-3);
+    CHECK_NEAR(values["range_ps"], 952.5, 1e-3);
+    CHECK_NEAR(values["range_fall_ps"], 952.5, 1e-3);
+    CHECK_NEAR(values["reversals"], 0, 0);
+    CHECK_NEAR(values["fine_step_ps"], 7.5, 1e-3);
+    CHECK_NEAR(values["fine_ratio_min"], 0.875, 1e-5);
+    CHECK_NEAR(values["fine_ratio_max"], 0.875, 1e-5);
+    CHECK_NEAR(values["rise_fall_diff_max_ps"], 2, 1e-3);
+    CHECK_NEAR(values["duty_error_max_ps"], 7.75, 1e-3);
+    CHECK_NEAR(values["duty_error_highest_ps"], 7.75, 1e-3);
+    CHECK_NEAR(values["duty_error_lowest_ps"], -5, 1e-3);
+    CHECK_NEAR(values["duty_error_code0_ps"], -5, 1e-3);
+    CHECK_NEAR(values["duty_error_code255_ps"], 7.75, 1e-3);
+}
+
+TEST_CASE(strobe_codes_failures)
+{
+    write("tool_strobe_a.txt", strobe_table(0, 127));
+    write("tool_strobe_b.txt", strobe_table(128, 255));
+    write("tool_strobe_garbled.txt", " code rise fall duty\n 0 1e-10 1e-10\n");
+
+    const std::string tool = STROBE_CODES_TOOL;
+    const std::string codes = " --codes 256 --fine-bits 4";
+    for (const std::string& arguments :
+         {codes + " tool_strobe_a.txt no_such_table.txt", codes + " tool_strobe_a.txt tool_strobe_garbled.txt",
+          codes + " tool_strobe_a.txt", codes + " tool_strobe_a.txt tool_strobe_b.txt tool_strobe_b.txt",
+          std::string(" --fine-bits 4 tool_strobe_a.txt tool_strobe_b.txt"), codes, std::string(""),
+          codes + " --bogus tool_strobe_a.txt tool_strobe_b.txt"}) {
+        Run result = run("tool_strobe_fail", tool + arguments);
         CHECK(result.status != 0);
         CHECK(result.out.empty());
         CHECK(!result.err.empty());

@@ -1,4 +1,4 @@
-* delay_codes: strobe path over all 256 st_delay codes, DQS pads to CK0 and CK1
+* delay_codes: strobe path over the st_delay codes of coarse_first to coarse_last, DQS pads to CK0 and CK1
 
 vdd vdd 0 {vdd}
 vbias vdd_bias 0 {vdd}
@@ -60,33 +60,11 @@ xmaop gated nd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdut gated c0 c1 c2 c3 f0 f1 f2 f3 gate delayed vdd 0 st_delay
 xclkbuf delayed gate ckout vdd 0 st_clkbuf
 
-* one pin at deskew mid code, and the input stages of the other 15
+* one pin at deskew mid code with its clock and gate loads, and the other 15 pins on the trunk
 xdsk ckout 0 0 0 0 vdd gate ck0 ck1 vdd 0 rx_deskew
-xo15p o15 ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
-xo15n o15 ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
-xo15t 0 ckout 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-
-* pin clock loads on each phase: the clock inputs of two rx_slicer (ckb and ckd inverters
-* with the tail, reset and dummy gates they drive) and the rx_deser clock input
-vinp inp 0 0.30
-xk0n ckb0 ck0 0 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xk0p ckb0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=8u l=0.13u ng=4
-xt0 vdd_ld ckb0 vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=16
-xr0 0 ckb0 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=4
-xd0n ckd0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xd0p ckd0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u ng=2
-xm0 ckd0 inp ckd0 vdd_ld sg13_lv_pmos w=19.2u l=0.13u ng=8
-xl0p l0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u
-xl0n l0 ck0 0 0 sg13_lv_nmos w=1u l=0.13u
-xk1n ckb1 ck1 0 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xk1p ckb1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=8u l=0.13u ng=4
-xt1 vdd_ld ckb1 vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=16
-xr1 0 ckb1 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=4
-xd1n ckd1 ck1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xd1p ckd1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u ng=2
-xm1 ckd1 inp ckd1 vdd_ld sg13_lv_pmos w=19.2u l=0.13u ng=8
-xl1p l1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u
-xl1n l1 ck1 0 0 sg13_lv_nmos w=1u l=0.13u
+xpin_clocks ck0 ck1 vdd_ld 0 pin_clock_load
+xpin_gate gate vdd_ld 0 pin_gate_load
+xothers ckout gate vdd_ld 0 other_pins
 
 .control
 option klu
@@ -97,6 +75,28 @@ let vhigh = op1.vsupply
 let half = vhigh / 2
 destroy all
 
+* run-in code
+* A deck that starts above coarse code 0 first runs the strobe at the last code of the coarse code
+* before, so that its first coarse change starts from the supplies and fine plates that the walk
+* from code 0 leaves there.
+let first = const.coarse_first
+let last = const.coarse_last
+if first > 0
+  let cc = first - 1
+  let b0 = vhigh * (cc - 2 * floor(cc / 2))
+  let b1 = vhigh * (floor(cc / 2) - 2 * floor(cc / 4))
+  let b2 = vhigh * (floor(cc / 4) - 2 * floor(cc / 8))
+  let b3 = vhigh * floor(cc / 8)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  alter vf0 dc = $&vhigh
+  alter vf1 dc = $&vhigh
+  alter vf2 dc = $&vhigh
+  alter vf3 dc = $&vhigh
+end
+
 * Schedule
 * The strobe runs without a break, so the local supplies stay at their running level, and a DQS
 * pulse carries each code. A fine code changes between two pulses while the fine bank is quiet,
@@ -106,7 +106,11 @@ destroy all
 * has left st_delay, in the low half of GATED. The pulses that enter before it may be cut and one
 * more lets vl settle, so none of them is measured.
 set tend = 560n
-stop when time > 7.6n
+if first > 0
+  stop when time > 5.3n
+else
+  stop when time > 7.6n
+end
 tran 20p $tend
 
 let period = 1.25e-9
@@ -121,8 +125,26 @@ end
 let pulse = vector(256)
 let pulse[0] = 6
 
-let cc = 0
-while cc < 16
+* The run-in pulse stands for the last pulse of the coarse code before. Its delay is taken from
+* pulse 0 on, since at the top codes the line holds more than one pulse.
+let runin = 8
+let runindelay = 0
+if first > 0
+  meas tran tfirst when v(delayed)=$&const.half rise=1
+  let dpad = tfirst - lead
+  let tchange = lead + (runin - 2) * period + dpad + 0.35e-9
+  delete all
+  stop when time > $&tchange
+  resume
+  let edge = runin - 1
+  meas tran tdone when v(delayed)=$&const.half rise=$&edge
+  let dpad = tdone - lead - (runin - 2) * period
+  let runindelay = dpad
+  let pulse[16 * first - 1] = runin
+end
+
+let cc = first
+while cc <= last
   if cc > 0
     let j = pulse[16 * cc - 1]
     let jnext = j + ceil((dpad + 0.85e-9) / period)
@@ -170,20 +192,30 @@ while cc < 16
   end
   let cc = cc + 1
 end
-let tlast = lead + pulse[255] * period + dpad + 2.5e-9
+let tlast = lead + pulse[16 * last + 15] * period + dpad + 2.5e-9
 delete all
 stop when time > $&tlast
 resume
 
 * Edges of code k: its GATED pulse, the st_delay output edges found from the delay of
-* code k - 1, then CK0 and CK1.
-let drise = vector(256)
-let dfall = vector(256)
-let duty = vector(256)
+* code k - 1, then CK0 and CK1. The run-in pulse is found from its own delay and is not written.
+let kfirst = 16 * first
+let klast = 16 * last + 15
+let count = klast - kfirst + 1
+let codes = vector(count)
+let drise = vector(count)
+let dfall = vector(count)
+let duty = vector(count)
 let lastrise = 0.2e-9
+let k = kfirst
+if first > 0
+  let k = kfirst - 1
+  let from = lead + pulse[k] * period - 0.05e-9
+  meas tran tinr when v(gated)=$&const.half rise=1 td=$&from
+  let lastrise = runindelay - (tinr - lead - pulse[k] * period)
+end
 let lastfall = lastrise
-let k = 0
-while k < 256
+while k <= klast
   let from = lead + pulse[k] * period - 0.05e-9
   meas tran tinr when v(gated)=$&const.half rise=1 td=$&from
   meas tran tinf when v(gated)=$&const.half fall=1 td=$&tinr
@@ -197,78 +229,25 @@ while k < 256
   meas tran tck1 when v(ck1)=$&const.half rise=1 td=$&from
   let lastrise = toutr - tinr
   let lastfall = toutf - tinf
-  let drise[k] = lastrise * 1e12
-  let dfall[k] = lastfall * 1e12
-  let duty[k] = (tck1 - tck0 - 625e-12) * 1e12
+  if k >= kfirst
+    let n = k - kfirst
+    let codes[n] = k
+    let drise[n] = lastrise
+    let dfall[n] = lastfall
+    let duty[n] = tck1 - tck0 - 625e-12
+  end
   let k = k + 1
 end
 
-* figures
-let range = drise[255] - drise[0]
-let rangefall = dfall[255] - dfall[0]
-let reversals = 0
-let stepmax = 0
-let k = 1
-while k < 256
-  let sr = drise[k] - drise[k - 1]
-  let sf = dfall[k] - dfall[k - 1]
-  if sr <= 0 | sf <= 0
-    let reversals = reversals + 1
-  end
-  if sr > stepmax
-    let stepmax = sr
-  end
-  if sf > stepmax
-    let stepmax = sf
-  end
-  let k = k + 1
-end
-let diffmax = vecmax(abs(drise - dfall))
-let dutymax = vecmax(abs(duty))
-let dutyhigh = vecmax(duty)
-let dutylow = vecmin(duty)
-
-* coarse step and fine full scale at each coarse code
-let ratiomin = 10
-let ratiomax = 0
-let k = 0
-while k < 15
-  let cstepk = drise[16 * k + 16] - drise[16 * k]
-  let ffs = drise[16 * k + 15] - drise[16 * k]
-  let ratio = ffs / cstepk
-  if ratio < ratiomin
-    let ratiomin = ratio
-  end
-  if ratio > ratiomax
-    let ratiomax = ratio
-  end
-  let k = k + 1
-end
-let d0 = drise[0]
-let d255 = drise[255]
-let duty0 = duty[0]
-let duty255 = duty[255]
-echo "delay_code0_ps = $&d0"
-echo "delay_code255_ps = $&d255"
-echo "range_ps = $&range"
-echo "range_fall_ps = $&rangefall"
-echo "reversals = $&reversals"
-echo "fine_step_ps = $&stepmax"
-echo "fine_ratio_min = $&ratiomin"
-echo "fine_ratio_max = $&ratiomax"
-echo "rise_fall_diff_max_ps = $&diffmax"
-echo "duty_error_max_ps = $&dutymax"
-echo "duty_error_highest_ps = $&dutyhigh"
-echo "duty_error_lowest_ps = $&dutylow"
-echo "duty_error_code0_ps = $&duty0"
-echo "duty_error_code255_ps = $&duty255"
-let k = 0
-while k < 256
-  let dr = drise[k]
-  let df = dfall[k]
-  let du = duty[k]
-  echo "table $&k $&dr $&df $&du"
-  let k = k + 1
-end
+* table of the codes, in seconds
+setplot new
+let code = tran1.codes
+let rise = tran1.drise
+let fall = tran1.dfall
+let duty = tran1.duty
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata delays.txt rise fall duty
 .endc
 .end
