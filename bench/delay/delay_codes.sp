@@ -127,7 +127,7 @@ let pulse[0] = 6
 
 * The run-in pulse stands for the last pulse of the coarse code before. Its delay is taken from
 * pulse 0 on, since at the top codes the line holds more than one pulse.
-let runin = 8
+let runin = 16
 let runindelay = 0
 if first > 0
   meas tran tfirst when v(delayed)=$&const.half rise=1
