@@ -46,6 +46,8 @@ Two sizing rules from the first cut still hold:
 
 The step between codes 16C+15 and 16C+16 is the coarse step less the fine full scale, so fine_step_ps is set by it and not by the fine LSB.
 
+analog/st_delay.sp writes each repeated cell once as a subcircuit ahead of st_delay: the delay cell (15 instances), the entry gate and the select NOR2 (8 each), the select complement (4), the chain merge (2), the bleeder leg (7, the chain b legs with a longer rppd and a narrower switch), the fine node (2) and the fine bit (4, sized by weight). The select switches of the legs, the local supply and the output wire stay in st_delay itself. The nets between the cells keep their names (ma3_0, da3_0, oa, ob, fx, fy and so on).
+
 ## rx_deskew
 
 CKIN drives one small inverter (NMOS 0.5 um), because st_clkbuf drives 16 of them. Two delay stages follow. Each has a strong inverter (NMOS 2 um, PMOS 6 um, so that rising and falling nodes are about equally sensitive to a cap), an rppd of about 2 kohm and a bank of switched cap_cmim. The rppd makes most of the added delay an rppd-cap_cmim product, which moves less over corners than an inverter resistance (range ratio slow to fast 1.8 against about 2.5 for a cap behind an inverter).
@@ -80,18 +82,18 @@ Note that RSTB must stay high until the last CK1 edge of a read has stored bit 1
 
 ## Benches
 
-Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. The deser_codes and deser_reads figures at slow, slow -40 C and fast are from the CI run of commit cc6b358 (`signoff run`), with the ring of this revision; the tt column of deser_reads is from the first capture ring and was not rerun.
+Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay rows are from the bench in four decks with the shared fixtures (see Delay bench in Strobe path, which also gives the figures of the single deck before it). The deskew_codes rows are from the cell set with the first-edge bleeders, the stiffer supplies and the 2.25 um entry PMOS. The deser_codes and deser_reads figures at slow, slow -40 C and fast are from the CI run of commit cc6b358 (`signoff run`), with the ring of this revision; the tt column of deser_reads is from the first capture ring and was not rerun.
 
 | Bench | Deck | Figure | fast | tt | slow |
 |---|---|---|---|---|---|
-| delay | bench/delay_codes.sp | delay_code0_ps (rise) | 232.4 | 311.4 | 432.0 |
-| | | range_ps, range_fall_ps | 1122.9, 1120.3 | 1556.4, 1553.9 | 2252.6, 2248.3 |
+| delay | bench/delay/run | delay_code0_ps (rise) | 233.2 | 311.7 | 432.0 |
+| | | range_ps, range_fall_ps | 1122.2, 1120.4 | 1556.0, 1554.1 | 2252.6, 2248.4 |
 | | | reversals | 0 | 0 | 0 |
-| | | fine_step_ps | 21.6 | 20.5 | 22.1 |
-| | | fine_ratio_min, fine_ratio_max | 0.708, 0.761 | 0.797, 0.836 | 0.865, 0.900 |
-| | | rise_fall_diff_max_ps | 3.6 | 4.0 | 3.9 |
-| | | duty_error_max_ps (lowest, highest) | 6.0 (-6.0, 4.2) | 5.7 (-1.6, 5.7) | 5.8 (-2.3, 5.8) |
-| | | CPU time of the run (min) | 6.9 | 5.6 | 6.2 |
+| | | fine_step_ps | 22.4 | 19.3 | 22.1 |
+| | | fine_ratio_min, fine_ratio_max | 0.697, 0.779 | 0.807, 0.839 | 0.866, 0.901 |
+| | | rise_fall_diff_max_ps | 3.7 | 3.9 | 4.1 |
+| | | duty_error_max_ps (lowest, highest) | 9.75 (-9.75, 1.2) | 5.8 (-5.8, 2.4) | 7.1 (-7.1, 1.5) |
+| | | processor time of the longest of four runs (min) | 4.3 | 4.5 | 4.1 |
 | deskew_codes | bench/deskew_codes.sp | delay_code0_ps | 355.4 | 481.6 | 662.3 |
 | | | range_ps | 121.3 | 164.9 | 218.3 |
 | | | step_max_ps | 5.40 | 7.14 | 9.17 |
@@ -102,13 +104,13 @@ Every deck is run with `signoff sim CONFIG BENCH --corner CORNER`. The delay and
 | | | Q stable before the next RCLK rising (ps, codes 0 and 31) | 4794 | | 4590 |
 | | | deser_supply_ua (code 0, code 31) | 271.3, 271.2 | | 233.9, 234.3 |
 
-delay_codes runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp and st_restore biased from bias_gen as in the lane, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the clock inputs of two rx_slicer and of rx_deser on each phase, and the input stages of the other 15 pins on the trunk. The strobe runs without a break through one transient, so the local supplies stay at their running level, and one DQS pulse carries each code. The code lines come from 1 kohm sources with 40 fF of wire, so a bit moves in about 100 ps like a register output.
+The delay bench runs the whole strobe path: the DQS pads from 40 ohm DRAM drivers with 100 ps edges, two rx_term, rx_amp and st_restore biased from bias_gen as in the lane, the GATED output stage of st_gate, st_delay, st_clkbuf, and one rx_deskew at mid code with the pin's clock and gate loads and the other 15 pins from bench/fixtures.sp. It walks the codes in four decks of four coarse codes side by side (see Delay bench in Strobe path). The strobe runs without a break through each deck, so the local supplies stay at their running level, and one DQS pulse carries each code. The code lines come from 1 kohm sources with 40 fF of wire, so a bit moves in about 100 ps like a register output.
 
 Within a coarse code the fine code changes between two pulses while the fine bank is quiet, at a time taken from the delay of the pulse two before. A fine bit that turns off there leaves its plate at VSS while its node is high, and the switch junction clamps it on the next edge. In a first cut that made the rise steps read 9.2 ps and then 1.0 ps around code 8 at tt, so the pulse after a change to an even fine code is not measured. A coarse code changes only once the last pulse of the coarse code before has left st_delay, in the low half of GATED. The pulses that enter before the change may be cut, and one more lets vl settle, so none of them is measured. The deck then finds the st_delay output edges of each code from the delay of the code before, and then CK0 and CK1. It prints the st_delay figures and duty_error_max_ps, the largest |CK1 rising - CK0 rising - 625 ps| over the 256 codes.
 
-A run takes 5.6 to 6.9 min of CPU a corner (table below), against 15 min at fast and tt and 20 to 30 min at slow for the first version, which waited for each pulse to leave the whole path before setting the next code. Note that the time step matters here. In hand-run copies of the deck over the first 48 codes at tt (schematic), a 50 ps maximum step instead of 20 ps moved the delays by up to 13 ps. Against a 5 ps step, the 20 ps step was within 5.3 ps in delay and 1.8 ps in a step, and trtol = 20 saved a third of the CPU time but was 2.3 ps off in a step. The smallest fine step at fast is 1.7 ps, so the deck keeps the 20 ps step and the default tolerances. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
+As a single deck over all codes a run took 5.6 to 6.9 min of CPU a corner with the first cells of this table, and 11 to 12.6 min with the present cells, against 15 min at fast and tt and 20 to 30 min at slow for the first version, which waited for each pulse to leave the whole path before setting the next code. Note that the time step matters here. In hand-run copies of the deck over the first 48 codes at tt (schematic), a 50 ps maximum step instead of 20 ps moved the delays by up to 13 ps. Against a 5 ps step, the 20 ps step was within 5.3 ps in delay and 1.8 ps in a step, and trtol = 20 saved a third of the CPU time but was 2.3 ps off in a step. The smallest fine step at fast is 1.7 ps, so the deck keeps the 20 ps step and the default tolerances. The first try measured each code in its own transient from rest, and the result moved by 10 to 20 ps between the first and the fourth edge as the local supplies settled.
 
-Note that the duty error carries every block's own, and the entry PMOS of st_delay sets the balance of the whole path because it moves every corner alike. With the entry at 2.4 um and the present st_restore, st_clkbuf and rx_deskew, the path sat between -9.5 and -1.4 ps at slow and between -9.7 and -1.6 ps at fast. With 2.25 um it sits between -2.3 and 5.8 ps at slow and between -6.0 and 4.2 ps at fast. The first version of the path sat between -14.8 and -2.2 ps at fast.
+Note that the duty error carries every block's own, and the entry PMOS of st_delay sets the balance of the whole path because it moves every corner alike. With the entry at 2.4 um and the present st_restore, st_clkbuf and rx_deskew, the path sat between -9.5 and -1.4 ps at slow and between -9.7 and -1.6 ps at fast. With 2.25 um it sat between -2.3 and 5.8 ps at slow and between -6.0 and 4.2 ps at fast with the bench's first hand-written pin clock loads, and with the four real rx_slicer of the fixtures it sits between -7.1 and 1.5 ps at slow and between -9.75 and 1.2 ps at fast, so the strobe_duty row has almost no margin left at fast. The first version of the path sat between -14.8 and -2.2 ps at fast.
 
 deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
 

@@ -100,6 +100,12 @@ The row stays unmet at 245.6 ps.
 | a probe deck with cell copies named by suffix stopped with "device already exists" | a source named vd plus the suffix D clashed with vdd, since SPICE names are not case sensitive | suffixes that cannot spell another net |
 | strobe_bounce at 43.5 ps against 40 ps at tt | mainly the reworked st_delay and rx_deskew (40.2 ps with the first strobe cells), plus about 3 ps from the new st_restore | not fixed; a 20 pF local-supply cap in st_restore and st_clkbuf did not help. With the present cells the figure is 41.2 ps at CK0 |
 | st_restore duty-cycle error 10.08 ps at slow in the sign-off run, against 10 ps | making st_restore faster (PAD to its output 281 to 198 ps at tt) traded against its slow-corner duty cycle, and the margin of 0.9 ps seen in its own bench was spent | not fixed in that version. The present cell gives 2.6 ps at slow and 8.3 ps at fast (restore_duty) |
+| The delay bench ran past its 30-minute time-out at every corner on a loaded machine, and took 11 minutes of processor time at tt on an idle one (delay) | one 560 ns transient on one ngspice thread walked all 256 codes | the bench is a script that runs four decks of four coarse codes side by side, each under 5 minutes of processor time at every corner, and strobe_codes joins their tables |
+| With a run-in of eight pulses, the first codes of the later delay decks read up to 0.9 ps (rise) and 1.6 ps (duty error) off one long run over all 256 codes at tt (delay, split against a hand-run copy of the deck over coarse codes 0 to 15) | the path had not settled in the 10 ns of run-in from its operating point | a run-in of 16 pulses, after which those codes read within 0.2 ps (rise) and 1.0 ps (duty error) of the long run, the spread that codes far from a boundary show between the two runs |
+| A hand-run copy of a delay deck stopped with "Mismatch: 0 formal but 2 actual params" on the fixtures | the deck included the cells twice, once through the header, and with the second copies ignored ngspice did not give rx_slicer the m parameter that the fixture's m=2 asks for | the netlist is included once |
+| The fixtures' m=15 instances did not stand for 15 copies (ngspice 45, checked on resistors) | ngspice adds m={m} to every line below an instance with m, so an inner m is replaced rather than multiplied (m=3 around m=2 around a device gave 3 copies), and once one instance of a subcircuit has an m, the device m inside every other instance of it falls to 1 | the fixtures carry m on device lines only and are never instantiated with m (main, 759fc1d) |
+| The delay decks could not write their table from the transient's plot (delay) | ngspice's control language can't name a vector of another plot through a variable (`$plot.vector`), nor assign into another plot, and `wrdata` of vectors with no scale wrote a single row | the deck's measure loop fills vectors in the transient plot, and a new plot with the code as its scale copies them from tran1 and writes them with wrdata |
+| duty_error_max_ps at fast read 10.3 ps against its 10 ps row once the bench had the fixtures' pin clock loads, and 9.75 ps in the run with the longer run-in (delay, code 212) | the four real rx_slicer make CK1 rise 2 to 5 ps earlier against CK0 than the hand-written loads did, and single codes move by up to 3 ps of duty error between two runs at fast | not fixed, and the row has no margin left at fast. A slightly narrower st_delay entry PMOS would centre the path, since it moves the balance at every corner alike (about 8 ps for 0.15 um), but that is a change of the cell and is not made with the bench |
 
 ## Strobe path first edges
 

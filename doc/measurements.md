@@ -1,6 +1,6 @@
 # Measurement library notes
 
-The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table` and `crossings` in build/cmake/bin). Every reader refuses what it can't read: a missing file, a missing column, a non-numeric or non-finite field, a ragged row, time that does not increase, or an empty file all throw, and the tools then exit non-zero with nothing on stdout.
+The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table`, `strobe_codes` and `crossings` in build/cmake/bin). Every reader refuses what it can't read: a missing file, a missing column, a non-numeric or non-finite field, a ragged row, time that does not increase, or an empty file all throw, and the tools then exit non-zero with nothing on stdout.
 
 ## Definitions
 
@@ -16,6 +16,7 @@ The measurements are C++17 in meas/ (library `lichen_meas`, tools `delay_table` 
 | reversals | Codes whose delay is not above the previous code's |
 | step_max_ps, fine_step_ps | Largest step magnitude between neighbouring codes, and inside a coarse code |
 | fine_fullscale_ratio | (d(C, 15) − d(C, 0)) / (d(C + 1, 0) − d(C, 0)), min and max over C, so a ratio below 1 means the boundary step is positive |
+| Strobe path figures (strobe_codes) | From the delay bench's tables of code, st_delay rising and falling delay, and CK1 rising − CK0 rising − 625 ps. Every code from 0 to 255 must appear once over all tables. reversals counts codes where either edge is not above the previous code's, fine_step_ps is the largest signed step on either edge with the coarse boundaries included, and fine_ratio_min and fine_ratio_max take the rising edge. The duty-error figures are the largest magnitude, the highest, the lowest and those at codes 0 and 255 |
 
 The eye is taken per slicer against its own threshold because the sum of the two margins cancels the threshold. A slicer does not switch at its tap: when one phase resets, its tails kick OUTP while the other phase decides, and the lane measures each slicer 28 to 36 mV below its tap at tt. With taps centred on a 140 mV eye and an offset of −24 mV, the margins are 94 and 46 mV and the eye reads 92 mV. With ones at +70 mV, zeros at −70 mV and the threshold 40 mV high, the sum reads 140 mV while the margin-based eye reads 60 mV, which is what the slicer sees.
 

@@ -84,6 +84,36 @@ strobe_first_edge starts from the operating point with the gate closed, which st
 
 strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open, and one real rx_deskew with its CK0 loads on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0. shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CK0 delay difference between the two runs. A DQ pin's rx_amp against vref_gen, fed by the same DRAM edges, gives data_shift_pp_ps (PAD crossing VREF to OUTP crossing OUTN), and strobe_data_shift_pp_ps is the peak-to-peak of the strobe shift less the data shift.
 
+## Delay bench
+
+The bench `delay` (bench/delay/run) measures the whole strobe path at all 256 st_delay codes on a running strobe: the DQS pads from 40 ohm DRAM drivers, two rx_term, rx_amp and st_restore on bias_gen, the GATED stage of st_gate, st_delay, st_clkbuf and one rx_deskew at mid code to CK0 and CK1. That pin's clock and gate loads and the other 15 pins on the trunk and GATE come from bench/fixtures.sp. The bench used to be one 560 ns transient, which took 11 minutes of processor time at tt and ran past its 30-minute time-out on a loaded machine.
+
+The script now writes four decks from bench/delay/delay_codes.sp, each behind a small include that names the coarse codes it walks (0 to 3, 4 to 7, 8 to 11 and 12 to 15). It runs them side by side with one ngspice thread and one folder each, at most four at once (DELAY_JOBS sets fewer), and strobe_codes (meas/) joins their per-code tables into the figures that the single deck printed, under the same names. A failed run, a failed measure or a missing code fails the bench. Each deck keeps the single deck's schedule. A deck that starts above coarse code 0 first runs the strobe for 16 pulses at the last code of the coarse code before, and then makes its first coarse change under the same rule as the long run, so that its first codes see the supplies and fine plates that the walk from code 0 leaves there. Against a hand-run copy of the deck over all 16 coarse codes at tt (schematic), the first two codes of each deck read within 0.3 ps in delay and 1.0 ps in duty error, and the 14 figures agree to within 0.1 ps and 0.0003 in the fine ratio. Codes far from any boundary move by up to 0.4 ps in delay and 2.2 ps in duty error between the same two runs, so the split adds nothing beyond the bench's own spread.
+
+The table compares the single deck bench/delay_codes.sp of commit e2f0e66, with its hand-written trunk and pin clock loads, against the present bench, each from `signoff sim signoff/lichen_dq.toml delay --corner CORNER` (schematic). Processor time is user plus system time of the whole command, on a machine shared with 10 to 14 other ngspice runs, and the new bench ran two decks at once (DELAY_JOBS=2).
+
+| Figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| delay_code0_ps | 311.447 | 311.698 | 431.956 | 431.955 | 232.387 | 233.158 |
+| delay_code255_ps | 1867.8 | 1867.7 | 2684.6 | 2684.6 | 1355.3 | 1355.4 |
+| range_ps | 1556.35 | 1556 | 2252.64 | 2252.64 | 1122.91 | 1122.24 |
+| range_fall_ps | 1553.94 | 1554.11 | 2248.27 | 2248.38 | 1120.33 | 1120.37 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 |
+| fine_step_ps | 20.5 | 19.3 | 22.1 | 22.11 | 21.6 | 22.4 |
+| fine_ratio_min | 0.796829 | 0.806981 | 0.865184 | 0.865643 | 0.707713 | 0.696765 |
+| fine_ratio_max | 0.835882 | 0.83874 | 0.900364 | 0.900646 | 0.760962 | 0.77924 |
+| rise_fall_diff_max_ps | 3.99 | 3.87 | 3.9 | 4.06 | 3.6 | 3.71 |
+| duty_error_max_ps | 5.66 | 5.8 | 5.78 | 7.1 | 6 | 9.75 |
+| duty_error_highest_ps | 5.66 | 2.37 | 5.78 | 1.54 | 4.23 | 1.22 |
+| duty_error_lowest_ps | -1.6 | -5.8 | -2.3 | -7.1 | -6 | -9.75 |
+| duty_error_code0_ps | 2.631 | 0.855 | 4.326 | -0.488 | -1.612 | -3.768 |
+| duty_error_code255_ps | 0.1 | -2.3 | -1 | -5.5 | -5.2 | -3.4 |
+| processor time of the bench (s) | 687 | 1024 | 683 | 937 | 755 | 944 |
+| processor time of the longest run (s) | 687 | 272 | 683 | 246 | 755 | 260 |
+| wall time of the bench (min:s) | 12:33 | 11:56 | 12:38 | 10:10 | 15:19 | 11:03 |
+
+The fixtures put four real rx_slicer on the pin's clocks, and CK1 now rises earlier against CK0, by 3.1 ps at tt, 4.7 ps at slow and 2.4 ps at fast on average over the codes. duty_error_max_ps at fast is 9.75 ps against its 10 ps row, at code 212. The same deck with an 8-pulse run-in read 10.3 ps at that code, and the duty error of single codes moves by up to 3 ps at fast between two such runs, so the row sits inside the bench's own spread. The st_delay delays move by up to 1.4 ps a code between the old and the new bench at tt and slow and by up to 3.6 ps at fast, the spread of two runs with a 20 ps time step, which is also why fine_ratio_max at fast moved by 0.018. The whole bench takes more processor time than the single deck, because the fixtures simulate four slicers and the three later decks each add a run-in, but no run takes more than 4.6 minutes.
+
 ## First edges
 
 The first edges of a read must see the same path as the stream on which the strobe was centred. Three kinds of memory made them differ, and the path was first 48.1 ps off at tt, 94.5 ps at slow and 22.8 ps at fast.
