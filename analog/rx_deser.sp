@@ -22,6 +22,12 @@ xmpc1p p0b CK0 VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmpc2n p0 p0b VSS VSS sg13_lv_nmos w=2u l=0.13u  $ 14 latches
 xmpc2p p0 p0b VDD VDD sg13_lv_pmos w=4u l=0.13u
 
+* pointer clock dummy on CK1, so that both pin clocks carry the same load
+xmpd1n d0b CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmpd1p d0b CK1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmpd2n d0 d0b VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmpd2p d0 d0b VDD VDD sg13_lv_pmos w=4u l=0.13u
+
 * delayed capture clocks
 * Y reaches the ring after the next edge of the other phase at slow and -40 C, so each front flop
 * stores on that edge delayed by six gates, which puts the store about midway between the latest

@@ -4,7 +4,8 @@
 * lines here, and no fixture is instantiated with m.
 
 * Gates of the capture ring on its inputs: the front flops' input inverters on Y0 and Y1, the
-* pointer clock inverter and a capture clock input on CK0, the other capture clock input on CK1
+* pointer clock inverter and a capture clock input on CK0, the other capture clock input and the
+* pointer clock dummy on CK1
 .subckt ring_inputs Y0 Y1 CK0 CK1 VDD VSS
 xy0n y0b Y0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xy0p y0b Y0 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -16,6 +17,8 @@ xc0n c0 CK0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xc0p c0 CK0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xc1n c1 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xc1p c1 CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xd1n d1 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xd1p d1 CK1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends ring_inputs
 
 * Clock loads of one pin on CK0 and CK1: two rx_slicer a phase, their inputs at the output common
