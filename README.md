@@ -76,11 +76,11 @@ The project needs the machine's `signoff` command (the project's sign-off: only 
 
 | Folder | Contents |
 |---|---|
-| analog/ | one leaf cell a file, and the parents rx_slice, rx_pin and strobe that decks include |
+| analog/ | one leaf cell a file, and the parents rx_slice, rx_front, rx_pin and strobe that decks include |
 | layout/ | the script that draws rx_slice (`make layout`) and the wiring sum of an extracted netlist (doc/layout.md) |
 | rtl/ | the training logic, one SystemVerilog module a file (doc/logic.md) |
 | model/ | the link model: parameter file, amplifier, pin, window and the link around the Verilated logic (model/README.md) |
-| bench/ | DRAM bench, channel, bump network, block decks, the lane script and its C++ tools, the logic bench, sizing sweeps |
+| bench/ | DRAM bench, channel, bump network, the shared fixtures (fixtures.sp), block decks, the lane (bench/lane: script, decks and C++ tools), the delay bench (bench/delay), the logic bench, sizing sweeps |
 | plots/ | the scripts that draw the plots in doc/ from bench and model output and from a GDS (`make plots`) |
 | meas/ | eye, error-count and delay measurements in C++17, with their CTest cases |
 | signoff/ | the configuration, the specification's limits and the list of open items |
