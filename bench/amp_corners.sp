@@ -1,4 +1,5 @@
 * rx_amp with its bias, reference, termination and slicer load
+.include bench/fixtures.sp
 .param vdd=1.2
 
 * separate supplies to split the current
@@ -16,11 +17,10 @@ vib2 vsink ib2 0
 vib3 vsink ib3 0
 xvref vref vddr 0 vref_gen
 
-* pad through a 40 ohm source, 140 fF of pad metal beside the ESD
+* pad through a 40 ohm source
 vsrc src 0 0.3 ac 1
 rsrc src pad 40
-cpad pad 0 140f
-xterm pad vddx 0 rx_term
+xpad pad vddx 0 dq_pad
 
 * vinn reads the current into INN for its capacitance
 vib0 ibamp ib0 0
@@ -28,16 +28,13 @@ vinn vref inn 0 ac 0
 xdut pad inn outp outn ibamp vdda 0 rx_amp
 xcneut outn inn cap_cmim w=6.8u l=6.8u  $ as in rx_pin
 
-* four slicers on each output (OUTN as the dummy), CK low, INN at the CM threshold
+* four slicers on OUTP, CK low, INN at the CM threshold, and the OUTN dummies of rx_pin
 vth th 0 {0.3*vdd/1.2}
 xslp0 outp th 0 sp0p sp0n vdds 0 rx_slicer
 xslp1 outp th 0 sp1p sp1n vdds 0 rx_slicer
 xslp2 outp th 0 sp2p sp2n vdds 0 rx_slicer
 xslp3 outp th 0 sp3p sp3n vdds 0 rx_slicer
-xsln0 outn th 0 sn0p sn0n vdds 0 rx_slicer
-xsln1 outn th 0 sn1p sn1n vdds 0 rx_slicer
-xsln2 outn th 0 sn2p sn2n vdds 0 rx_slicer
-xsln3 outn th 0 sn3p sn3n vdds 0 rx_slicer
+xdummies outn vdds slicer_inputs
 
 * one load unit alone, for its value at the corner
 vunit unit 0 1

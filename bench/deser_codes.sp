@@ -1,4 +1,5 @@
 * deser_codes: rx_deskew and the capture ring at deskew codes 0 and 31, read out on RCLK from st_div
+.include bench/fixtures.sp
 
 .param code=0
 .param tck0=1n
@@ -17,29 +18,23 @@ vcode code 0 {code*vdd}
 vrst rst_s 0 pwl(0 0 3n 0 3.1n {vdd})
 rrst rst_s rstb 200
 
-* st_delay output stage stand-in, then the real st_clkbuf; the other 15 rx_deskew inputs are lumped
+* output stage of st_delay, then the real st_clkbuf, loaded by this rx_deskew and the
+* other 15 pins
 vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
 rsrc src drv0 50
-xd1p drv1 drv0 vdd_drv vdd_drv sg13_lv_pmos w=1u l=0.13u
-xd1n drv1 drv0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xd2p drv2 drv1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
-xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
+xdrv drv0 drv2 vdd_drv 0 delay_output
 xbuf drv2 rstb ckin vdd_drv 0 st_clkbuf
-xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
-xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
+xpins ckin rstb vdd_ld 0 other_pins
 
 * CK800 in step with the strobe through a clock driver into st_div, logic reset released at 3.3 ns,
 * so RCLK rises about 4.5 ns + k x 5 ns, in the middle of the time each group holds still
 vck800 c8s 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
 rck800 c8s c8_in 100
-xc1p c8_1 c8_in vdd_drv vdd_drv sg13_lv_pmos w=2u l=0.13u
-xc1n c8_1 c8_in 0 0 sg13_lv_nmos w=1u l=0.13u
-xc2p ck800 c8_1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
-xc2n ck800 c8_1 0 0 sg13_lv_nmos w=2u l=0.13u
+xck800 c8_in ck800 vdd_drv 0 ck800_driver
 vdrs drss 0 pwl(0 0 3.3n 0 3.4n {vdd})
 rdrs drss divrst 1k
 xdiv ck800 divrst rclk vdd_drv 0 st_div
-crclk15 rclk 0 50f  $ the other 15 rings
+xrings rclk vdd_drv 0 ring_read_clocks count=15  $ the other 15 rings
 
 * HSEL steps 1 ns after each RCLK edge from 14.5 ns on: groups 0, 1, 2, 0, ...
 vhs0 hs0s 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 30.5n 0 30.6n {vdd} 35.5n {vdd} 35.6n 0)
@@ -50,13 +45,9 @@ rhs1 hs1s hsel1 1k
 vdk vdd_dk 0 {vdd}
 xdsk ckin code code code code code rstb ck0 ck1 vdd_dk 0 rx_deskew
 
-* slicer clock loads
-vinp inp 0 0.30
-vinn inn 0 0.32
-xs0 inp inn ck0 s0p s0n vdd_ld 0 rx_slicer
-xs1 inp inn ck0 s1p s1n vdd_ld 0 rx_slicer
-xs2 inp inn ck1 s2p s2n vdd_ld 0 rx_slicer
-xs3 inp inn ck1 s3p s3n vdd_ld 0 rx_slicer
+* the pin's slice
+xclocks ck0 ck1 vdd_ld 0 slice_clock_load
+xresets rstb vdd_ld 0 slice_gate_load
 
 * mux outputs: PRBS7, even bits on phase 0 and odd bits on phase 1. Each bit is valid for
 * one UI from its own clock edge plus tcy, then turns to its complement, the way a

@@ -1,4 +1,5 @@
 * deser_reads: two BL16 reads through rx_amp, rx_slice, rx_deskew and the capture ring, read out on RCLK
+.include bench/fixtures.sp
 .param h1=0.042
 .param ui=625p
 .param t0=1n
@@ -6,7 +7,6 @@
 .param tdrop=15n
 * DQ source levels, found from the DC transfer below: read 2 puts OUTP 50 mV beyond the threshold in
 * use, so its Y edges come late, and middle bits of read 1 put OUTP halfway between the thresholds.
-* With 35 mV the untrimmed slicers decided the first bit of read 2 wrong at fast.
 .param phi=0.4 plo=0.2 pmid=0.3
 * PAD to OUTP delay less CKIN to CK0, found by the first run below
 .param tdly=0.7n
@@ -17,12 +17,8 @@ vsl vdd_sl 0 {vdd}
 vdk vdd_dk 0 {vdd}
 vdv vdd_dv 0 {vdd}
 
-* bias, reference, pad and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+* bias and reference
+xbias ib0 vref vdd 0 amp_bias
 
 * DQ from a 40 ohm driver: preamble low, 16 PRBS7 bits a read, postamble low. Read 1 swings to vddq
 * except bits 2, 7 and 10, each a middle 1 after a 0, which the Vref+h1 slicer reads as 0. The 1 that
@@ -49,35 +45,22 @@ vpad pads 0 pwl(0 0 {t0+0.5*ui+tdly-50p} 0 {t0+0.5*ui+tdly+50p} {vddq}
 + {t1+14.5*ui+tdly-50p} {plo} {t1+14.5*ui+tdly+50p} {phi}
 + {t1+16.5*ui+tdly-50p} {phi} {t1+16.5*ui+tdly+50p} {plo} {t1+20*ui} {plo} {t1+20*ui+100p} 0)
 rpad pads pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref outp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref outp outn ib0 vdd 0 pin_amp
 
-* OUTN dummies as in rx_pin
-xdummy0 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy1 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy2 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy3 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy4 vdd outn vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-
-* thresholds CM +- h1 through the ladder and tree impedance onto the hold caps
+* thresholds CM +- h1
 vthp thps 0 {vdd/4+h1}
 vthm thms 0 {vdd/4-h1}
-xrth0 thps th0 0 rppd w=1u l=28u b=0
-xrth1 thms th1 0 rppd w=1u l=28u b=0
-xrth2 thps th2 0 rppd w=1u l=28u b=0
-xrth3 thms th3 0 rppd w=1u l=28u b=0
-xcth0 th0 0 cap_cmim w=32u l=32u
-xcth1 th1 0 cap_cmim w=32u l=32u
-xcth2 th2 0 cap_cmim w=32u l=32u
-xcth3 th3 0 cap_cmim w=32u l=32u
+xth0 thps th0 0 threshold_hold
+xth1 thms th1 0 threshold_hold
+xth2 thps th2 0 threshold_hold
+xth3 thms th3 0 threshold_hold
 
 * Gate: opens at 0.5 ns, closes at 13.7 ns with the strobe resting high, opens again at 16.2 ns
-* after the strobe has dropped low, and closes at 29 ns. GATE carries 16 pins. Each closing comes
-* about 0.7 ns after the last CK1 edge of the read at slow, once the ring has stored bit 15.
+* after the strobe has dropped low, and closes at 29 ns. Each closing comes about 0.7 ns after the
+* last CK1 edge of the read at slow, once the ring has stored bit 15.
 vgate gates 0 pwl(0 0 0.5n 0 0.6n {vdd} 13.7n {vdd} 13.8n 0 16.2n 0 16.3n {vdd} 29n {vdd} 29.1n 0)
 rgate gates gate 200
-cgate gate 0 400f
 
 * strobe: edge k of a read at t0 + k ui or t1 + k ui. Read 1 ends high after a postamble edge and
 * drops at tdrop while the gate is closed. Read 2 ends low.
@@ -101,13 +84,9 @@ vck cks 0 pwl(0 0 {t0+0*ui-30p} 0 {t0+0*ui+30p} {vdd} {t0+1*ui-30p} {vdd} {t0+1*
 + {t1+14*ui-30p} 0 {t1+14*ui+30p} {vdd} {t1+15*ui-30p} {vdd} {t1+15*ui+30p} 0
 + {t1+16*ui-30p} 0 {t1+16*ui+30p} {vdd} {t1+17*ui-30p} {vdd} {t1+17*ui+30p} 0)
 rck cks ck_in 50
-xd1p ck_1 ck_in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd1n ck_1 ck_in 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xd2p ck_2 ck_1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xd2n ck_2 ck_1 0 0 sg13_lv_nmos w=2u l=0.13u
+xdrv ck_in ck_2 vdd 0 delay_output
 xbuf ck_2 gate trunk vdd 0 st_clkbuf
-xo15p o15 trunk vdd vdd sg13_lv_pmos w=15u l=0.13u ng=3  $ the other 15 rx_deskew inputs
-xo15n o15 trunk 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
+xpins trunk gate vdd 0 other_pins
 
 * pin clocks at deskew mid code
 vcode code 0 {vdd}
@@ -117,14 +96,11 @@ xdsk trunk 0 0 0 0 code gate ck0 ck1 vdd_dk 0 rx_deskew
 * about 3.8 ns + k x 5 ns
 vck800 c8s 0 pulse(0 {vdd} 2.05n 60p 60p 565p 1.25n)
 rck800 c8s c8_in 100
-xc1p c8_1 c8_in vdd_dv vdd_dv sg13_lv_pmos w=2u l=0.13u
-xc1n c8_1 c8_in 0 0 sg13_lv_nmos w=1u l=0.13u
-xc2p ck800 c8_1 vdd_dv vdd_dv sg13_lv_pmos w=4u l=0.13u
-xc2n ck800 c8_1 0 0 sg13_lv_nmos w=2u l=0.13u
+xck800 c8_in ck800 vdd_dv 0 ck800_driver
 vdrs drss 0 pwl(0 0 2.2n 0 2.3n {vdd})
 rdrs drss divrst 1k
 xdiv ck800 divrst rclk vdd_dv 0 st_div
-crclk rclk 0 50f  $ the other 15 rings
+xrings rclk vdd_dv 0 ring_read_clocks count=15  $ the other 15 rings
 
 * HSEL from the logic 0.8 ns after each RCLK edge: groups 0, 1 and 2 of each read
 vhs0 hs0s 0 pwl(0 0 9.6n 0 9.7n {vdd} 14.6n {vdd} 14.7n 0 24.6n 0 24.7n {vdd} 29.6n {vdd} 29.7n 0)

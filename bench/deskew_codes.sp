@@ -1,4 +1,5 @@
 * deskew_codes: rx_deskew over all 32 codes with its real driver and load
+.include bench/fixtures.sp
 
 vdd vdd 0 {vdd}
 vdrv vdd_drv 0 {vdd}
@@ -15,32 +16,19 @@ vc4 code4 0 0
 vgt gate_s 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rgt gate_s gate 100
 
-* st_delay output stage stand-in, then the real st_clkbuf, loaded by this rx_deskew and
-* the input stages of the other 15
+* output stage of st_delay, then the real st_clkbuf, loaded by this rx_deskew and
+* the other 15 pins
 vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 565p 1.25n)
 rsrc src drv0 50
-xd1p drv1 drv0 vdd_drv vdd_drv sg13_lv_pmos w=1u l=0.13u
-xd1n drv1 drv0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xd2p drv2 drv1 vdd_drv vdd_drv sg13_lv_pmos w=4u l=0.13u
-xd2n drv2 drv1 0 0 sg13_lv_nmos w=2u l=0.13u
+xdrv drv0 drv2 vdd_drv 0 delay_output
 xbuf drv2 gate ckin vdd_drv 0 st_clkbuf
-xo15p o15 ckin vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=3
-xo15n o15 ckin 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=3
-xo15t 0 ckin 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=3
+xpins ckin gate vdd_ld 0 other_pins
 
 xdut ckin code0 code1 code2 code3 code4 gate ck0 ck1 vdd 0 rx_deskew
 
-* next stage: two rx_slicer per phase and the rx_deser clock input (its first inverter)
-vinp inp 0 0.30
-vinn inn 0 0.32
-xs0 inp inn ck0 s0p s0n vdd_ld 0 rx_slicer
-xs1 inp inn ck0 s1p s1n vdd_ld 0 rx_slicer
-xs2 inp inn ck1 s2p s2n vdd_ld 0 rx_slicer
-xs3 inp inn ck1 s3p s3n vdd_ld 0 rx_slicer
-xl0p l0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=4u l=0.13u
-xl0n l0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u
-xl1p l1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=4u l=0.13u
-xl1n l1 ck1 0 0 sg13_lv_nmos w=2u l=0.13u
+* the pin's slice and capture ring
+xclocks ck0 ck1 vdd_ld 0 pin_clock_load
+xresets gate vdd_ld 0 pin_gate_load
 
 .control
 option klu

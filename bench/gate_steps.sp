@@ -1,8 +1,10 @@
 * gate_steps: st_gate pattern steps on both CK800 edges and a clean GATED
+.include bench/fixtures.sp
 
 vdd vdd 0 {vdd}
 vgt vdd_gt 0 {vdd}
 vdl vdd_dl 0 {vdd}
+vld vdd_ld 0 {vdd}
 
 * CK800, rising edges at 0.5 ns + k x 1.25 ns
 vck ck_s 0 pulse(0 {vdd} 0.5n 100p 100p 525p 1.25n)
@@ -47,13 +49,9 @@ xdut dqs ck800 gpat0 gpat1 gpat2 gpat3 gpat4 gpat5 gpat6 gpat7 load gate gated v
 xdl gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate dly vdd_dl 0 st_delay
 xcb dly gate ckout vdd_dl 0 st_clkbuf
 
-* GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
-* inverter, and the rx_deskew bleeder and plate ties
-xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
-xrsp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=32u l=0.13u ng=64
-xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
-xrgp rg gate vdd_dl vdd_dl sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_dl gate vdd_dl vdd_dl sg13_lv_pmos w=12u l=0.13u ng=64
+* the 16 pins on the trunk and GATE at deskew mid code
+xpin ckout gate ck0 ck1 vdd_ld 0 trunk_pin
+xpins ckout gate vdd_ld 0 other_pins
 
 .control
 tran 10p 45n

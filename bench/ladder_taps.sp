@@ -1,12 +1,11 @@
 * rx_ladder taps on a V/R bias current
+.include bench/fixtures.sp
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
 
-* the lane's bias: IB0 feeds rx_amp, IB1 the ladder, the other sinks are parked on VDD
-xbias ib0 ib ib2 ib3 vdd 0 bias_gen
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
+* the lane's bias: IB0 feeds rx_amp, IB1 the ladder
+xbias ib0 ib vref vdd 0 bias_ref
 vib ib ibl 0
 cwire_ib ibl 0 20f
 
@@ -18,7 +17,6 @@ xladder ibl t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 vladder vdd vddl 0
 
 * rx_amp with both inputs on VREF, so OUTP sits at the common mode the taps must span
-xvref vref vdd 0 vref_gen
 xamp vref vref outp outn ib0 vdd 0 rx_amp
 
 .control

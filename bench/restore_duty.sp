@@ -1,23 +1,22 @@
 * restore_duty: st_restore duty-cycle error at 800 MHz behind a real rx_amp
+.include bench/fixtures.sp
 
 vdd vdd 0 {vdd}
 vam vdd_am 0 {vdd}
 vrs vdd_rs 0 {vdd}
 vgt vdd_gt 0 {vdd}
+vbs vdd_bs 0 {vdd}
 
-* DRAM strobe pair: 40 ohm drivers to vddq, 100 ps edges, pad metal of 143 fF beside rx_term, PADT rising at 0.5 ns
+* DRAM strobe pair: 40 ohm drivers to vddq, 100 ps edges, PADT rising at 0.5 ns
 vdt dt 0 pulse(0 {vddq} 0.5n 100p 100p 525p 1.25n)
 vdc dc 0 pulse({vddq} 0 0.5n 100p 100p 525p 1.25n)
 rdt dt padt 40
 rdc dc padc 40
-cpadt padt 0 143f
-cpadc padc 0 143f
-xtt padt vdd 0 rx_term
-xtc padc vdd 0 rx_term
+xpadt padt vdd 0 dq_pad
+xpadc padc vdd 0 dq_pad
 
-* bias_gen sinks
-iba iba 0 20u
-ibr ibr 0 20u
+* bias of the amplifier and of st_restore
+xbias iba ibr vdd_bs 0 bias_pair
 
 xamp padt padc outp outn iba vdd_am 0 rx_amp
 xdut outp outn ibr dqs vdd_rs 0 st_restore

@@ -1,4 +1,5 @@
 * rx_slice and rx_deser with 0-1-1 patterns whose middle bits lie between the thresholds
+.include bench/fixtures.sp
 .param vdd=1.2
 .param h1=0.042
 .param dmid=0.015
@@ -9,18 +10,9 @@
 
 vdd vdd 0 {vdd}
 
-* bias, reference and amplifier, OUTN with its dummy slicer load
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
-xamp pad vref outp outn ib0 vdd 0 rx_amp
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
-vthd thd 0 {vdd/4}
+* bias, reference and amplifier
+xbias ib0 vref vdd 0 amp_bias
+xamp pad vref outp outn ib0 vdd 0 pin_amp
 
 * PAD: 0, {phigh}, or VREF +-dmid for a bit that follows the opposite bit, so that
 * at OUTP it lies between Vref-h1 and Vref+h1
@@ -39,19 +31,15 @@ vpad pads 0 pwl(0 0 {t1+0*ui-0.7*ui} 0 {t1+0*ui-0.7*ui+100p} 0 {t1+1*ui-0.7*ui} 
 + {t1+16*ui-0.7*ui+100p} {phigh} {t1+17*ui-0.7*ui} {phigh} {t1+17*ui-0.7*ui+100p} {vdd/8-dmid} 
 + {t1+18*ui-0.7*ui} {vdd/8-dmid} {t1+18*ui-0.7*ui+100p} {vdd/8+dmid} 
 + {t1+19*ui-0.7*ui} {vdd/8+dmid} {t1+19*ui-0.7*ui+100p} {phigh})
-rpad pads pad 20
+rpad pads pad 20  $ the 40 ohm driver and the 40 ohm termination as one source
 
-* thresholds (Vref = OUTP CM = VDD/4) through the ladder and tree impedance onto the hold caps
+* thresholds, Vref = OUTP CM = VDD/4
 vthp thps 0 {vdd/4+h1}
 vthm thms 0 {vdd/4-h1}
-xrth0 thps th0 0 rppd w=1u l=28u b=0
-xrth1 thms th1 0 rppd w=1u l=28u b=0
-xrth2 thps th2 0 rppd w=1u l=28u b=0
-xrth3 thms th3 0 rppd w=1u l=28u b=0
-xcth0 th0 0 cap_cmim w=32u l=32u
-xcth1 th1 0 cap_cmim w=32u l=32u
-xcth2 th2 0 cap_cmim w=32u l=32u
-xcth3 th3 0 cap_cmim w=32u l=32u
+xth0 thps th0 0 threshold_hold
+xth1 thms th1 0 threshold_hold
+xth2 thps th2 0 threshold_hold
+xth3 thms th3 0 threshold_hold
 
 * clocks with 50 ps edges through 50 ohm, gate opening at 1 ns
 vck0 ck0s 0 pulse(0 {vdd} {t1-25p} 50p 50p {tck/2-50p} {tck})

@@ -1,4 +1,5 @@
 * rx_slice CK to Y at 35 mV of overdrive, driven by the real rx_amp
+.include bench/fixtures.sp
 .param vdd=1.2
 .param tck=1.25n
 .param h1=0.042
@@ -12,37 +13,21 @@
 vdd vdd 0 {vdd}
 
 * bias, reference, pad and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+xbias ib0 vref vdd 0 amp_bias
 vsrc src 0 pwl(0 {pcm} 0.70n {pcm} 0.80n {p1hi} 1.95n {p1hi} 2.05n {p1lo} 3.20n {p1lo}
 + 3.30n {p1hi} 4.45n {p1hi} 4.55n {p1lo} 5.70n {p1lo} 5.80n {p0lo} 6.95n {p0lo} 7.05n {p0hi}
 + 8.20n {p0hi} 8.30n {p0lo} 9.45n {p0lo} 9.55n {p0hi})
 rsrc src pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref outp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref outp outn ib0 vdd 0 pin_amp
 
-* OUTN carries four idle slicers, as the four slicer inputs on OUTP
-vthd thd 0 {vdd/4}
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
-
-* thresholds CM +- h1 through the ladder and tree impedance onto the hold caps
+* thresholds CM +- h1
 vthp thps 0 {thp}
 vthm thms 0 {thm}
-xrth0 thps th0 0 rppd w=1u l=28u b=0
-xrth1 thms th1 0 rppd w=1u l=28u b=0
-xrth2 thps th2 0 rppd w=1u l=28u b=0
-xrth3 thms th3 0 rppd w=1u l=28u b=0
-xcth0 th0 0 cap_cmim w=32u l=32u
-xcth1 th1 0 cap_cmim w=32u l=32u
-xcth2 th2 0 cap_cmim w=32u l=32u
-xcth3 th3 0 cap_cmim w=32u l=32u
+xth0 thps th0 0 threshold_hold
+xth1 thms th1 0 threshold_hold
+xth2 thps th2 0 threshold_hold
+xth3 thms th3 0 threshold_hold
 
 * 800 MHz clocks with 50 ps edges through 50 ohm
 vck0 ck0s 0 pulse(0 {vdd} 0.375n 50p 50p {tck/2-50p} {tck})
@@ -63,10 +48,7 @@ rfval fvals fval 200
 xslice outp th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdd 0 rx_slice
 
 * capture ring inputs
-xy0p y0c y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy0n y0c y0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xy1p y1c y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy1n y1c y1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xring y0 y1 ck0 ck1 vdd 0 ring_inputs
 
 .control
 setplot const

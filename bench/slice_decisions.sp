@@ -1,45 +1,29 @@
 * slice_decisions: PRBS7 through rx_slice, every sample 35 mV beyond the threshold in use
+.include bench/fixtures.sp
 .param vdd=1.2
 .param ui=625p
 .param t1=1.3n
 
 vdd vdd 0 {vdd}
 
-* bias, reference and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+* bias and reference
+xbias ib0 vref vdd 0 amp_bias
 
 * Data from a 40 ohm driver into the pad. The levels are written by the control section below,
 * bit by bit, so that IN lands at its target at every sampling edge.
 vdat dats 0 pwl(0 0 1n 0)
 rdat dats pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref outp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref outp outn ib0 vdd 0 pin_amp
 
-* OUTN loads as in rx_pin
-xcneut outn vref cap_cmim w=6.8u l=6.8u
-xdummy0 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy1 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy2 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy3 vdd outn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xdummy4 vdd outn vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-
-* Thresholds at the ends of the span that the ladder must cover (CM +-125 mV), through the
-* ladder and tree impedance onto the hold caps of rx_tapsel. TH0 and TH2 are Vref+h1.
+* Thresholds at the ends of the span that the ladder must cover (CM +-125 mV). TH0 and TH2 are
+* Vref+h1.
 vthhi thhis 0 0.425
 vthlo thlos 0 0.175
-xrth0 thhis th0 0 rppd w=1u l=28u b=0
-xrth1 thlos th1 0 rppd w=1u l=28u b=0
-xrth2 thhis th2 0 rppd w=1u l=28u b=0
-xrth3 thlos th3 0 rppd w=1u l=28u b=0
-xcth0 th0 0 cap_cmim w=32u l=32u
-xcth1 th1 0 cap_cmim w=32u l=32u
-xcth2 th2 0 cap_cmim w=32u l=32u
-xcth3 th3 0 cap_cmim w=32u l=32u
+xth0 thhis th0 0 threshold_hold
+xth1 thlos th1 0 threshold_hold
+xth2 thhis th2 0 threshold_hold
+xth3 thlos th3 0 threshold_hold
 
 * Gate opens at 1 ns: RSTB rises, then the clocks start with CK0 at t1. CK1 idles high, so
 * phase 1 idles in evaluation.

@@ -1,4 +1,5 @@
 * rx_slice first bit after the gate opens, idling phase holding a stale 1
+.include bench/fixtures.sp
 .param vdd=1.2
 .param h1=0.042
 .param tck=1.25n
@@ -12,39 +13,23 @@
 vdd vdd 0 {vdd}
 
 * bias, reference, pad and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+xbias ib0 vref vdd 0 amp_bias
 
 * PAD low through the preamble, bit 0 at VREF, which puts OUTP at CM, between
 * Vref-h1 and Vref+h1, then low again
 vsrc src 0 pwl(0 0 {t1+edge*ui-0.7*ui} 0 {t1+edge*ui-0.7*ui+100p} {pcm}
 + {t1+edge*ui+0.3*ui} {pcm} {t1+edge*ui+0.3*ui+100p} 0)
 rsrc src pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref outp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref outp outn ib0 vdd 0 pin_amp
 
-* OUTN carries four idle slicers, as the four slicer inputs on OUTP
-vthd thd 0 {vdd/4}
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
-
-* thresholds CM +- h1 through the ladder and tree impedance onto the hold caps
+* thresholds CM +- h1
 vthp thps 0 {thp}
 vthm thms 0 {thm}
-xrth0 thps th0 0 rppd w=1u l=28u b=0
-xrth1 thms th1 0 rppd w=1u l=28u b=0
-xrth2 thps th2 0 rppd w=1u l=28u b=0
-xrth3 thms th3 0 rppd w=1u l=28u b=0
-xcth0 th0 0 cap_cmim w=32u l=32u
-xcth1 th1 0 cap_cmim w=32u l=32u
-xcth2 th2 0 cap_cmim w=32u l=32u
-xcth3 th3 0 cap_cmim w=32u l=32u
+xth0 thps th0 0 threshold_hold
+xth1 thms th1 0 threshold_hold
+xth2 thps th2 0 threshold_hold
+xth3 thms th3 0 threshold_hold
 
 * Gate opens at 1 ns: RSTB rises, then the clocks start. CK1 idles high, so phase 1
 * idles in evaluation holding its last decision.
@@ -61,10 +46,7 @@ vfval fval 0 0
 xslice outp th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdd 0 rx_slice
 
 * capture ring inputs
-xy0p y0c y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy0n y0c y0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xy1p y1c y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy1n y1c y1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xring y0 y1 ck0 ck1 vdd 0 ring_inputs
 
 * stale 1 from the previous burst on both phase-1 slicers
 .ic v(xslice.s2p)={vdd} v(xslice.s2n)=0 v(xslice.s3p)={vdd} v(xslice.s3n)=0

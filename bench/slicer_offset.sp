@@ -1,4 +1,5 @@
 * rx_slicer input-referred offset by a slow ramp at the mid threshold, driven by the real rx_amp
+.include bench/fixtures.sp
 .param vdd=1.2
 .param tck=1.25n
 
@@ -9,31 +10,18 @@
 vdd vdd 0 {vdd}
 
 * bias, reference, pad and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+xbias ib0 vref vdd 0 amp_bias
 vsrc src 0 pwl(0 {pfrom} 5n {pfrom} 105n {pto})
 rsrc src pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref inp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref inp outn ib0 vdd 0 pin_amp
 
-* the other three slicers of the pin idle on OUTP, and OUTN carries four more
-vthd thd 0 {vdd/4}
-xi0 inp thd 0 di0p di0n vdd 0 rx_slicer
-xi1 inp thd 0 di1p di1n vdd 0 rx_slicer
-xi2 inp thd 0 di2p di2n vdd 0 rx_slicer
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
+* the other three slicers of the pin on OUTP
+xothers inp vdd slicer_inputs count=3
 
-* threshold at CM through the ladder and tree impedance onto the tapsel hold cap
+* threshold at CM
 vthr thsrc 0 {vth}
-xrth thsrc th 0 rppd w=1u l=28u b=0
-xcth th 0 cap_cmim w=32u l=32u
+xth thsrc th 0 threshold_hold
 
 vck cksrc 0 pulse(0 {vdd} 0.5n 50p 50p {tck/2-50p} {tck})
 rck cksrc ck 50

@@ -1,4 +1,5 @@
 * rx_slicer resolve time, 35 mV at the highest threshold, driven by the real rx_amp
+.include bench/fixtures.sp
 .param vdd=1.2
 .param tck=1.25n
 
@@ -9,30 +10,17 @@
 vdd vdd 0 {vdd}
 
 * bias, reference, pad and amplifier
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib1 vdd ib1 1k
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
-xvref vref vdd 0 vref_gen
+xbias ib0 vref vdd 0 amp_bias
 vsrc src 0 pwl(0 {pcm} 0.2n {pcm} 0.3n {phi} 1.1n {phi} 1.15n {plo} 2.35n {plo} 2.4n {phi}
 + 3.6n {phi} 3.65n {plo} 4.85n {plo} 4.9n {phi} 6.1n {phi} 6.15n {plo}
 + 7.35n {plo} 7.4n {phi} 8.6n {phi} 8.65n {plo})
 rsrc src pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref inp outn ib0 vdd 0 rx_amp
+xpad pad vdd 0 dq_pad
+xamp pad vref inp outn ib0 vdd 0 pin_amp
 
-* OUTN carries four idle slicers, as the four slicer inputs on OUTP
-vthd thd 0 {vdd/4}
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
-
-* threshold through the ladder and tree impedance onto the tapsel hold cap
+* threshold
 vthr thsrc 0 {vth}
-xrth thsrc th 0 rppd w=1u l=28u b=0
-xcth th 0 cap_cmim w=32u l=32u
+xth thsrc th 0 threshold_hold
 
 * clock with 50 ps edges through 50 ohm
 vck cksrc 0 pulse(0 {vdd} 0.475n 50p 50p {tck/2-50p} {tck})
@@ -46,8 +34,7 @@ cwire_q q 0 5f
 
 * the other three slicers on the same amplifier output: Vref-h1 on this clock, both on the other
 vlow thlow 0 {vth-0.085}
-xrlow thlow thl 0 rppd w=1u l=28u b=0
-xclow thl 0 cap_cmim w=32u l=32u
+xthl thlow thl 0 threshold_hold
 vckb ckbsrc 0 pulse({vdd} 0 0.475n 50p 50p {tck/2-50p} {tck})
 rckb ckbsrc ckb 50
 xs1 inp thl ck o1p o1n vdd 0 rx_slicer

@@ -1,4 +1,5 @@
 * strobe_bounce: strobe path to CK0 at mid code with 80 mVpp ground bounce, against the data path
+.include bench/fixtures.sp
 
 * quiet supply through the bump, loads on their own feed
 vdd vdd_q 0 {vdd}
@@ -89,30 +90,27 @@ vbounce braw 0 pwl(0.00n 0.0m 2.00n -7.5m 2.05n -2.0m 2.10n 5.6m 2.15n 15.2m 2.2
 + 29.80n 10.3m 29.85n 8.4m 29.90n 6.3m 29.95n 4.1m)
 ebounce vssd 0 braw 0 1
 
-* DRAM strobe and DQ drivers on the quiet ground, 40 ohm to vddq, 100 ps edges, pad metal of
-* 143 fF beside rx_term; PADT rises at 1 ns + k x 1.25 ns and DQ toggles with it (1010)
+* DRAM strobe and DQ drivers on the quiet ground, 40 ohm to vddq, 100 ps edges; PADT rises at
+* 1 ns + k x 1.25 ns and DQ toggles with it (1010)
 vdt dt 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
 vdc dc 0 pulse({vddq} 0 1n 100p 100p 525p 1.25n)
 vdq dq 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
 rdt dt padt 40
 rdc dc padc 40
 rdq dq paddq 40
-cpadt padt vssd 143f
-cpadc padc vssd 143f
-cpaddq paddq vssd 143f
 
-* bias_gen sinks
-iba iba vssd 20u
-ibr ibr vssd 20u
-ibd ibd vssd 20u
+* bias and reference on the die, as in the lane: IB0 to the DQ amplifier, IB2 and IB3 to the strobe
+xbias ibd ibl iba ibr vdd vssd bias_gen
+rbl vdd ibl 1k  $ the ladder's sink, parked
+xvref vref vdd vssd vref_gen
 
 * logic on the die: CK800 through 100 ohm, gate held open by LOAD and an all-ones pattern
 vck ck_s vssd pulse(0 {vdd} 0.8n 100p 100p 525p 1.25n)
 rck ck_s ck800 100
 
 * strobe path as in the parent, mid code C = 8, F = 8
-xtermt padt vdd vssd rx_term
-xtermc padc vdd vssd rx_term
+xpadt padt vdd vssd dq_pad
+xpadc padc vdd vssd dq_pad
 xamp padt padc outp outn iba vdd vssd rx_amp
 xrestore outp outn ibr dqs vdd vssd st_restore
 xgate dqs ck800 vdd vdd vdd vdd vdd vdd vdd vdd vdd gate gated vdd vssd st_gate
@@ -124,41 +122,15 @@ xdiv ck800 divrst rclk vdd vssd st_div
 vdr divrst_s vssd pwl(0 0 1n 0 1.1n {vdd})
 rdr divrst_s divrst 1k
 
-* trunk loads: one pin at deskew mid code and the input stages of the other 15
-xdsk ckout vssd vssd vssd vssd vdd_l gate ck0 ck1 vdd_l vssd rx_deskew
-xlp ckb_l ckout vdd_l vdd_l sg13_lv_pmos w=15u l=0.13u ng=15
-xln ckb_l ckout vssd vssd sg13_lv_nmos w=7.5u l=0.13u ng=15
-crclk rclk vssd 40f
+* the 16 pins at deskew mid code, CK0 measured at one of them
+xpin ckout gate ck0 ck1 vdd_l vssd trunk_pin
+xpins ckout gate vdd_l vssd other_pins
+xrings rclk vdd_l vssd ring_read_clocks count=16
 
-* GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
-* inverter and the rx_deskew bleeder
-xrsn vssd gate vssd vssd sg13_lv_nmos w=192u l=0.13u ng=128
-xrsp vdd_l gate vdd_l vdd_l sg13_lv_pmos w=32u l=0.13u ng=64
-xrgn rg gate vssd vssd sg13_lv_nmos w=8u l=0.13u ng=16
-xrgp rg gate vdd_l vdd_l sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_l gate vdd_l vdd_l sg13_lv_pmos w=30u l=0.13u ng=15
-
-* CK0 loads: the clock inputs of two rx_slicer and the rx_deser clock input
-vinp inp vssd 0.30
-xk0n ckb0 ck0 vssd vssd sg13_lv_nmos w=16u l=0.13u ng=8
-xk0p ckb0 ck0 vdd_l vdd_l sg13_lv_pmos w=8u l=0.13u ng=4
-xt0 vdd_l ckb0 vdd_l vdd_l sg13_lv_pmos w=32u l=0.13u ng=16
-xr0 vssd ckb0 vssd vssd sg13_lv_nmos w=4.8u l=0.13u ng=4
-xd0n ckd0 ck0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=2
-xd0p ckd0 ck0 vdd_l vdd_l sg13_lv_pmos w=2u l=0.13u ng=2
-xm0 ckd0 inp ckd0 vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
-xl0p l0 ck0 vdd_l vdd_l sg13_lv_pmos w=2u l=0.13u
-xl0n l0 ck0 vssd vssd sg13_lv_nmos w=1u l=0.13u
-
-* data path of one DQ pin: rx_term, rx_amp against vref_gen, OUTP and OUTN loaded by the
-* inputs and kickback dummies of four rx_slicer
-xtermd paddq vdd vssd rx_term
-xvref vref vdd vssd vref_gen
-xampd paddq vref doutp doutn ibd vdd vssd rx_amp
-xdpi vdd_l doutp vdd_l vdd_l sg13_lv_pmos w=24u l=0.13u ng=12
-xdpd vdd_l doutp vdd_l vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
-xdni vdd_l doutn vdd_l vdd_l sg13_lv_pmos w=24u l=0.13u ng=12
-xdnd vdd_l doutn vdd_l vdd_l sg13_lv_pmos w=19.2u l=0.13u ng=8
+* data path of one DQ pin, OUTP loaded by the inputs of four rx_slicer
+xpaddq paddq vdd vssd dq_pad
+xampd paddq vref doutp doutn ibd vdd vssd pin_amp
+xslicers doutp vdd slicer_inputs
 
 .control
 let nedge = 14

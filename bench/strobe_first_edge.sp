@@ -1,4 +1,5 @@
 * strobe_first_edge: first strobe edges after a long idle against a settled stream, pads to CK0 and CK1
+.include bench/fixtures.sp
 
 vdd vdd 0 {vdd}
 vbias vdd_bias 0 {vdd}
@@ -31,59 +32,25 @@ rgp6 vdd gpat6 1k
 rgp7 vdd gpat7 1k
 
 * DRAM strobe pair: static low, then toggling from PADT rising at 8.6 ns, 40 ohm drivers to
-* vddq, 100 ps edges, pad metal of 143 fF beside rx_term
+* vddq, 100 ps edges
 vdt dt 0 pulse(0 {vddq} 8.6n 100p 100p 525p 1.25n)
 vdc dc 0 pulse({vddq} 0 8.6n 100p 100p 525p 1.25n)
 rdt dt padt 40
 rdc dc padc 40
-cpadt padt 0 143f
-cpadc padc 0 143f
-xtt padt vdd 0 rx_term
-xtc padc vdd 0 rx_term
+xpadt padt vdd 0 dq_pad
+xpadc padc vdd 0 dq_pad
 
-* strobe path as in the parent, biased as in the lane
-xbias ib0 ib1 ib2 ib3 vdd_bias 0 bias_gen
-xamp padt padc outp outn ib2 vdd 0 rx_amp
-xrestore outp outn ib3 dqs vdd 0 st_restore
+* strobe path as in the parent
+xbias iba ibr vdd_bias 0 bias_pair
+xamp padt padc outp outn iba vdd 0 rx_amp
+xrestore outp outn ibr dqs vdd 0 st_restore
 xgate dqs ck800 gpat0 gpat1 gpat2 gpat3 gpat4 gpat5 gpat6 gpat7 load gate gated vdd 0 st_gate
 xdelay gated c0 c1 c2 c3 f0 f1 f2 f3 gate delayed vdd 0 st_delay
 xclkbuf delayed gate ckout vdd 0 st_clkbuf
 
-* trunk loads: one pin at deskew mid code and the input stages of the other 15
-xdsk ckout 0 0 0 0 vdd gate ck0 ck1 vdd 0 rx_deskew
-xo15p o15 ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
-xo15n o15 ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
-xo15t 0 ckout 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-
-* GATE drives on each of the 16 pins: four rx_srlatch RSTB inputs, the capture ring's reset
-* inverter, and the rx_deskew bleeder and plate ties (one of them is the real cell above)
-xrsn 0 gate 0 0 sg13_lv_nmos w=192u l=0.13u ng=128
-xrsp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=64
-xrgn rg gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=16
-xrgp rg gate vdd_ld vdd_ld sg13_lv_pmos w=16u l=0.13u ng=16
-xrbp vdd_ld gate vdd_ld vdd_ld sg13_lv_pmos w=11.25u l=0.13u ng=60
-
-* pin clock loads on each phase: the clock inputs of two rx_slicer (ckb and ckd inverters
-* with the tail, reset and dummy gates they drive) and the rx_deser clock input
-vinp inp 0 0.30
-xk0n ckb0 ck0 0 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xk0p ckb0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=8u l=0.13u ng=4
-xt0 vdd_ld ckb0 vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=16
-xr0 0 ckb0 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=4
-xd0n ckd0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xd0p ckd0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u ng=2
-xm0 ckd0 inp ckd0 vdd_ld sg13_lv_pmos w=19.2u l=0.13u ng=8
-xl0p l0 ck0 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u
-xl0n l0 ck0 0 0 sg13_lv_nmos w=1u l=0.13u
-xk1n ckb1 ck1 0 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xk1p ckb1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=8u l=0.13u ng=4
-xt1 vdd_ld ckb1 vdd_ld vdd_ld sg13_lv_pmos w=32u l=0.13u ng=16
-xr1 0 ckb1 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=4
-xd1n ckd1 ck1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xd1p ckd1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u ng=2
-xm1 ckd1 inp ckd1 vdd_ld sg13_lv_pmos w=19.2u l=0.13u ng=8
-xl1p l1 ck1 vdd_ld vdd_ld sg13_lv_pmos w=2u l=0.13u
-xl1n l1 ck1 0 0 sg13_lv_nmos w=1u l=0.13u
+* the 16 pins at deskew mid code, CK0 and CK1 measured at one of them
+xpin ckout gate ck0 ck1 vdd_ld 0 trunk_pin
+xpins ckout gate vdd_ld 0 other_pins
 
 * the gate is closed at the operating point, as after a long idle
 .ic v(xgate.o0)=0

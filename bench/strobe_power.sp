@@ -1,4 +1,5 @@
 * strobe_power: supply current of each strobe cell at 800 MHz, gate open, mid code
+.include bench/fixtures.sp
 
 * one quiet feed per cell
 vam vdd_am 0 {vdd}
@@ -8,26 +9,24 @@ vdl vdd_dl 0 {vdd}
 vcb vdd_cb 0 {vdd}
 vdv vdd_dv 0 {vdd}
 vld vdd_ld 0 {vdd}
+vbs vdd_bs 0 {vdd}
 
-* DRAM strobe drivers, 40 ohm to vddq, 100 ps edges, pad metal of 143 fF beside rx_term
+* DRAM strobe drivers, 40 ohm to vddq, 100 ps edges
 vdt dt 0 pulse(0 {vddq} 1n 100p 100p 525p 1.25n)
 vdc dc 0 pulse({vddq} 0 1n 100p 100p 525p 1.25n)
 rdt dt padt 40
 rdc dc padc 40
-cpadt padt 0 143f
-cpadc padc 0 143f
 
-* bias_gen sinks
-iba iba 0 20u
-ibr ibr 0 20u
+* bias of the amplifier and of st_restore
+xbias iba ibr vdd_bs 0 bias_pair
 
 * CK800 through 100 ohm, gate held open by LOAD and an all-ones pattern
 vck ck_s 0 pulse(0 {vdd} 0.8n 100p 100p 525p 1.25n)
 rck ck_s ck800 100
 
 * strobe path as in the parent, C = 8, F = 8
-xtermt padt vdd_ld 0 rx_term
-xtermc padc vdd_ld 0 rx_term
+xpadt padt vdd_ld 0 dq_pad
+xpadc padc vdd_ld 0 dq_pad
 xamp padt padc outp outn iba vdd_am 0 rx_amp
 xrestore outp outn ibr dqs vdd_rs 0 st_restore
 xgate dqs ck800 vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt vdd_gt gate gated vdd_gt 0 st_gate
@@ -39,12 +38,10 @@ xdiv ck800 divrst rclk vdd_dv 0 st_div
 vdr divrst_s 0 pwl(0 0 1n 0 1.1n {vdd})
 rdr divrst_s divrst 1k
 
-* loads: one real rx_deskew, the input stages of the other 15, 16 pins of resets, RCLK loads
-xdsk ckout 0 0 0 0 vdd_ld gate ck0 ck1 vdd_ld 0 rx_deskew
-xlp ckb_l ckout vdd_ld vdd_ld sg13_lv_pmos w=15u l=0.13u ng=15
-xln ckb_l ckout 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15
-cgate gate 0 50f
-crclk rclk 0 40f
+* loads: the 16 pins at deskew mid code, and the RCLK inputs of their capture rings
+xpin ckout gate ck0 ck1 vdd_ld 0 trunk_pin
+xpins ckout gate vdd_ld 0 other_pins
+xrings rclk vdd_ld 0 ring_read_clocks count=16
 
 .control
 tran 10p 18n

@@ -1,4 +1,5 @@
 * rx_tapsel settling after a full-scale code step, and kickback from a clocked slicer
+.include bench/fixtures.sp
 .param vdd=1.2
 .param tck=1.25n
 .param tstep=20n
@@ -6,9 +7,7 @@
 vdd vdd 0 {vdd}
 
 * the lane's bias into the amplifier and the ladder
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
+xbias ib0 ib1 vref vdd 0 bias_ref
 xladder ib1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
@@ -26,20 +25,11 @@ xtapsel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * its slicer, clocked at 800 MHz, with OUTP of the real rx_amp 20 mV above the final threshold
 .param psrc=0.3
-xvref vref vdd 0 vref_gen
 vsrc src 0 {psrc}
 rsrc src pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xamp pad vref inp outn ib0 vdd 0 rx_amp
-vthd thd 0 {vdd/4}
-xi0 inp thd 0 di0p di0n vdd 0 rx_slicer
-xi1 inp thd 0 di1p di1n vdd 0 rx_slicer
-xi2 inp thd 0 di2p di2n vdd 0 rx_slicer
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
+xpad pad vdd 0 dq_pad
+xamp pad vref inp outn ib0 vdd 0 pin_amp
+xothers inp vdd slicer_inputs count=3
 vck cks 0 pulse(0 {vdd} 0.5n 50p 50p {tck/2-50p} {tck})
 rck cks ck 50
 xslicer inp th ck outp outn1 vdd 0 rx_slicer

@@ -1,20 +1,15 @@
 * trim: threshold trim search of the four slicers of one pin
+.include bench/fixtures.sp
 .param vdd=1.2
 .param tck=1.25n
 
-* Only decisions are read here, not edge shapes, so trtol is raised to 20. The
-* thresholds then differ from those at the default setting by one fine step at most.
-* Gear integration, because the trapezoidal rule stopped runs with a time step too
-* small on the ESD diode and the bias_gen nodes, at tt too once the capture ring and
-* the first-edge strobe cells were in, even with xmu damped to 0.4.
+* Only decisions are read here, so trtol = 20 may move a threshold by one fine step.
 .option klu method=gear trtol=20
 
 vdd vdd 0 {vdd}
 
-* bias into the amplifier and the ladder, other sinks parked on VDD
-xbias ib0 ib1 ib2 ib3 vdd 0 bias_gen
-rib2 vdd ib2 1k
-rib3 vdd ib3 1k
+* bias into the amplifier and the ladder
+xbias ib0 ib1 vref vdd 0 bias_ref
 xladder ib1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -80,17 +75,8 @@ xtapsel3
 * PAD source, a ramp through each window, rewritten by every pass
 vin insrc 0 pwl(0 0.3 1n 0.3)
 rsrc insrc pad 40
-cpad pad 0 140f  $ pad metal beside the ESD
-xterm pad vdd 0 rx_term
-xvref vref vdd 0 vref_gen
-xamp pad vref in outn ib0 vdd 0 rx_amp
-
-* OUTN carries four idle slicers, as the four slicer inputs on OUTP
-vthd thd 0 {vdd/4}
-xd0 outn thd 0 dn0p dn0n vdd 0 rx_slicer
-xd1 outn thd 0 dn1p dn1n vdd 0 rx_slicer
-xd2 outn thd 0 dn2p dn2n vdd 0 rx_slicer
-xd3 outn thd 0 dn3p dn3n vdd 0 rx_slicer
+xpad pad vdd 0 dq_pad
+xamp pad vref in outn ib0 vdd 0 pin_amp
 
 * 800 MHz clocks, both low at the operating point
 vck0 ck0s 0 pulse(0 {vdd} 275p 50p 50p {tck/2-50p} {tck})
@@ -107,10 +93,7 @@ vfval fval 0 0
 .include analog/rx_slice.sp
 xslice in th0 th1 th2 th3 ck0 ck1 rstb force fval y0 y1 vdd 0 rx_slice
 * capture ring inputs
-xy0p y0c y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy0n y0c y0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xy1p y1c y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xy1n y1c y1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xring y0 y1 ck0 ck1 vdd 0 ring_inputs
 
 .save v(vdd) v(insrc) v(in) v(pad) v(vref) v(xslice.q0) v(xslice.q1) v(xslice.q2) v(xslice.q3)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
@@ -200,7 +183,6 @@ let distance = 0
 
 * OUTP against the PAD source, CM where PAD = VREF. Thresholds are referred to
 * OUTP through this transfer, so the amplifier's own offset is not counted.
-* A 2 mV step gives the levels of a 0.5 mV step to within 0.01 mV.
 dc vin 0.1 0.5 2m
 let vdiff = v(pad) - v(vref)
 meas dc cm find v(in) when vdiff=0

@@ -110,11 +110,11 @@ A run takes 5.6 to 6.9 min of CPU a corner (table below), against 15 min at fast
 
 Note that the duty error carries every block's own, and the entry PMOS of st_delay sets the balance of the whole path because it moves every corner alike. With the entry at 2.4 um and the present st_restore, st_clkbuf and rx_deskew, the path sat between -9.5 and -1.4 ps at slow and between -9.7 and -1.6 ps at fast. With 2.25 um it sits between -2.3 and 5.8 ps at slow and between -6.0 and 4.2 ps at fast. The first version of the path sat between -14.8 and -2.2 ps at fast.
 
-deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 rx_deskew inputs lumped as one inverter, and loads each output with two real rx_slicer and an inverter like the first-cut rx_deser clock input. It loops over the 32 codes and measures the third edges of each sense.
+deskew_codes drives rx_deskew from the real st_clkbuf, with the other 15 pins on the trunk and GATE, and loads its outputs with the pin's clock and GATE loads (two real rx_slicer a phase and the capture ring's clock inputs), all from bench/fixtures.sp. It loops over the 32 codes and measures the third edges of each sense.
 
-deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with its slicer loads, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, close to the slice's CK to Y at 35 mV of overdrive (254, 362 and 538 ps, the slow value being the one at -40 C, slice_ck_to_y). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
+deser_codes runs st_clkbuf and rx_deskew (all code bits tied together, 0 or 31) with the slice's clock and RSTB loads and the other 15 pins on the trunk, and rx_deser, with st_div on its own CK800 source and clock driver. RSTB rises at 3.1 ns and the strobe then runs without a break, so the ring wraps. Y0 and Y1 carry PRBS7 (even bits on phase 0, odd on phase 1) from 200 ohm sources with 50 ps edges. Each bit turns valid tcy after its own clock edge and turns to its complement one UI later, as a re-selected mux output would, so a store on the wrong edge reads the complement. tcy is 229, 362 and 532 ps at fast, tt and slow, close to the slice's CK to Y at 35 mV of overdrive (254, 362 and 538 ps, the slow value being the one at -40 C, slice_ck_to_y). HSEL steps through groups 0, 1 and 2 once per RCLK cycle from 14.5 ns, when each group read is in the middle of the time it holds still. Q is read 1 ns after each RCLK rising edge, the best of eight word alignments is taken, and six words (48 bits) are compared.
 
-deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and rx_amp from a 40 ohm DQ source, the OUTN dummies of rx_pin, rx_slice with its thresholds on hold caps, rx_deskew at mid code behind st_clkbuf, and the ring, with st_div on CK800. Read 1 swings the pad to vddq, except three bits halfway between the thresholds, each a 1 after a 0 and before a 1, whose mux output is re-selected one UI later. That gives the earliest change of Y after a store. Read 2 sits 50 mV beyond the threshold in use at OUTP (source levels from a DC sweep), so its Y edges come late. Between the reads the gate closes with the strobe resting high, the strobe drops while the gate is closed, and the gate opens again with the strobe low. The logic steps HSEL through groups 0, 1 and 2 once per RCLK cycle, and every bit of both reads is compared on Q, so a bit that never reaches Q is an error. The deck also prints the setup and hold of the front flops, worst over the data bits, and the static supply of the slice and ring with the gate closed, between RCLK edges.
+deser_reads runs two isolated BL16 reads through bias_gen, vref_gen, rx_term and rx_amp from a 40 ohm DQ source, the neutralising cap and OUTN dummies of rx_pin, rx_slice with its thresholds on hold caps, rx_deskew at mid code behind st_clkbuf with the other 15 pins on the trunk and GATE, and the ring, with st_div on CK800. Read 1 swings the pad to vddq, except three bits halfway between the thresholds, each a 1 after a 0 and before a 1, whose mux output is re-selected one UI later. That gives the earliest change of Y after a store. Read 2 sits 50 mV beyond the threshold in use at OUTP (source levels from a DC sweep), so its Y edges come late. Between the reads the gate closes with the strobe resting high, the strobe drops while the gate is closed, and the gate opens again with the strobe low. The logic steps HSEL through groups 0, 1 and 2 once per RCLK cycle, and every bit of both reads is compared on Q, so a bit that never reaches Q is an error. The deck also prints the setup and hold of the front flops, worst over the data bits, and the static supply of the slice and ring with the gate closed, between RCLK edges.
 
 | Figure (deser_reads) | fast | tt | slow | slow, -40 C |
 |---|---|---|---|---|

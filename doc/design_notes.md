@@ -27,6 +27,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | With RSTB as a fourth device in every write stack, deser_reads missed 1 bit at slow and 3 at slow -40 C | a Y1 slot closed on the CK0 falling edge only some 70 ps after its front flop's output had settled at slow, and the four-high stack wrote too slowly in that time | the front flops' data lines were split into an NMOS line (a NOR with RSTB's inverse) and a PMOS line (a NAND with RSTB), so the stacks stay three high |
 | With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
 | After the write windows moved, every segment of the fast lane stopped in its pseudo-transient operating point, node voltages NaN within the first steps (lane) | not found; the characterisation deck's operating point that the segments start from was the same as before but for one output flop's state | the pseudo-transient takes 100 ps steps in place of 200 ps, which converged in stream1 at fast (by hand) and in all 16 segments of the four lanes of the next CI run |
+| rx_deskew instantiated with m=2 switched its second CK0 edge 55 ps earlier than two separate copies and drew 4 % less charge (check deck at tt, schematic) | cap_cmim takes no m, so an m on a subcircuit reaches its transistors and rppd but not its cap_cmim. Beside that, an m on a subcircuit instance replaces the m of every device and instance below it instead of multiplying it: a subcircuit with m=2 holding one with m=15 gave 2 copies, and one with m=3 holding devices with m=4 gave 3 (charge counts in the same check deck) | bench fixtures put m on device lines only and take a count of copies as a subcircuit parameter, and the other 15 pins on the trunk are their input devices |
 
 ## Channel and bench
 
@@ -127,6 +128,7 @@ The row stays unmet at 245.6 ps.
 | Idle current inflated (deser_reads) | the slicers settle over about 1 ns after the gate closes (500 uA decaying), and the read port switches at every RCLK edge | measured 1.3 ns after the gate closes, between RCLK edges |
 | deser_codes compared the previous word | Q at an RCLK edge still shows the word loaded one edge earlier | Q is read 1 ns after the edge |
 | An intermediate deser_reads failed its operating point at slow -40 C with KLU (deser_reads) | not found | the final deck converges without a node shunt |
+| deser_reads decided the first bit of read 2 wrong at fast with read 2 35 mV beyond the threshold in use | the bench's slicers are untrimmed, and at fast their thresholds sit 19 to 26 mV below their taps (trim bench, nominal devices), most of the 35 mV | read 2 puts OUTP 50 mV beyond the threshold in use |
 
 ## Clock cells
 

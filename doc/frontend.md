@@ -67,7 +67,7 @@ The gm/ID tables come from bench/sweeps/gmid_nmos.sp and gmid_pmos.sp (W 10u, |V
 
 ## Results
 
-amp_corners: rx_amp with bias_gen on IB, vref_gen on INN, the neutralising cap of rx_pin, rx_term on PAD fed through 40 ohm, 140 fF of pad metal, and four rx_slicer instances (CK low) on each output. sat_margin_mv is the VDS - VDSAT headroom of the worse pair device with PAD at 0.28 V, read from replicas of the pair driven by the same node voltages.
+amp_corners: rx_amp with bias_gen on IB, vref_gen on INN, the neutralising cap of rx_pin, rx_term on PAD fed through 40 ohm, 143 fF of pad metal, four rx_slicer instances (CK low) on OUTP and the OUTN dummies of rx_pin. sat_margin_mv is the VDS - VDSAT headroom of the worse pair device with PAD at 0.28 V, read from replicas of the pair driven by the same node voltages.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -78,11 +78,11 @@ restore_duty drives the DQS pads from 40 ohm sources to vddq with 100 ps edges, 
 
 gate_steps loads three patterns of k zeros, four ones and zeros (k = 1, 2, 3) on 10 ns trials and measures where GATE opens in each. gate_step_ps is the mean of the two successive differences. DQS toggles twice inside each gate window and twice more while the gate is closed before each trial, so GATED must carry exactly six pulses, and a glitch is a GATED pulse narrower than 400 ps at 20 % of VDD. GATED drives a real st_delay at mid code and a real st_clkbuf. GATE carries the reset inputs of 16 pins (four rx_srlatch RSTB inputs, the capture ring's reset inverter, and the rx_deskew bleeder and plate ties each), which is why GATE follows the CK800 edge by 387 ps at tt instead of 319 ps.
 
-clkbuf_delay drives st_clkbuf through an inverter and the st_delay output stage (4 um / 2 um), with one real rx_deskew at mid code and the input stages of the other 15 on OUT.
+clkbuf_delay drives st_clkbuf through an inverter and the st_delay output stage (4 um / 2 um, 5 fF of wire), with one real rx_deskew at mid code and its pin's loads, and the other 15 pins, on OUT.
 
-strobe_first_edge starts from the operating point with the gate closed, which stands for an idle of any length. The logic loads the pattern 00111111, so the gate opens on a CK800 edge about 0.4 ns before the first DQS edge reaches st_gate, and the DRAM then sends a continuous strobe. rx_amp and st_restore are biased from bias_gen as in the lane, GATE carries the reset inputs, bleeders and plate ties of 16 pins, and the trunk carries one real rx_deskew and the input stages of the other 15 (st_div now runs from CK800, so it is not on the trunk). The deck takes the pad-to-CK0 delay of each DQS rising edge and the pad-to-CK1 delay of each falling edge, and prints the largest difference of the first four from the mean of edges 13 to 16, at st_delay codes 0, 128 and 255.
+strobe_first_edge starts from the operating point with the gate closed, which stands for an idle of any length. The logic loads the pattern 00111111, so the gate opens on a CK800 edge about 0.4 ns before the first DQS edge reaches st_gate, and the DRAM then sends a continuous strobe. rx_amp and st_restore are biased from bias_gen as in the lane, GATE carries the reset inputs, bleeders and plate ties of 16 pins, and the trunk carries one real rx_deskew with its pin's clock loads and the input stages of the other 15 (st_div now runs from CK800, so it is not on the trunk). The deck takes the pad-to-CK0 delay of each DQS rising edge and the pad-to-CK1 delay of each falling edge, and prints the largest difference of the first four from the mean of edges 13 to 16, at st_delay codes 0, 128 and 255.
 
-strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open, and one real rx_deskew with its CK0 loads on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0. shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CK0 delay difference between the two runs. A DQ pin's rx_amp against vref_gen, fed by the same DRAM edges, gives data_shift_pp_ps (PAD crossing VREF to OUTP crossing OUTN), and strobe_data_shift_pp_ps is the peak-to-peak of the strobe shift less the data shift.
+strobe_bounce runs the whole strobe path at C = 8, F = 8 with the gate held open, biased from bias_gen on VSS_die, and one real rx_deskew with its pin's loads and the other 15 pins on CKOUT. VSS_die (vssd) carries 80 mVpp against the quiet bench ground, and VDD comes from a quiet source through 0.05 ohm. The bounce is the vss_bumps network of the channel bench driven by 16 PRBS7 termination currents (7.5 mA a pin, seeds from a seeded generator), scaled to 80 mVpp, and bench/strobe_bounce_pwl.py writes the PWL. The deck runs twice, the second time with the bounce gain at 0. shift_pp_ps is the peak-to-peak over 14 rising edges of the pad-to-CK0 delay difference between the two runs. A DQ pin's rx_amp against vref_gen, fed by the same DRAM edges, gives data_shift_pp_ps (PAD crossing VREF to OUTP crossing OUTN), and strobe_data_shift_pp_ps is the peak-to-peak of the strobe shift less the data shift.
 
 ## First edges
 

@@ -6,13 +6,13 @@ The trim bench runs the threshold path of one pin on transistors and trims each 
 
 | Node | Drive |
 |---|---|
-| IN | OUTP of rx_amp, whose PAD (with rx_term and 140 fF of pad metal) is driven by a bench ramp through 40 ohm, and whose INN is VREF from vref_gen. OUTN carries four idle slicers |
+| IN | OUTP of rx_amp, whose PAD (with rx_term and 143 fF of pad metal) is driven by a bench ramp through 40 ohm, and whose INN is VREF from vref_gen. OUTN carries the neutralising cap and dummies of rx_pin |
 | CK0, CK1 | complementary 800 MHz bench clocks, 50 ps edges, through 50 ohm |
 | RSTB | low for the first 100 ps, so the latches start at 0 |
 | FORCE, FVAL | tied low |
 | S00..S35 | one DC source per code bit, 0 or VDD |
 | IB2, IB3 | parked on VDD through 1 kohm |
-| Y0, Y1 | the input devices of the capture ring (1.5 um PMOS, 0.5 um NMOS) |
+| Y0, Y1 | the input inverters of the capture ring's front flops (1 um PMOS, 0.5 um NMOS), whose clock inputs also load CK0 and CK1 |
 
 CM is OUTP with PAD at VREF, found at the start of the run by a DC sweep of the PAD source from 0.1 to 0.5 V in 2 mV steps (201 points). The levels it gives agree with those of a 0.5 mV sweep to 0.01 mV at tt. The targets are CM + 42 mV for the Vref+h1 slicers (TH0 and TH2) and CM - 42 mV for the Vref-h1 slicers (TH1 and TH3). The reset codes are 43 for the Vref+h1 slicers and 26 for the Vref-h1 slicers, which are the codes trained at tt with nominal devices. The code sources are driven to VDD as read at the DC operating point.
 
