@@ -29,7 +29,7 @@ xth3 thlos th3 0 threshold_hold
 * phase 1 idles in evaluation.
 vrstb rstbs 0 pwl(0 0 1n 0 1.05n {vdd})
 rrstb rstbs rstb 200
-cgate rstb 0 400f  $ GATE runs to 16 pins
+xpins 0 rstb vdd 0 other_pins  $ trunk at rest
 
 * pin clocks through two inverters, the last one sized as rx_deskew's output
 vck0 ck0s 0 pulse(0 {vdd} {t1-25p} 50p 50p {ui-50p} {2*ui})

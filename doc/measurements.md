@@ -21,6 +21,30 @@ The eye is taken per slicer against its own threshold because the sum of the two
 
 Delay tables are sorted by code on reading, so the order of lines in a file does not matter. A delay line whose delay falls with code thus reports reversals and a negative range, never a magnitude.
 
+## Bench fixtures
+
+bench/fixtures.sp holds every neighbour that more than one bench needs, built from the devices of the real cells, and each deck that uses one starts with `.include bench/fixtures.sp` (paths are relative to the project's root). A load that only one bench needs stays in that deck.
+
+| Fixture | Ports | Stands for |
+|---|---|---|
+| dq_pad | PAD VDD VSS | rx_term and 143 fF of pad metal, the 200 fF of the specification less rx_term's own |
+| slicer_inputs | IN VDD, count = 4 | the input device and kickback dummy of each of count rx_slicer |
+| pin_amp | PAD VREF OUTP OUTN IB VDD VSS | rx_amp with the INN neutralising cap and the OUTN dummies of rx_pin |
+| bias_pair, bias_ref, amp_bias | IB0 IB1 (or IB), VREF, VDD VSS | bias_gen with the unused sinks parked on VDD through 1 kohm, with vref_gen in the last two |
+| threshold_hold | TAP TH VSS | the tap and rx_tapsel tree as one 7 kohm rppd onto rx_tapsel's hold cap and TH wire |
+| ring_inputs | Y0 Y1 CK0 CK1 VDD VSS | the gates of rx_deser on its data and clock inputs |
+| ring_read_clocks | RCLK VDD VSS, count = 15 | the RCLK inverter of each of count capture rings |
+| slice_clock_load, pin_clock_load | CK0 CK1 VDD VSS | four rx_slicer and the slice's clock wires, and with the ring's clock inputs for a pin |
+| slice_gate_load, pin_gate_load | GATE VDD VSS | RSTB of the four rx_srlatch, and with the ring's reset inverter for a pin |
+| trunk_pin | CKIN GATE CK0 CK1 VDD VSS | one pin on the trunk: rx_deskew at mid code with the pin's clock and GATE loads |
+| other_pins | CKIN GATE VDD VSS | the other 15 pins' devices on the trunk and GATE |
+| delay_output | IN OUT VDD VSS | st_delay's output stage behind a small inverter, with its 5 fF of wire |
+| ck800_driver | IN OUT VDD VSS | the logic's two-inverter CK800 driver into st_div |
+
+ngspice replaces the m of every device below a subcircuit instance that carries m, instead of multiplying it, and cap_cmim takes no m at all, so the fixtures put m on device lines only and take a count of copies as a parameter (see the design notes).
+
+Moving the benches onto the file changed the loads where the hand copies had drifted from the cells. The pad metal is 143 fF everywhere (it was 140 fF in the front-end and slice benches). OUTN carries rx_pin's neutralising cap and dummies where it carried four idle slicers or no cap. GATE carries the present latch, ring and deskew gates of 16 pins, where some benches had several times that width or a lumped 50 to 400 fF. The pin clocks carry four slicers, the slice's wires and the ring's real clock inputs. The strobe benches take their bias from bias_gen in place of ideal 20 uA sinks, and the RCLK and Y loads are the ring's own input gates in place of lumped caps and a 1.5 um PMOS.
+
 ## Design notes
 
 - ngspice's wrdata without `wr_singlescale` repeats the scale before every vector (`time v(a) time v(b)`). Each name still maps to a distinct column, so the reader rejects a header that repeats its scale name and asks for `wr_singlescale`.
