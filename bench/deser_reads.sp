@@ -157,7 +157,8 @@ setplot const
 alterparam tdly = $tdlyv
 reset
 
-tran 100p 35n
+* The last group is read 1 ns after an RCLK edge near 34 ns, so the run goes on to 36 ns.
+tran 100p 36n
 rusage traniter tranpoints trantime
 let half = v(vdd)[0]/2
 

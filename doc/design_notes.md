@@ -129,6 +129,7 @@ The row stays unmet at 245.6 ps.
 | deser_codes compared the previous word | Q at an RCLK edge still shows the word loaded one edge earlier | Q is read 1 ns after the edge |
 | An intermediate deser_reads failed its operating point at slow -40 C with KLU (deser_reads) | not found | the final deck converges without a node shunt |
 | deser_reads decided the first bit of read 2 wrong at fast with read 2 35 mV beyond the threshold in use | the bench's slicers are untrimmed, and at fast their thresholds sit 19 to 26 mV below their taps (trim bench, nominal devices), most of the 35 mV | read 2 puts OUTP 50 mV beyond the threshold in use |
+| deser_reads at slow read Q past the end of its 35 ns run once RCLK carried the capture rings' read clock inverters in place of a 50 fF lump (deser_reads) | Q is read 1 ns after each RCLK edge, and the last edge came 12 ps later, at 34.0 ns | the run goes on to 36 ns |
 
 ## Clock cells
 
