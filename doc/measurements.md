@@ -30,7 +30,9 @@ bench/fixtures.sp holds every neighbour that more than one bench needs, built fr
 | dq_pad | PAD VDD VSS | rx_term and 143 fF of pad metal, the 200 fF of the specification less rx_term's own |
 | slicer_inputs | IN VDD, count = 4 | the input device and kickback dummy of each of count rx_slicer |
 | pin_amp | PAD VREF OUTP OUTN IB VDD VSS | rx_amp with the INN neutralising cap and the OUTN dummies of rx_pin |
-| bias_pair, bias_ref, amp_bias | IB0 IB1 (or IB), VREF, VDD VSS | bias_gen with the unused sinks parked on VDD through 1 kohm, with vref_gen in the last two |
+| bias_pair | IB0 IB1 VDD VSS | bias_gen with its other two sinks parked on VDD through 1 kohm |
+| bias_ref | IB0 IB1 VREF VDD VSS | bias_pair and vref_gen |
+| amp_bias | IB VREF VDD VSS | bias_ref with its second sink parked, for one rx_amp |
 | threshold_hold | TAP TH VSS | the tap and rx_tapsel tree as one 7 kohm rppd onto rx_tapsel's hold cap and TH wire |
 | ring_inputs | Y0 Y1 CK0 CK1 VDD VSS | the gates of rx_deser on its data and clock inputs |
 | ring_read_clocks | RCLK VDD VSS, count = 15 | the RCLK inverter of each of count capture rings |
