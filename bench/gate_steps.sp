@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vgt vdd_gt 0 {vdd}
 vdl vdd_dl 0 {vdd}
-vld vdd_ld 0 {vdd}
+vpn vdd_pn 0 {vdd}
 
 * CK800, rising edges at 0.5 ns + k x 1.25 ns
 vck ck_s 0 pulse(0 {vdd} 0.5n 100p 100p 525p 1.25n)
@@ -50,8 +50,8 @@ xdl gated 0 0 0 vdd_dl 0 0 0 vdd_dl gate dly vdd_dl 0 st_delay
 xcb dly gate ckout vdd_dl 0 st_clkbuf
 
 * the 16 pins on the trunk and GATE at deskew mid code
-xpin ckout gate ck0 ck1 vdd_ld 0 trunk_pin
-xpins ckout gate vdd_ld 0 other_pins
+xpin ckout gate ck0 ck1 vdd_pn 0 trunk_pin
+xpins ckout gate vdd_pn 0 other_pins
 
 .control
 tran 10p 45n
