@@ -28,6 +28,8 @@ Each design failure met while building the first lane, with its cause and the fi
 | With the split data lines, deser_reads still missed 1 bit at slow -40 C, and a tt threshold deck of the lane lost its operating point | the NOR's rising edge came 320 ps after the store clock at slow -40 C, when the slot's window closed; the threshold deck started from rest | each slot is written half a CK0 cycle after its store (Y0 of pair p while the master state is p + 1, Y1 while the slave state is p + 1); the threshold decks start from char_front's operating point |
 | After the write windows moved, every segment of the fast lane stopped in its pseudo-transient operating point, node voltages NaN within the first steps (lane) | not found; the characterisation deck's operating point that the segments start from was the same as before but for one output flop's state | the pseudo-transient takes 100 ps steps in place of 200 ps, which converged in stream1 at fast (by hand) and in all 16 segments of the four lanes of the next CI run |
 | rx_deskew instantiated with m=2 switched its second CK0 edge 55 ps earlier than two separate copies and drew 4 % less charge (check deck at tt, schematic) | cap_cmim takes no m, so an m on a subcircuit reaches its transistors and rppd but not its cap_cmim. Beside that, an m on a subcircuit instance replaces the m of every device and instance below it instead of multiplying it: a subcircuit with m=2 holding one with m=15 gave 2 copies, and one with m=3 holding devices with m=4 gave 3 (charge counts in the same check deck) | bench fixtures put m on device lines only and take a count of copies as a subcircuit parameter, and the other 15 pins on the trunk are their input devices |
+| Every deck with the first other_pins fixture stopped at parsing with 'Mismatch: 0 formal but 1 actual params' on the instances inside it (clkbuf_delay, deser_reads) | ngspice gives a subcircuit a formal m only where some instance of it carries m, and then adds that m to every instance inside it, so an m=15 instance of a fixture whose own subcircuits were never instantiated with m does not parse | as above, no fixture is instantiated with m |
+| gate_steps stopped with 'device already exists' once it loaded the trunk (gate_steps) | the new feed of the pins was named vld, the name of the deck's LOAD source | the feed is vpn |
 
 ## Channel and bench
 
