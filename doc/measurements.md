@@ -47,6 +47,20 @@ ngspice replaces the m of every device below a subcircuit instance that carries 
 
 Moving the benches onto the file changed the loads where the hand copies had drifted from the cells. The pad metal is 143 fF everywhere (it was 140 fF in the front-end and slice benches). OUTN carries rx_pin's neutralising cap and dummies where it carried four idle slicers or no cap. GATE carries the present latch, ring and deskew gates of 16 pins, where some benches had several times that width or a lumped 50 to 400 fF. The pin clocks carry four slicers, the slice's wires and the ring's real clock inputs. The strobe benches take their bias from bias_gen in place of ideal 20 uA sinks, and the RCLK and Y loads are the ring's own input gates in place of lumped caps and a 1.5 um PMOS.
 
+Every row that was met before the move is still met. The table gives the figures that moved by more than rounding, from `signoff sim signoff/lichen_dq.toml BENCH --corner C`, one bench and corner at a time, on this branch against its parent commit e2f0e66 (schematic).
+
+| Row | Corner | Before | After |
+|---|---|---|---|
+| restore_duty | tt, slow, fast | 0.36, 2.57, 8.25 ps | 0.78, 0.56, 5.11 ps |
+| strobe_first_edge | tt, slow, fast | 2.67, 5.74, 7.38 ps | 2.48, 6.53, 5.97 ps |
+| bounce_shift (open) | tt | 41.24 ps | 41.39 ps |
+| capture_setup, capture_setup_cold | slow, slow at -40 C | 287.7, 247.1 ps | 293.1, 242.9 ps |
+| deser_idle_current | slow | 8.22 uA | 6.69 uA |
+| threshold_error_corners | tt | 1.51 mV | 3.52 mV |
+| amp_bandwidth | slow | 1.296 GHz | 1.305 GHz |
+
+restore_duty moves because st_restore and the strobe amplifier now run on bias_gen's corner current instead of an ideal 20 uA. The settled pad-to-CK0 delay at code 128 grew by 10 to 21 ps (strobe_first_edge), since the pin clocks now carry four real slicers, the slice's wires and the ring's clock inputs. The trim error stays within the half ladder step and the 2 mV window grid that bound it.
+
 ## Design notes
 
 - ngspice's wrdata without `wr_singlescale` repeats the scale before every vector (`time v(a) time v(b)`). Each name still maps to a distinct column, so the reader rejects a header that repeats its scale name and asks for `wr_singlescale`.
