@@ -247,10 +247,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "model_params: %s\n", error.what());
-        return 1;
-    }
+    return run_tool("model_params", argc, argv, run);
 }

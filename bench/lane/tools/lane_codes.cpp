@@ -183,10 +183,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "lane_codes: %s\n", error.what());
-        return 1;
-    }
+    return run_tool("lane_codes", argc, argv, run);
 }

@@ -50,10 +50,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "lane_gate: %s\n", error.what());
-        return 1;
-    }
+    return run_tool("lane_gate", argc, argv, run);
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <stdexcept>
@@ -88,5 +89,17 @@ private:
     std::map<std::string, std::string> values_;
     mutable std::map<std::string, bool> used_;
 };
+
+// A tool's main: run it, and report an error under the tool's name with exit status 1
+template <typename Run>
+int run_tool(const char* name, int argc, char** argv, Run run)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s: %s\n", name, error.what());
+        return 1;
+    }
+}
 
 } // namespace lichen
