@@ -15,14 +15,19 @@ xladder ib1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vdd 0 rx_ladder
 
-* code 0 to 63 at tstep, from register outputs with 100 ps edges
+* Code 0 to 63 at tstep, from register outputs with 100 ps edges: L0 and H0 fall as L7 and
+* H7 rise, and the other lines stay low.
 vsel sels 0 pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
-rsel sels sel 100
+vdesel desels 0 pwl(0 {vdd} {tstep} {vdd} {tstep+100p} 0)
+rl7 sels l7 100
+rh7 sels h7 100
+rl0 desels l0 100
+rh0 desels h0 100
 xtapsel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ sel sel sel sel sel sel th vdd 0 rx_tapsel
++ l0 0 0 0 0 0 0 l7 h0 0 0 0 0 0 0 h7 th vdd 0 rx_tapsel
 
 * its slicer, clocked at 800 MHz, with OUTP of the real rx_amp 20 mV above the final threshold
 .param psrc=0.3
@@ -65,7 +70,7 @@ tran 10p 250n
 * same value as the .param above
 let tstep = 20e-9
 
-* TH settles to the top tap, which the tree loads with no DC current. Settling is
+* TH settles to the top tap, which the selector loads with no DC current. Settling is
 * judged against the tap, and no settle time is printed unless TH has come within
 * 1 mV of it by the end, because a crossing taken while TH still moves means nothing.
 meas tran final avg v(th) from=240n to=250n

@@ -22,34 +22,74 @@ xladder ib1
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vdd 0 rx_ladder
 
-* code registers, one source a bit, set by the search
-vsel0_0 sel0_0 0 0
-vsel0_1 sel0_1 0 0
-vsel0_2 sel0_2 0 0
-vsel0_3 sel0_3 0 0
-vsel0_4 sel0_4 0 0
-vsel0_5 sel0_5 0 0
+* code registers at code 0, one source a line, set by the search
+vsel0_l0 sel0_l0 0 {vdd}
+vsel0_l1 sel0_l1 0 0
+vsel0_l2 sel0_l2 0 0
+vsel0_l3 sel0_l3 0 0
+vsel0_l4 sel0_l4 0 0
+vsel0_l5 sel0_l5 0 0
+vsel0_l6 sel0_l6 0 0
+vsel0_l7 sel0_l7 0 0
+vsel0_h0 sel0_h0 0 {vdd}
+vsel0_h1 sel0_h1 0 0
+vsel0_h2 sel0_h2 0 0
+vsel0_h3 sel0_h3 0 0
+vsel0_h4 sel0_h4 0 0
+vsel0_h5 sel0_h5 0 0
+vsel0_h6 sel0_h6 0 0
+vsel0_h7 sel0_h7 0 0
 
-vsel1_0 sel1_0 0 0
-vsel1_1 sel1_1 0 0
-vsel1_2 sel1_2 0 0
-vsel1_3 sel1_3 0 0
-vsel1_4 sel1_4 0 0
-vsel1_5 sel1_5 0 0
+vsel1_l0 sel1_l0 0 {vdd}
+vsel1_l1 sel1_l1 0 0
+vsel1_l2 sel1_l2 0 0
+vsel1_l3 sel1_l3 0 0
+vsel1_l4 sel1_l4 0 0
+vsel1_l5 sel1_l5 0 0
+vsel1_l6 sel1_l6 0 0
+vsel1_l7 sel1_l7 0 0
+vsel1_h0 sel1_h0 0 {vdd}
+vsel1_h1 sel1_h1 0 0
+vsel1_h2 sel1_h2 0 0
+vsel1_h3 sel1_h3 0 0
+vsel1_h4 sel1_h4 0 0
+vsel1_h5 sel1_h5 0 0
+vsel1_h6 sel1_h6 0 0
+vsel1_h7 sel1_h7 0 0
 
-vsel2_0 sel2_0 0 0
-vsel2_1 sel2_1 0 0
-vsel2_2 sel2_2 0 0
-vsel2_3 sel2_3 0 0
-vsel2_4 sel2_4 0 0
-vsel2_5 sel2_5 0 0
+vsel2_l0 sel2_l0 0 {vdd}
+vsel2_l1 sel2_l1 0 0
+vsel2_l2 sel2_l2 0 0
+vsel2_l3 sel2_l3 0 0
+vsel2_l4 sel2_l4 0 0
+vsel2_l5 sel2_l5 0 0
+vsel2_l6 sel2_l6 0 0
+vsel2_l7 sel2_l7 0 0
+vsel2_h0 sel2_h0 0 {vdd}
+vsel2_h1 sel2_h1 0 0
+vsel2_h2 sel2_h2 0 0
+vsel2_h3 sel2_h3 0 0
+vsel2_h4 sel2_h4 0 0
+vsel2_h5 sel2_h5 0 0
+vsel2_h6 sel2_h6 0 0
+vsel2_h7 sel2_h7 0 0
 
-vsel3_0 sel3_0 0 0
-vsel3_1 sel3_1 0 0
-vsel3_2 sel3_2 0 0
-vsel3_3 sel3_3 0 0
-vsel3_4 sel3_4 0 0
-vsel3_5 sel3_5 0 0
+vsel3_l0 sel3_l0 0 {vdd}
+vsel3_l1 sel3_l1 0 0
+vsel3_l2 sel3_l2 0 0
+vsel3_l3 sel3_l3 0 0
+vsel3_l4 sel3_l4 0 0
+vsel3_l5 sel3_l5 0 0
+vsel3_l6 sel3_l6 0 0
+vsel3_l7 sel3_l7 0 0
+vsel3_h0 sel3_h0 0 {vdd}
+vsel3_h1 sel3_h1 0 0
+vsel3_h2 sel3_h2 0 0
+vsel3_h3 sel3_h3 0 0
+vsel3_h4 sel3_h4 0 0
+vsel3_h5 sel3_h5 0 0
+vsel3_h6 sel3_h6 0 0
+vsel3_h7 sel3_h7 0 0
 
 * tap selectors
 xtapsel0
@@ -57,25 +97,29 @@ xtapsel0
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ sel0_0 sel0_1 sel0_2 sel0_3 sel0_4 sel0_5 th0 vdd 0 rx_tapsel
++ sel0_l0 sel0_l1 sel0_l2 sel0_l3 sel0_l4 sel0_l5 sel0_l6 sel0_l7
++ sel0_h0 sel0_h1 sel0_h2 sel0_h3 sel0_h4 sel0_h5 sel0_h6 sel0_h7 th0 vdd 0 rx_tapsel
 xtapsel1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 th1 vdd 0 rx_tapsel
++ sel1_l0 sel1_l1 sel1_l2 sel1_l3 sel1_l4 sel1_l5 sel1_l6 sel1_l7
++ sel1_h0 sel1_h1 sel1_h2 sel1_h3 sel1_h4 sel1_h5 sel1_h6 sel1_h7 th1 vdd 0 rx_tapsel
 xtapsel2
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 th2 vdd 0 rx_tapsel
++ sel2_l0 sel2_l1 sel2_l2 sel2_l3 sel2_l4 sel2_l5 sel2_l6 sel2_l7
++ sel2_h0 sel2_h1 sel2_h2 sel2_h3 sel2_h4 sel2_h5 sel2_h6 sel2_h7 th2 vdd 0 rx_tapsel
 xtapsel3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ sel3_0 sel3_1 sel3_2 sel3_3 sel3_4 sel3_5 th3 vdd 0 rx_tapsel
++ sel3_l0 sel3_l1 sel3_l2 sel3_l3 sel3_l4 sel3_l5 sel3_l6 sel3_l7
++ sel3_h0 sel3_h1 sel3_h2 sel3_h3 sel3_h4 sel3_h5 sel3_h6 sel3_h7 th3 vdd 0 rx_tapsel
 
 * PAD source, a ramp through each window, rewritten by every pass
 vin insrc 0 pwl(0 0.3 1n 0.3)
@@ -176,8 +220,8 @@ let settled = 0
 let tstop = 0
 let value = 0
 let level = 0
-let bit = 0
-let b = 0
+let group = 0
+let member = 0
 let k = 0
 let i = 0
 let n = 0
@@ -235,15 +279,24 @@ dowhile pass < passes & left > 0
     let highcycles = cycles
   end
 
-  * codes
+  * codes, on line code mod 8 of the first level and line code / 8 of the second
   let k = 0
   dowhile k < 4
-    let b = 0
-    dowhile b < 6
-      let bit = floor(code[k]/2^b) - 2*floor(code[k]/2^(b+1))
-      let level = bit*supply
-      alter vsel{$&k}_{$&b} = $&level
-      let b = b + 1
+    let group = floor(code[k]/8)
+    let member = code[k] - 8*group
+    let n = 0
+    dowhile n < 8
+      let level = 0
+      if n = member
+        let level = supply
+      end
+      alter vsel{$&k}_l{$&n} = $&level
+      let level = 0
+      if n = group
+        let level = supply
+      end
+      alter vsel{$&k}_h{$&n} = $&level
+      let n = n + 1
     end
     let k = k + 1
   end
@@ -274,7 +327,7 @@ dowhile pass < passes & left > 0
   alter @vin[pwl] = [ 0 $&lowfrom $&rampstart $&lowfrom $&jump $&lowto $&landed $&highfrom $&settled $&highfrom $&tstop $&highto ]
 
   let tstop = tstop + 1750e-12
-  tran 25p $&tstop 0 100p
+  tran 25p $&tstop 0 50p
 
   * taps from the operating point
   if pass = 0

@@ -7,8 +7,12 @@ xch_dq near_dq pad channel
 cpad_dq pad vssd 143f
 
 * the pin up to its slice, clocks stopped and the gate closed, the ring's input gates on Y and the clocks
+* Each selector is held at code 0 (L0 and H0 high), since with no line high its TH would float.
 xpin pad vref ib0 ib1 vssd vssd vssd vssd vssd vssd
-+ vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd
++ vdd_pin vssd vssd vssd vssd vssd vssd vssd vdd_pin vssd vssd vssd vssd vssd vssd vssd
++ vdd_pin vssd vssd vssd vssd vssd vssd vssd vdd_pin vssd vssd vssd vssd vssd vssd vssd
++ vdd_pin vssd vssd vssd vssd vssd vssd vssd vdd_pin vssd vssd vssd vssd vssd vssd vssd
++ vdd_pin vssd vssd vssd vssd vssd vssd vssd vdd_pin vssd vssd vssd vssd vssd vssd vssd
 + vssd vssd vssd y0 y1 ck0 ck1 vdd_pin vssd rx_front
 xring y0 y1 ck0 ck1 vdd_pin vssd ring_inputs
 

@@ -349,6 +349,20 @@ std::string code_ties(const std::string& name, int code, int bits, const std::st
     return text;
 }
 
+std::string one_hot_ties(const std::string& name, int code, const std::string& high, const std::string& low)
+{
+    require(code >= 0 && code < 64, "threshold code " + std::to_string(code) + " of " + name + " is not 0 to 63");
+    std::string text;
+    for (char level : {'l', 'h'}) {
+        int line = level == 'l' ? code % 8 : code / 8;
+        for (int k = 0; k < 8; ++k) {
+            std::string node = name + level + std::to_string(k);
+            text += "r" + node + " " + node + " " + (k == line ? high : low) + " 1k\n";
+        }
+    }
+    return text;
+}
+
 void write_ramp_source(const std::string& path, const std::vector<RampPoint>& ramp, double stop)
 {
     require(!ramp.empty() && stop > ramp.back().time, "a threshold ramp needs points before its stop time");

@@ -113,6 +113,10 @@ std::vector<RampPoint> threshold_ramp(const Transfer& transfer, std::vector<doub
 // `high` or `low`
 std::string code_ties(const std::string& name, int code, int bits, const std::string& high, const std::string& low);
 
+// Include lines that hold a threshold code on its selector's one-hot lines, each through 1 kohm as a
+// register output: NAMEl<code % 8> and NAMEh<code / 8> to `high`, the other fourteen to `low`
+std::string one_hot_ties(const std::string& name, int code, const std::string& high, const std::string& low);
+
 // The threshold ramp as the DRAM drive's PWL source, with its stop time as a control-section vector
 void write_ramp_source(const std::string& path, const std::vector<RampPoint>& ramp, double stop);
 

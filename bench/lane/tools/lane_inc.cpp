@@ -48,7 +48,7 @@ int run(int argc, char** argv)
             if (thresholds.size() != 4)
                 throw std::runtime_error("--thresholds takes four codes");
             for (int k = 0; k < 4; ++k)
-                text += code_ties("s" + std::to_string(k), whole(thresholds[k], "a threshold code"), 6, high, low);
+                text += one_hot_ties("s" + std::to_string(k), whole(thresholds[k], "a threshold code"), high, low);
         }
         if (options.text("strobe", "") != "") {
             auto strobe = options.numbers("strobe");

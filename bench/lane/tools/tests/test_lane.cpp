@@ -4,6 +4,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <string>
+#include <vector>
 
 using namespace lichen;
 
@@ -31,6 +33,21 @@ Pulse pulse_from(const std::vector<double>& cursor_values, double t0)
 
 // h[-2] .. h[8]
 const std::vector<double> known = {0, 10 * mv, 150 * mv, 60 * mv, 20 * mv, 0, 0, 0, 0, 0, 0};
+
+// the tie lines of a code that go to `node`
+std::vector<std::string> tied_to(const std::string& text, const std::string& node)
+{
+    std::vector<std::string> lines;
+    std::size_t start = 0;
+    while (start < text.size()) {
+        std::size_t end = text.find('\n', start);
+        std::string line = text.substr(start, end - start);
+        if (line.find(" " + node + " ") != std::string::npos)
+            lines.push_back(line);
+        start = end + 1;
+    }
+    return lines;
+}
 
 } // namespace
 
@@ -150,14 +167,39 @@ TEST_CASE(energy_shares_the_strobe_path)
 
 TEST_CASE(code_ties_lsb_first)
 {
-    std::string text = code_ties("s1", 41, 6, "vdd_pin", "vssd");
-    CHECK(text.find("rs10 s10 vdd_pin 1k\n") != std::string::npos);
-    CHECK(text.find("rs11 s11 vssd 1k\n") != std::string::npos);
-    CHECK(text.find("rs13 s13 vdd_pin 1k\n") != std::string::npos);
-    CHECK(text.find("rs15 s15 vdd_pin 1k\n") != std::string::npos);
-    CHECK(text.find("rs14 s14 vssd 1k\n") != std::string::npos);
+    // deskew code 13 is 01101
+    std::string text = code_ties("dsk", 13, 5, "vdd_pin", "vssd");
+    CHECK(text.find("rdsk0 dsk0 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rdsk1 dsk1 vssd 1k\n") != std::string::npos);
+    CHECK(text.find("rdsk2 dsk2 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rdsk3 dsk3 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rdsk4 dsk4 vssd 1k\n") != std::string::npos);
+    CHECK(text.find("dsk5") == std::string::npos);
     CHECK_THROWS(code_ties("dsk", 32, 5, "vdd_pin", "vssd"));
     CHECK_THROWS(code_ties("dsk", -1, 5, "vdd_pin", "vssd"));
+}
+
+TEST_CASE(one_hot_ties_decode)
+{
+    // code 41 is group 5, switch 1; swapped levels would raise l5 and h1
+    std::string text = one_hot_ties("s1", 41, "vdd_pin", "vssd");
+    auto high = tied_to(text, "vdd_pin");
+    CHECK(high.size() == 2);
+    CHECK(text.find("rs1l1 s1l1 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rs1h5 s1h5 vdd_pin 1k\n") != std::string::npos);
+    CHECK(text.find("rs1l5 s1l5 vssd 1k\n") != std::string::npos);
+    CHECK(text.find("rs1h1 s1h1 vssd 1k\n") != std::string::npos);
+    CHECK(tied_to(text, "vssd").size() == 14);
+
+    // the two ends of the range
+    high = tied_to(one_hot_ties("s0", 0, "vdd_pin", "vssd"), "vdd_pin");
+    CHECK(high.size() == 2 && high[0] == "rs0l0 s0l0 vdd_pin 1k" && high[1] == "rs0h0 s0h0 vdd_pin 1k");
+    high = tied_to(one_hot_ties("s3", 63, "vdd_pin", "vssd"), "vdd_pin");
+    CHECK(high.size() == 2 && high[0] == "rs3l7 s3l7 vdd_pin 1k" && high[1] == "rs3h7 s3h7 vdd_pin 1k");
+
+    // a code the selector does not have
+    CHECK_THROWS(one_hot_ties("s0", 64, "vdd_pin", "vssd"));
+    CHECK_THROWS(one_hot_ties("s0", -1, "vdd_pin", "vssd"));
 }
 
 TEST_CASE(ramp_source_and_stop)

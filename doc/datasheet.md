@@ -24,7 +24,7 @@ In this revision every block is a schematic, and the figures below are from sche
 | rx_pin | IBA, IBL | in | 20 µA bias sinks from bias_gen (amplifier, ladder) |
 | rx_pin | CKIN | in | strobe clock from st_clkbuf |
 | rx_pin | CODE[4:0] | in | deskew code |
-| rx_pin | Sn[5:0] | in | threshold code of slicer n (0, 1 phase 0 at Vref+h1 and Vref-h1; 2, 3 phase 1) |
+| rx_pin | SnL[7:0], SnH[7:0] | in | threshold code c of slicer n, one-hot: SnL[c mod 8] and SnH[c / 8] high and the other 14 lines low (n = 0, 1 phase 0 at Vref+h1 and Vref-h1; 2, 3 phase 1) |
 | rx_pin | RCLK | in | 200 MHz word clock from st_div, loads Q on its rising edge |
 | rx_pin | RSTB | in | the strobe's GATE. Low while the gate is closed, which clears the SR latches, stops the ring's store clocks, holds its write pointer at position 0 and holds the rx_deskew bleeder on |
 | rx_pin | HSEL[1:0] | in | group of the ring that the next RCLK rising edge loads into Q |

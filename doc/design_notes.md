@@ -43,6 +43,8 @@ The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters 
 
 The threshold deck took 30 % less processor time at the same 4094 time points, and the operating point and the segment 11 % less, in line with the 264 of 2,084 transistors that the cell removes from them. The segment took 4677 time points with either cell and gave the same Q. The effective thresholds agreed to 0.13 mV, inside the ramp's 6 mV step, but TH itself sat 2.4 to 2.8 mV higher with the one-hot cell (3.3 mV in the segment). The cause is the lane's 100 Mohm rshunt. Every node at a tap voltage, the tree's 62 inner nodes a selector among them, draws a few nA from the ladder, and with the shunt at 100 Gohm both threshold decks put tap 32 at 303.7 mV, against 296.1 mV (tree) and 298.8 mV (one-hot) at 100 Mohm.
 
+Once the one-hot cell was the product, the committed char_front deck, which holds every selector at code 0, took 92.7 s of processor time against 132.0 s for the tree's (tt, 1423 time points each, the two run side by side by hand).
+
 ## Channel and bench
 
 | Symptom | Cause | Fix |
@@ -172,6 +174,7 @@ The row stays unmet at 245.6 ps.
 | The trim run at tt stopped with a time step too small on ib0 once the capture ring and the first-edge strobe cells were in (last CI run) | the same trapezoidal ringing, which xmu 0.4 no longer damped enough | Gear integration |
 | Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
 | Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |
+| With the one-hot tap selector, mismatch sample 8 stopped in its fourth pass at 15.6 ns with a time step too small, named on rx_term's ESD diode, which voided the 16-sample run at tt | not found; the new cell changes the sample's mismatch draws and the solver's path, and the same sample ran through both with a 50 ps step limit and with the default trtol (by hand) | 50 ps step limit in every pass, which carried all 16 samples and the three corners |
 
 ## Link model and training logic
 

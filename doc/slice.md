@@ -7,7 +7,7 @@ The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has 
 | Cell | Ports | Topology |
 |---|---|---|
 | rx_ladder | IB TAP0..TAP63 VDD VSS | diode PMOS on IB (the device of rx_amp's mirror), 1:3 PMOS mirror at L = 1 um (60 uA) into 63 rppd steps of 77 ohm above a 2.5 kohm rppd offset, TAP0 lowest |
-| rx_tapsel | TAP0..TAP63 SEL0..SEL5 TH VDD VSS | six-level binary tree of NMOS pass gates, SEL0 at the leaves, local select inverters, 1.5 pF cap_cmim on TH |
+| rx_tapsel | TAP0..TAP63 L0..L7 H0..H7 TH VDD VSS | two one-hot levels of NMOS pass gates, 72 in all. Tap 8g + k reaches group node g through the switch on Lk, and group node g reaches TH through the switch on Hg. 1.5 pF cap_cmim on TH |
 | rx_slicer | INP INN CK OUTP OUTN VDD VSS | PMOS-input StrongARM with a clocked PMOS tail, drains and outputs reset to VSS while CK is low, kickback dummies on both inputs |
 | rx_srlatch | S R RSTB Q VDD VSS | NOR latch whose set side is enabled by an internal arm flag. arm is cleared while RSTB is low and set once RSTB is high and S has been low, so RSTB low holds Q at 0 and a stale S is ignored |
 | rx_dfemux | D1 D0 SEL FORCE FVAL Y VDD VSS | AOI22 decode of FORCE ? FVAL : SEL, then two transmission gates from D1 and D0 to Y |
@@ -15,9 +15,9 @@ The slice is the one-tap loop-unrolled half-rate DFE of one pin. Each phase has 
 
 ## Sizing
 
-Ladder. The taps are I·R with I a mirror of the bias_gen sink (a fraction of VDD over an rppd), so they are resistor ratios and move with VDD like the rx_amp output CM (VDD/4). We use 60 uA in the string so that the highest tap, where the Vref+h1 slicer sits, has about 7 kohm to ground. TH was meant to settle inside 100 ns behind 1.5 pF, but the six series switches add more than the tap does, and TH comes within 2 mV of the tap in 104 ns at tt and 146 ns at slow (tapsel_settle). The mirror's diode is the same device as rx_amp's, so the IB sink sits near 0.57 V as rx_amp's does. With a 2 um by 0.5 um diode the sink fell below its knee at ss and 125 °C with bcs passives, and the string ran 7.5 % short. The 77 ohm steps are drawn 20 um wide and 5.65 um long. The contact heads of an rppd do not scale with the sheet over corners and temperature, and with short 10 um wide steps (9 % head) the slow-corner span fell to CM + 112 mV against a bias_gen built from long resistors. At 4.7 % head the span is CM + 130 mV at slow.
+Ladder. The taps are I·R with I a mirror of the bias_gen sink (a fraction of VDD over an rppd), so they are resistor ratios and move with VDD like the rx_amp output CM (VDD/4). We use 60 uA in the string so that the highest tap, where the Vref+h1 slicer sits, has about 7 kohm to ground. TH is to settle inside 100 ns behind 1.5 pF. Through the selector's two series switches it comes within 2 mV of the tap in 76 ns at tt, 100 ns at slow and 102 ns at slow -40 C (tapsel_settle), where the binary tree's six took 104, 146 and 162 ns. The mirror's diode is the same device as rx_amp's, so the IB sink sits near 0.57 V as rx_amp's does. With a 2 um by 0.5 um diode the sink fell below its knee at ss and 125 °C with bcs passives, and the string ran 7.5 % short. The 77 ohm steps are drawn 20 um wide and 5.65 um long. The contact heads of an rppd do not scale with the sheet over corners and temperature, and with short 10 um wide steps (9 % head) the slow-corner span fell to CM + 112 mV against a bias_gen built from long resistors. At 4.7 % head the span is CM + 130 mV at slow.
 
-Tap selector. The taps lie between 0.15 and 0.48 V, where a PMOS would barely turn on, so each switch is a 2 um NMOS alone (138 transistors a selector instead of 264). The hold cap is set by kickback and the settling limit together. We found no leaner selector. A tree of 2:1 switches is already the smallest one-of-64 selector in switches (126), and a tree of 4:1 switches with decoded selects needs about 144 devices once its decoders are counted. Selecting a coarse tap and then a fine step would need a second ladder per slicer, while the specification keeps one ladder for all four.
+Tap selector. The taps lie between 0.15 and 0.48 V, where a PMOS would barely turn on, so each switch is a 2 um NMOS alone. The selector picks in two one-hot levels over eight groups of eight taps. Line Lk turns on switch k in all eight groups at once, so every group node follows a tap and none floats, and line Hg connects group node g to TH. The cell holds 72 switches and no inverter, and the code is decoded outside it (code mod 8 on L, code / 8 on H). The binary tree that it replaced needed 126 switches and six select inverters, 138 transistors, and the lane evaluated all 552 of a pin at every time point although the codes never change during a read. The one-hot cell took 30 % off the processor time of the lane's threshold deck and 11 % off its operating point and its isolated segment at tt (schematic, hand runs in the design notes under Tap selector trial). The first level keeps the tree's 2 um, so each tap carries the load it had. The second level is 2 um as well, and with two switches in series where the tree had six, TH settles about a third sooner (table below). The hold cap is set by kickback and the settling limit together. Selecting a coarse tap and then a fine step would need a second ladder per slicer, while the specification keeps one ladder for all four.
 
 Slicer. The pair is 6 um at minimum length. A wider pair resolves faster at ss -40 C, but four INP gates load the rx_amp output and the amplifier's bandwidth at slow was 1.10 GHz with 8 um pairs (plus dummies) against its 1.2 GHz row, and 1.21 GHz with 6 um. The tail is 16 um in triode, dropping about 0.15 V at ss -40 C with INN at 0.425 V.
 
@@ -37,8 +37,8 @@ Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in eva
 | ladder_taps | span below / above CM (mV) | 147 / 149 | 144 / 145 | 149 / 150 | |
 | ladder_taps | lsb_max_mv | 4.69 | 4.58 | 4.74 | |
 | ladder_taps | ladder_vdd_ua | 81.1 | 71.1 | 90.9 | |
-| tapsel_settle | settle_2mv_ns (code 0 to 63, against tap63) | 103.7 | 146.2 | 75.0 | 162.5 |
-| tapsel_settle | th_kick_pp_mv (slicer at 800 MHz, 240 to 250 ns) | 2.6 | 2.2 | 3.0 | 2.8 |
+| tapsel_settle | settle_2mv_ns (code 0 to 63, against tap63) | 76.2 | 100.0 | 58.7 | 102.5 |
+| tapsel_settle | th_kick_pp_mv (slicer at 800 MHz, 240 to 250 ns) | 2.6 | 2.1 | 3.0 | 2.6 |
 | slicer_resolve | resolve_ps, 35 mV at CM + 125 mV | 138 | 192.4 | 100 | 245.6 |
 | slicer_resolve | slicer_vdd_ua, one slicer at 800 MHz | 102 | 94.5 | 111 | 90.1 |
 | slicer_offset | offset_mv at CM | 1.8 | | | |
@@ -52,7 +52,7 @@ Stale decisions. While the gate is closed CK1 rests high, so phase 1 sits in eva
 
 The runs are `signoff sim signoff/lichen_dq.toml BENCH --corner C`, with `--at temp=-40` for the cold slow case. The cold slow tapsel_settle figures come from the slow_cold corner of bench/crossings.toml, which sets the same conditions. The ladder and tapsel benches use the real bias_gen. Every slicer bench drives rx_amp (with bias_gen, vref_gen and rx_term) from a PAD source through 40 ohm, and finds the PAD levels it needs from the amplifier's DC transfer in the deck. slice_ck_to_y and slicer_resolve then run twice and correct each level by the overdrive that the first run saw at the clock edge, because the amplifier's bias mirror and the hold caps settle over tens of ns after the operating point. The resolve threshold is the real CM + 125 mV (0.4075 V at slow), where the first bench used 0.425 V at every corner. slice_ck_to_y holds FORCE high so that every Y edge comes from data, and measures the Vref+h1 slicer with FVAL high and the Vref-h1 slicer with FVAL low. The Y outputs carry a 1.5 um PMOS and 0.5 um NMOS as the capture ring's input.
 
-The slow and slow -40 C figures of slicer_resolve, ck_to_y_ps at every corner, the shortest edge and the kick at slow, and the slice_011 rows (run with the capture ring in the deck) are from runs on the present cells and benches. The ladder and tapsel rows are from runs after the ladder mirror change. The remaining figures were measured on the same cells before the capture ring went in and were not rerun.
+The slow and slow -40 C figures of slicer_resolve, ck_to_y_ps at every corner, the shortest edge and the kick at slow, and the slice_011 rows (run with the capture ring in the deck) are from runs on the present cells and benches. The ladder rows are from runs after the ladder mirror change, and the tapsel rows from runs of the one-hot selector. The remaining figures were measured on the same cells before the capture ring went in and were not rerun.
 
 ## Open items
 

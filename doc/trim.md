@@ -10,7 +10,7 @@ The trim bench runs the threshold path of one pin on transistors and trims each 
 | CK0, CK1 | complementary 800 MHz bench clocks, 50 ps edges, through 50 ohm |
 | RSTB | low for the first 100 ps, so the latches start at 0 |
 | FORCE, FVAL | tied low |
-| S00..S35 | one DC source per code bit, 0 or VDD |
+| S0L0..S3H7 | one DC source per one-hot select line, 0 or VDD, at code 0 until the first pass |
 | IB2, IB3 | parked on VDD through 1 kohm |
 | Y0, Y1 | the input devices of the capture ring (1.5 um PMOS, 0.5 um NMOS) |
 
@@ -29,7 +29,7 @@ We use the source voltage rather than the node because the other phase resets on
 
 The first pass is coarse, at the reset codes, and gives the untrimmed error. After every pass each slicer's offset is taken as its measured threshold less its tap voltage (read at the operating point), and the next code is the one whose tap plus that offset is nearest the target. A threshold outside its window is taken just beyond the window edge that it passed, and passes stay coarse until every slicer has been found once. In a fine pass a slicer is settled once the search points to a code that has already been measured in a fine pass, the code just measured included. It then keeps the measured code whose threshold lies nearest the target, which is the training's choice between the codes either side of the target. The same rule ends a search that moves back and forth between neighbouring codes on noisy decisions (see Findings). A window whose slicers have both settled shrinks to one cycle. There are at most eight passes, because one mismatch sample settled only on its sixth. If a slicer has not settled by then, no threshold_error_mv is printed and the row fails.
 
-The deck runs with `.option klu method=gear trtol=20`. KLU is the solver of the lane and the other large benches, and it was kept from the previous deck. Only decisions are read, not edge shapes, so trtol is raised to 20, and the thresholds then differ from those at the default setting by one fine step at most. The trapezoidal rule first stopped some mismatch samples with a time step too small on stiff high-impedance nodes, and damping it to xmu 0.4 carried all 19 runs on the cells of that time. Once the capture ring and the first-edge strobe cells were in, the tt run itself stopped on the bias node ib0 under xmu 0.4 (last CI run), so the deck moved to Gear integration, which took about 40 % longer in the earlier comparison and moved the untrimmed figure by about 4 mV. Under Gear the nominal runs gave 1.51, 2.49 and 1.52 mV at tt, slow and fast (signoff sim, schematic). reltol = 3e-3 moved codes and errors by about 1 mV and was not kept.
+The deck runs with `.option klu method=gear trtol=20`. KLU is the solver of the lane and the other large benches, and it was kept from the previous deck. Only decisions are read, not edge shapes, so trtol is raised to 20, and the thresholds then differ from those at the default setting by one fine step at most. The trapezoidal rule first stopped some mismatch samples with a time step too small on stiff high-impedance nodes, and damping it to xmu 0.4 carried all 19 runs on the cells of that time. Once the capture ring and the first-edge strobe cells were in, the tt run itself stopped on the bias node ib0 under xmu 0.4 (last CI run), so the deck moved to Gear integration, which took about 40 % longer in the earlier comparison and moved the untrimmed figure by about 4 mV. Under Gear the nominal runs gave 1.51, 2.49 and 1.52 mV at tt, slow and fast (signoff sim, schematic). reltol = 3e-3 moved codes and errors by about 1 mV and was not kept. Each pass steps at most 50 ps. With the one-hot selector, mismatch sample 8 stopped in its fourth pass with a time step too small at a 100 ps limit, and at 50 ps all 16 samples ran through.
 
 | Figure | Meaning |
 |---|---|
@@ -45,16 +45,16 @@ The run is `signoff sim signoff/lichen_dq.toml trim --corner C --samples 0` for 
 
 ## Results
 
-Runs of the present deck, `signoff sim signoff/lichen_dq.toml trim --samples 16 -j 2` (tt, slow and fast with nominal devices, and 16 mismatch samples at tt, schematic).
+Runs of the present deck with the one-hot rx_tapsel (schematic), `signoff sim signoff/lichen_dq.toml trim --corner C --samples 0` at tt, slow and fast and `signoff sim signoff/lichen_dq.toml trim --corner tt --samples 16 -j 2` for the 16 mismatch samples. The last column is the same commands on the binary-tree selector and the deck before it (commit 2e000c1, 100 ps step limit), run on the same machine at load averages of 4 to 14 on 8 cores, each corner of the two selectors at a similar load. A mismatch sample need not draw the same device values on both, since the two netlists hold different devices.
 
-| Run | threshold_error_mv | untrimmed_error_mv | Codes TH0..TH3 | Passes | CPU time |
-|---|---|---|---|---|---|
-| tt | 3.48 | 3.11 | 43 26 43 26 | 4 | 117 s |
-| slow | 2.51 | 5.51 | 44 27 44 27 | 4 | 91 s |
-| fast | 0.74 | 6.72 | 44 27 44 27 | 3 | 87 s |
-| 16 samples at tt | 0.74 to 3.63 (worst at samples 14 and 16) | 7.9 to 24.4 in 15 samples, beyond the coarse window in sample 10 | 39..47, 23..34, 41..51, 21..31 | 3 to 6 | 67 to 180 s |
+| Run | threshold_error_mv | untrimmed_error_mv | Codes TH0..TH3 | Passes | CPU time | Binary tree |
+|---|---|---|---|---|---|---|
+| tt | 2.52 | 3.11 | 43 27 43 27 | 3 | 79 s | 1.51 mV, 106 s |
+| slow | 2.51 | 3.16 | 43 26 43 26 | 3 | 68 s | 2.49 mV, 104 s |
+| fast | 1.52 | 10.35 | 45 28 44 28 | 3 | 84 s | 1.52 mV, 122 s |
+| 16 samples at tt | 0.74 to 3.51 (worst at sample 8) | 7.9 to 24.8 in 15 samples, beyond the coarse window in sample 8 | 41..48, 24..32, 39..46, 24..30 | 2 to 6 | 27.9 min with the tt run, 17 runs | 1.18 to 2.67 mV, 32.6 min |
 
-Both rows hold with a wide margin, against the specification's 12 mV. The trimmed errors lie on the fine window's 2 mV grid, so each is good to +-1 mV, and the ladder step of up to 4.5 mV leaves up to half a step between the best code and the target. At tt the untrimmed figure is the smaller one, because the coarse pass reads it only to +-3.75 mV and the search kept the reset codes. The previous search measured on a 1.5 mV grid without damping and gave 1.12, 1.88 and 0.56 mV at tt, slow and fast and 1.30 to 2.75 mV over the samples.
+Both rows hold with a wide margin, against the specification's 12 mV. The trimmed errors lie on the fine window's 2 mV grid, so each is good to +-1 mV, and the ladder step of up to 4.5 mV leaves up to half a step between the best code and the target. The two selectors land on codes one step apart where a slicer's threshold sits near the middle of a step (TH0 at tt, for example, at 43 with the one-hot cell and 44 with the tree), so their trimmed errors differ by up to a ladder step and neither is the better trim. The previous search measured on a 1.5 mV grid without damping and gave 1.12, 1.88 and 0.56 mV at tt, slow and fast and 1.30 to 2.75 mV over the samples.
 
 ## Findings
 
@@ -62,12 +62,12 @@ With both phases clocked, the effective thresholds sit below their taps by the a
 
 | Corner | TH0 (Vref+h1) | TH1 (Vref-h1) | TH2 (Vref+h1) | TH3 (Vref-h1) |
 |---|---|---|---|---|
-| tt | -10.4 mV | -21.2 mV | -13.4 mV | -22.2 mV |
-| slow | -13.4 mV | -19.4 mV | -12.4 mV | -18.5 mV |
-| fast | -20.3 mV | -26.1 mV | -19.3 mV | -25.2 mV |
+| tt | -15.4 mV | -20.7 mV | -12.4 mV | -21.7 mV |
+| slow | -13.7 mV | -18.1 mV | -10.7 mV | -19.1 mV |
+| fast | -23.4 mV | -27.0 mV | -19.6 mV | -26.0 mV |
 
-Over the 16 mismatch samples at tt, tap_offset ranges from -41.6 to +8.7 mV, which includes each slicer's own offset.
+Over the 16 mismatch samples at tt, tap_offset ranges from -45.6 to +8.2 mV, which includes each slicer's own offset.
 
 A slicer's decisions are not always monotonic in a fine window (decision_reversals is 1 to 6 a run). A likely cause is that the other slicer on the same side changes its decision inside the same window, which changes its kick at this slicer's sampling instant, so a slicer's threshold depends on its neighbours' decisions by a few mV. The search takes the first change from 0 to 1. Before the settling rule took any measured code, mismatch sample 12 moved between neighbouring codes for six passes without settling.
 
-One pass costs about 20 clock cycles and one operating point. A run takes 1 to 3 minutes of CPU (table above), and the 19 runs of the mismatch and corner run took 29.2 minutes of CPU together at a load average of 11 to 14 on 8 cores (19.6 minutes in an earlier full run at lower load). The previous deck took about 50 minutes for the same runs. It parsed the deck again for every pass (2.5 to 4 s each), swept the DC transfer over 1201 points (14 to 16 s) and ran eight cycles a fine window. Four passes are needed when the coarse pass lands one code off and the first fine pass must step. A finer coarse pass would trade a few cycles for fewer such steps. Most of the cost is the four tap selector trees (552 of about 700 transistors), which are evaluated at every step although only their selected paths move.
+One pass costs about 20 clock cycles and one operating point. A run takes 1 to 3 minutes of CPU (table above), and the 19 runs of the mismatch and corner run took 29.2 minutes of CPU together at a load average of 11 to 14 on 8 cores (19.6 minutes in an earlier full run at lower load). The previous deck took about 50 minutes for the same runs. It parsed the deck again for every pass (2.5 to 4 s each), swept the DC transfer over 1201 points (14 to 16 s) and ran eight cycles a fine window. Four passes are needed when the coarse pass lands one code off and the first fine pass must step. A finer coarse pass would trade a few cycles for fewer such steps. Most of the cost was the four binary tap selector trees (552 of about 700 transistors), which were evaluated at every step although only their selected paths moved. The one-hot selectors hold 288 transistors, and the corner runs take a quarter to a third less processor time (Results).
