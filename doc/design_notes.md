@@ -59,6 +59,23 @@ The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters 
 
 The threshold deck took 30 % less processor time at the same 4094 time points, and the operating point and the segment 11 % less, in line with the 264 of 2,084 transistors that the cell removes from them. The segment took 4677 time points with either cell and gave the same Q. The effective thresholds agreed to 0.13 mV, inside the ramp's 6 mV step, but TH itself sat 2.4 to 2.8 mV higher with the one-hot cell (3.3 mV in the segment). The cause is the lane's 100 Mohm rshunt. Every node at a tap voltage, the tree's 62 inner nodes a selector among them, draws a few nA from the ladder, and with the shunt at 100 Gohm both threshold decks put tap 32 at 303.7 mV, against 296.1 mV (tree) and 298.8 mV (one-hot) at 100 Mohm.
 
+### Tap selector trial
+
+The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters each, 552 transistors) were about two thirds of a threshold deck's transistors and a quarter of a segment's, although their codes never change during a lane run. A trial cell, rx_tapsel_onehot, selects in two one-hot levels. Tap 8g + k reaches group node g through the switch on line Lk, which is high in all eight groups at once, and group node g reaches TH through the switch on line Hg. That is 72 pass gates and no inverter, with the code decoded outside the cell. The switches are 2 um NMOS as in the tree, and the hold cap and TH wire are the tree's. Settling and kickback come from tapsel_settle (`signoff sim`, the trial from a copy of the deck driving L0, H0, L7 and H7). The lane decks are copies of a tt model run's threshold_a folder (codes 32 21 32 21) and of a tt lane run's operating point and isolated segment (trained codes 41 27 40 26), run by hand with the trial cell in a copy of rx_front and rx_pin, each under /usr/bin/time with the other on the second core, at a load average of about 10 on 8 cores. All figures are from the schematic at tt unless the row says slow.
+
+| Figure | Tree | One-hot |
+|---|---|---|
+| Transistors a selector | 138 | 72 |
+| settle_2mv_ns, tt / slow | 103.7 / 146.2 | 76.2 / 100.0 |
+| th_kick_pp_mv, tt / slow | 2.64 / 2.22 | 2.62 / 2.12 |
+| Threshold deck, processor s (two runs) | 192.2, 193.6 | 135.0, 135.4 |
+| Operating point deck, processor s | 168.7 | 150.8 |
+| Isolated segment, processor s | 551.5 | 491.9 |
+
+The threshold deck took 30 % less processor time at the same 4094 time points, and the operating point and the segment 11 % less, in line with the 264 of 2,084 transistors that the cell removes from them. The segment took 4677 time points with either cell and gave the same Q. The effective thresholds agreed to 0.13 mV, inside the ramp's 6 mV step, but TH itself sat 2.4 to 2.8 mV higher with the one-hot cell (3.3 mV in the segment). The cause is the lane's 100 Mohm rshunt. Every node at a tap voltage, the tree's 62 inner nodes a selector among them, draws a few nA from the ladder, and with the shunt at 100 Gohm both threshold decks put tap 32 at 303.7 mV, against 296.1 mV (tree) and 298.8 mV (one-hot) at 100 Mohm.
+
+Once the one-hot cell was the product, the committed char_front deck, which holds every selector at code 0, took 92.7 s of processor time against 132.0 s for the tree's (tt, 1423 time points each, the two run side by side by hand).
+
 ## Channel and bench
 
 | Symptom | Cause | Fix |
@@ -196,6 +213,7 @@ The row stays unmet at 245.6 ps.
 | The trim run at tt stopped with a time step too small on ib0 once the capture ring and the first-edge strobe cells were in (last CI run) | the same trapezoidal ringing, which xmu 0.4 no longer damped enough | Gear integration |
 | Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
 | Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |
+| With the one-hot tap selector, mismatch sample 8 stopped in its fourth pass at 15.6 ns with a time step too small, named on rx_term's ESD diode, which voided the 16-sample run at tt | not found; the new cell changes the sample's mismatch draws and the solver's path, and the same sample ran through both with a 50 ps step limit and with the default trtol (by hand) | 50 ps step limit in every pass, which carried all 16 samples and the three corners |
 
 ## Link model and training logic
 
