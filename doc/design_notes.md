@@ -46,22 +46,7 @@ Each design failure met while building the first lane, with its cause and the fi
 
 ### Tap selector trial
 
-The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters each, 552 transistors) were about two thirds of a threshold deck's transistors and a quarter of a segment's, although their codes never change during a lane run. A trial cell selects in two one-hot levels. Tap 8g + k reaches group node g through the switch on line Lk, which is high in all eight groups at once, and group node g reaches TH through the switch on line Hg. That is 72 pass gates and no inverter, with the code decoded outside the cell. The switches are 2 um NMOS as in the tree, and the hold cap and TH wire are the tree's. The trial cell and its decks are not kept in the project, and the lane still uses the tree. Settling and kickback come from tapsel_settle (`signoff sim`, the trial from a copy of the deck driving L0, H0, L7 and H7). The lane decks are copies of a tt model run's threshold_a folder (codes 32 21 32 21) and of a tt lane run's operating point and isolated segment (trained codes 41 27 40 26), run by hand with the trial cell in a copy of rx_front and rx_pin, each under /usr/bin/time with the other on the second core, at a load average of about 10 on 8 cores. All figures are from the schematic at tt unless the row says slow.
-
-| Figure | Tree | One-hot |
-|---|---|---|
-| Transistors a selector | 138 | 72 |
-| settle_2mv_ns, tt / slow | 103.7 / 146.2 | 76.2 / 100.0 |
-| th_kick_pp_mv, tt / slow | 2.64 / 2.22 | 2.62 / 2.12 |
-| Threshold deck, processor s (two runs) | 192.2, 193.6 | 135.0, 135.4 |
-| Operating point deck, processor s | 168.7 | 150.8 |
-| Isolated segment, processor s | 551.5 | 491.9 |
-
-The threshold deck took 30 % less processor time at the same 4094 time points, and the operating point and the segment 11 % less, in line with the 264 of 2,084 transistors that the cell removes from them. The segment took 4677 time points with either cell and gave the same Q. The effective thresholds agreed to 0.13 mV, inside the ramp's 6 mV step, but TH itself sat 2.4 to 2.8 mV higher with the one-hot cell (3.3 mV in the segment). The cause is the lane's 100 Mohm rshunt. Every node at a tap voltage, the tree's 62 inner nodes a selector among them, draws a few nA from the ladder, and with the shunt at 100 Gohm both threshold decks put tap 32 at 303.7 mV, against 296.1 mV (tree) and 298.8 mV (one-hot) at 100 Mohm.
-
-### Tap selector trial
-
-The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters each, 552 transistors) were about two thirds of a threshold deck's transistors and a quarter of a segment's, although their codes never change during a lane run. A trial cell, rx_tapsel_onehot, selects in two one-hot levels. Tap 8g + k reaches group node g through the switch on line Lk, which is high in all eight groups at once, and group node g reaches TH through the switch on line Hg. That is 72 pass gates and no inverter, with the code decoded outside the cell. The switches are 2 um NMOS as in the tree, and the hold cap and TH wire are the tree's. Settling and kickback come from tapsel_settle (`signoff sim`, the trial from a copy of the deck driving L0, H0, L7 and H7). The lane decks are copies of a tt model run's threshold_a folder (codes 32 21 32 21) and of a tt lane run's operating point and isolated segment (trained codes 41 27 40 26), run by hand with the trial cell in a copy of rx_front and rx_pin, each under /usr/bin/time with the other on the second core, at a load average of about 10 on 8 cores. All figures are from the schematic at tt unless the row says slow.
+The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters each, 552 transistors) were about two thirds of a threshold deck's transistors and a quarter of a segment's, although their codes never change during a lane run. A trial cell selected in two one-hot levels, and is now rx_tapsel. Tap 8g + k reaches group node g through the switch on line Lk, which is high in all eight groups at once, and group node g reaches TH through the switch on line Hg. That is 72 pass gates and no inverter, with the code decoded outside the cell. The switches are 2 um NMOS as in the tree, and the hold cap and TH wire are the tree's. Settling and kickback come from tapsel_settle (`signoff sim`, the trial from a copy of the deck driving L0, H0, L7 and H7). The lane decks are copies of a tt model run's threshold_a folder (codes 32 21 32 21) and of a tt lane run's operating point and isolated segment (trained codes 41 27 40 26), run by hand with the trial cell in a copy of rx_front and rx_pin, each under /usr/bin/time with the other on the second core, at a load average of about 10 on 8 cores. All figures are from the schematic at tt unless the row says slow.
 
 | Figure | Tree | One-hot |
 |---|---|---|
