@@ -144,7 +144,9 @@ The first bench took TH's final value as its mean from 140 to 150 ns, before TH 
 | tapsel_settle | slow (locked) | 146.2 | 2.22 | 0.26 | no |
 | tapsel_settle | fast (locked) | 75.0 | 2.98 | 0.01 | yes |
 
-The selector settles within 100 ns only at fast and fast_hot_low. At slow_cold the decay of about 43 ns means some 29 kohm behind the 1.5 pF, of which the tap gives about 7 kohm, because the six 2 um NMOS switches in series pass 0.43 V with only about 0.7 V of gate to source at ss and -40 °C (from 400 ns hand runs of the first crossings). We left the selector as it is. Wider switches would lower the tree's resistance at the same device count, but they add charge injection and capacitance on TH, which the trim bench and the lane would have to confirm. The bench does not split the ripple into single decisions, so it shows neither that one decision moves TH by more than 2 mV nor that it does not.
+With the one-hot selector (two levels of 2 um NMOS, two switches in series in place of six) the same bench reads 76.2 ns at tt, 100.0 ns at slow, 58.7 ns at fast and 102.5 ns at slow_cold, with the kickback ripple at 2.62, 2.12, 2.98 and 2.61 mV (`signoff sim`, schematic, runs on the branch that brought the cell in). It settles within 100 ns at tt, slow and fast, and is 2.5 ns over at slow_cold. The other crossings were not rerun with it.
+
+The tree settled within 100 ns only at fast and fast_hot_low. At slow_cold the decay of about 43 ns means some 29 kohm behind the 1.5 pF, of which the tap gives about 7 kohm, because the six 2 um NMOS switches in series pass 0.43 V with only about 0.7 V of gate to source at ss and -40 °C (from 400 ns hand runs of the first crossings). Wider switches would have lowered the tree's resistance at the same device count, but they add charge injection and capacitance on TH, which the trim bench and the lane would have to confirm. The bench does not split the ripple into single decisions, so it shows neither that one decision moves TH by more than 2 mV nor that it does not.
 
 ## Slice
 
