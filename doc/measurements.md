@@ -59,7 +59,7 @@ Every row that was met before the move is still met. The table gives the figures
 | threshold_error_corners | tt | 1.51 mV | 3.52 mV |
 | amp_bandwidth | slow | 1.296 GHz | 1.305 GHz |
 
-restore_duty moves because st_restore and the strobe amplifier now run on bias_gen's corner current instead of an ideal 20 uA. The settled pad-to-CK0 delay at code 128 grew by 10 to 21 ps (strobe_first_edge), since the pin clocks now carry four real slicers, the slice's wires and the ring's clock inputs. The trim error stays within the half ladder step and the 2 mV window grid that bound it.
+restore_duty moves because st_restore and the strobe amplifier now run on bias_gen's corner current instead of an ideal 20 uA. The settled pad-to-CK0 delay at code 128 grew by 10 to 21 ps (strobe_first_edge), since the pin clocks now carry four real slicers, the slice's wires and the ring's clock inputs. The trim error stays within the half ladder step and the 2 mV window grid that bound it. The drawn slice's bench (`signoff sim signoff/rx_slice.toml slice`, extracted) gives the same 49, 66 and 49 wrong decisions at tt, slow and fast as before.
 
 ## Design notes
 
