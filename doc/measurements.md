@@ -45,9 +45,9 @@ bench/fixtures.sp holds every neighbour that more than one bench needs, built fr
 
 ngspice replaces the m of every device below a subcircuit instance that carries m, instead of multiplying it, and cap_cmim takes no m at all, so the fixtures put m on device lines only and take a count of copies as a parameter (see the design notes).
 
-Moving the benches onto the file changed the loads where the hand copies had drifted from the cells. The pad metal is 143 fF everywhere (it was 140 fF in the front-end and slice benches). OUTN carries rx_pin's neutralising cap and dummies where it carried four idle slicers or no cap. GATE carries the present latch, ring and deskew gates of 16 pins, where some benches had several times that width or a lumped 50 to 400 fF. The pin clocks carry four slicers, the slice's wires and the ring's real clock inputs. The strobe benches take their bias from bias_gen in place of ideal 20 uA sinks, and the RCLK and Y loads are the ring's own input gates in place of lumped caps and a 1.5 um PMOS.
+Moving the benches onto the file changed the loads where the hand copies had drifted from the cells. The pad metal is 143 fF everywhere (it was 140 fF in the front-end and slice benches). OUTN carries rx_pin's neutralising cap and dummies where it carried four idle slicers or no cap. GATE carries the present latch, ring and deskew gates of 16 pins, where some benches had several times that width or a lumped 50 to 400 fF. The pin clocks carry four slicers, the slice's wires and the ring's real clock inputs. The strobe benches take their bias from bias_gen in place of ideal 20 uA sinks, and the Y loads and the RCLK loads of the capture ring benches and strobe benches are the ring's own input gates in place of a 1.5 um PMOS and lumped caps.
 
-Every row that was met before the move is still met. The table gives the figures that moved by more than rounding, from `signoff sim signoff/lichen_dq.toml BENCH --corner C`, one bench and corner at a time, on this branch against its parent commit e2f0e66 (schematic).
+Every row that was met before the move is still met. The table gives the figures that moved by more than rounding, from `signoff sim signoff/lichen_dq.toml BENCH --corner C`, one bench and corner at a time, on the decks that use the fixtures against those of commit e2f0e66 (schematic).
 
 | Row | Corner | Before | After |
 |---|---|---|---|
