@@ -366,8 +366,9 @@ The CI figures come from a clean run of the landed commit. Every limit stands as
        model as well.
      - Simulate each pulse to its settled level and reject a parameter file whose cursors miss the DC step by
        over 1 %. Fit the coupling of the bounce onto the slicer margin from the bounce run and apply it.
-     - Open: a ``model_params`` test with a cut-off pulse and ``model_agreement`` at all corners come with the
-       next revision of the model.
+     - The pulse now runs to 30 ns after launch in char_front, and ``model_agreement`` is read at every corner in
+       the CI run named in the README. Open: the refusal of a parameter file whose cursors miss the DC step, with
+       its ``model_params`` test, and the bounce coupling come with the next revision of the model.
    * - T8
      - M
      - With the channel scaled to 60 %, training times out at tt and fast (link model and logic bench) though 15
