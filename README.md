@@ -95,7 +95,7 @@ It first characterises the blocks in decks that hold the blocks measured and the
 
 It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane/run model` stops here, and is the `model` bench of the rows training_time and sampling_window.
 
-Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and the cost of its ngspice runs: `cpu_s` (processor time, user and system, from the shell's `times` around each run), `timepoints` (accepted time points) and `analysis_s` (ngspice's own analysis time, which is elapsed time), each also for the characterisation alone (`characterisation_cpu_s` and so on, which the model bench prints too). The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
+Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. A third threshold deck (threshold_c) measures the slicers' effective thresholds at the trained codes, beside the op deck, because those codes often lie beyond both measured sets, where the line through them misses by several mV (at tt, 181.5 mV of inner eye against the line's thresholds and 187.3 mV against the measured ones, on the same segments). The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and the cost of its ngspice runs: `cpu_s` (processor time, user and system, from the shell's `times` around each run), `timepoints` (accepted time points) and `analysis_s` (ngspice's own analysis time, which is elapsed time), each also for the characterisation alone (`characterisation_cpu_s` and so on, which the model bench prints too). The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
 
 Every segment starts from idle with the same codes, so all four share one operating point. The op deck finds it by a 200 ns pseudo-transient (ngspice optran) in 100 ps steps, started from char_front's operating point, because Newton iteration does not converge with the capture ring and the first-edge bleeders in the deck, and a pseudo-transient from rest stops in bias_gen's zero-current state. Each segment then starts with a plain Newton solve from that point, and where that fails the same pseudo-transient runs in the segment (lane_steps.log says so). The threshold decks start from char_front's operating point, and below 0 °C char_front itself starts from the same circuit's operating point at 27 °C. The lane runs with reltol 3e-3, which moved the tt inner eye by 0.4 mV.
 
