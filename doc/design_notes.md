@@ -42,7 +42,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | char_front without the idle strobe path moved the pulse at VSS_die by 1.2 mV of its 4.5 mV, at OUTP by 1.1 mV, and the tt window by 0.016 UI (lane, tt); the strobe pads alone did not restore it | the strobe path's local supply filters and device capacitance load VSS_die | the idle strobe path stays in char_front (65 s of processor time at tt) |
 | char_strobe without the DQ pin gave the strobe path's bounce sensitivity as 118 ps/V at slow against 227 ps/V before, and 569 against 599 ps/V at tt (model bench) | the DQ pin's 40 ohm termination and its channel damp VSS_die's ringing after the current step, and the sensitivity is fitted to that ringing | char_strobe keeps the DQ pin's pad path with its drive idle (222 ps/V at slow, 20 s more processor time) |
 | st_delay's table in steps of up to 10 ps grew by 0.65 ps a coarse stage, 11.5 ps at code 15 (char_delay, tt) | the truncation error of 32 inverters adds up | st_delay stays at 5 ps steps, and each code's run stops once OUT has risen (245 s to 136 s at tt, same table); rx_deskew takes 10 ps steps, which move each code by about 2 ps and its steps by less than 1 ps (115 s to 69 s) |
-| The tt lane's inner eye fell from 190.5 to 181.5 mV with the lighter threshold decks, and model agreement rose to 16.7 % (lane, tt, one-hot selector, 14 ns pulse) | the trained codes (41 for the Vref+h1 slicers) lay three codes beyond the higher measured set, and the offset line through the two sets, each read in 6 mV ramp steps, missed slicer 0's threshold by 3 mV and slicer 2's by 11 mV between the old and new decks | a third threshold deck at the trained codes, beside the op deck: 187.3 mV on the same segments |
+| With the slicers' effective thresholds measured at the trained codes (a third threshold deck beside the op deck) in place of the line through the two measured sets, the inner eye of the CI run of b416186 read 175.6 mV at tt, 181.3 mV at slow and 185.7 mV at fast, and model agreement 15.4, 8.8 and 23.4 %, a miss at fast (lane) | the trained codes (41 or 42 for the Vref+h1 slicers) lie beyond both measured sets, and the line through them, each point read in 6 mV ramp steps, misses the measured threshold by 3 to 11 mV; the model trains against the line | not taken yet: the lane keeps the line, on which the same segments give 171.6, 170.8 and 196.9 mV and 18.1, 15.4 and 16.4 % (lane_eval run by hand on that CI run's folders); the third deck and a model that trains against it wait for the model's next revision (pending) |
 | The model's eye sat 18 to 26 mV above the transistors' (review finding T7) | the pulse was taken 12 ns after launch while its tail still stood at 1.3 mV, so the cursors summed to 0.279 V against 0.293 V | char_front runs 30 ns past the launch, where the tail is 0.12 mV and the cursors sum to 0.291 V; the tt model eye fell from 211.7 to 202.5 mV |
 | The op deck started its pseudo-transient with none of the pin's nodes set (lane, tt) | char_front names the pin's nodes under rx_front, the lane under rx_pin's xfront | the script renames them when it writes the op deck's start point |
 
