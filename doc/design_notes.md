@@ -46,6 +46,21 @@ Each design failure met while building the first lane, with its cause and the fi
 | The model's eye sat 18 to 26 mV above the transistors' (review finding T7) | the pulse was taken 12 ns after launch while its tail still stood at 1.3 mV, so the cursors summed to 0.279 V against 0.293 V | char_front runs 30 ns past the launch, where the tail is 0.12 mV and the cursors sum to 0.291 V; the tt model eye fell from 211.7 to 202.5 mV |
 | The op deck started its pseudo-transient with none of the pin's nodes set (lane, tt) | char_front names the pin's nodes under rx_front, the lane under rx_pin's xfront | the script renames them when it writes the op deck's start point |
 
+### Characterisation tables against the landed lane
+
+The parameter files of the CI run of b416186 (model bench, tt, slow and fast) were compared item by item with the landed lane's, which are committed as tests/cases/model_tt.txt, model_slow.txt and model_fast.txt (a rerun of the landed model bench at slow reproduced its file exactly). All figures are from the schematic.
+
+| Table | Largest change at tt, slow, fast | Cause |
+|---|---|---|
+| PAD, OUTP and VSS_die pulses | the same over the landed 12 ns, now 30 ns long (3001 points) | longer run |
+| rx_amp transfer | under 0.1 uV | |
+| ladder taps | 3.1, 3.4, 2.8 mV, at tap 62 | the one-hot selector and the lane's shunts (lane_shunt_taps in signoff/pending) |
+| strobe path at code 0, DQS at st_gate | +0.16, +0.58, +0.05 ps | |
+| st_delay coarse and fine steps | under 0.01 fs | |
+| rx_deskew steps | 0.5, 0.5, 1.8 ps | 10 ps time steps |
+| bounce sensitivity | -1.3, -3.8, +0.2 % | char_strobe's lighter neighbours |
+| slicer offsets at the two code sets | 8.5, 6.6, 4.0 mV (slicer 2 or 0 at its higher set) | each point is read in 6 mV ramp steps, with the one-hot selector and the ring's input gates in place of the ring |
+
 ### Tap selector trial
 
 The four binary rx_tapsel trees of a pin (126 pass gates and 6 select inverters each, 552 transistors) were about two thirds of a threshold deck's transistors and a quarter of a segment's, although their codes never change during a lane run. A trial cell selected in two one-hot levels, and is now rx_tapsel. Tap 8g + k reaches group node g through the switch on line Lk, which is high in all eight groups at once, and group node g reaches TH through the switch on line Hg. That is 72 pass gates and no inverter, with the code decoded outside the cell. The switches are 2 um NMOS as in the tree, and the hold cap and TH wire are the tree's. Settling and kickback come from tapsel_settle (`signoff sim`, the trial from a copy of the deck driving L0, H0, L7 and H7). The lane decks are copies of a tt model run's threshold_a folder (codes 32 21 32 21) and of a tt lane run's operating point and isolated segment (trained codes 41 27 40 26), run by hand with the trial cell in a copy of rx_front and rx_pin, each under /usr/bin/time with the other on the second core, at a load average of about 10 on 8 cores. All figures are from the schematic at tt unless the row says slow.
