@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit b416186 with an empty HOME, both configurations at once on an otherwise idle machine, which had run for 60 minutes of wall time on 8 cores when this page was written and was then still in the last lane segments and the planted faults, so its whole time is not recorded here. Each lane took 63.3, 59.2 and 66.8 minutes of processor time at tt, slow and fast (`cpu_s`, the slow lane at -40 °C had not ended), and its characterisation with the threshold decks 12.8, 12.5 and 12.7 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while the lanes shared 8 cores with about 20 other simulations. The lane at tt on an idle machine took 48.1 processor minutes and its characterisation 7.9 (`signoff sim` of commit 7e1e399, before the pulse was lengthened). That run measured the slicers' thresholds at the trained codes with a third deck; the committed lane reads them off the line through the two measured code sets, as before, and its inner eye and model agreement in the table come from `lane_eval` run by hand on that CI run's segment folders with those thresholds (the segments do not depend on them). With the third deck the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`), and the drawn slice's bench hit its 30-minute time-out beside the lanes (slice_bench_time).
+Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit b416186 with an empty HOME, both configurations at once on an otherwise idle machine, which had run for 60 minutes of wall time on 8 cores when this page was written and was then still in the last lane segments and the planted faults, so its whole time is not recorded here. Each lane took 63.3, 59.2, 62.3 and 66.8 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 12.8, 12.5, 10.3 and 12.7 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while the lanes shared 8 cores with about 20 other simulations. The lane at tt on an idle machine took 48.1 processor minutes and its characterisation 7.9 (`signoff sim` of commit 7e1e399, before the pulse was lengthened). That run measured the slicers' thresholds at the trained codes with a third deck; the committed lane reads them off the line through the two measured code sets, as before, and its inner eye and model agreement in the table come from `lane_eval` run by hand on that CI run's segment folders with those thresholds (the segments do not depend on them). With the third deck the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`), and the drawn slice's bench hit its 30-minute time-out beside the lanes (slice_bench_time).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -21,7 +21,7 @@ Every lane figure below is from the schematic (the lane does not run on the draw
 | Bits compared (two isolated reads and the stream) | at least 254 | 256 | 256 (256 at -40 °C) | 256 | lane |
 | Bits of the poorer isolated read that reach Q | 16 | 16 | 16 (16 at -40 °C) | 16 | lane |
 | Errors over both isolated reads, and on their bit 0 | 0 | 0, 0 | 0, 0 (0 at -40 °C) | 0, 0 | lane |
-| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 171.6 mV | 170.8 mV | 196.9 mV | lane |
+| Inner eye at the sampler input, against the threshold in use | at least 70 mV at slow | 171.6 mV | 170.8 mV (213.6 mV at -40 °C) | 196.9 mV | lane |
 | Model against transistors on pin 0's inner eye | at most 20 % | 18.1 % (202.5 mV) | 15.4 % (197.1 mV) | 16.4 % (229.1 mV) | lane |
 | Training from reset on 16 pins | at most 40 us | 34.76 us | 35.11 us | 34.76 us | model |
 | Estimated sampling window at 1e-12, 2 mV rms noise, 8 ps rms jitter, worst pin and phase | at least 0.4 UI | 0.532 UI | 0.506 UI | 0.584 UI | model |
