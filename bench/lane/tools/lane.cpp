@@ -337,6 +337,17 @@ std::vector<GateLoad> gate_loads(const std::vector<GateWindow>& windows, double 
     return loads;
 }
 
+LaneNames slice_names(const std::string& front, const std::string& clocks)
+{
+    LaneNames names;
+    names.ck0 = clocks + "ck0";
+    names.ck1 = clocks + "ck1";
+    names.in = front + "outp";
+    for (int n = 0; n < 4; ++n)
+        names.th.push_back(front + "th" + std::to_string(n));
+    return names;
+}
+
 std::string code_ties(const std::string& name, int code, int bits, const std::string& high, const std::string& low)
 {
     require(bits > 0 && bits < 31 && code >= 0 && code < (1 << bits),

@@ -164,6 +164,9 @@ struct LaneNames {
     std::vector<std::string> hsel; // HSEL0, HSEL1
 };
 
+// Clock, OUTP and threshold columns: the pin clocks under `clocks`, the front's nodes under `front`
+LaneNames slice_names(const std::string& front, const std::string& clocks);
+
 // Reads of rx_deser's capture ring. The decision of the k-th gated clock edge of a gate opening
 // (k = 0 is CK0's first rising edge) sits at ring position k mod 24, and RCLK's rising edge loads
 // Q[b] from position 8 HSEL + b.

@@ -40,16 +40,10 @@ std::map<std::string, double> read_power(const std::string& path)
 int run(int argc, char** argv)
 {
     Options options(argc, argv);
-    LaneNames names;
     std::string prefix = options.text("prefix", "xpin.");
-    std::string clocks = options.text("clocks", prefix);
-    names.ck0 = clocks + "ck0";
-    names.ck1 = clocks + "ck1";
-    names.in = prefix + "outp";
+    LaneNames names = slice_names(prefix, options.text("clocks", prefix));
     names.rclk = options.text("rclk", "rclk");
     names.gate = options.text("gate", "gate");
-    for (int n = 0; n < 4; ++n)
-        names.th.push_back(prefix + "th" + std::to_string(n));
     for (int n = 0; n < 8; ++n)
         names.q.push_back("q" + std::to_string(n));
     for (int n = 0; n < 2; ++n)

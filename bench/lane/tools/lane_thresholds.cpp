@@ -12,17 +12,11 @@ namespace {
 int run(int argc, char** argv)
 {
     Options options(argc, argv);
-    LaneNames names;
     std::string prefix = options.text("prefix", "xpin.");
-    std::string clocks = options.text("clocks", prefix);
-    names.ck0 = clocks + "ck0";
-    names.ck1 = clocks + "ck1";
-    names.in = prefix + "outp";
+    LaneNames names = slice_names(prefix, options.text("clocks", prefix));
     std::vector<std::string> latches;
-    for (int n = 0; n < 4; ++n) {
-        names.th.push_back(prefix + "th" + std::to_string(n));
+    for (int n = 0; n < 4; ++n)
         latches.push_back(prefix + "xslice.q" + std::to_string(n));
-    }
     Waveform wave = Waveform::read_wrdata(options.text("wave"));
     auto decisions = slicer_decisions(wave, names, latches, options.number("vdd"), options.number("ui"),
                                       options.number("from"));
