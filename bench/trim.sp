@@ -178,6 +178,8 @@ let seen = vector(4)*0
 let done = vector(4)*0
 let measured = vector(256)*0
 let measurederror = vector(256)*0
+let visited = vector(256)*0
+let unsettled = 0
 let finalerr = vector(4)*0
 let untrimmed = vector(4)*0
 let untrimmedcount = 0
@@ -417,14 +419,19 @@ dowhile pass < passes & left > 0
       if found[k] > 0 & coarse = 0
         let measured[64*k + current] = 1
         let measurederror[64*k + current] = error
+      end
 
-        * The search points to a code measured already, so the slicer is settled
-        * on the measured code nearest the target. This also ends a search that
-        * cycles over neighbouring codes on noisy decisions.
-        if measured[64*k + best] > 0
+      * The search points to a code tried already in the fine window, so the slicer is settled
+      * on the measured code nearest the target. This also ends a search that cycles over
+      * neighbouring codes on noisy decisions, or over two codes whose thresholds both fall
+      * outside the window (a tap step near twice the window's half width). A slicer settled
+      * with no code inside the window has no measured error and fails the search.
+      if coarse = 0
+        let visited[64*k + current] = 1
+        if visited[64*k + best] > 0
           let done[k] = 1
           let code[k] = current
-          let finalerr[k] = error
+          let finalerr[k] = 1
           let i = 0
           dowhile i < 64
             if measured[64*k + i] > 0
@@ -434,6 +441,9 @@ dowhile pass < passes & left > 0
               end
             end
             let i = i + 1
+          end
+          if abs(finalerr[k]) > 0.5
+            let unsettled = unsettled + 1
           end
         end
       end
@@ -460,7 +470,7 @@ if untrimmedcount = 4
   let value = 1000*vecmax(abs(untrimmed))
   echo "untrimmed_error_mv = $&value"
 end
-if left = 0
+if left = 0 & unsettled = 0
   let value = 1000*finalerr[0]
   echo "error_th0_mv = $&value"
   let value = 1000*finalerr[1]
