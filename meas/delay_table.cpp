@@ -37,22 +37,12 @@ DelayTable DelayTable::read(const std::string& path)
 DelayTable DelayTable::parse(std::istream& in, const std::string& source)
 {
     std::vector<DelayPoint> points;
-    std::string line;
-    std::size_t line_number = 0;
-
-    while (std::getline(in, line)) {
-        ++line_number;
-        line = line.substr(0, line.find('#'));
-        std::vector<std::string> fields = split_fields(line);
-        if (fields.empty())
-            continue;
-
-        std::string where = source + ":" + std::to_string(line_number);
+    for_each_record(in, source, [&](std::vector<std::string>& fields, const std::string& where) {
         if (fields.size() != 2)
             throw std::runtime_error(where + ": expected 'code delay', found " + std::to_string(fields.size())
                                      + " fields");
         points.push_back({parse_integer(fields[0], where), parse_number(fields[1], where)});
-    }
+    });
 
     if (points.empty())
         throw std::runtime_error(source + ": no delay points");
@@ -131,24 +121,14 @@ std::vector<StrobeCode> read_strobe_codes(std::istream& in, const std::string& s
     static const std::vector<std::string> header = {"code", "rise", "fall", "duty"};
     std::vector<StrobeCode> codes;
     bool header_seen = false;
-    std::string line;
-    std::size_t line_number = 0;
-
-    while (std::getline(in, line)) {
-        ++line_number;
-        line = line.substr(0, line.find('#'));
-        std::vector<std::string> fields = split_fields(line);
-        if (fields.empty())
-            continue;
-
-        std::string where = source + ":" + std::to_string(line_number);
+    for_each_record(in, source, [&](std::vector<std::string>& fields, const std::string& where) {
         if (!header_seen) {
             for (auto& field : fields)
                 field = lowercase(field);
             if (fields != header)
                 throw std::runtime_error(where + ": expected the header 'code rise fall duty'");
             header_seen = true;
-            continue;
+            return;
         }
         if (fields.size() != header.size())
             throw std::runtime_error(where + ": expected 'code rise fall duty', found " + std::to_string(fields.size())
@@ -159,7 +139,7 @@ std::vector<StrobeCode> read_strobe_codes(std::istream& in, const std::string& s
             throw std::runtime_error(where + ": code '" + fields[0] + "' is not a whole number");
         codes.push_back({static_cast<long>(code), parse_number(fields[1], where), parse_number(fields[2], where),
                          parse_number(fields[3], where)});
-    }
+    });
 
     if (codes.empty())
         throw std::runtime_error(source + ": no codes");

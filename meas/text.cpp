@@ -19,6 +19,19 @@ std::vector<std::string> split_fields(const std::string& line)
     return fields;
 }
 
+void for_each_record(std::istream& in, const std::string& source,
+                     const std::function<void(std::vector<std::string>& fields, const std::string& where)>& record)
+{
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::vector<std::string> fields = split_fields(line.substr(0, line.find('#')));
+        if (!fields.empty())
+            record(fields, source + ":" + std::to_string(line_number));
+    }
+}
+
 double parse_number(const std::string& token, const std::string& where)
 {
     const char* begin = token.c_str();

@@ -257,18 +257,14 @@ TEST_CASE(strobe_worst_in_both_orders)
     CHECK_NEAR(strobe_figures(codes, 256, 4).rise_fall_difference_max, 3 * ps, 1e-6 * ps);
 
     // the smallest fine ratio at the first coarse step, then at the last
-    codes = strobe_line();
-    for (long code = 16; code < 256; ++code)
-        codes[static_cast<std::size_t>(code)].rise += 15 * ps;
-    figures = strobe_figures(codes, 256, 4);
-    CHECK_NEAR(figures.fine_ratio_min, 52.5 / 75, 1e-9);
-    CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
-    codes = strobe_line();
-    for (long code = 240; code < 256; ++code)
-        codes[static_cast<std::size_t>(code)].rise += 15 * ps;
-    figures = strobe_figures(codes, 256, 4);
-    CHECK_NEAR(figures.fine_ratio_min, 52.5 / 75, 1e-9);
-    CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
+    for (long from : {16L, 240L}) {
+        codes = strobe_line();
+        for (long code = from; code < 256; ++code)
+            codes[static_cast<std::size_t>(code)].rise += 15 * ps;
+        figures = strobe_figures(codes, 256, 4);
+        CHECK_NEAR(figures.fine_ratio_min, 52.5 / 75, 1e-9);
+        CHECK_NEAR(figures.fine_ratio_max, 52.5 / 60, 1e-9);
+    }
 }
 
 TEST_CASE(strobe_needs_every_code_once)

@@ -216,6 +216,7 @@ The row stays unmet at 245.6 ps.
 | Mismatch sample 12 did not settle in six passes | decisions that depend on the neighbours by a few mV kept moving the predicted code | a slicer is settled once the search points to any code already measured, and keeps the nearest |
 | Every pass spent 2.5 to 4 s of CPU reading the deck again, and the DC transfer took 14 to 16 s | each pass was set with alterparam and reset, and the DC transfer had 1201 points | codes and ramp set in place with alter, DC transfer of 201 points |
 | With the one-hot tap selector, mismatch sample 8 stopped in its fourth pass at 15.6 ns with a time step too small, named on rx_term's ESD diode, which voided the 16-sample run at tt | not found; the new cell changes the sample's mismatch draws and the solver's path, and the same sample ran through both with a 50 ps step limit and with the default trtol (by hand) | 50 ps step limit in every pass, which carried all 16 samples and the three corners |
+| Mismatch sample 4 at tt did not settle in eight passes in the CI runs of b416186 and 433ef75, so threshold_error printed no figure | TH0 at code 42 sat 2.5 mV below its target, while code 43 lay above the fine window (more than 6 mV high) and code 41 below it: a step near 9 mV there in that sample. The search went on between 41 and 43, and only codes found inside the window counted as measured, so it never stopped | every code tried in the fine window counts as tried, found or not; the slicer settles once the search points to a tried code, on the nearest code found inside the window, and one with none fails the search. The 16 samples at tt (`signoff sim` of 25fdb1b) gave 1.51 to 3.52 mV in 3 to 5 passes, sample 4 2.66 mV on TH1 |
 
 ## Link model and training logic
 
