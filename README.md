@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit b416186 with an empty HOME, both configurations at once on an otherwise idle machine, which had run for 60 minutes of wall time on 8 cores when this page was written and was then still in the last lane segments and the planted faults, so its whole time is not recorded here. Each lane took 63.3, 59.2, 62.3 and 66.8 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 12.8, 12.5, 10.3 and 12.7 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while the lanes shared 8 cores with about 20 other simulations. The lane at tt on an idle machine took 48.1 processor minutes and its characterisation 7.9 (`signoff sim` of commit 7e1e399, before the pulse was lengthened). That run measured the slicers' thresholds at the trained codes with a third deck; the committed lane reads them off the line through the two measured code sets, as before, and its inner eye and model agreement in the table come from `lane_eval` run by hand on that CI run's segment folders with those thresholds (the segments do not depend on them). With the third deck the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`), and the drawn slice's bench hit its 30-minute time-out beside the lanes (slice_bench_time).
+Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit 84f639b with an empty HOME, both configurations at once on an otherwise idle 8-core machine. That run took 69.4 minutes of wall time and 527 minutes of processor time (65.3 minutes in the lane configuration's spec check and 3.2 in its planted faults), within the 75 minutes budgeted for this revision. Each lane took 59.4, 57.5, 57.3 and 62.7 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 11.2, 11.3, 11.2 and 11.3 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while sharing the 8 cores with the other runs; with eight busy cores a run takes about 22 % more processor time than alone (doc/design_notes.md, Lane cost), and the tt lane alone on an idle machine took 48.1 processor minutes (`signoff sim` of commit 7e1e399). The two runs before it, of commits c634160 and 9087092, gave the same figures and took 77.8 and 75.5 minutes. The lane reads the slicers' effective thresholds off the line through two measured code sets; measured at the trained codes instead (a third deck, CI run of b416186), the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -36,29 +36,29 @@ Every lane figure below is from the schematic (the lane does not run on the draw
 
 The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 42, 28, 42, 27 at tt, strobe 0/0, deskew 0 and 42, 33, 41, 31 at slow, and strobe 8/12, deskew 14 and 39, 27, 39, 27 at fast, each with bit offset 1 and read latency 5. The logic's OpenROAD flow is not built yet, so its rows are open. The lane still simulates the schematic slice with its wire estimates, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
 
-The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from `signoff run signoff/rx_slice.toml` on commit efa16a2, on the extracted layout.
+The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from the same CI run, on the extracted layout; beside the lanes its bench took up to 51 minutes a corner (13 alone).
 
 | Drawn rx_slice | Specification | tt | slow | fast | Check |
 |---|---|---|---|---|---|
 | DRC errors (kit deck), LVS | 0, match | 0, match | | | drc, lvs |
-| Wrong decisions on PRBS7, 35 mV beyond the threshold in use, thresholds at CM ± 125 mV, extracted | 0 of 127 | 49, not met | 66, not met | 49, not met | slice |
+| Wrong decisions on PRBS7, 35 mV beyond the threshold in use, thresholds at CM ± 125 mV, extracted | 0 of 127 | 49, not met | 62, not met | 49, not met | slice |
 | Area, extracted wiring | | 2425.9 um2, 437.9 fF | | | lvs, pex |
 
-The block checks below are from the CI run of c5ff608. Since the benches moved onto the shared fixtures their figures moved a little, and doc/measurements.md (section Bench fixtures) lists each one before and after, from single-bench runs.
+The block checks below are from the same CI run. doc/measurements.md (section Bench fixtures) lists how each moved when the benches took the shared fixtures, from single-bench runs.
 
 | Block check (project's own rows) | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | rx_amp gain, single-ended | at least 1.5 | 1.83 | 1.65 | 1.93 | amp_corners |
-| rx_amp bandwidth with four slicers as its load | at least 1.2 GHz at slow | | 1.30 GHz, without the slice's 15 fF input wire (1.178 GHz with it, doc/layout.md) | | amp_corners |
+| rx_amp bandwidth with four slicers as its load | at least 1.2 GHz at slow | | 1.31 GHz, without the slice's 15 fF input wire (1.178 GHz with it, doc/layout.md) | | amp_corners |
 | rx_amp output common mode | 0.30 V ± 5 % | 0.300 V | 0.294 V | 0.303 V | amp_corners |
 | PAD - VREF, 16 real amplifiers on VREF, 15 pins switching | at most 10 mVpp | 3.4 mVpp | | | vref_bounce |
 | Ladder largest step, span below and above CM | at most 5 mV, at least 125 mV | 4.69, 146.7, 148.7 | 4.58, 143.6, 144.7 | 4.74, 148.5, 150.2 | ladder_taps |
-| Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 192.4 ps (245.6 ps at -40 °C, not met) | | slicer_resolve |
-| st_restore duty-cycle error | at most 10 ps | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
-| rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | | 9.2 ps | 121.3 ps | deskew_codes |
+| Slicer resolves 35 mV at the highest threshold | at most 200 ps | | 192.5 ps (245.6 ps at -40 °C, not met) | | slicer_resolve |
+| st_restore duty-cycle error | at most 10 ps | 0.8 ps | 0.6 ps | 5.1 ps | restore_duty |
+| rx_deskew range and largest step | at least 120 ps at fast, at most 10 ps at slow | | 9.2 ps | 121.5 ps | deskew_codes |
 | Two reads through slice and capture ring, strobe stopped between them | no error | | 0 (0 at -40 °C) | 0 | deser_reads |
-| Capture setup (slow, slow -40 °C) and hold (fast) | at least 150 ps, 100 ps | | 287.7 ps, 247.1 ps | 274.2 ps | deser_reads |
-| Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 8.2 uA | 4.8 uA | deser_reads |
+| Capture setup (slow, slow -40 °C) and hold (fast) | at least 150 ps, 100 ps | | 302.2 ps, 254.4 ps | 275.7 ps | deser_reads |
+| Pin supply with the gate closed, worst of the gap and after the read | at most 10 uA | | 6.7 uA | 4.8 uA | deser_reads |
 | First bit after a stale 1, 0-1-1 bits, ring at end deskew codes | no error | | pass (and at -40 °C) | pass | slice_first_bit, slice_011, deser_codes |
 
 The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are run outside sign-off by `make crossings`, and their readings are in doc/crossings.md. The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints. doc/eye_tt.png shows the sampler input of an earlier tt lane folded on CK0 (schematic, bench lane, on the earlier code rule), doc/channel_loss.png the channel's |S21|, doc/training_trace.png pin 0's errors and codes through training at tt, doc/bathtub.png the model's window at slow against the error ratio (both from the model bench of the CI run above, link model), and doc/layout_rx_slice.png the drawn slice, all drawn by `make plots` with the scripts in plots/.
@@ -95,7 +95,7 @@ The lane has a folder of its own, bench/lane/. Its script `run` orders the steps
 
 It first characterises the blocks in decks that hold the blocks measured and their real neighbours: the pulse response of one isolated bit at PAD, at OUTP and at VSS_die, rx_amp's DC transfer curve and the ladder taps, with the pin up to its slice (rx_front) and the capture ring's input gates as the load (char_front); the strobe path from a DQS launch to the pin's CK0 and CK1 at code 0, loaded by the pin's rx_deskew with its slice's and ring's clock inputs and by the other 15 pins, once clean and once with a current step into VSS_die that rings on the bump network (char_strobe); st_delay at every coarse and every fine code (char_delay); rx_deskew at all 32 codes with its slicers, the ring's clock inputs and the other 15 pins as load (char_deskew); and each slicer's effective threshold at two code sets with both phases clocked, on rx_front with the ring's input gates on Y (threshold_a and threshold_b). `model_params` condenses these into one parameter file of the corner (model/README.md lists its items).
 
-It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane/run model` stops here, and is the `model` bench of the rows training_time and sampling_window.
+It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane/run model` stops here, and is the `model` bench of the rows training_time and sampling_window. The CTest case model.window_amp_outp_wire runs `link_model` on the committed tt table and on a tt table characterised with rx_amp's OUTP wire entered as 300 fF (tests/cases/model_tt_amp_outp_wire.txt, 0.334 UI), and holds the window at 0.4 UI or more on the first and below it on the second. In sign-off the same planted slip (tests/faults/amp_outp_wire.patch) is caught by rx_amp's own bench, amp_bandwidth (0.41 GHz at slow).
 
 Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The eye is taken against each slicer's effective threshold at its trained code, read off the line through the two measured code sets. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and the cost of its ngspice runs: `cpu_s` (processor time, user and system, from the shell's `times` around each run), `timepoints` (accepted time points) and `analysis_s` (ngspice's own analysis time, which is elapsed time), each also for the characterisation alone (`characterisation_cpu_s` and so on, which the model bench prints too). The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
 

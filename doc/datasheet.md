@@ -58,32 +58,32 @@ The logic (rtl/, described with its ports and registers in doc/logic.md) runs on
 
 ## Performance
 
-All figures are from the schematic, bench named in the last column, except the model rows. The lane, model, logic, trim, deser_reads, rx_amp and ladder rows are from one run of `.ci/run` on a clean clone of commit c5ff608 (`signoff run signoff/lichen_dq.toml`, the lane's figures at corners without a row from its own output), the model's eye of pin 0 from `link_model` of commit 178d185 on that run's parameter files. The other rows' figures at the corners of their specification rows are from that run too, and at the remaining corners from earlier `signoff sim signoff/lichen_dq.toml BENCH --corner C` runs of the same cells. A slow figure at -40 °C is given in parentheses where it was run.
+All figures are from the schematic, bench named in the last column, except the model rows. Every row but slice CK to Y is from one run of `.ci/run` on a clean clone of commit 84f639b (`signoff run signoff/lichen_dq.toml`), each bench at every corner it ran, the lane's figures at corners without a row from its own output. Slice CK to Y is run by no row, and its figures are from earlier `signoff sim signoff/lichen_dq.toml slice_ck_to_y --corner C` runs of the same slice. A slow figure at -40 °C is given in parentheses where it was run.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | PRBS7 errors, 15 neighbours switching, trained codes | 0 | 0 (0) | 0 | lane |
 | Bits compared (two isolated BL16 reads 4 tCK apart and stream) | 256 | 256 (256) | 256 | lane |
 | Bits of the poorer isolated BL16 read that reach Q, errors over both | 16 of 16, 0 | 16 of 16, 0 (16, 0) | 16 of 16, 0 | lane |
-| Inner eye at the sampler input | 190.5 mV | 187.1 mV (208.9 mV) | 198.9 mV | lane |
-| Model's inner eye of pin 0 on the same bits, and its difference | 206.9 mV, 8.6 % | 197.0 mV, 5.3 % | 234.6 mV, 17.9 % | lane |
+| Inner eye at the sampler input | 171.6 mV | 170.8 mV (213.6 mV) | 196.9 mV | lane |
+| Model's inner eye of pin 0 on the same bits, and its difference | 202.5 mV, 18.1 % | 197.1 mV, 15.4 % (228.4 mV, 7.0 %) | 229.1 mV, 16.4 % | lane |
 | Training from reset, 16 pins (model) | 34.76 us | 35.11 us | 34.76 us | model |
-| Sampling window at 1e-12, 2 mV rms noise, 8 ps rms jitter, worst pin and phase (model, estimate) | 0.558 UI | 0.546 UI | 0.626 UI | model |
-| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.43 pJ/bit | 1.21 pJ/bit (1.20 pJ/bit) | 1.68 pJ/bit | lane |
-| Worst threshold error after trim, nominal devices | 1.51 mV | 2.49 mV | 1.52 mV | trim |
-| Worst threshold error after trim, 16 mismatch samples | 2.67 mV | | | trim |
-| Strobe delay range, 256 codes | 1556 ps | 2253 ps | 1123 ps | delay |
-| Fine delay step | 20.5 ps | 22.1 ps | 21.6 ps | delay |
-| Strobe duty error, CK1 rising less CK0 rising less one UI, worst code | 5.7 ps | 5.8 ps | 6.0 ps | delay |
-| Strobe shift of the first four edges of a read against the stream, worst of codes 0, 128 and 255 | 2.7 ps | 5.7 ps (4.6 ps) | 7.4 ps | first_edge |
-| st_restore duty-cycle error | 0.4 ps | 2.6 ps | 8.3 ps | restore_duty |
-| Strobe shift at CK0, 80 mVpp ground bounce, mid code | 41.2 ps | | | bounce |
+| Sampling window at 1e-12, 2 mV rms noise, 8 ps rms jitter, worst pin and phase (model, estimate) | 0.532 UI | 0.506 UI | 0.584 UI | model |
+| Energy per bit per pin (strobe path, bias and VREF shared over 16 pins, termination excluded) | 1.45 pJ/bit | 1.23 pJ/bit (1.22 pJ/bit) | 1.70 pJ/bit | lane |
+| Worst threshold error after trim, nominal devices | 2.52 mV | 2.51 mV | 1.52 mV | trim |
+| Worst threshold error after trim, 16 mismatch samples | 3.52 mV | | | trim |
+| Strobe delay range, 256 codes | 1556 ps | 2253 ps | 1122 ps | delay |
+| Fine delay step | 19.5 ps | 22.1 ps | 22.1 ps | delay |
+| Strobe duty error, CK1 rising less CK0 rising less one UI, worst code | 6.4 ps | 6.6 ps | 7.9 ps | delay |
+| Strobe shift of the first four edges of a read against the stream, worst of codes 0, 128 and 255 | 2.2 ps | 7.7 ps | 4.4 ps | first_edge |
+| st_restore duty-cycle error | 0.8 ps | 0.6 ps | 5.1 ps | restore_duty |
+| Strobe shift at CK0, 80 mVpp ground bounce, mid code | 41.4 ps | | | bounce |
 | rx_deskew range and largest step (5-bit code) | 165 ps, 7.1 ps | 218 ps, 9.2 ps | 121 ps, 5.4 ps | deskew_codes |
-| Front-flop setup and hold of the capture ring, worst data bit | | 287.7 ps (247.1 ps), 544.3 ps | 460.9 ps, 274.2 ps | deser_reads |
-| Supply of the slice and capture ring with the gate closed, worst of the gap and after the read | | 8.2 µA (1.9 µA) | 4.8 µA | deser_reads |
-| rx_amp gain and bandwidth with its load | 1.83, 1.51 GHz | 1.65, 1.30 GHz | 1.93, 1.74 GHz | amp_corners |
+| Front-flop setup and hold of the capture ring, worst data bit | | 302.2 ps (254.4 ps), 544.9 ps (578.5 ps) | 463.9 ps, 275.7 ps | deser_reads |
+| Supply of the slice and capture ring with the gate closed, worst of the gap and after the read | | 6.7 µA (1.9 µA) | 4.8 µA | deser_reads |
+| rx_amp gain and bandwidth with its load | 1.83, 1.53 GHz | 1.65, 1.31 GHz | 1.93, 1.75 GHz | amp_corners |
 | rx_amp output common mode | 0.300 V | 0.294 V | 0.303 V | amp_corners |
-| Slicer resolving 35 mV at the highest threshold | | 192.4 ps (245.6 ps) | | slicer_resolve |
+| Slicer resolving 35 mV at the highest threshold | | 192.5 ps (245.6 ps) | | slicer_resolve |
 | Slice CK to Y, 35 mV beyond the threshold in use | 362 ps | 503 ps (538 ps) | 254 ps | slice_ck_to_y |
 | Ladder span about CM and largest step | -146.7/+148.7 mV, 4.69 mV | -143.6/+144.7 mV, 4.58 mV | -148.5/+150.2 mV, 4.74 mV | ladder_taps |
 
