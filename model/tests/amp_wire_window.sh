@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# The model's sampling window at tt on two committed corner tables: the tt table of the logic bench,
-# and one characterised with rx_amp's OUTP wire entered as 300 fF (the planted slip of
+# The model's sampling window at tt on two committed corner tables of the same circuit, one with
+# rx_amp as landed and one with its OUTP wire entered as 300 fF (the planted slip of
 # tests/faults/amp_outp_wire.patch). The first must meet 0.4 UI and the second must not.
 set -euo pipefail
-model=${1:?usage: amp_wire_window.sh LINK_MODEL CASES_DIR WORK_DIR}
-cases=${2:?usage: amp_wire_window.sh LINK_MODEL CASES_DIR WORK_DIR}
-work=${3:?usage: amp_wire_window.sh LINK_MODEL CASES_DIR WORK_DIR}
+if [ $# -ne 3 ]; then
+    echo "usage: amp_wire_window.sh LINK_MODEL CASES_DIR WORK_DIR" >&2
+    exit 2
+fi
+model=$1 cases=$2 work=$3
 
 # window_ui of one table; no figure fails the test
 window() {
@@ -16,7 +18,7 @@ window() {
         END { exit !found }' "$out/figures.txt"
 }
 
-landed=$(window landed model_tt.txt)
+landed=$(window landed model_tt_amp_landed.txt)
 slip=$(window amp_outp_wire model_tt_amp_outp_wire.txt)
-echo "window_ui = $landed (tt table), $slip (300 fF OUTP wire)"
+echo "window_ui = $landed (as landed), $slip (300 fF OUTP wire)"
 awk -v a="$landed" -v b="$slip" 'BEGIN { exit !(a >= 0.4 && b < 0.4) }'

@@ -95,7 +95,7 @@ The lane has a folder of its own, bench/lane/. Its script `run` orders the steps
 
 It first characterises the blocks in decks that hold the blocks measured and their real neighbours: the pulse response of one isolated bit at PAD, at OUTP and at VSS_die, rx_amp's DC transfer curve and the ladder taps, with the pin up to its slice (rx_front) and the capture ring's input gates as the load (char_front); the strobe path from a DQS launch to the pin's CK0 and CK1 at code 0, loaded by the pin's rx_deskew with its slice's and ring's clock inputs and by the other 15 pins, once clean and once with a current step into VSS_die that rings on the bump network (char_strobe); st_delay at every coarse and every fine code (char_delay); rx_deskew at all 32 codes with its slicers, the ring's clock inputs and the other 15 pins as load (char_deskew); and each slicer's effective threshold at two code sets with both phases clocked, on rx_front with the ring's input gates on Y (threshold_a and threshold_b). `model_params` condenses these into one parameter file of the corner (model/README.md lists its items).
 
-It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane/run model` stops here, and is the `model` bench of the rows training_time and sampling_window. The CTest case model.window_amp_outp_wire runs `link_model` on the committed tt table and on a tt table characterised with rx_amp's OUTP wire entered as 300 fF (tests/cases/model_tt_amp_outp_wire.txt, 0.334 UI), and holds the window at 0.4 UI or more on the first and below it on the second. In sign-off the same planted slip (tests/faults/amp_outp_wire.patch) is caught by rx_amp's own bench, amp_bandwidth (0.41 GHz at slow).
+It then runs the link model (`link_model`): the Verilated training logic of rtl/ trains 16 pins from reset on that corner, and the model prints `training_us`, `window_ui` (worst over pins and phases, an estimate at 1e-12 with 2 mV rms noise and 8 ps rms jitter), and pin 0's inner eye over the same stream bits that the transistor lane compares (`model_inner_eye_mv`). Pin 0 is the transistor pin's twin, and pins 1 to 15 carry fixed seeded skews and offsets. `bench/lane/run model` stops here, and is the `model` bench of the rows training_time and sampling_window. The CTest case model.window_amp_outp_wire runs `link_model` on two tt tables of the same circuit, one with rx_amp as landed (tests/cases/model_tt_amp_landed.txt, 0.532 UI) and one with its OUTP wire entered as 300 fF (tests/cases/model_tt_amp_outp_wire.txt, 0.334 UI), and holds the window at 0.4 UI or more on the first and below it on the second. In sign-off the same planted slip (tests/faults/amp_outp_wire.patch) is caught by rx_amp's own bench, amp_bandwidth (0.41 GHz at slow).
 
 Last it runs the transistor lane with pin 0's trained codes: its four threshold codes, its deskew code, the strobe code, the gate position and its read latency and bit offset. The eye is taken against each slicer's effective threshold at its trained code, read off the line through the two measured code sets. The gate opens the trained number of 625 ps steps after each read's command (RL plus tDQSCK before its static preamble), and the ring is read on the RCLK edges that the trained latency names. The lane runs in four segments side by side, one ngspice thread each: two isolated BL16 reads with their toggling preambles, the second 4 tCK after the first, and three stretches of one seamless stream (8 settle bits each, then 74, 74 and 76 compared bits and 2 more). The other 15 pins are driven from their own DRAM drives through their own channels onto pads with rx_term and rx_amp on the shared VREF, so their gate charge and return current act on the pin. The evaluation counts every compared bit once, and a bit that never reaches Q counts as an error. It prints `errors`, `bits`, `isolated_bits` (the poorer read's bits that reached Q), `read_errors` and `burst_bit0_errors` (over the isolated reads), `inner_eye_mv` (per slicer, twice its smaller margin to its effective threshold at the clock's 50 % crossing, worst of four), `model_eye_error_pct` (|model - transistor| / transistor on that eye), `energy_pj_per_bit` (the pin's blocks, plus the strobe path, bias and VREF over 16 pins, termination excluded), and the cost of its ngspice runs: `cpu_s` (processor time, user and system, from the shell's `times` around each run), `timepoints` (accepted time points) and `analysis_s` (ngspice's own analysis time, which is elapsed time), each also for the characterisation alone (`characterisation_cpu_s` and so on, which the model bench prints too). The codes of the earlier rule (the widest DFE eye of the PAD pulse) are printed beside the trained ones in lane_steps.log as a check. A failed simulation or a training that ends in its time-out stops it with a non-zero exit.
 

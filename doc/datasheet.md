@@ -58,7 +58,7 @@ The logic (rtl/, described with its ports and registers in doc/logic.md) runs on
 
 ## Performance
 
-All figures are from the schematic, bench named in the last column, except the model rows. Every row but slice CK to Y is from one run of `.ci/run` on a clean clone of commit 84f639b (`signoff run signoff/lichen_dq.toml`), each bench at every corner it ran, the lane's figures at corners without a row from its own output. Slice CK to Y is run by no row, and its figures are from earlier `signoff sim signoff/lichen_dq.toml slice_ck_to_y --corner C` runs of the same slice. A slow figure at -40 °C is given in parentheses where it was run.
+All figures are from the schematic, bench named in the last column, except the model rows. Every row but slice CK to Y is from one run of `.ci/run` on a clean clone of commit 84f639b (`signoff run signoff/lichen_dq.toml`), each bench at every corner it ran, the lane's figures at corners without a row from its own output. Slice CK to Y is run by no row, and its figures are from `signoff sim signoff/lichen_dq.toml slice_ck_to_y --corner C` runs of commit ac80868 (schematic), at -40 °C with `--at temp=-40`. A slow figure at -40 °C is given in parentheses where it was run.
 
 | Parameter | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ All figures are from the schematic, bench named in the last column, except the m
 | rx_amp gain and bandwidth with its load | 1.83, 1.53 GHz | 1.65, 1.31 GHz | 1.93, 1.75 GHz | amp_corners |
 | rx_amp output common mode | 0.300 V | 0.294 V | 0.303 V | amp_corners |
 | Slicer resolving 35 mV at the highest threshold | | 192.5 ps (245.6 ps) | | slicer_resolve |
-| Slice CK to Y, 35 mV beyond the threshold in use | 362 ps | 503 ps (538 ps) | 254 ps | slice_ck_to_y |
+| Slice CK to Y, 35 mV beyond the threshold in use | 360 ps | 500 ps (536 ps) | 252 ps | slice_ck_to_y |
 | Ladder span about CM and largest step | -146.7/+148.7 mV, 4.69 mV | -143.6/+144.7 mV, 4.58 mV | -148.5/+150.2 mV, 4.74 mV | ladder_taps |
 
 ## Bench network

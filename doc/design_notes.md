@@ -45,7 +45,7 @@ Each design failure met while building the first lane, with its cause and the fi
 | With the slicers' effective thresholds measured at the trained codes (a third threshold deck beside the op deck) in place of the line through the two measured sets, the inner eye of the CI run of b416186 read 175.6 mV at tt, 181.3 mV at slow and 185.7 mV at fast, and model agreement 15.4, 8.8 and 23.4 %, a miss at fast (lane) | the trained codes (41 or 42 for the Vref+h1 slicers) lie beyond both measured sets, and the line through them, each point read in 6 mV ramp steps, misses the measured threshold by 3 to 11 mV; the model trains against the line | not taken yet: the lane keeps the line, on which the same segments give 171.6, 170.8 and 196.9 mV and 18.1, 15.4 and 16.4 % (lane_eval run by hand on that CI run's folders); the third deck and a model that trains against it wait for the model's next revision (pending) |
 | The model's eye sat 18 to 26 mV above the transistors' (review finding T7) | the pulse was taken 12 ns after launch while its tail still stood at 1.3 mV, so the cursors summed to 0.279 V against 0.293 V | char_front runs 30 ns past the launch, where the tail is 0.12 mV and the cursors sum to 0.291 V; the tt model eye fell from 211.7 to 202.5 mV |
 | The op deck started its pseudo-transient with none of the pin's nodes set (lane, tt) | char_front names the pin's nodes under rx_front, the lane under rx_pin's xfront | the script renames them when it writes the op deck's start point |
-| The clean-clone CI of c634160 took 77.8 minutes on an idle 8-core machine (549.5 processor minutes), against the 75-minute budget: 66.9 minutes of spec and 10.1 of planted faults (CI) | the fault amp_outp_wire was caught by sampling_window, which ran the model bench (characterisation, threshold decks and link model) at tt, slow and fast once more after the spec; the cold lane, a row of the configuration, was queued behind the 30 runs of the locked rows and started 26 minutes in | the fault is caught by amp_bandwidth, rx_amp's own bench (0.41 GHz at slow against 1.2 GHz, about 10 s), and the model's window on a table characterised with the same slip is a CTest case (0.334 UI at tt against 0.558 on the tt table) |
+| The clean-clone CI of c634160 took 77.8 minutes on an idle 8-core machine (549.5 processor minutes), against the 75-minute budget: 66.9 minutes of spec and 10.1 of planted faults (CI) | the fault amp_outp_wire was caught by sampling_window, which ran the model bench (characterisation, threshold decks and link model) at tt, slow and fast once more after the spec; the cold lane, a row of the configuration, was queued behind the 30 runs of the locked rows and started 26 minutes in | the fault is caught by amp_bandwidth, rx_amp's own bench (0.41 GHz at slow against 1.2 GHz, about 10 s), and the model's window on a table characterised with the same slip is a CTest case (0.334 UI at tt against 0.532 on the same circuit as landed; it first compared against the logic bench's older tt table, 0.558 UI, which changed the characterisation as well as the wire) |
 | Eight copies of one threshold deck at once took 136 s of processor time each, 22 % more than one alone (111 s), and sixteen at once 141 s (by hand, on the threshold deck of that CI run's tt lane) | the eight cores share their cache and memory; running twice as many runs as cores adds only 4 % | lane and characterisation processor times are quoted as CI measured them, beside an idle run where one was made |
 | With the fault on rx_amp's bench, the clean-clone CI of 9087092 took 75.5 minutes (552 processor minutes): faults 3.2 minutes, but the spec check 71.3 (CI) | the spec check is bound by processor time on 8 cores, and two tails were left: the cold lane started 28.5 minutes in, and the two deser_codes runs, queued last, ran alone for their last 4 minutes | signoff runs 12 runs of a configuration at once (patience 2 for the time-outs under that load); the cold lane started 14 minutes in, and the CI of 84f639b took 69.4 minutes (527 processor minutes) |
 
