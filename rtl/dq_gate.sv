@@ -13,9 +13,11 @@ module dq_gate (
     localparam int OpenSteps = 21;
     localparam logic [Width-1:0] OpenMask = Width'((1 << OpenSteps) - 1);
 
-    // Bit i of the window is gate step 8r + 10 + i in cycle r, so the low byte is this cycle's
-    // gpat. The command input is rd_cmd as it will stand in the next cycle, which lets a read
-    // taken at edge E open at step 8E + G for any G from 2 up. G of 0 or 1 opens at 8E + 2.
+    // Bit i of the window is gate step 8r + 6 + i in cycle r on st_gate, with LOAD falling 150 ps
+    // after the cycle's middle CK800 rising edge, and 8r + 10 + i in the link model; the low byte
+    // is this cycle's gpat. The command input is rd_cmd as it will stand in the next cycle, which
+    // lets a read taken at edge E open at step 8E + G - 4 (8E + G in the model) for any G from 2
+    // up. G of 0 or 1 acts as 2.
     logic [Width-1:0] window;
     logic [1:0]       recent_open;
     logic [5:0]       shift;
@@ -37,8 +39,9 @@ module dq_gate (
     // every cycle loads its byte
     assign gload = 1'b1;
 
-    // A byte loaded in cycle r drives GATE until 1.25 ns after edge r + 2, so the gate counts as
-    // closed only after three empty bytes and with nothing queued.
+    // A byte loaded in cycle r drives GATE until 3.1 ns after edge r + 1 on st_gate and 1.25 ns
+    // after edge r + 2 in the model, so the gate counts as closed only after three empty bytes
+    // and with nothing queued.
     assign closed = ~|window & ~|recent_open;
 
 endmodule

@@ -1,6 +1,6 @@
 # lichen-dq
 
-lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice, on codes that its own training logic found. The logic (SystemVerilog, rtl/) trains all 16 pins from reset on a bit-by-bit link model (C++17, model/), which takes its parameters from the same corner's block simulations. rx_slice is drawn by a script and checked with its own configuration (doc/layout.md), but the lane does not run on the extracted slice yet. The logic's OpenROAD flow comes next.
+lichen-dq is the read half of an LPDDR-style 16-bit DRAM interface for an SoC memory controller, at 1.6 Gb/s per pin on IHP SG13G2 1.2 V CMOS. Each DQ receiver carries a one-tap loop-unrolled decision-feedback equaliser at half rate: per phase, two StrongARM slicers sit at Vref+h1 and Vref-h1, and the other phase's latched decision selects between them through a multiplexer, so the feedback runs mux to mux inside one 625 ps UI with no summing node. The strobe is received by the same amplifier, gated, placed in the data eye by a trained delay line and fanned out to per-pin deskew cells. This lane has every leaf block as hand-written transistors and carries PRBS7 through the DRAM bench, pads and channel in ngspice, on codes that its own training logic found. The logic (SystemVerilog, rtl/) trains all 16 pins from reset on a bit-by-bit link model (C++17, model/), which takes its parameters from the same corner's block simulations. rx_slice is drawn by a script and checked with its own configuration (rx_slice layout), but the lane's benches run the schematic slice: with the drawn slice in the lane a read at the slow corner at -40 °C already loses 1s that follow 0s, also on codes trained for the drawn slice, because its CK to Y there exceeds one UI and the capture ring misses them. The logic's OpenROAD flow comes next.
 
 ```
 DRAM bench - pkg - 15 cm stripline - pkg - PAD - rx_term - rx_amp(PAD, VREF) - OUTP - rx_slice - Y0,Y1 - rx_deser - Q[7:0]
@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every lane figure below is from the schematic (the lane does not run on the drawn slice yet), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit 84f639b with an empty HOME, both configurations at once on an otherwise idle 8-core machine. That run took 69.4 minutes of wall time and 527 minutes of processor time (65.3 minutes in the lane configuration's spec check and 3.2 in its planted faults), within the 75 minutes budgeted for this revision. Each lane took 59.4, 57.5, 57.3 and 62.7 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 11.2, 11.3, 11.2 and 11.3 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while sharing the 8 cores with the other runs; with eight busy cores a run takes about 22 % more processor time than alone (doc/design_notes.md, Lane cost), and the tt lane alone on an idle machine took 48.1 processor minutes (`signoff sim` of commit 7e1e399). The two runs before it, of commits c634160 and 9087092, gave the same figures and took 77.8 and 75.5 minutes. The lane reads the slicers' effective thresholds off the line through two measured code sets; measured at the trained codes instead (a third deck, CI run of b416186), the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`).
+Every lane figure below is from the schematic slice (the drawn slice fails in the lane, see below), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit 84f639b with an empty HOME, both configurations at once on an otherwise idle 8-core machine. That run took 69.4 minutes of wall time and 527 minutes of processor time (65.3 minutes in the lane configuration's spec check and 3.2 in its planted faults), within the 75 minutes budgeted for this revision. Each lane took 59.4, 57.5, 57.3 and 62.7 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 11.2, 11.3, 11.2 and 11.3 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while sharing the 8 cores with the other runs; with eight busy cores a run takes about 22 % more processor time than alone (doc/design_notes.md, Lane cost), and the tt lane alone on an idle machine took 48.1 processor minutes (`signoff sim` of commit 7e1e399). The two runs before it, of commits c634160 and 9087092, gave the same figures and took 77.8 and 75.5 minutes. The lane reads the slicers' effective thresholds off the line through two measured code sets; measured at the trained codes instead (a third deck, CI run of b416186), the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every lane figure below is from the schematic (the lane does not run on the draw
 
 The lane figures at tt and fast, and the inner eye at tt and fast, are from the lane's own output in that run (the rows read the slow eye only). The slow corner's figures at -40 °C are the row prbs_errors_cold. The trained codes of pin 0 were strobe 2/12, deskew 14 and thresholds 42, 28, 42, 27 at tt, strobe 0/0, deskew 0 and 42, 33, 41, 31 at slow, and strobe 8/12, deskew 14 and 39, 27, 39, 27 at fast, each with bit offset 1 and read latency 5. The logic's OpenROAD flow is not built yet, so its rows are open. The lane still simulates the schematic slice with its wire estimates, and slicer_resolve_cold stays out of reach at 245.6 ps after three recorded attempts.
 
-The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from the same CI run, on the extracted layout; beside the lanes its bench took up to 51 minutes a corner (13 alone).
+The drawn rx_slice is judged by signoff/rx_slice.toml. Its figures are from the same CI run, on the extracted layout; beside the lanes its bench took up to 51 minutes a corner (13 alone). Put into the lane in place of the schematic slice (lane runs by hand on the extracted slice, one isolated BL16 read after idle), it fails the lane's error row. At the slow corner at -40 °C it loses 2 of 16 bits on the codes that training finds for its own offsets (thresholds 31, 30, 31, 30) and 3 on the slow codes above: every analog decision is right, but the phase-1 Vref-h1 slicer's Y rises 659 and 682 ps after its CK1 edge, more than one UI, and the capture ring keeps the 0 before. At slow it delivers 160 of 160 bits on codes trained for it (33, 26, 33, 25), and loses bit 6 of each isolated read on the slow codes above, which were trained on the schematic slice.
 
 | Drawn rx_slice | Specification | tt | slow | fast | Check |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 lichen-dq receives the 16 DQ pins and the differential strobe of an LPDDR-style read at 1.6 Gb/s per pin on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). Every DQ pin has a termination, a PMOS-input amplifier against VREF, a one-tap loop-unrolled half-rate DFE of four StrongARM slicers with thresholds from one rppd ladder, a per-pin deskew cell and a capture ring that stores the decisions by strobe count and is read eight bits at a time on a 200 MHz word clock (RCLK). The strobe uses the same termination and amplifier, is restored to CMOS, gated, delayed by a trained delay line and fanned out to the 16 deskew cells. RCLK is the 800 MHz controller clock (CK800) divided by four, so it runs whether or not a read is in flight.
 
-In this revision every block is a schematic, and the figures below are from schematic simulations, except the training time and the sampling window, which come from the link model. The training logic (doc/logic.md) sets every code of the lane from reset, and the transistor lane runs on the codes that it found on the model. The drawn rx_slice is not part of it yet.
+In this revision every block is a schematic, and the figures below are from schematic simulations, except the training time and the sampling window, which come from the link model. The training logic (doc/logic.md) sets every code of the lane from reset, and the transistor lane runs on the codes that it found on the model. The lane's figures are on the schematic slice. The drawn rx_slice fails in the lane: at the slow corner at -40 °C a read loses 1s that follow 0s, also on codes trained for the drawn slice, because its CK to Y there exceeds one UI and the capture ring misses them (README, Results).
 
 ## Operating conditions
 
@@ -34,13 +34,16 @@ In this revision every block is a schematic, and the figures below are from sche
 | strobe | IBA, IBR | in | 20 µA bias sinks from bias_gen (amplifier, st_restore) |
 | strobe | CK800 | in | 800 MHz controller clock for gate placement and RCLK |
 | strobe | RSTB | in | logic reset of st_div, low at start. The first RCLK rising edge comes on the first CK800 rising edge after it rises |
-| strobe | GPAT[7:0], LOAD | in | gate pattern, shifted out on both CK800 edges |
+| strobe | GPAT[7:0] | in | gate pattern, GPATk for step k, shifted out on both CK800 edges |
+| strobe | LOAD | in | one pulse per RCLK cycle, made outside the IP: high across exactly one CK800 falling edge and falling just after the next CK800 rising edge (t0), with GPAT stable across both loading edges, t0 and t0 + 625 ps, at every corner |
 | strobe | C[3:0], F[3:0] | in | coarse and fine strobe delay code |
 | strobe | CKOUT | out | clock trunk to 16 rx_deskew |
 | strobe | GATE | out | gate state, RSTB of the pins |
 | strobe | RCLK | out | 200 MHz word clock, CK800 divided by four |
 
-GATE follows GPATk from the CK800 edge at t0 + (k+2) × 625 ps, where t0 is the CK800 rising edge on which LOAD falls, and holds GPAT7 afterwards. GPAT0 of each pattern must equal the gate state it starts from, because the gate already shows it while LOAD is high.
+GATE follows GPATk from the CK800 edge at t0 + (k+2) × 625 ps, where t0 is the CK800 rising edge on which LOAD falls, and holds GPAT7 afterwards if no load follows. GPAT0 of each pattern must equal the gate state it starts from, because the gate already shows it while LOAD is high.
+
+The IP does not make LOAD: the logic's gload is held at 1, and LOAD wired to it stays high, so the gate moves once per RCLK cycle. LOAD must be one pulse in every RCLK cycle that falls 150 ps after the CK800 rising edge in the middle of the cycle, 2.5 ns after the CK800 edge of RCLK edge r, so that both loading edges fall where gpat is stable; this pulse gave error-free reads at tt, slow and fast (schematic lane runs by hand, with patterns as dq_gate makes them). A pulse that falls on the CK800 edge of RCLK edge r + 1 loads the even register 625 ps after that edge, after gpat has already changed, since RCLK lags CK800 by 0.29 to 0.56 ns; such a tt lane run opened the gate four times in one read. With the pulse in the middle, the pattern of cycle r has t0 at step 8r + 4 and shows GPATk at step 8r + 6 + k. With a load every cycle the next pattern's GPAT0 already shows at step t0 + 9, so bit 7 is never shown: G with (G - 2) mod 8 = 0 opens at the step of G - 1 and G with G mod 8 = 5 closes one step early. dq_gate's patterns do not keep the rule on GPAT0 above. The link model does not reproduce this.
 
 The decision of the k-th gated clock edge after RSTB rises is stored at ring position k mod 24. Here k = 0 is the first CK0 rising edge, k = 1 the first CK1 rising edge after it, and so on, so even positions come from phase 0. Q[b] is position 8 HSEL + b, loaded on the RCLK rising edge, and HSEL = 3 reads the same group as HSEL = 2.
 
@@ -54,7 +57,7 @@ A group is complete about 1 ns after the gated edge that stores its last positio
 
 ## Training
 
-The logic (rtl/, described with its ports and registers in doc/logic.md) runs on RCLK and trains all 16 pins from reset: coarse strobe centring with the gate held open, gate position, read latency, fine centring, per-pin deskew, framing, the four threshold codes of each pin with FORCE, re-centring and a last check of the read latency. Training takes 6952 to 7022 RCLK cycles (34.8 to 35.1 us) on the model at the three corners, against a watchdog of 8000 cycles (40 us) that ends it with the time-out flag. The gate opens G steps of 625 ps after the RCLK edge that takes a read's command (RL of 8 tCK plus tDQSCK before its static preamble) and stays open for 21 steps a BL16 read, and byte n of a gate opening is loaded into Q on the RCLK edge L + n after that edge.
+The logic (rtl/, described with its ports and registers in doc/logic.md) runs on RCLK and trains all 16 pins from reset: coarse strobe centring with the gate held open, gate position, read latency, fine centring, per-pin deskew, framing, the four threshold codes of each pin with FORCE, re-centring and a last check of the read latency. Training takes 6952 to 7022 RCLK cycles (34.8 to 35.1 us) on the model at the three corners, against a watchdog of 8000 cycles (40 us) that ends it with the time-out flag. With LOAD as above, st_gate opens the gate G - 4 steps of 625 ps after the RCLK edge that takes a read's command (RL of 8 tCK plus tDQSCK before its static preamble; G of 0 or 1 acts as 2) and keeps it open for 21 steps a BL16 read. The link model and the lane bench open it G steps after that edge, so a G trained on the model opens the gate four steps earlier on st_gate. Byte n of a gate opening is loaded into Q on the RCLK edge L + n after that edge.
 
 ## Performance
 

@@ -225,6 +225,7 @@ The row stays unmet at 245.6 ps.
 
 | Symptom | Cause | Fix |
 |---|---|---|
+| With st_gate's LOAD falling on the CK800 rising edge of RCLK edge r + 1, the phase that the step mapping 8(r + 1) + 2 implies, a tt lane run (schematic, README tt codes, G = 21, one isolated read, run by hand) opened the gate four times in one read and delivered fd80 for 2860, and at fast seven times; with LOAD as one CK800 cycle in every RCLK cycle, st_gate by hand (tt, schematic, ten patterns of 8 steps) differed from the datasheet on 1 of 80 steps, the bit-7 step of 00000000 followed by 00000001, which showed 1 | dq_gate holds gload at 1 and nothing in the IP makes the one-cycle LOAD pulse; with LOAD falling on that edge the even register's last loading edge comes 625 ps later, after gpat has changed, since RCLK lags CK800 by 0.29 to 0.56 ns; with a load every cycle the next pattern's GPAT0 shows from t0 + 9 steps, so GPAT7 is never shown, and dq_gate's patterns do not keep GPAT0 equal to the present gate state | the datasheet (ports, GATE paragraph), the strobe path's st_gate section and the logic's Timing name the LOAD pulse: high across one CK800 falling edge, falling 150 ps after the CK800 rising edge in the middle of the RCLK cycle, which gave error-free reads at tt, slow and fast (lane runs by hand), with the gate opening four steps earlier for the same G; the lost bit 7 (G with (G - 2) mod 8 = 0 opens a step early, G mod 8 = 5 closes a step early, and the model trains G = 21 at tt and fast) is written down, and no read was seen failing from it; the link model does not reproduce it |
 | The rx_deskew characterisation took about a minute a code, 32 minutes in all (lane characterisation) | each code was set with alterparam and reset, which parses the deck again and finds the operating point from scratch | the codes are set in place with alter (about 3 s a code) |
 | The model's bounce jitter came out at 168 ps at tt, 0.27 UI of the window (link_model) | the supply sensitivity was taken from a DC lift of VSS_die, 1.86 ns/V at tt, while the clock cells' supplies are filtered to VSS_die, so a fast bounce is mostly common to both of their rails | a current step into VSS_die, which rings on the bump network, and a least-squares ratio over the 15 pin clock edges after it: 0.57 ns/V at tt (51 ps of bounce jitter), against 41 ps for 80 mVpp in the bounce bench |
 | The amplifier fit put its delay on a grid point, -5 ps at slow instead of -1.1 ps (model_params) | a coarse pole grid, with the delay refined only near the grid's best point | the best pole is found again for every delay |
@@ -259,3 +260,4 @@ Figures in this section come from `signoff run signoff/rx_slice.toml --only drc,
 | rx_amp's bandwidth at slow fell to 1.178 GHz against its 1.2 GHz row (schematic, bench amp_corners with the slice's 15 fF input wire as a deck capacitor, on a branch without the slice's wire estimates) | amp_corners loads OUTP with four slicers alone, while the 15 fF estimate of the slice's input wire sat inside rx_slice, so the amplifier row never counted it | open: the lane keeps the estimate inside rx_slice until rx_amp gains the bandwidth or the bench loads OUTP with the extracted slice |
 | The lane's strobe characterisation at slow stopped in its operating point with the extracted slice ("timestep too small" on a strobe ESD diode, singular rows on the latches' inner nodes) | the KLU solver; the same deck found its operating point under the default solver, and under KLU with the schematic slice | open, with the lane still on the schematic slice |
 | The slice bench gave 49 wrong decisions of 127 at tt on the extracted slice, and 10, 14 and 38 at tt, slow and fast on the schematic (bench slice) | at the ends of the threshold span with 35 mV of overdrive, nearly every error is a bit after a 0 decided by a Vref-h1 slicer; we think the kickback dummies no longer cancel the tail step's charge on rx_amp's resistive output at the low end of the span, which is not proven | open; the slice is error-free with 50 mV of overdrive at tt and fast (schematic) |
+| With the drawn slice in the lane in place of the schematic slice (lane runs by hand on the extracted slice, one isolated BL16 read after idle; ss, 1.14 V, -40 °C, wcs passives, VDDQ 0.57 V, tDQSCK 3 ns), a read lost 2 of 16 bits on the codes that training finds for the drawn slice's own offsets (31, 30, 31, 30; +26 mV on the Vref+h1 slicers, -30 mV on the Vref-h1 slicers) and 3 on the README's slow codes (word 2000 for 2860); at slow (125 °C) it delivered 160 of 160 bits on codes trained for it (33, 26, 33, 25) and lost bit 6 of each isolated read on the README's slow codes | every analog decision was on the right side of its threshold (inner eye about 210 mV against the effective thresholds); the lost bits are 1s after 0s decided by the phase-1 Vref-h1 slicer, whose Y rose 659 and 682 ps after its CK1 edge, 66 and 86 ps after the CK0 edge that stores it, so the capture ring kept the old 0 (falling Y takes 470 to 490 ps); at slow the drawn Vref+h1 slicers switch about 18 mV above their taps where the schematic's switch about 22 mV below, so codes trained on the schematic miss; the schematic slice in the same deck on the README's codes delivered all 16 bits, and no bench saw it, since the lane simulates the schematic slice and the slice bench runs the slice alone | open (rx_slice_layout in signoff/pending): the drawn slice's CK to Y must come under one UI at the slow corner at -40 °C |

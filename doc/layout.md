@@ -49,8 +49,9 @@ The input and the clocks are close to their estimates, and Y is about twice its 
 
 ## The lane on the extracted slice
 
-The lane does not simulate the extracted slice yet, so every lane figure in the README is from the schematic. Three things stand in the way, found with hand runs of the benches on the extracted netlists of this and earlier drawings:
+The lane's benches do not simulate the extracted slice, so every lane figure in the README is from the schematic. Four things stand in the way, found with hand runs of the benches on the extracted netlists of this and earlier drawings:
 
+- With the drawn slice in the lane, a read at the slow corner at -40 °C loses 1s that follow 0s, also on codes trained for the drawn slice, because its CK to Y there exceeds one UI and the capture ring misses them (README, Results).
 - With the slice's input wire counted in the amplifier bench, rx_amp's bandwidth at slow falls below its 1.2 GHz row (1.178 GHz with the 15 fF estimate, schematic, bench amp_corners).
 - The lane's strobe characterisation at slow finds no operating point under the KLU solver with the extracted slice, and does under the default solver.
 - The slice bench misses slice_decisions at every corner, on the schematic too (see the next section).

@@ -15,7 +15,7 @@ The logic in rtl/ trains and runs the 16 DQ pins on one clock, RCLK (200 MHz, CK
 
 RCLK edge r comes from the CK800 rising edge at r times 5 ns. A read command issued in cycle r is taken by the DRAM at edge r + 1, which drives its static preamble RL (8 tCK, 10 ns) plus tDQSCK later, then one tCK of toggling preamble, 16 bits and 1.5 tCK of postamble. A read whose command follows the previous one by exactly two cycles is seamless and continues the strobe and the pin's PRBS7.
 
-The gate opens G steps of 625 ps after the edge that took a read's command, and stays open for 21 steps (the read's 16 bits plus 5). Windows of seamless reads merge. After the shortest gap (commands three cycles apart) the gate closes for 3 steps between the reads. dq_gate loads st_gate every cycle, and the pattern of cycle r governs steps 8(r + 1) + 2 to 8(r + 1) + 9.
+dq_gate holds gload at 1 and changes gpat on every RCLK edge. st_gate's LOAD is made from it outside the logic, as one pulse in every cycle that falls 150 ps after the CK800 rising edge in the middle of the cycle (datasheet, GATE paragraph). With that LOAD the pattern of cycle r is loaded at t0, the CK800 rising edge at step 8r + 4 on which LOAD falls, and shows bit k at step 8r + 6 + k, and the gate opens G - 4 steps of 625 ps after the edge that took a read's command and stays open for 21 steps (the read's 16 bits plus 5). Windows of seamless reads merge. After the shortest gap (commands three cycles apart) the gate closes for 3 steps between the reads. With a load every cycle the next pattern's GPAT0 already shows at step t0 + 9, so bit 7 is never shown: G with (G - 2) mod 8 = 0 opens at the step of G - 1 and G with G mod 8 = 5 closes one step early. The link model does not reproduce this: it puts the pattern of cycle r on steps 8(r + 1) + 2 to 8(r + 1) + 9, bit 7 included, so it opens the gate G steps after the command's edge, four steps later than st_gate. A LOAD that falls on the CK800 edge of RCLK edge r + 1, which that mapping would need, fails on transistors, because gpat has changed before st_gate's last loading edge.
 
 In a gate opening the k-th gated clock edge (k = 0 is the first CK0 rising edge) stores its decision at ring position k mod 24. With bit offset o, bit p of the opening is on edge p + 1 - o. So o = 0 means that DQS edge j samples bit j + 1, and o = 1 that it samples bit j + 2. Byte n of an opening (edges 8n to 8n + 7, group n mod 3) is loaded on the RCLK edge L + n after the edge that took the opening's first command, so HSEL names that group in the cycle before.
 
@@ -39,7 +39,7 @@ In a gate opening the k-th gated clock edge (k = 0 is the first CK0 rising edge)
 | force_val | out | 16 | FVAL of pin p, 1 selects the Vref+h1 slicers of both phases |
 | strobe_code | out | 8 | st_delay code, [7:4] coarse and [3:0] fine |
 | gpat | out | 8 | gate pattern, bit k for step k of the byte |
-| gload | out | 1 | pattern valid |
+| gload | out | 1 | held at 1, every cycle's gpat is loaded; not st_gate's LOAD, which is a pulse made from it (datasheet, GATE paragraph) |
 | word | out | 256 | 16-bit word of pin p at [16p+15:16p] |
 | word_valid | out | 1 | all 16 words valid |
 | train_busy | out | 1 | training or a check is running |

@@ -27,11 +27,11 @@ The duty-cycle error of the present cell is 0.4, 2.6 and 8.3 ps at tt, slow and 
 
 The pattern is split in two 4-bit registers. The even register holds GPAT0, GPAT2, GPAT4 and GPAT6 and moves on the CK800 falling edge. The odd register holds GPAT0, GPAT1, GPAT3 and GPAT5 and moves on the rising edge. The gate node g is a transmission-gate mux that shows the head of the even register while CK800 is high and the head of the odd register while it is low, so each CK800 edge shows the next bit without a double-edge flop per bit. A static latch takes GPAT7 while loading and feeds the tail of both registers, so the gate holds GPAT7 once the pattern has run out, for as long as LOAD stays low.
 
-LOAD comes from the 200 MHz logic shortly after a CK800 rising edge (a CLK edge). It is retimed on the CK800 falling edge, which gives it half a cycle of setup and hold on both sides. Each register bit has a transmission-gate mux in front of it that takes GPAT while the retimed load is high and the next bit while it is low.
+LOAD is one pulse in every RCLK cycle, made outside the IP from the logic's gload, which is held at 1. The pulse is high across exactly one CK800 falling edge and falls 150 ps after the CK800 rising edge (a CLK edge) in the middle of the RCLK cycle, where gpat is stable at every corner (datasheet, GATE paragraph). LOAD wired straight to gload stays high, keeps both heads at GPAT0 and moves the gate once per RCLK cycle. LOAD is retimed on the CK800 falling edge, which gives it half a cycle of setup and hold on both sides. Each register bit has a transmission-gate mux in front of it that takes GPAT while the retimed load is high and the next bit while it is low.
 
-The loading edge is defined as follows. Let t0 be the CLK (CK800 rising) edge on which the logic lowers LOAD. The last loading edge of the even register is the CK800 falling edge at t0 + 625 ps, and the odd register loads last on the rising edge at t0. GATE then equals GPATk from the CK800 edge at t0 + (k + 2) x 625 ps, for k = 0 to 7, and GPAT7 after that. For example, the pattern 00111111 opens the gate at t0 + 2.5 ns. The odd register starts with a second copy of GPAT0, which it shows on the low phase before its first shift, and GPAT1 reaches its head only on the rising edge at t0 + 1.25 ns.
+The loading edge is defined as follows. Let t0 be the CLK (CK800 rising) edge on which LOAD falls. The last loading edge of the even register is the CK800 falling edge at t0 + 625 ps, and the odd register loads last on the rising edge at t0. GATE then equals GPATk from the CK800 edge at t0 + (k + 2) x 625 ps, for k = 0 to 7, and GPAT7 after that if no load follows. With a load every RCLK cycle the next pattern's GPAT0 already shows at t0 + 9 x 625 ps, so bit 7 is never shown (st_gate by hand at tt, schematic, ten patterns of 8 steps). For example, the pattern 00111111 opens the gate at t0 + 2.5 ns. The odd register starts with a second copy of GPAT0, which it shows on the low phase before its first shift, and GPAT1 reaches its head only on the rising edge at t0 + 1.25 ns.
 
-While LOAD is high both register heads hold GPAT0, so the gate shows GPAT0 on both phases, from the third CK800 edge after the CLK edge that raises LOAD. The logic must therefore make GPAT0 of each pattern equal to the present gate state (0 for an opening pattern, 1 for a closing one).
+While LOAD is high both register heads hold GPAT0, so the gate shows GPAT0 on both phases, from the third CK800 edge after the CLK edge that raises LOAD. GPAT0 of each pattern must therefore equal the present gate state (0 for an opening pattern, 1 for a closing one). dq_gate's patterns do not keep this rule, so with a load every cycle a gate that opens on a pattern's bit 0 opens one step early, and one that closes on bit 0 closes one step early (Read training logic, Timing).
 
 The flops are master-slave pairs of a transmission gate and an inverter. The latch of each flop that is closed while CK800 is low has a weak keeper (0.15 um by 2 um), so the operating point is defined when a deck starts with CK800 low. The other latch is dynamic and is refreshed every CK800 cycle, so CK800 must run while the gate is in use. The keepers must lose to GPAT coming through a 1 kohm source and two switches. The first keepers (0.3 um by 0.5 um) held the master at 0.42 V against such a source at fast, and the gate opened one step late (see Design failures met).
 
