@@ -13,7 +13,7 @@ bias_gen (V/R currents)   vref_gen (VREF, split decoupling)
 
 ## Results
 
-Every lane figure below is from the schematic slice (the drawn slice fails in the lane, see below), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit 84f639b with an empty HOME, both configurations at once on an otherwise idle 8-core machine. That run took 69.4 minutes of wall time and 527 minutes of processor time (65.3 minutes in the lane configuration's spec check and 3.2 in its planted faults), within the 75 minutes budgeted for this revision. Each lane took 59.4, 57.5, 57.3 and 62.7 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 11.2, 11.3, 11.2 and 11.3 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while sharing the 8 cores with the other runs; with eight busy cores a run takes about 22 % more processor time than alone (doc/design_notes.md, Lane cost), and the tt lane alone on an idle machine took 48.1 processor minutes (`signoff sim` of commit 7e1e399). The two runs before it, of commits c634160 and 9087092, gave the same figures and took 77.8 and 75.5 minutes. The lane reads the slicers' effective thresholds off the line through two measured code sets; measured at the trained codes instead (a third deck, CI run of b416186), the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`).
+Every lane figure below is from the schematic slice (the drawn slice fails in the lane, see below), and the training time, window and model eye are from the link model. They come from one run of `.ci/run` on a clean clone of commit 84f639b with an empty HOME, both configurations at once on an otherwise idle 8-core machine. That run took 69.4 minutes of wall time and 527 minutes of processor time (65.3 minutes in the lane configuration's spec check and 3.2 in its planted faults), within the 75 minutes budgeted for this revision. Each lane took 59.4, 57.5, 57.3 and 62.7 minutes of processor time at tt, slow, slow at -40 °C and fast (`cpu_s`), and its characterisation with the threshold decks 11.2, 11.3, 11.2 and 11.3 minutes (`characterisation_cpu_s`), against budgets of 70 and 15 minutes, while sharing the 8 cores with the other runs; with eight busy cores a run takes about 22 % more processor time than alone (doc/design_notes.md, Lane cost), and the tt lane alone on an idle machine took 48.1 processor minutes (`signoff sim` of commit 7e1e399). The two runs before it, of commits c634160 and 9087092, gave the same figures and took 77.8 and 75.5 minutes. The latest clean-clone run, of commit dd697c9 (documents and comments changed since), gave the same figures on an otherwise idle machine and took 33.6 minutes of wall time (31.7 in the lane configuration's spec check); its lanes took 30.3, 28.8, 29.3 and 32.0 processor minutes and their characterisation 5.4, 5.3, 5.0 and 5.4, about half of the figures above for the same decks, so that machine ran each deck about twice as fast. Its total processor time was not recorded. The lane reads the slicers' effective thresholds off the line through two measured code sets; measured at the trained codes instead (a third deck, CI run of b416186), the fast agreement was 23.4 %, which `signoff/pending` keeps as a finding for the model's next revision. CI misses the specification's aim of 30 minutes on 8 cores (ci_time in `signoff/pending`).
 
 | Row | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
